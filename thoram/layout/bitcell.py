@@ -1,0 +1,340 @@
+"""Thin-cell layout of thoram_bitcell, drawn with klayout.db on the sky130 GDS layers.
+
+The n-well with both pull-ups sits in the middle, each half cell holds one pull-down and
+one pass gate in a vertical diffusion strip, and the right half is the left half turned
+by 180 degrees, so the cross-coupling is done in li1 without a crossing. A tap row at the
+top holds a p-tap over each strip and the n-tap over PU2.
+"""
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from thoram.layout import rules as r
+
+CELL = "thoram_bitcell"
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "boundary": (235, 4),
+}
+
+
+def snap(value):
+    return round(round(value / r.GRID) * r.GRID, 3)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Coordinates of the cell in um, origin at the lower left corner."""
+    width: float
+    height: float
+    strip_left: float      # outer edge of the left n-diffusion strip
+    strip_right: float     # inner edge, at its widest
+    strip_contact: float   # x of the contacts in the left strip
+    well_left: float
+    pullup_left: float
+    pullup_right: float
+    pullup_contact: float
+    poly_contact_q: float  # x of the poly contact of the Q gate (PU2, PD2)
+    poly_contact_qb: float
+    wordline_contact: float
+    vss_track: float
+    centre: float
+    diff_bottom: float
+    contact_bottom: float
+    gate_a: float          # PD1, PU1 and PG2
+    middle: float          # storage node contacts, wordline metal
+    gate_b: float          # PG1, PD2 and PU2
+    contact_top: float
+    diff_top: float
+    tap_bottom: float
+    tap_top: float
+    tap_contact: float
+
+
+def plan(sizes):
+    pd, pg, pu = sizes.pd, sizes.pg, sizes.pu
+    gate_half = max(pd.l, pg.l, pu.l) / 2
+    half = r.LICON / 2
+
+    # rows, bottom to top
+    diff_bottom = r.NWELL_ENC_PDIFF
+    contact_bottom = diff_bottom + r.DIFF_ENC_LICON + half
+    gate_a = contact_bottom + half + r.LICON_GATE + gate_half
+    gate_pitch = 2 * (gate_half + r.LICON_GATE + half)
+    if pd.w != pg.w:
+        # the wider device's drain overhang plus poly-to-diffusion space up to the other gate
+        gate_pitch = max(gate_pitch, (pd.l + pg.l) / 2 + r.GATE_OVERHANG + r.POLY_DIFF)
+    gate_pitch = math.ceil(round(gate_pitch / (2 * r.GRID), 6)) * 2 * r.GRID
+    middle = gate_a + gate_pitch / 2
+    gate_b = gate_a + gate_pitch
+    contact_top = gate_b + gate_half + r.LICON_GATE + half
+    diff_top = contact_top + half + r.DIFF_ENC_LICON
+    tap_bottom = diff_top + r.DIFF_SPACE
+    tap_top = tap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_Y
+    height = tap_top + r.NWELL_ENC_TAP
+
+    # columns, left edge to centre
+    wordline_contact = r.NPC_ENC_LICON + half
+    strip_left = wordline_contact + half + r.POLY_LICON_DIFF
+    strip_right = strip_left + max(pd.w, pg.w)
+    strip_contact = strip_left + min(pd.w, pg.w) / 2
+    well_left = strip_right + r.NDIFF_NWELL
+    pullup_left = well_left + r.NWELL_ENC_PDIFF
+    pullup_right = pullup_left + pu.w
+    pullup_contact = pullup_left + pu.w / 2
+    poly_contact_q = pullup_right + r.POLY_LICON_PDIFF + half
+    poly_contact_qb = poly_contact_q + r.POLY_CONTACT_PITCH
+    centre = (poly_contact_q + poly_contact_qb) / 2
+    vss_track = strip_contact + r.MET2_PITCH
+
+    values = dict(
+        width=2 * centre, height=height, strip_left=strip_left, strip_right=strip_right,
+        strip_contact=strip_contact, well_left=well_left, pullup_left=pullup_left,
+        pullup_right=pullup_right, pullup_contact=pullup_contact,
+        poly_contact_q=poly_contact_q, poly_contact_qb=poly_contact_qb,
+        wordline_contact=wordline_contact, vss_track=vss_track, centre=centre,
+        diff_bottom=diff_bottom, contact_bottom=contact_bottom, gate_a=gate_a, middle=middle,
+        gate_b=gate_b, contact_top=contact_top, diff_top=diff_top, tap_bottom=tap_bottom,
+        tap_top=tap_top, tap_contact=(tap_bottom + tap_top) / 2)
+    return Plan(**{key: snap(value) for key, value in values.items()})
+
+
+def footprint(sizes):
+    """Width and height of the cell boundary in um, without drawing."""
+    p = plan(sizes)
+    return p.width, p.height
+
+
+class _Shapes:
+    def __init__(self):
+        self.boxes = {name: [] for name in LAYERS}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.boxes[layer].append(tuple(snap(v) for v in (min(x0, x1), min(y0, y1),
+                                                         max(x0, x1), max(y0, y1))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, name, x, y):
+        self.texts.append((layer, name, snap(x), snap(y)))
+
+
+def _half_cell(sizes, p, shapes):
+    """Devices and local wiring of the left half; the right half is this turned by 180 degrees."""
+    pd, pg, pu = sizes.pd, sizes.pg, sizes.pu
+    half = r.LICON / 2
+
+    # n-diffusion strip: PD1 below the storage node, PG1 above; the step in width keeps
+    # the full drain overhang of the wider device
+    if pd.w >= pg.w:
+        step = p.gate_a + pd.l / 2 + r.GATE_OVERHANG
+    else:
+        step = p.gate_b - pg.l / 2 - r.GATE_OVERHANG
+    shapes.box("diff", p.strip_left, p.diff_bottom, p.strip_left + pd.w, step)
+    shapes.box("diff", p.strip_left, step, p.strip_left + pg.w, p.diff_top)
+    for y in (p.contact_bottom, p.middle, p.contact_top):
+        shapes.square("licon", p.strip_contact, y, r.LICON)
+        shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, y - half,
+                   p.strip_contact + half + r.LI_ENC_LICON, y + half)
+    shapes.box("nsdm", p.strip_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
+               p.strip_right + r.IMPLANT_ENC, p.diff_top + r.IMPLANT_ENC)
+
+    # PU1 with its source at the bottom
+    pullup_top = p.middle + half + r.DIFF_ENC_LICON
+    shapes.box("diff", p.pullup_left, p.diff_bottom, p.pullup_right, pullup_top)
+    for y in (p.contact_bottom, p.middle):
+        shapes.square("licon", p.pullup_contact, y, r.LICON)
+    shapes.box("li", p.pullup_contact - half - r.LI_ENC_LICON, p.contact_bottom - half,
+               p.pullup_contact + half + r.LI_ENC_LICON, p.contact_bottom + half)
+    shapes.box("psdm", p.pullup_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
+               p.pullup_right + r.IMPLANT_ENC, pullup_top + r.IMPLANT_ENC)
+
+    # gate QB: PD1 and PU1, contacted right of PU1
+    shapes.box("poly", p.strip_left - r.POLY_ENDCAP, p.gate_a - pd.l / 2,
+               p.strip_right + r.POLY_ENDCAP, p.gate_a + pd.l / 2)
+    shapes.box("poly", p.strip_right, p.gate_a - pu.l / 2,
+               p.poly_contact_qb, p.gate_a + pu.l / 2)
+    _poly_contact(shapes, p.poly_contact_qb, p.gate_a)
+
+    # wordline poly of PG1, contacted at the cell edge
+    shapes.box("poly", p.wordline_contact, p.gate_b - pg.l / 2,
+               p.strip_left + pg.w + r.POLY_ENDCAP, p.gate_b + pg.l / 2)
+    _poly_contact(shapes, p.wordline_contact, p.gate_b)
+    shapes.box("npc", 0, p.gate_b - half - r.NPC_ENC_LICON,
+               p.wordline_contact + half + r.NPC_ENC_LICON, p.gate_b + half + r.NPC_ENC_LICON)
+
+    # node Q: strip, PU1 drain and the gate of PU2 and PD2
+    shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, p.middle - half,
+               p.poly_contact_q + half, p.middle + half)
+    shapes.box("li", p.poly_contact_q - half, p.middle - half,
+               p.poly_contact_q + half, p.gate_b + half + r.LI_ENC_LICON)
+
+
+def _poly_contact(shapes, x, y):
+    half = r.LICON / 2
+    shapes.square("licon", x, y, r.LICON)
+    shapes.box("poly", x - half - r.POLY_ENC_LICON_LONG, y - half - r.POLY_ENC_LICON,
+               x + half + r.POLY_ENC_LICON_LONG, y + half + r.POLY_ENC_LICON)
+    shapes.box("li", x - half, y - half - r.LI_ENC_LICON, x + half, y + half + r.LI_ENC_LICON)
+
+
+def _turned(shapes, p):
+    """Every box of shapes turned by 180 degrees about the centre of the core."""
+    turned = _Shapes()
+    for layer, boxes in shapes.boxes.items():
+        for x0, y0, x1, y1 in boxes:
+            turned.box(layer, p.width - x0, 2 * p.middle - y0, p.width - x1, 2 * p.middle - y1)
+    return turned
+
+
+def _stack(shapes, x, y, via=True):
+    """mcon with a met1 pad, and a via to met2 when asked."""
+    shapes.square("mcon", x, y, r.MCON)
+    shapes.square("met1", x, y, r.PAD)
+    if via:
+        shapes.square("via", x, y, r.VIA)
+
+
+def shapes_of(sizes):
+    p = plan(sizes)
+    half = r.LICON / 2
+    left = _Shapes()
+    _half_cell(sizes, p, left)
+    shapes = _Shapes()
+    for source in (left, _turned(left, p)):
+        for layer, boxes in source.boxes.items():
+            shapes.boxes[layer].extend(boxes)
+    width, height = p.width, p.height
+    right_strip = width - p.strip_contact
+    right_pullup = width - p.pullup_contact
+
+    # cross-coupling poly contacts share one npc opening
+    shapes.box("npc", p.poly_contact_q - half - r.NPC_ENC_LICON, p.gate_a - half - r.NPC_ENC_LICON,
+               p.poly_contact_qb + half + r.NPC_ENC_LICON, p.gate_b + half + r.NPC_ENC_LICON)
+    shapes.box("nwell", p.well_left, 0, width - p.well_left, height)
+
+    # tap row: p-taps over the strips, n-tap over PU2 but clear of the strip's nsdm
+    tap_half = half + r.TAP_ENC_LICON_X
+    strip_implant = width - p.strip_right - r.IMPLANT_ENC
+    ntap = min(right_pullup, strip_implant - r.IMPLANT_SPACE - r.IMPLANT_ENC - tap_half)
+    for x, kind in ((p.strip_contact, "p"), (right_strip, "p"), (ntap, "n")):
+        x0, x1 = x - tap_half, x + tap_half
+        shapes.box("tap", x0, p.tap_bottom, x1, p.tap_top)
+        shapes.box("psdm" if kind == "p" else "nsdm", x0 - r.IMPLANT_ENC, p.tap_bottom - r.IMPLANT_ENC,
+                   x1 + r.IMPLANT_ENC, p.tap_top + r.IMPLANT_ENC)
+        shapes.square("licon", x, p.tap_contact, r.LICON)
+    shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, p.tap_contact - half,
+               p.strip_contact + half + r.LI_ENC_LICON, p.tap_contact + half)
+    shapes.box("li", right_strip - half, p.contact_top - half, right_strip + half,
+               p.tap_contact + half + r.LI_ENC_LICON)
+    shapes.box("li", right_pullup - half, p.contact_top - half, right_pullup + half,
+               p.tap_contact + half)
+    shapes.box("li", ntap - half - r.LI_ENC_LICON, p.tap_contact - half, right_pullup + half,
+               p.tap_contact + half)
+
+    # wordline: met1 across the middle, stubs down to the poly contacts at the edges
+    shapes.box("met1", 0, p.middle - r.WL_HALF, width, p.middle + r.WL_HALF)
+    shapes.square("mcon", p.wordline_contact, p.gate_b, r.MCON)
+    shapes.box("met1", 0, p.middle, p.wordline_contact + r.MCON / 2 + r.MET1_ENC_MCON_LONG,
+               p.gate_b + r.MCON / 2 + r.MET1_ENC_MCON_LONG)
+    shapes.square("mcon", width - p.wordline_contact, p.gate_a, r.MCON)
+    shapes.box("met1", width, p.middle,
+               width - p.wordline_contact - r.MCON / 2 - r.MET1_ENC_MCON_LONG,
+               p.gate_a - r.MCON / 2 - r.MET1_ENC_MCON_LONG)
+
+    # bitlines
+    _stack(shapes, p.strip_contact, p.contact_top)
+    _stack(shapes, right_strip, p.contact_bottom)
+    for x in (p.strip_contact, right_strip):
+        shapes.box("met2", x - r.MET2_HALF, 0, x + r.MET2_HALF, height)
+
+    # cell supply: PU1 source at the bottom, PU2 source at the top, track in the centre
+    _stack(shapes, p.pullup_contact, p.contact_bottom, via=False)
+    _stack(shapes, right_pullup, p.contact_top, via=False)
+    shapes.square("via", p.centre, p.contact_bottom, r.VIA)
+    shapes.square("via", p.centre, p.contact_top, r.VIA)
+    shapes.box("met1", p.pullup_contact - r.PAD / 2, p.contact_bottom - r.PAD / 2,
+               p.centre + r.PAD / 2, p.contact_bottom + r.PAD / 2)
+    shapes.box("met1", p.centre - r.PAD / 2, p.contact_top - r.PAD / 2,
+               right_pullup + r.PAD / 2, p.contact_top + r.PAD / 2)
+    shapes.box("met2", p.centre - r.MET2_HALF, 0, p.centre + r.MET2_HALF, height)
+
+    # ground: PD1 source through a met2 track to the strap over the tap row
+    _stack(shapes, p.strip_contact, p.contact_bottom, via=False)
+    shapes.square("via", p.vss_track, p.contact_bottom, r.VIA)
+    shapes.box("met1", p.strip_contact - r.PAD / 2, p.contact_bottom - r.PAD / 2,
+               p.vss_track + r.PAD / 2, p.contact_bottom + r.PAD / 2)
+    shapes.box("met2", p.vss_track - r.MET2_HALF, 0, p.vss_track + r.MET2_HALF, height)
+    shapes.square("via", p.vss_track, p.tap_contact, r.VIA)
+    for x in (p.strip_contact, right_strip):
+        shapes.square("mcon", x, p.tap_contact, r.MCON)
+    shapes.box("met1", 0, p.tap_contact - r.PAD / 2, width, p.tap_contact + r.PAD / 2)
+
+    # ports on metal, storage nodes on li1
+    labels = (
+        ("met2", "BL", p.strip_contact, p.middle),
+        ("met2", "BLB", right_strip, p.middle),
+        ("met2", "VDDC", p.centre, p.middle),
+        ("met1", "WL", p.centre, p.middle),
+        ("met1", "VSS", p.centre, p.tap_contact),
+    )
+    for layer, name, x, y in labels:
+        shapes.text(layer, name, x, y)
+    shapes.text("li", "Q", p.poly_contact_q, p.middle)
+    shapes.text("li", "QB", width - p.poly_contact_q, p.middle)
+
+    shapes.box("boundary", 0, 0, width, height)
+    return p, shapes
+
+
+def draw(sizes, gds_path):
+    p, shapes = shapes_of(sizes)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+    index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+    for layer, boxes in shapes.boxes.items():
+        region = db.Region()
+        for box in boxes:
+            region.insert(db.DBox(*box).to_itype(layout.dbu))
+        region.merge()
+        top.shapes(index[layer]).insert(region)
+    for layer, name, x, y in shapes.texts:
+        top.shapes(index[f"{layer}_label"]).insert(db.DText(name, x, y))
+        if layer in ("met1", "met2"):
+            pin = _pin_shape(shapes, layer, x, y)
+            top.shapes(index[f"{layer}_pin"]).insert(db.DBox(*pin))
+    gds_path = Path(gds_path)
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds_path))
+    return gds_path
+
+
+def _pin_shape(shapes, layer, x, y):
+    """The drawn box under a port label, so the pin covers exactly its own metal."""
+    for box in shapes.boxes[layer]:
+        if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+            return box
+    raise ValueError(f"label at ({x}, {y}) is on no {layer} shape")

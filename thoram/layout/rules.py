@@ -1,0 +1,38 @@
+"""sky130 layout rules used by the generators, in um."""
+
+GRID = 0.005
+
+# diffusion, tap and wells
+DIFF_SPACE = 0.27
+DIFF_ENC_LICON = 0.04
+TAP_ENC_LICON_X = 0.12
+TAP_ENC_LICON_Y = 0.06
+NWELL_ENC_PDIFF = 0.18
+NWELL_ENC_TAP = 0.18
+NDIFF_NWELL = 0.34
+IMPLANT_ENC = 0.125
+IMPLANT_SPACE = 0.38
+
+# poly and contacts
+LICON = 0.17
+LICON_GATE = 0.055
+POLY_ENDCAP = 0.13
+POLY_ENC_LICON = 0.05
+POLY_ENC_LICON_LONG = 0.08
+POLY_LICON_DIFF = 0.19
+POLY_LICON_PDIFF = 0.235
+GATE_OVERHANG = 0.25
+POLY_DIFF = 0.075
+NPC_ENC_LICON = 0.1
+# two poly contacts on neighbouring gates: the pads must clear 0.21 um diagonally
+POLY_CONTACT_PITCH = 0.47
+
+# local interconnect and metals
+LI_ENC_LICON = 0.08
+MCON = 0.17
+MET1_ENC_MCON_LONG = 0.06
+VIA = 0.15
+PAD = 0.32
+WL_HALF = 0.085
+MET2_HALF = 0.13
+MET2_PITCH = 0.40

@@ -1,0 +1,34 @@
+from pathlib import Path
+
+from thoram.kit import NFET, PFET
+
+CELL = "thoram_bitcell"
+PORTS = ("BL", "BLB", "WL", "VDDC", "VSS")
+
+
+def _size(device):
+    return f"W={device.w:g} L={device.l:g}"
+
+
+def bitcell(sizes, source="design/thoram_bitcell.toml"):
+    """Schematic netlist of the cell; inner nets q and qb."""
+    pd, pg, pu = _size(sizes.pd), _size(sizes.pg), _size(sizes.pu)
+    lines = [
+        f"* {CELL} schematic, written by `thoram netlist` from {source}; do not edit",
+        f".subckt {CELL} {' '.join(PORTS)}",
+        f"XPG1 BL WL q VSS {NFET} {pg}",
+        f"XPD1 q qb VSS VSS {NFET} {pd}",
+        f"XPU1 q qb VDDC VDDC {PFET} {pu}",
+        f"XPG2 BLB WL qb VSS {NFET} {pg}",
+        f"XPD2 qb q VSS VSS {NFET} {pd}",
+        f"XPU2 qb q VDDC VDDC {PFET} {pu}",
+        ".ends",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write(sizes, path, source="design/thoram_bitcell.toml"):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(bitcell(sizes, source))
+    return path
