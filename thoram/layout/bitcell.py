@@ -2,8 +2,8 @@
 
 The n-well with both pull-ups sits in the middle, each half cell holds one pull-down and
 one pass gate in a vertical diffusion strip, and the right half is the left half turned
-by 180 degrees, so the cross-coupling is done in li1 without a crossing. A tap row at the
-top holds a p-tap over each strip and the n-tap over PU2.
+by 180 degrees, so the cross-coupling is done in li1 without a crossing. The p-tap is butted
+on the VSS end of the right strip and the n-tap sits in the well above PU1.
 """
 import math
 from dataclasses import dataclass
@@ -50,25 +50,27 @@ class Plan:
     strip_left: float      # outer edge of the left n-diffusion strip
     strip_right: float     # inner edge, at its widest
     strip_contact: float   # x of the contacts in the left strip
+    wordline_contact: float
     well_left: float
     pullup_left: float
     pullup_right: float
     pullup_contact: float
     poly_contact_q: float  # x of the poly contact of the Q gate (PU2, PD2)
     poly_contact_qb: float
-    wordline_contact: float
-    vss_track: float
     centre: float
+    vss_track: float
+    ntap_left: float
     diff_bottom: float
     contact_bottom: float
     gate_a: float          # PD1, PU1 and PG2
+    step: float            # width step of the n-diffusion strips
     middle: float          # storage node contacts, wordline metal
     gate_b: float          # PG1, PD2 and PU2
     contact_top: float
     diff_top: float
-    tap_bottom: float
-    tap_top: float
-    tap_contact: float
+    ptap_contact: float
+    ntap_bottom: float
+    strap_bottom: float
 
 
 def plan(sizes):
@@ -87,17 +89,26 @@ def plan(sizes):
     gate_pitch = math.ceil(round(gate_pitch / (2 * r.GRID), 6)) * 2 * r.GRID
     middle = gate_a + gate_pitch / 2
     gate_b = gate_a + gate_pitch
+    if pd.w >= pg.w:
+        step = gate_a + pd.l / 2 + r.GATE_OVERHANG
+    else:
+        step = gate_b - pg.l / 2 - r.GATE_OVERHANG
     contact_top = gate_b + gate_half + r.LICON_GATE + half
     diff_top = contact_top + half + r.DIFF_ENC_LICON
-    tap_bottom = diff_top + r.DIFF_SPACE
-    tap_top = tap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_Y
-    height = tap_top + r.NWELL_ENC_TAP
+    ptap_contact = contact_top + r.LICON + r.LICON_SPACE
+    ntap_bottom = middle + half + r.DIFF_ENC_LICON + r.DIFF_SPACE
+    ntap_top = ntap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_LONG
+    # VSS strap over the butted p-tap, clear of the pads on the top contacts
+    strap_bottom = contact_top + r.PAD / 2 + r.MET1_SPACE
+    height = max(ptap_contact + half + r.TAP_ENC_LICON + r.IMPLANT_ENC,
+                 strap_bottom + r.MCON + 2 * r.MET1_ENC_MCON,
+                 ntap_top + r.NWELL_ENC_TAP)
 
     # columns, left edge to centre
-    wordline_contact = r.NPC_ENC_LICON + half
-    strip_left = wordline_contact + half + r.POLY_LICON_DIFF
+    strip_left = r.POLY_SPACE / 2 + r.POLY_ENDCAP
     strip_right = strip_left + max(pd.w, pg.w)
     strip_contact = strip_left + min(pd.w, pg.w) / 2
+    wordline_contact = strip_left + pg.w + r.POLY_LICON_DIFF + half
     well_left = strip_right + r.NDIFF_NWELL
     pullup_left = well_left + r.NWELL_ENC_PDIFF
     pullup_right = pullup_left + pu.w
@@ -105,17 +116,21 @@ def plan(sizes):
     poly_contact_q = pullup_right + r.POLY_LICON_PDIFF + half
     poly_contact_qb = poly_contact_q + r.POLY_CONTACT_PITCH
     centre = (poly_contact_q + poly_contact_qb) / 2
-    vss_track = strip_contact + r.MET2_PITCH
+    # n-tap: inside the well, clear of the wordline poly contact, and its nsdm either merged
+    # with the strip's or 0.38 um from it
+    ntap_half = half + r.TAP_ENC_LICON
+    ntap_left = max(pullup_left, wordline_contact + half + r.POLY_LICON_DIFF,
+                    wordline_contact + r.PAD - r.PAD_TRIM + r.MET1_SPACE - ntap_half)
 
     values = dict(
         width=2 * centre, height=height, strip_left=strip_left, strip_right=strip_right,
-        strip_contact=strip_contact, well_left=well_left, pullup_left=pullup_left,
-        pullup_right=pullup_right, pullup_contact=pullup_contact,
-        poly_contact_q=poly_contact_q, poly_contact_qb=poly_contact_qb,
-        wordline_contact=wordline_contact, vss_track=vss_track, centre=centre,
-        diff_bottom=diff_bottom, contact_bottom=contact_bottom, gate_a=gate_a, middle=middle,
-        gate_b=gate_b, contact_top=contact_top, diff_top=diff_top, tap_bottom=tap_bottom,
-        tap_top=tap_top, tap_contact=(tap_bottom + tap_top) / 2)
+        strip_contact=strip_contact, wordline_contact=wordline_contact, well_left=well_left,
+        pullup_left=pullup_left, pullup_right=pullup_right, pullup_contact=pullup_contact,
+        poly_contact_q=poly_contact_q, poly_contact_qb=poly_contact_qb, centre=centre,
+        vss_track=strip_contact + r.MET2_PITCH, ntap_left=ntap_left,
+        diff_bottom=diff_bottom, contact_bottom=contact_bottom, gate_a=gate_a, step=step,
+        middle=middle, gate_b=gate_b, contact_top=contact_top, diff_top=diff_top,
+        ptap_contact=ptap_contact, ntap_bottom=ntap_bottom, strap_bottom=strap_bottom)
     return Plan(**{key: snap(value) for key, value in values.items()})
 
 
@@ -141,6 +156,25 @@ class _Shapes:
         self.texts.append((layer, name, snap(x), snap(y)))
 
 
+def _contact(shapes, x, y, vertical=False):
+    """licon with its li1 pad, 0.08 um longer on two opposite sides."""
+    half = r.LICON / 2
+    shapes.square("licon", x, y, r.LICON)
+    if vertical:
+        shapes.box("li", x - half, y - half - r.LI_ENC_LICON, x + half, y + half + r.LI_ENC_LICON)
+    else:
+        shapes.box("li", x - half - r.LI_ENC_LICON, y - half, x + half + r.LI_ENC_LICON, y + half)
+
+
+def _poly_contact(shapes, x, y):
+    half = r.LICON / 2
+    _contact(shapes, x, y, vertical=True)
+    shapes.box("poly", x - half - r.POLY_ENC_LICON_LONG, y - half - r.POLY_ENC_LICON,
+               x + half + r.POLY_ENC_LICON_LONG, y + half + r.POLY_ENC_LICON)
+    shapes.box("npc", x - half - r.NPC_ENC_LICON, y - half - r.NPC_ENC_LICON,
+               x + half + r.NPC_ENC_LICON, y + half + r.NPC_ENC_LICON)
+
+
 def _half_cell(sizes, p, shapes):
     """Devices and local wiring of the left half; the right half is this turned by 180 degrees."""
     pd, pg, pu = sizes.pd, sizes.pg, sizes.pu
@@ -148,42 +182,36 @@ def _half_cell(sizes, p, shapes):
 
     # n-diffusion strip: PD1 below the storage node, PG1 above; the step in width keeps
     # the full drain overhang of the wider device
-    if pd.w >= pg.w:
-        step = p.gate_a + pd.l / 2 + r.GATE_OVERHANG
-    else:
-        step = p.gate_b - pg.l / 2 - r.GATE_OVERHANG
-    shapes.box("diff", p.strip_left, p.diff_bottom, p.strip_left + pd.w, step)
-    shapes.box("diff", p.strip_left, step, p.strip_left + pg.w, p.diff_top)
+    shapes.box("diff", p.strip_left, p.diff_bottom, p.strip_left + pd.w, p.step)
+    shapes.box("diff", p.strip_left, p.step, p.strip_left + pg.w, p.diff_top)
     for y in (p.contact_bottom, p.middle, p.contact_top):
-        shapes.square("licon", p.strip_contact, y, r.LICON)
-        shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, y - half,
-                   p.strip_contact + half + r.LI_ENC_LICON, y + half)
+        _contact(shapes, p.strip_contact, y)
     shapes.box("nsdm", p.strip_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
                p.strip_right + r.IMPLANT_ENC, p.diff_top + r.IMPLANT_ENC)
 
     # PU1 with its source at the bottom
     pullup_top = p.middle + half + r.DIFF_ENC_LICON
     shapes.box("diff", p.pullup_left, p.diff_bottom, p.pullup_right, pullup_top)
-    for y in (p.contact_bottom, p.middle):
-        shapes.square("licon", p.pullup_contact, y, r.LICON)
-    shapes.box("li", p.pullup_contact - half - r.LI_ENC_LICON, p.contact_bottom - half,
-               p.pullup_contact + half + r.LI_ENC_LICON, p.contact_bottom + half)
+    _contact(shapes, p.pullup_contact, p.contact_bottom)
+    shapes.square("licon", p.pullup_contact, p.middle, r.LICON)
     shapes.box("psdm", p.pullup_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
                p.pullup_right + r.IMPLANT_ENC, pullup_top + r.IMPLANT_ENC)
 
     # gate QB: PD1 and PU1, contacted right of PU1
     shapes.box("poly", p.strip_left - r.POLY_ENDCAP, p.gate_a - pd.l / 2,
                p.strip_right + r.POLY_ENDCAP, p.gate_a + pd.l / 2)
-    shapes.box("poly", p.strip_right, p.gate_a - pu.l / 2,
+    shapes.box("poly", p.strip_right + r.POLY_ENDCAP, p.gate_a - pu.l / 2,
                p.poly_contact_qb, p.gate_a + pu.l / 2)
     _poly_contact(shapes, p.poly_contact_qb, p.gate_a)
 
-    # wordline poly of PG1, contacted at the cell edge
-    shapes.box("poly", p.wordline_contact, p.gate_b - pg.l / 2,
-               p.strip_left + pg.w + r.POLY_ENDCAP, p.gate_b + pg.l / 2)
-    _poly_contact(shapes, p.wordline_contact, p.gate_b)
-    shapes.box("npc", 0, p.gate_b - half - r.NPC_ENC_LICON,
-               p.wordline_contact + half + r.NPC_ENC_LICON, p.gate_b + half + r.NPC_ENC_LICON)
+    # wordline poly of PG1, contacted in the gap beside the bitline contact
+    pad_half = half + r.POLY_ENC_LICON_LONG
+    shapes.box("poly", p.strip_left - r.POLY_ENDCAP, p.gate_b - pg.l / 2,
+               p.wordline_contact, p.gate_b + pg.l / 2)
+    shapes.box("poly", p.wordline_contact - pad_half, p.gate_b - pg.l / 2,
+               p.wordline_contact + pad_half, p.contact_top)
+    _poly_contact(shapes, p.wordline_contact, p.contact_top)
+    shapes.square("mcon", p.wordline_contact, p.contact_top, r.MCON)
 
     # node Q: strip, PU1 drain and the gate of PU2 and PD2
     shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, p.middle - half,
@@ -191,13 +219,10 @@ def _half_cell(sizes, p, shapes):
     shapes.box("li", p.poly_contact_q - half, p.middle - half,
                p.poly_contact_q + half, p.gate_b + half + r.LI_ENC_LICON)
 
-
-def _poly_contact(shapes, x, y):
-    half = r.LICON / 2
-    shapes.square("licon", x, y, r.LICON)
-    shapes.box("poly", x - half - r.POLY_ENC_LICON_LONG, y - half - r.POLY_ENC_LICON,
-               x + half + r.POLY_ENC_LICON_LONG, y + half + r.POLY_ENC_LICON)
-    shapes.box("li", x - half, y - half - r.LI_ENC_LICON, x + half, y + half + r.LI_ENC_LICON)
+    # wordline stub from the met1 wordline up to the poly contact
+    shapes.box("met1", p.wordline_contact - r.PAD / 2 + r.PAD_TRIM, p.middle,
+               p.wordline_contact + r.PAD / 2 - r.PAD_TRIM,
+               p.contact_top + r.MCON / 2 + r.MET1_ENC_MCON_LONG)
 
 
 def _turned(shapes, p):
@@ -230,39 +255,40 @@ def shapes_of(sizes):
     right_strip = width - p.strip_contact
     right_pullup = width - p.pullup_contact
 
-    # cross-coupling poly contacts share one npc opening
-    shapes.box("npc", p.poly_contact_q - half - r.NPC_ENC_LICON, p.gate_a - half - r.NPC_ENC_LICON,
-               p.poly_contact_qb + half + r.NPC_ENC_LICON, p.gate_b + half + r.NPC_ENC_LICON)
     shapes.box("nwell", p.well_left, 0, width - p.well_left, height)
 
-    # tap row: p-taps over the strips, n-tap over PU2 but clear of the strip's nsdm
-    tap_half = half + r.TAP_ENC_LICON_X
-    strip_implant = width - p.strip_right - r.IMPLANT_ENC
-    ntap = min(right_pullup, strip_implant - r.IMPLANT_SPACE - r.IMPLANT_ENC - tap_half)
-    for x, kind in ((p.strip_contact, "p"), (right_strip, "p"), (ntap, "n")):
-        x0, x1 = x - tap_half, x + tap_half
-        shapes.box("tap", x0, p.tap_bottom, x1, p.tap_top)
-        shapes.box("psdm" if kind == "p" else "nsdm", x0 - r.IMPLANT_ENC, p.tap_bottom - r.IMPLANT_ENC,
-                   x1 + r.IMPLANT_ENC, p.tap_top + r.IMPLANT_ENC)
-        shapes.square("licon", x, p.tap_contact, r.LICON)
-    shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, p.tap_contact - half,
-               p.strip_contact + half + r.LI_ENC_LICON, p.tap_contact + half)
-    shapes.box("li", right_strip - half, p.contact_top - half, right_strip + half,
-               p.tap_contact + half + r.LI_ENC_LICON)
-    shapes.box("li", right_pullup - half, p.contact_top - half, right_pullup + half,
-               p.tap_contact + half)
-    shapes.box("li", ntap - half - r.LI_ENC_LICON, p.tap_contact - half, right_pullup + half,
-               p.tap_contact + half)
+    # the cross-coupling poly contacts share one npc opening
+    shapes.box("npc", p.poly_contact_q - half - r.NPC_ENC_LICON, p.gate_a - half - r.NPC_ENC_LICON,
+               p.poly_contact_qb + half + r.NPC_ENC_LICON, p.gate_b + half + r.NPC_ENC_LICON)
 
-    # wordline: met1 across the middle, stubs down to the poly contacts at the edges
+    # p-tap butted on the VSS end of the right strip; its psdm also covers the top of PU2,
+    # because two separate implant shapes would be closer than 0.38 um
+    ptap_left = width - p.strip_left - sizes.pd.w
+    ptap_bottom = max(p.diff_top, p.gate_b + sizes.pd.l / 2 + r.BUTTED_TAP_GATE)
+    ptap_top = p.ptap_contact + half + r.TAP_ENC_LICON
+    shapes.box("diff", ptap_left, p.diff_top, width - p.strip_left, ptap_bottom)
+    shapes.box("tap", ptap_left, ptap_bottom, width - p.strip_left, ptap_top)
+    shapes.square("licon", right_strip, p.ptap_contact, r.LICON)
+    shapes.box("li", right_strip - half, p.contact_top, right_strip + half, height - r.LI_MARGIN)
+    shapes.square("mcon", right_strip, height - r.LI_MARGIN - r.MCON / 2, r.MCON)
+    shapes.box("psdm", width - p.pullup_right - r.IMPLANT_ENC, ptap_bottom,
+               width - p.strip_left + r.IMPLANT_ENC, height)
+
+    # n-tap inside the well above PU1, tied to the VDDC pad in met1; its nsdm reaches over to
+    # the strip's so that the two never stand closer than 0.38 um
+    ntap_right = p.ntap_left + r.LICON + 2 * r.TAP_ENC_LICON
+    ntap_top = p.ntap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_LONG
+    ntap_x = (p.ntap_left + ntap_right) / 2
+    ntap_y = (p.ntap_bottom + ntap_top) / 2
+    shapes.box("tap", p.ntap_left, p.ntap_bottom, ntap_right, ntap_top)
+    shapes.box("nsdm", min(p.strip_right, p.ntap_left - r.IMPLANT_ENC), p.ntap_bottom - r.IMPLANT_ENC,
+               ntap_right + r.IMPLANT_ENC, ntap_top + r.IMPLANT_ENC)
+    _contact(shapes, ntap_x, ntap_y, vertical=True)
+    shapes.square("mcon", ntap_x, p.contact_top, r.MCON)
+    shapes.box("li", ntap_x - half, p.contact_top - half, ntap_x + half, ntap_y)
+
+    # wordline: met1 across the middle
     shapes.box("met1", 0, p.middle - r.WL_HALF, width, p.middle + r.WL_HALF)
-    shapes.square("mcon", p.wordline_contact, p.gate_b, r.MCON)
-    shapes.box("met1", 0, p.middle, p.wordline_contact + r.MCON / 2 + r.MET1_ENC_MCON_LONG,
-               p.gate_b + r.MCON / 2 + r.MET1_ENC_MCON_LONG)
-    shapes.square("mcon", width - p.wordline_contact, p.gate_a, r.MCON)
-    shapes.box("met1", width, p.middle,
-               width - p.wordline_contact - r.MCON / 2 - r.MET1_ENC_MCON_LONG,
-               p.gate_a - r.MCON / 2 - r.MET1_ENC_MCON_LONG)
 
     # bitlines
     _stack(shapes, p.strip_contact, p.contact_top)
@@ -270,27 +296,25 @@ def shapes_of(sizes):
     for x in (p.strip_contact, right_strip):
         shapes.box("met2", x - r.MET2_HALF, 0, x + r.MET2_HALF, height)
 
-    # cell supply: PU1 source at the bottom, PU2 source at the top, track in the centre
+    # cell supply: PU1 source at the bottom, PU2 source and the n-tap at the top
     _stack(shapes, p.pullup_contact, p.contact_bottom, via=False)
     _stack(shapes, right_pullup, p.contact_top, via=False)
     shapes.square("via", p.centre, p.contact_bottom, r.VIA)
     shapes.square("via", p.centre, p.contact_top, r.VIA)
     shapes.box("met1", p.pullup_contact - r.PAD / 2, p.contact_bottom - r.PAD / 2,
                p.centre + r.PAD / 2, p.contact_bottom + r.PAD / 2)
-    shapes.box("met1", p.centre - r.PAD / 2, p.contact_top - r.PAD / 2,
+    shapes.box("met1", ntap_x - r.PAD / 2, p.contact_top - r.PAD / 2,
                right_pullup + r.PAD / 2, p.contact_top + r.PAD / 2)
     shapes.box("met2", p.centre - r.MET2_HALF, 0, p.centre + r.MET2_HALF, height)
 
-    # ground: PD1 source through a met2 track to the strap over the tap row
+    # ground: PD1 source through a met2 track to the strap at the top edge
     _stack(shapes, p.strip_contact, p.contact_bottom, via=False)
     shapes.square("via", p.vss_track, p.contact_bottom, r.VIA)
     shapes.box("met1", p.strip_contact - r.PAD / 2, p.contact_bottom - r.PAD / 2,
                p.vss_track + r.PAD / 2, p.contact_bottom + r.PAD / 2)
     shapes.box("met2", p.vss_track - r.MET2_HALF, 0, p.vss_track + r.MET2_HALF, height)
-    shapes.square("via", p.vss_track, p.tap_contact, r.VIA)
-    for x in (p.strip_contact, right_strip):
-        shapes.square("mcon", x, p.tap_contact, r.MCON)
-    shapes.box("met1", 0, p.tap_contact - r.PAD / 2, width, p.tap_contact + r.PAD / 2)
+    shapes.square("via", p.vss_track, height - r.VIA / 2 - r.MET2_ENC_VIA_LONG, r.VIA)
+    shapes.box("met1", 0, p.strap_bottom, width, height)
 
     # ports on metal, storage nodes on li1
     labels = (
@@ -298,7 +322,7 @@ def shapes_of(sizes):
         ("met2", "BLB", right_strip, p.middle),
         ("met2", "VDDC", p.centre, p.middle),
         ("met1", "WL", p.centre, p.middle),
-        ("met1", "VSS", p.centre, p.tap_contact),
+        ("met1", "VSS", p.centre, (p.strap_bottom + height) / 2),
     )
     for layer, name, x, y in labels:
         shapes.text(layer, name, x, y)
@@ -315,11 +339,14 @@ def draw(sizes, gds_path):
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
     index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+    regions = {}
     for layer, boxes in shapes.boxes.items():
         region = db.Region()
         for box in boxes:
             region.insert(db.DBox(*box).to_itype(layout.dbu))
-        region.merge()
+        regions[layer] = region.merged()
+    regions["nsdm"] -= regions["psdm"]
+    for layer, region in regions.items():
         top.shapes(index[layer]).insert(region)
     for layer, name, x, y in shapes.texts:
         top.shapes(index[f"{layer}_label"]).insert(db.DText(name, x, y))
