@@ -100,8 +100,9 @@ def plan(sizes):
     ntap_top = ntap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_LONG
     # VSS strap over the butted p-tap, clear of the pads on the top contacts
     strap_bottom = contact_top + r.PAD / 2 + r.MET1_SPACE
-    height = max(ptap_contact + half + r.TAP_ENC_LICON + r.IMPLANT_ENC,
-                 strap_bottom + r.MCON + 2 * r.MET1_ENC_MCON,
+    # the cell above is mirrored, so every shape keeps half a spacing from the top edge
+    height = max(ptap_contact + half + r.TAP_ENC_LICON + r.DIFF_SPACE / 2,
+                 strap_bottom + r.MET1_ENC_MCON + r.MCON + r.MCON_SPACE / 2,
                  ntap_top + r.NWELL_ENC_TAP)
 
     # columns, left edge to centre
@@ -269,8 +270,9 @@ def shapes_of(sizes):
     shapes.box("diff", ptap_left, p.diff_top, width - p.strip_left, ptap_bottom)
     shapes.box("tap", ptap_left, ptap_bottom, width - p.strip_left, ptap_top)
     shapes.square("licon", right_strip, p.ptap_contact, r.LICON)
-    shapes.box("li", right_strip - half, p.contact_top, right_strip + half, height - r.LI_MARGIN)
-    shapes.square("mcon", right_strip, height - r.LI_MARGIN - r.MCON / 2, r.MCON)
+    strap_mcon = height - r.MCON_SPACE / 2 - r.MCON / 2
+    shapes.box("li", right_strip - half, p.contact_top, right_strip + half, strap_mcon + r.MCON / 2)
+    shapes.square("mcon", right_strip, strap_mcon, r.MCON)
     shapes.box("psdm", width - p.pullup_right - r.IMPLANT_ENC, ptap_bottom,
                width - p.strip_left + r.IMPLANT_ENC, height)
 

@@ -33,6 +33,7 @@ POLY_CONTACT_PITCH = 0.47
 # local interconnect and metals
 LI_ENC_LICON = 0.08
 MCON = 0.17
+MCON_SPACE = 0.19
 MET1_ENC_MCON = 0.03
 MET1_SPACE = 0.14
 MET1_ENC_MCON_LONG = 0.06
@@ -41,7 +42,6 @@ MET2_ENC_VIA_LONG = 0.085
 PAD = 0.32
 # a wordline stub only carries an mcon, so it is narrower than a via pad
 PAD_TRIM = 0.015
-LI_MARGIN = 0.03
 WL_HALF = 0.085
 MET2_HALF = 0.13
 MET2_PITCH = 0.40
