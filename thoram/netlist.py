@@ -27,6 +27,25 @@ def bitcell(sizes, source="design/thoram_bitcell.toml"):
     return "\n".join(lines) + "\n"
 
 
+def tile_ports(columns, rows):
+    ports = [f"{port}{column}" for column in range(columns) for port in ("BL", "BLB", "VDDC")]
+    return ports + [f"WL{row}" for row in range(rows)] + ["VSS"]
+
+
+def tile(columns, rows):
+    """Netlist of a tile of cells; thoram_bitcell itself comes from its own file."""
+    name = f"thoram_tile{columns}x{rows}"
+    lines = [
+        f"* {name} schematic, written by `thoram netlist`; do not edit",
+        f".subckt {name} {' '.join(tile_ports(columns, rows))}",
+    ]
+    for row in range(rows):
+        for column in range(columns):
+            lines.append(f"Xr{row}c{column} BL{column} BLB{column} WL{row} VDDC{column} VSS {CELL}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def write(sizes, path, source="design/thoram_bitcell.toml"):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -187,15 +187,15 @@ def _half_cell(sizes, p, shapes):
     shapes.box("diff", p.strip_left, p.step, p.strip_left + pg.w, p.diff_top)
     for y in (p.contact_bottom, p.middle, p.contact_top):
         _contact(shapes, p.strip_contact, y)
-    shapes.box("nsdm", p.strip_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
-               p.strip_right + r.IMPLANT_ENC, p.diff_top + r.IMPLANT_ENC)
+    # implants near an edge run up to it, where they merge with the mirrored neighbour's
+    shapes.box("nsdm", 0, 0, p.strip_right + r.IMPLANT_ENC, 2 * p.middle)
 
     # PU1 with its source at the bottom
     pullup_top = p.middle + half + r.DIFF_ENC_LICON
     shapes.box("diff", p.pullup_left, p.diff_bottom, p.pullup_right, pullup_top)
     _contact(shapes, p.pullup_contact, p.contact_bottom)
     shapes.square("licon", p.pullup_contact, p.middle, r.LICON)
-    shapes.box("psdm", p.pullup_left - r.IMPLANT_ENC, p.diff_bottom - r.IMPLANT_ENC,
+    shapes.box("psdm", p.pullup_left - r.IMPLANT_ENC, 0,
                p.pullup_right + r.IMPLANT_ENC, pullup_top + r.IMPLANT_ENC)
 
     # gate QB: PD1 and PU1, contacted right of PU1
@@ -213,6 +213,9 @@ def _half_cell(sizes, p, shapes):
                p.wordline_contact + pad_half, p.contact_top)
     _poly_contact(shapes, p.wordline_contact, p.contact_top)
     shapes.square("mcon", p.wordline_contact, p.contact_top, r.MCON)
+    npc_half = half + r.NPC_ENC_LICON
+    shapes.box("npc", p.wordline_contact - npc_half, p.contact_top,
+               p.wordline_contact + npc_half, 2 * p.middle)
 
     # node Q: strip, PU1 drain and the gate of PU2 and PD2
     shapes.box("li", p.strip_contact - half - r.LI_ENC_LICON, p.middle - half,
@@ -273,8 +276,7 @@ def shapes_of(sizes):
     strap_mcon = height - r.MCON_SPACE / 2 - r.MCON / 2
     shapes.box("li", right_strip - half, p.contact_top, right_strip + half, strap_mcon + r.MCON / 2)
     shapes.square("mcon", right_strip, strap_mcon, r.MCON)
-    shapes.box("psdm", width - p.pullup_right - r.IMPLANT_ENC, ptap_bottom,
-               width - p.strip_left + r.IMPLANT_ENC, height)
+    shapes.box("psdm", width - p.pullup_right - r.IMPLANT_ENC, ptap_bottom, width, height)
 
     # n-tap inside the well above PU1, tied to the VDDC pad in met1; its nsdm reaches over to
     # the strip's so that the two never stand closer than 0.38 um
@@ -284,7 +286,7 @@ def shapes_of(sizes):
     ntap_y = (p.ntap_bottom + ntap_top) / 2
     shapes.box("tap", p.ntap_left, p.ntap_bottom, ntap_right, ntap_top)
     shapes.box("nsdm", min(p.strip_right, p.ntap_left - r.IMPLANT_ENC), p.ntap_bottom - r.IMPLANT_ENC,
-               ntap_right + r.IMPLANT_ENC, ntap_top + r.IMPLANT_ENC)
+               ntap_right + r.IMPLANT_ENC, height)
     _contact(shapes, ntap_x, ntap_y, vertical=True)
     shapes.square("mcon", ntap_x, p.contact_top, r.MCON)
     shapes.box("li", ntap_x - half, p.contact_top - half, ntap_x + half, ntap_y)
@@ -335,10 +337,8 @@ def shapes_of(sizes):
     return p, shapes
 
 
-def draw(sizes, gds_path):
-    p, shapes = shapes_of(sizes)
-    layout = db.Layout()
-    layout.dbu = 0.001
+def build(layout, shapes):
+    """Make the cell in layout from its shapes; nsdm gives way to psdm where they meet."""
     top = layout.create_cell(CELL)
     index = {name: layout.layer(*number) for name, number in LAYERS.items()}
     regions = {}
@@ -353,15 +353,22 @@ def draw(sizes, gds_path):
     for layer, name, x, y in shapes.texts:
         top.shapes(index[f"{layer}_label"]).insert(db.DText(name, x, y))
         if layer in ("met1", "met2"):
-            pin = _pin_shape(shapes, layer, x, y)
-            top.shapes(index[f"{layer}_pin"]).insert(db.DBox(*pin))
+            top.shapes(index[f"{layer}_pin"]).insert(db.DBox(*pin_shape(shapes, layer, x, y)))
+    return top
+
+
+def draw(sizes, gds_path):
+    _, shapes = shapes_of(sizes)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    build(layout, shapes)
     gds_path = Path(gds_path)
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds_path))
     return gds_path
 
 
-def _pin_shape(shapes, layer, x, y):
+def pin_shape(shapes, layer, x, y):
     """The drawn box under a port label, so the pin covers exactly its own metal."""
     for box in shapes.boxes[layer]:
         if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
