@@ -1,0 +1,82 @@
+# thoram bit cell: views, tests and sign-off
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+VENV := .venv
+STAMP := $(VENV)/.thoram-installed
+
+# Fault builds of sign-off run `make views` in a copy of the project that has no
+# venv of its own. There we fall back to python3, which PATH below resolves to the
+# original tree's venv, and `-m` still loads the copy's own thoram sources.
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIG := signoff/bitcell.toml
+PENDING := signoff/pending
+
+.PHONY: setup netlist gds views check-views pytest signoff pending test cell clean FORCE
+
+# environment
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml $(if $(wildcard $(VENV)/bin/python),,FORCE)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+FORCE:
+
+# views
+netlist:
+	$(PYTHON) -m thoram.cli netlist
+
+gds:
+	$(PYTHON) -m thoram.cli draw
+
+views: netlist gds
+
+check-views:
+	$(PYTHON) -m thoram.cli netlist --check
+
+# checks
+pytest:
+	$(PYTHON) -m pytest
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items ($(PENDING)):"
+	@if [ ! -f $(PENDING) ]; then echo "$(PENDING) is missing" >&2; exit 1; fi
+	@cat $(PENDING)
+
+# Each step is a separate make so that it sees the venv that setup has just made.
+# Later steps still run after a failed check, and pending is printed before the
+# status is returned. Sign-off is skipped when the views fail to build, because
+# it would otherwise judge a GDS left over from an earlier build.
+test:
+	@failed=""; \
+	if $(MAKE) --no-print-directory setup; then \
+		for step in views check-views pytest signoff; do \
+			if [ $$step = signoff ] && [[ "$$failed" == *" views"* ]]; then \
+				echo "signoff skipped, the views did not build" >&2; \
+				failed="$$failed signoff"; \
+			else \
+				$(MAKE) --no-print-directory $$step || failed="$$failed $$step"; \
+			fi; \
+		done; \
+	else \
+		failed=" setup"; \
+	fi; \
+	$(MAKE) --no-print-directory pending || failed="$$failed pending"; \
+	if [ -n "$$failed" ]; then echo "make test failed in:$$failed" >&2; exit 1; fi
+
+cell:
+	@echo "Sizing is not built yet, so the cell is made from the committed sizes in design/thoram_bitcell.toml."
+	@$(MAKE) --no-print-directory setup
+	@$(MAKE) --no-print-directory views
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build $(VENV) thoram.egg-info

@@ -1,0 +1,69 @@
+# thoram
+
+thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V core devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under the ordinary logic rules, together with the Python tool that sizes, draws and signs it off. The cell has a column supply VDDC, so every column can run at its own level. The tool will also repeat the per-column supply study of "Adaptive SRAM Memory for Low Power and High Yield" (Sections III and IV) on a SKY130 population of the cell, with the columns placed at 1.656, 1.728, 1.800 or 1.944 V while the wordline and precharge stay at 1.8 V.
+
+| port | direction | use |
+|---|---|---|
+| BL | inout | true bitline, vertical, shared by the column |
+| BLB | inout | complement bitline, vertical |
+| WL | input | wordline, horizontal, shared by the row |
+| VDDC | supply | column cell supply for the pull-ups and the n-well |
+| VSS | ground | pull-down sources and the p-substrate taps |
+
+The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid, W at least 0.42 um). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
+
+## Getting started
+
+On a fresh clone, two commands cover the normal work:
+
+```sh
+make cell    # the main job
+make test    # what CI runs
+```
+
+`make cell` installs the tool in `.venv`, builds the views (the schematic netlist and the GDS under `build/gds`) and signs off the cell. The sizer is not built yet, so for now the cell is made from the committed sizes.
+
+`make test` installs the tool, builds the views, checks that the committed netlist matches the sizes file, runs pytest and signs off. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
+
+The smaller targets can also be run on their own:
+
+| target | does |
+|---|---|
+| `setup` | makes `.venv` and installs the tool with its test extras, again only when `pyproject.toml` changes |
+| `netlist`, `gds`, `views` | writes `netlist/thoram_bitcell.spice`, draws `build/gds/thoram_bitcell.gds`, or both |
+| `check-views` | compares the committed netlist with one freshly made from the sizes, and shows a diff when they differ |
+| `pytest` | runs the unit tests in `tests/` |
+| `signoff` | runs `signoff run signoff/bitcell.toml` |
+| `pending` | prints `signoff/pending` |
+| `clean` | removes `build/` and `.venv` |
+
+The tool itself is `thoram` (or `python3 -m thoram.cli`), for example `thoram netlist --sizes my_sizes.toml --out build/my_cell.spice`. A bad sizes file stops it with a message starting `thoram:` and exit code 2.
+
+## Tools
+
+The flow needs Python 3.11 or later with venv, and these tools on PATH:
+
+| tool | used for |
+|---|---|
+| ngspice | the testbenches |
+| Magic | DRC with the full rules, extraction and the LEF |
+| netgen | LVS |
+| KLayout | the layout generator (through its Python module) and the kit's DRC deck |
+| `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml` |
+
+These are not Debian packages here, so `.ci/run` stops with a message when one is missing.
+
+A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` means the cell is signed off. `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, so the run exits 0 but the cell is not signed off. A row of that list must be removed as soon as its item passes.
+
+## Repository layout
+
+| path | contains |
+|---|---|
+| `thoram/` | the Python package (sizes, kit, netlist, layout, measurements, command line) |
+| `design/` | the committed sizes |
+| `netlist/` | the committed schematic netlist |
+| `benches/` | ngspice testbenches and their post scripts |
+| `signoff/` | `bitcell.toml`, the locked limits copy `bitcell.limits.toml` (never edited here) and `pending` |
+| `tests/` | pytest suites, with `cases/` holding the inputs we wrote |
+| `.ci/run` | the CI script |
+| `build/` | everything generated (GDS, sign-off reports), never committed |
