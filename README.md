@@ -10,6 +10,8 @@ thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V 
 | VDDC | supply | column cell supply for the pull-ups and the n-well |
 | VSS | ground | pull-down sources and the p-substrate taps |
 
+The cell is drawn as a thin cell of 4.56 um by 1.835 um (8.37 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours.
+
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid, W at least 0.42 um). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 
 ## Getting started
@@ -30,14 +32,14 @@ The smaller targets can also be run on their own:
 | target | does |
 |---|---|
 | `setup` | makes `.venv` and installs the tool with its test extras, again only when `pyproject.toml` changes |
-| `netlist`, `gds`, `views` | writes `netlist/thoram_bitcell.spice`, draws `build/gds/thoram_bitcell.gds`, or both |
-| `check-views` | compares the committed netlist with one freshly made from the sizes, and shows a diff when they differ |
+| `netlist`, `gds`, `views` | writes the netlists of the cell and the tile under `netlist/`, draws both under `build/gds/`, or both |
+| `check-views` | compares the committed netlists with ones freshly made from the sizes, and shows a diff when they differ |
 | `pytest` | runs the unit tests in `tests/` |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `pending` | prints `signoff/pending` |
 | `clean` | removes `build/` and `.venv` |
 
-The tool itself is `thoram` (or `python3 -m thoram.cli`), for example `thoram netlist --sizes my_sizes.toml --out build/my_cell.spice`. A bad sizes file stops it with a message starting `thoram:` and exit code 2.
+The tool itself is `thoram` (or `python3 -m thoram.cli`), for example `thoram netlist --sizes my_sizes.toml --dir build/my_cell`. A bad sizes file stops it with a message starting `thoram:` and exit code 2.
 
 ## Tools
 
@@ -61,9 +63,10 @@ A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` mean
 |---|---|
 | `thoram/` | the Python package (sizes, kit, netlist, layout, measurements, command line) |
 | `design/` | the committed sizes |
-| `netlist/` | the committed schematic netlist |
+| `netlist/` | the committed schematic netlists of the cell and the tile |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | `bitcell.toml`, the locked limits copy `bitcell.limits.toml` (never edited here) and `pending` |
-| `tests/` | pytest suites, with `cases/` holding the inputs we wrote |
+| `docs/` | the review table (`review.md`) |
+| `tests/` | pytest suites, with `cases/` holding the inputs we wrote and `faults/` the planted faults |
 | `.ci/run` | the CI script |
 | `build/` | everything generated (GDS, sign-off reports), never committed |
