@@ -29,6 +29,7 @@ def _netlists(args):
     return {
         folder / f"{netlist.CELL}.spice": netlist.bitcell(cell_sizes, _source_name(args.sizes)),
         folder / f"{tile.name()}.spice": netlist.tile(tile.COLUMNS, tile.ROWS),
+        folder / f"{tile.COLUMN}.spice": netlist.tile(1, tile.COLUMN_ROWS, tile.COLUMN),
     }
 
 
@@ -67,7 +68,9 @@ def _draw(args):
     cell_sizes = sizes.load(args.sizes)
     folder = Path(args.dir)
     for written in (bitcell.draw(cell_sizes, folder / f"{bitcell.CELL}.gds"),
-                    tile.draw(cell_sizes, folder / f"{tile.name()}.gds")):
+                    tile.draw(cell_sizes, folder / f"{tile.name()}.gds"),
+                    tile.draw(cell_sizes, folder / f"{tile.COLUMN}.gds", 1, tile.COLUMN_ROWS,
+                              tile.COLUMN)):
         print(f"wrote {written}")
     return 0
 

@@ -175,3 +175,88 @@ def lobes_from_files(forced_q_path, forced_qb_path):
 
 def snm_from_files(forced_q_path, forced_qb_path):
     return min(lobes_from_files(forced_q_path, forced_qb_path))
+
+
+Sides = namedtuple("Sides", "bl blb")
+
+
+def trip(bitline, stored, other, supply, name="write sweep"):
+    """Bitline voltage at which the stored 1 flips, in volts; 0 if it never flips.
+
+    The sweep runs from the supply down to 0. The stored node must lead the other by half
+    the cell supply at the first point, or the run did not start from the state it writes.
+    The trip is the first point where the stored node falls through the other one, found by
+    linear interpolation between the two sweep points around it.
+    """
+    bitline, stored = _check_sweep_down(name, bitline, stored)
+    other = np.asarray(other, dtype=float)
+    if other.shape != stored.shape or not np.all(np.isfinite(other)):
+        raise ThoramError(f"{name}: the free node's curve is missing points or not finite")
+    if not (np.isfinite(supply) and supply > 0):
+        raise ThoramError(f"{name}: cell supply {supply!r} is not a positive voltage")
+
+    lead = stored - other
+    if lead[0] < supply / 2:
+        raise ThoramError(f"{name}: the stored node leads by {lead[0]:.3f} V at the first point "
+                          f"(bitline {bitline[0]:.3f} V), less than half the supply "
+                          f"{supply:.3f} V, so the cell did not start in the state to be written")
+    falls = np.nonzero((lead[:-1] > 0) & (lead[1:] <= 0))[0]
+    if not len(falls):
+        return 0.0
+    step = falls[0]
+    fraction = lead[step] / (lead[step] - lead[step + 1])
+    return float(bitline[step] + fraction * (bitline[step + 1] - bitline[step]))
+
+
+def _check_sweep_down(name, bitline, stored):
+    bitline = np.asarray(bitline, dtype=float)
+    stored = np.asarray(stored, dtype=float)
+    if bitline.ndim != 1 or bitline.shape != stored.shape:
+        raise ThoramError(f"{name}: sweep and response differ in shape")
+    if len(bitline) < MIN_POINTS:
+        raise ThoramError(f"{name}: {len(bitline)} points, at least {MIN_POINTS} needed")
+    if not (np.all(np.isfinite(bitline)) and np.all(np.isfinite(stored))):
+        raise ThoramError(f"{name}: NaN or infinite value in the curve")
+    if not np.all(np.diff(bitline) < 0):
+        raise ThoramError(f"{name}: the bitline sweep does not fall at every point")
+    if bitline[-1] > 0.05 * bitline[0]:
+        raise ThoramError(f"{name}: the sweep stops at {bitline[-1]:.3f} V, short of 0 V")
+    return bitline, stored
+
+
+def trips_from_file(path):
+    """Trip of each side from the write bench's wrdata file."""
+    table = read_wrdata(path)
+    if table.shape[1] != 10:
+        raise ThoramError(f"{path}: {table.shape[1] // 2} vectors, the write bench writes 5")
+    bitline = table[:, 0]
+    supply = float(np.median(table[:, 9]))
+    return Sides(bl=trip(bitline, table[:, 1], table[:, 3], supply, f"{path} (BL side)"),
+                 blb=trip(bitline, table[:, 5], table[:, 7], supply, f"{path} (BLB side)"))
+
+
+def trip_from_file(path):
+    return min(trips_from_file(path))
+
+
+def leakage_from_file(path):
+    """Larger hold current of the two stored values, in amperes.
+
+    The file holds, at one operating point, Q - QB and the current of the cell that stores 1,
+    the same for the cell that stores 0, and the cell supply. A cell that is not in the state
+    its row names is an error, because its current would belong to the other state.
+    """
+    table = read_wrdata(path)
+    if table.shape != (1, 10):
+        raise ThoramError(f"{path}: expected one operating point of 5 vectors, "
+                          f"found {table.shape[0]} rows of {table.shape[1] // 2}")
+    lead_one, current_one, lead_zero, current_zero, supply = table[0, 1::2]
+    if not supply > 0:
+        raise ThoramError(f"{path}: cell supply {supply} V is not positive")
+    if lead_one < supply / 2 or -lead_zero < supply / 2:
+        raise ThoramError(f"{path}: the cells do not hold 1 and 0 (Q - QB is {lead_one:.3f} V "
+                          f"and {lead_zero:.3f} V at a supply of {supply:.3f} V)")
+    if current_one < 0 or current_zero < 0:
+        raise ThoramError(f"{path}: a cell returns current to its supplies "
+                          f"({current_one:.3e} A, {current_zero:.3e} A)")
+    return float(max(current_one, current_zero))

@@ -28,20 +28,25 @@ def bitcell(sizes, source="design/thoram_bitcell.toml"):
 
 
 def tile_ports(columns, rows):
-    ports = [f"{port}{column}" for column in range(columns) for port in ("BL", "BLB", "VDDC")]
+    """Bitlines and supply of each column (no index for a single column), then the wordlines."""
+    def column_name(port, column):
+        return port if columns == 1 else f"{port}{column}"
+    ports = [column_name(port, column) for column in range(columns) for port in ("BL", "BLB", "VDDC")]
     return ports + [f"WL{row}" for row in range(rows)] + ["VSS"]
 
 
-def tile(columns, rows):
+def tile(columns, rows, name=None):
     """Netlist of a tile of cells; thoram_bitcell itself comes from its own file."""
-    name = f"thoram_tile{columns}x{rows}"
+    name = name or f"thoram_tile{columns}x{rows}"
+    ports = tile_ports(columns, rows)
     lines = [
         f"* {name} schematic, written by `thoram netlist`; do not edit",
-        f".subckt {name} {' '.join(tile_ports(columns, rows))}",
+        f".subckt {name} {' '.join(ports)}",
     ]
     for row in range(rows):
         for column in range(columns):
-            lines.append(f"Xr{row}c{column} BL{column} BLB{column} WL{row} VDDC{column} VSS {CELL}")
+            bl, blb, vddc = ports[3 * column:3 * column + 3]
+            lines.append(f"Xr{row}c{column} {bl} {blb} WL{row} {vddc} VSS {CELL}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

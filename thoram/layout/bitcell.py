@@ -69,6 +69,7 @@ class Plan:
     contact_top: float
     diff_top: float
     ptap_contact: float
+    left_tap_contact: float
     ntap_bottom: float
     strap_bottom: float
 
@@ -101,7 +102,11 @@ def plan(sizes):
     # VSS strap over the butted p-tap, clear of the pads on the top contacts
     strap_bottom = contact_top + r.PAD / 2 + r.MET1_SPACE
     # the cell above is mirrored, so every shape keeps half a spacing from the top edge
+    # second p-tap over the bitline end of the left strip: the n-well runs the whole height
+    # of a column, so the left strip can't reach the right p-tap around it (LU.2)
+    left_tap_contact = diff_top + r.DIFF_SPACE + r.TAP_ENC_LICON + half
     height = max(ptap_contact + half + r.TAP_ENC_LICON + r.DIFF_SPACE / 2,
+                 left_tap_contact + half + r.TAP_ENC_LICON + r.DIFF_SPACE / 2,
                  strap_bottom + r.MET1_ENC_MCON + r.MCON + r.MCON_SPACE / 2,
                  ntap_top + r.NWELL_ENC_TAP)
 
@@ -131,7 +136,8 @@ def plan(sizes):
         vss_track=strip_contact + r.MET2_PITCH, ntap_left=ntap_left,
         diff_bottom=diff_bottom, contact_bottom=contact_bottom, gate_a=gate_a, step=step,
         middle=middle, gate_b=gate_b, contact_top=contact_top, diff_top=diff_top,
-        ptap_contact=ptap_contact, ntap_bottom=ntap_bottom, strap_bottom=strap_bottom)
+        ptap_contact=ptap_contact, left_tap_contact=left_tap_contact, ntap_bottom=ntap_bottom,
+        strap_bottom=strap_bottom)
     return Plan(**{key: snap(value) for key, value in values.items()})
 
 
@@ -277,6 +283,15 @@ def shapes_of(sizes):
     shapes.box("li", right_strip - half, p.contact_top, right_strip + half, strap_mcon + r.MCON / 2)
     shapes.square("mcon", right_strip, strap_mcon, r.MCON)
     shapes.box("psdm", width - p.pullup_right - r.IMPLANT_ENC, ptap_bottom, width, height)
+
+    # p-tap above the bitline end of the left strip, tied to the strap
+    tap_half = half + r.TAP_ENC_LICON_LONG
+    shapes.box("tap", p.strip_contact - tap_half, p.left_tap_contact - half - r.TAP_ENC_LICON,
+               p.strip_contact + tap_half, p.left_tap_contact + half + r.TAP_ENC_LICON)
+    shapes.box("psdm", 0, p.left_tap_contact - half - r.TAP_ENC_LICON - r.IMPLANT_ENC,
+               p.strip_contact + tap_half + r.IMPLANT_ENC, height)
+    _contact(shapes, p.strip_contact, p.left_tap_contact)
+    shapes.square("mcon", p.strip_contact, p.left_tap_contact, r.MCON)
 
     # n-tap inside the well above PU1, tied to the VDDC pad in met1; its nsdm reaches over to
     # the strip's so that the two never stand closer than 0.38 um

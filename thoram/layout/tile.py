@@ -7,6 +7,8 @@ from thoram.layout import bitcell
 
 COLUMNS = 3
 ROWS = 3
+COLUMN_ROWS = 16
+COLUMN = "thoram_column16"
 
 
 def name(columns=COLUMNS, rows=ROWS):
@@ -27,12 +29,12 @@ def placement(column, row, width, height):
     return db.DCplxTrans(1, 0, False, x, y)
 
 
-def draw(sizes, gds_path, columns=COLUMNS, rows=ROWS):
+def draw(sizes, gds_path, columns=COLUMNS, rows=ROWS, cell_name=None):
     plan, shapes = bitcell.shapes_of(sizes)
     layout = db.Layout()
     layout.dbu = 0.001
     cell = bitcell.build(layout, shapes)
-    top = layout.create_cell(name(columns, rows))
+    top = layout.create_cell(cell_name or name(columns, rows))
     width, height = plan.width, plan.height
     for column in range(columns):
         for row in range(rows):
@@ -44,7 +46,8 @@ def draw(sizes, gds_path, columns=COLUMNS, rows=ROWS):
         middle = placement(column, rows // 2, width, height)
         for port in ("BL", "BLB", "VDDC"):
             layer, x, y = labels[port]
-            _label(layout, top, shapes, layer, f"{port}{column}", middle, x, y)
+            text = port if columns == 1 else f"{port}{column}"
+            _label(layout, top, shapes, layer, text, middle, x, y)
     for row in range(rows):
         first = placement(0, row, width, height)
         layer, x, y = labels["WL"]
