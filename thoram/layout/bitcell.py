@@ -65,6 +65,7 @@ class Plan:
     gate_a: float          # PD1, PU1 and PG2
     step: float            # width step of the n-diffusion strips
     middle: float          # storage node contacts, wordline metal
+    pullup_drain: float    # drain contact of PU1, above middle when PU is long
     gate_b: float          # PG1, PD2 and PU2
     contact_top: float
     diff_top: float
@@ -76,7 +77,9 @@ class Plan:
 
 def plan(sizes):
     pd, pg, pu = sizes.pd, sizes.pg, sizes.pu
-    gate_half = max(pd.l, pg.l, pu.l) / 2
+    # the rows follow the n-channel gates; a longer pull-up grows upwards from the lower
+    # edge of PD's gate and moves its drain contact up, so it costs no height of its own
+    gate_half = max(pd.l, pg.l) / 2
     half = r.LICON / 2
 
     # rows, bottom to top
@@ -87,6 +90,8 @@ def plan(sizes):
     if pd.w != pg.w:
         # the wider device's drain overhang plus poly-to-diffusion space up to the other gate
         gate_pitch = max(gate_pitch, (pd.l + pg.l) / 2 + r.GATE_OVERHANG + r.POLY_DIFF)
+    # the cross-coupling poly pad on one row must clear the other pull-up's gate
+    gate_pitch = max(gate_pitch, half + r.POLY_ENC_LICON + r.POLY_SPACE + pu.l - pd.l / 2)
     gate_pitch = math.ceil(round(gate_pitch / (2 * r.GRID), 6)) * 2 * r.GRID
     middle = gate_a + gate_pitch / 2
     gate_b = gate_a + gate_pitch
@@ -97,7 +102,8 @@ def plan(sizes):
     contact_top = gate_b + gate_half + r.LICON_GATE + half
     diff_top = contact_top + half + r.DIFF_ENC_LICON
     ptap_contact = contact_top + r.LICON + r.LICON_SPACE
-    ntap_bottom = middle + half + r.DIFF_ENC_LICON + r.DIFF_SPACE
+    pullup_drain = max(middle, gate_a - pd.l / 2 + pu.l + r.LICON_GATE + half)
+    ntap_bottom = pullup_drain + half + r.DIFF_ENC_LICON + r.DIFF_SPACE
     ntap_top = ntap_bottom + r.LICON + 2 * r.TAP_ENC_LICON_LONG
     # VSS strap over the butted p-tap, clear of the pads on the top contacts
     strap_bottom = contact_top + r.PAD / 2 + r.MET1_SPACE
@@ -135,7 +141,7 @@ def plan(sizes):
         poly_contact_q=poly_contact_q, poly_contact_qb=poly_contact_qb, centre=centre,
         vss_track=strip_contact + r.MET2_PITCH, ntap_left=ntap_left,
         diff_bottom=diff_bottom, contact_bottom=contact_bottom, gate_a=gate_a, step=step,
-        middle=middle, gate_b=gate_b, contact_top=contact_top, diff_top=diff_top,
+        middle=middle, pullup_drain=pullup_drain, gate_b=gate_b, contact_top=contact_top, diff_top=diff_top,
         ptap_contact=ptap_contact, left_tap_contact=left_tap_contact, ntap_bottom=ntap_bottom,
         strap_bottom=strap_bottom)
     return Plan(**{key: snap(value) for key, value in values.items()})
@@ -197,18 +203,25 @@ def _half_cell(sizes, p, shapes):
     shapes.box("nsdm", 0, 0, p.strip_right + r.IMPLANT_ENC, 2 * p.middle)
 
     # PU1 with its source at the bottom
-    pullup_top = p.middle + half + r.DIFF_ENC_LICON
+    pullup_top = p.pullup_drain + half + r.DIFF_ENC_LICON
     shapes.box("diff", p.pullup_left, p.diff_bottom, p.pullup_right, pullup_top)
     _contact(shapes, p.pullup_contact, p.contact_bottom)
-    shapes.square("licon", p.pullup_contact, p.middle, r.LICON)
+    shapes.square("licon", p.pullup_contact, p.pullup_drain, r.LICON)
+    shapes.box("li", p.pullup_contact - half - r.LI_ENC_LICON, p.middle - half,
+               p.pullup_contact + half + r.LI_ENC_LICON, p.pullup_drain + half)
     shapes.box("psdm", p.pullup_left - r.IMPLANT_ENC, 0,
                p.pullup_right + r.IMPLANT_ENC, pullup_top + r.IMPLANT_ENC)
 
     # gate QB: PD1 and PU1, contacted right of PU1
+    pullup_gate = p.gate_a - pd.l / 2
     shapes.box("poly", p.strip_left - r.POLY_ENDCAP, p.gate_a - pd.l / 2,
                p.strip_right + r.POLY_ENDCAP, p.gate_a + pd.l / 2)
-    shapes.box("poly", p.strip_right + r.POLY_ENDCAP, p.gate_a - pu.l / 2,
-               p.poly_contact_qb, p.gate_a + pu.l / 2)
+    shapes.box("poly", p.strip_right + r.POLY_ENDCAP, p.gate_a - pd.l / 2,
+               p.pullup_left - r.POLY_ENDCAP, p.gate_a + pd.l / 2)
+    shapes.box("poly", p.pullup_left - r.POLY_ENDCAP, pullup_gate,
+               p.pullup_right + r.POLY_ENDCAP, pullup_gate + pu.l)
+    shapes.box("poly", p.pullup_right + r.POLY_ENDCAP, p.gate_a - pd.l / 2,
+               p.poly_contact_qb, p.gate_a + pd.l / 2)
     _poly_contact(shapes, p.poly_contact_qb, p.gate_a)
 
     # wordline poly of PG1, contacted in the gap beside the bitline contact
