@@ -3,12 +3,13 @@ import difflib
 import sys
 from pathlib import Path
 
-from thoram import ThoramError, netlist, sizes
+from thoram import ThoramError, bounds, check, fit, netlist, sizes
 from thoram.layout import bitcell, tile
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
 DEFAULT_NETLISTS = "netlist"
 DEFAULT_GDS = "build/gds"
+DEFAULT_FITS = "design/device_fits.toml"
 DIFF_LINES = 40
 
 
@@ -75,6 +76,55 @@ def _draw(args):
     return 0
 
 
+def _fit(args):
+    cell_sizes = sizes.load(args.sizes)
+    fits = fit.measure(cell_sizes)
+    print(f"{'corner':<7}{'role':<5}{'W/L um':<12}{'Vt V':>7}{'alpha':>7}{'Ksat uA/V^a':>13}"
+          f"{'Klin uA/V2':>12}{'sat err':>9}{'lin err':>9}")
+    for corner in fits.devices:
+        for role in sizes.DEVICES:
+            device = fits[corner, role]
+            print(f"{corner:<7}{role:<5}{f'{device.w:g}/{device.l:g}':<12}{device.vt:>7.3f}"
+                  f"{device.alpha:>7.3f}{device.ksat * 1e6:>13.2f}{device.klin * 1e6:>12.2f}"
+                  f"{device.error_sat:>9.1%}{device.error_lin:>9.1%}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(fit.dumps(fits, _source_name(args.sizes)))
+    print(f"wrote {out} (tolerances {fits.tolerance_sat:.0%} saturation, "
+          f"{fits.tolerance_lin:.0%} linear)")
+    return 0
+
+
+def _bounds(args):
+    fits = fit.load(args.fits)
+    cell_sizes = sizes.load(args.sizes)
+    rows = bounds.table(fits, cell_sizes)
+    print(f"{'corner':<7}{'VDDC V':>7}{'Vt n V':>8}{'|Vt p| V':>10}{'Vm V':>7}"
+          f"{'least CR':>10}{'greatest PR':>13}")
+    for row in rows:
+        print(f"{row.corner:<7}{row.vddc:>7.3f}{row.vt_n:>8.3f}{row.vt_p:>10.3f}"
+              f"{row.switching_point:>7.3f}{row.cell_ratio_min:>10.3f}{row.pullup_ratio_max:>13.3f}")
+
+    worst = bounds.worst(rows)
+    read, write = worst.cell_ratio_at, worst.pullup_ratio_at
+    print(f"worst least CR {worst.cell_ratio_min:.3f} at {read.corner}, VDDC {read.vddc:g} V")
+    print(f"worst greatest PR {worst.pullup_ratio_max:.3f} at {write.corner}, VDDC {write.vddc:g} V")
+
+    ratio, pullup = cell_sizes.cell_ratio, cell_sizes.pullup_ratio
+    read_verdict = "meets" if ratio >= worst.cell_ratio_min else "is below"
+    write_verdict = "meets" if pullup <= worst.pullup_ratio_max else "is above"
+    print(f"{args.sizes}: CR {ratio:.3f} {read_verdict} the least CR {worst.cell_ratio_min:.3f}, "
+          f"PR {pullup:.3f} {write_verdict} the greatest PR {worst.pullup_ratio_max:.3f}")
+
+    # Vm uses the W/L of the sizes file, while Ksat and Klin are per square at the fitted size
+    for role in sizes.DEVICES:
+        device, fitted = getattr(cell_sizes, role), fits["tt", role]
+        if (device.w, device.l) != (fitted.w, fitted.l):
+            print(f"note: {role} is {device.w:g}/{device.l:g} um in {args.sizes} but was fitted "
+                  f"at {fitted.w:g}/{fitted.l:g} um")
+    return 0
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="thoram",
                                      description="Views of the thoram 6T SRAM bit cell on SKY130.")
@@ -92,6 +142,20 @@ def _parser():
     command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
     command.add_argument("--dir", default=DEFAULT_GDS, help=f"folder of the GDS files (default {DEFAULT_GDS})")
     command.set_defaults(run=_draw)
+
+    command = commands.add_parser("fit", help="sweep the devices in ngspice at every corner "
+                                              "and fit the alpha-power law")
+    command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
+    command.add_argument("--out", default=DEFAULT_FITS, help=f"fit table to write (default {DEFAULT_FITS})")
+    command.set_defaults(run=_fit)
+
+    command = commands.add_parser("bounds", help="least cell ratio and greatest pull-up ratio "
+                                                 "at every corner and cell supply")
+    command.add_argument("--fits", default=DEFAULT_FITS, help=f"fit table (default {DEFAULT_FITS})")
+    command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
+    command.set_defaults(run=_bounds)
+
+    check.register(commands)
 
     return parser
 

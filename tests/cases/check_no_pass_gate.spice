@@ -1,0 +1,8 @@
+* thoram_bitcell without the pass gate from BLB
+.subckt thoram_bitcell BL BLB WL VDDC VSS
+XPG1 BL WL q VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XPD1 q qb VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+XPU1 q qb VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XPD2 qb q VSS VSS sky130_fd_pr__nfet_01v8 W=0.55 L=0.15
+XPU2 qb q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+.ends
