@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds views check-views pytest signoff pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest signoff pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -34,7 +34,20 @@ netlist:
 gds:
 	$(PYTHON) -m thoram.cli draw
 
-views: netlist gds
+# Magic writes the abstract from the drawn GDS; lef/ holds the committed copy, which
+# signoff compares with this one
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEF_HEADER := \# thoram_bitcell abstract, written by `make lef` (Magic lef write on build/gds) - do not edit
+
+lef: gds
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) thoram/layout/lef.tcl build/gds/thoram_bitcell.gds build/lef \
+		> build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
+	test -s build/lef/thoram_bitcell.lef
+	sed -i '1i $(LEF_HEADER)' build/lef/thoram_bitcell.lef
+
+views: netlist gds lef
 
 check-views:
 	$(PYTHON) -m thoram.cli netlist --check
