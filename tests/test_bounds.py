@@ -100,21 +100,29 @@ def on_grid(value):
 
 def at_cell_ratio(committed, ratio):
     """One of PD and PG stays at the least width and the other is sized for the ratio."""
-    if ratio >= 1:
-        return Sizes(committed.kit, Device(on_grid(sizes.MIN_W * ratio), committed.pd.l),
-                     Device(sizes.MIN_W, committed.pg.l), committed.pu)
-    return Sizes(committed.kit, Device(sizes.MIN_W, committed.pd.l),
-                 Device(on_grid(sizes.MIN_W / ratio), committed.pg.l), committed.pu)
+    pd_l, pg_l = committed.pd.l, committed.pg.l
+    pd_w = on_grid(ratio * sizes.MIN_W / pg_l * pd_l)
+    if pd_w >= sizes.MIN_W:
+        cell = Sizes(committed.kit, Device(pd_w, pd_l), Device(sizes.MIN_W, pg_l), committed.pu)
+        assert cell.cell_ratio == pytest.approx(ratio, rel=0.02)
+        return cell
+    pg_w = on_grid(sizes.MIN_W / pd_l / ratio * pg_l)
+    cell = Sizes(committed.kit, Device(sizes.MIN_W, pd_l), Device(pg_w, pg_l), committed.pu)
+    assert cell.cell_ratio == pytest.approx(ratio, rel=0.02)
+    return cell
 
 
 def at_pullup_ratio(committed, ratio):
-    """PU sized for the ratio against a PG at the least width, lengthened below one."""
+    """PU sized for the ratio against a PG at the least width, lengthened when too narrow."""
     pass_gate = Device(sizes.MIN_W, committed.pg.l)
-    if ratio >= 1:
-        pull_up = Device(on_grid(sizes.MIN_W * ratio), committed.pu.l)
+    pu_w = on_grid(ratio * sizes.MIN_W / committed.pg.l * committed.pu.l)
+    if pu_w >= sizes.MIN_W:
+        pull_up = Device(pu_w, committed.pu.l)
     else:
-        pull_up = Device(sizes.MIN_W, on_grid(committed.pu.l / ratio))
-    return Sizes(committed.kit, committed.pd, pass_gate, pull_up)
+        pull_up = Device(sizes.MIN_W, on_grid(committed.pg.l / ratio))
+    cell = Sizes(committed.kit, committed.pd, pass_gate, pull_up)
+    assert cell.pullup_ratio == pytest.approx(ratio, rel=0.02)
+    return cell
 
 
 def simulate(deck, cell, folder):
