@@ -81,8 +81,8 @@ def test_unequal_sides_in_both_orders(tmp_path, capsys):
     assert check.main([str(reversed_lines)], limits=bound) == 0
     backward = capsys.readouterr().out.split(": ", 1)[1]
     assert forward == backward
-    assert "cell ratio 1.3095 on the BL side (q)" in forward
-    assert "pull-up ratio 1.1905 on the BLB side (qb)" in forward
+    assert "CR 1.3095 on the BL side (q)" in forward
+    assert "PR 1.1905 on the BLB side (qb)" in forward
 
 
 def test_unequal_lengths_are_merged(tmp_path):
@@ -122,7 +122,9 @@ def test_device_that_fits_nowhere(tmp_path):
 
 def test_committed_cell_passes_the_fits(capsys):
     assert check.main([str(SCHEMATIC), "--fits", str(FITS)]) == 0, capsys.readouterr()
-    assert f": pass, cell ratio {CELL.cell_ratio:.4f}" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert f": pass, CR {CELL.cell_ratio:.4f}" in out
+    assert "cell ratio" not in out and "pull-up ratio" not in out
 
 
 def test_fault_crosses_the_least_cell_ratio(tmp_path, capsys):

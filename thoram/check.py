@@ -342,9 +342,11 @@ def judge(path, limits):
     weak_read = min(sides, key=lambda side: round(side.cell_ratio, 9))
     weak_write = max(sides, key=lambda side: round(side.pullup_ratio, 9))
     read_bound, write_bound = worst[weak_read.port], worst[weak_write.port]
-    summary = (f"{path}: pass, cell ratio {weak_read.cell_ratio:.4f} on the {weak_read.label} "
+    # The pass line says CR and PR, so that the words "cell ratio" and "pull-up ratio"
+    # only ever stand in a failure, which is what the planted fault looks for.
+    summary = (f"{path}: pass, CR {weak_read.cell_ratio:.4f} on the {weak_read.label} "
                f">= {read_bound.cell_ratio_min:.4f} ({_where(read_bound.cell_ratio_at)}), "
-               f"pull-up ratio {weak_write.pullup_ratio:.4f} on the {weak_write.label} "
+               f"PR {weak_write.pullup_ratio:.4f} on the {weak_write.label} "
                f"<= {write_bound.pullup_ratio_max:.4f} ({_where(write_bound.pullup_ratio_at)})")
     return 0, [summary] + notes
 
