@@ -10,7 +10,7 @@ thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V 
 | VDDC | supply | column cell supply for the pull-ups and the n-well |
 | VSS | ground | pull-down sources and the p-substrate taps |
 
-The cell is drawn as a thin cell of 4.56 um by 1.835 um (8.37 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours.
+The cell is drawn as a thin cell of 4.76 um by 2.075 um (9.877 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `docs/datasheet.md`, gives every figure of the specification with the run that made it, and `docs/sizing.md` explains the first-pass sizing.
 
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid, W at least 0.42 um). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 
@@ -23,18 +23,18 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv`, builds the views (the schematic netlist and the GDS under `build/gds`) and signs off the cell. The sizer is not built yet, so for now the cell is made from the committed sizes.
+`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF) and signs off the cell. The optimiser (`thoram size`) is not built yet, so for now the cell is made from the committed sizes. `thoram fit`, `thoram bounds` and `thoram check NETLIST` give the first-pass bounds of inequalities (2) and (3) and hold a netlist to them.
 
-`make test` installs the tool, builds the views, checks that the committed netlist matches the sizes file, runs pytest and signs off. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
+`make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and signs off. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
 The smaller targets can also be run on their own:
 
 | target | does |
 |---|---|
 | `setup` | makes `.venv` and installs the tool with its test extras, again only when `pyproject.toml` changes |
-| `netlist`, `gds`, `views` | writes the netlists of the cell and the tile under `netlist/`, draws both under `build/gds/`, or both |
+| `netlist`, `gds`, `lef`, `views` | writes the netlists of the cell, tile and column under `netlist/`, draws them under `build/gds/`, writes the cell's LEF under `build/lef/`, or all of these |
 | `check-views` | compares the committed netlists with ones freshly made from the sizes, and shows a diff when they differ |
-| `pytest` | runs the unit tests in `tests/` |
+| `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `pending` | prints `signoff/pending` |
 | `clean` | removes `build/` and `.venv` |
@@ -47,7 +47,8 @@ The flow needs Python 3.11 or later with venv, and these tools on PATH:
 
 | tool | used for |
 |---|---|
-| ngspice | the testbenches |
+| ngspice | the testbenches and the device fits |
+| Icarus Verilog | the test of the behavioural model `verilog/thoram_bitcell.v` |
 | Magic | DRC with the full rules, extraction and the LEF |
 | netgen | LVS |
 | KLayout | the layout generator (through its Python module) and the kit's DRC deck |
@@ -61,12 +62,13 @@ A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` mean
 
 | path | contains |
 |---|---|
-| `thoram/` | the Python package (sizes, kit, netlist, layout, measurements, command line) |
-| `design/` | the committed sizes |
-| `netlist/` | the committed schematic netlists of the cell and the tile |
+| `thoram/` | the Python package (sizes, kit, netlist, layout, measurements, fits, bounds, check, column bench, command line) |
+| `design/` | the committed sizes and the device fits |
+| `netlist/` | the committed schematic netlists of the cell, the tile and the column |
+| `lef/`, `verilog/` | the cell's LEF and its behavioural Verilog model |
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | `bitcell.toml`, the locked limits copy `bitcell.limits.toml` (never edited here) and `pending` |
-| `docs/` | the review table (`review.md`) |
+| `docs/` | the datasheet, the sizing note and the review table (`review.md`) |
 | `tests/` | pytest suites, with `cases/` holding the inputs we wrote and `faults/` the planted faults |
 | `.ci/run` | the CI script |
 | `build/` | everything generated (GDS, sign-off reports), never committed |
