@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest signoff pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest signoff mc datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -64,6 +64,19 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
+# more mismatch samples of the read and write benches than the specification's 40
+SAMPLES ?= 300
+mc: views
+	signoff sim $(CONFIG) read write --samples $(SAMPLES)
+
+# the datasheet is written from the last sign-off run; check-datasheet compares the
+# committed one with a fresh one from that run
+datasheet:
+	$(PYTHON) -m thoram.cli datasheet
+
+check-datasheet:
+	$(PYTHON) -m thoram.cli datasheet --check
+
 pending:
 	@echo "Open items ($(PENDING)):"
 	@if [ ! -f $(PENDING) ]; then echo "$(PENDING) is missing" >&2; exit 1; fi
@@ -76,7 +89,7 @@ pending:
 test:
 	@failed=""; \
 	if $(MAKE) --no-print-directory setup; then \
-		for step in views check-views pytest signoff; do \
+		for step in views check-views pytest signoff check-datasheet; do \
 			if [ $$step = signoff ] && [[ "$$failed" == *" views"* ]]; then \
 				echo "signoff skipped, the views did not build" >&2; \
 				failed="$$failed signoff"; \
@@ -95,6 +108,7 @@ cell:
 	@$(MAKE) --no-print-directory setup
 	@$(MAKE) --no-print-directory views
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory datasheet
 
 clean:
 	rm -rf build $(VENV) thoram.egg-info

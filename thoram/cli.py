@@ -3,7 +3,7 @@ import difflib
 import sys
 from pathlib import Path
 
-from thoram import ThoramError, bounds, check, fit, netlist, sizes
+from thoram import ThoramError, bounds, check, datasheet, fit, netlist, sizes
 from thoram.layout import bitcell, tile
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
@@ -156,6 +156,7 @@ def _parser():
     command.set_defaults(run=_bounds)
 
     check.register(commands)
+    datasheet.register(commands)
 
     return parser
 

@@ -23,9 +23,9 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF) and signs off the cell. The optimiser (`thoram size`) is not built yet, so for now the cell is made from the committed sizes. `thoram fit`, `thoram bounds` and `thoram check NETLIST` give the first-pass bounds of inequalities (2) and (3) and hold a netlist to them.
+`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), signs off the cell and writes the datasheet. The optimiser (`thoram size`) is not built yet, so for now the cell is made from the committed sizes. `thoram fit`, `thoram bounds` and `thoram check NETLIST` give the first-pass bounds of inequalities (2) and (3) and hold a netlist to them.
 
-`make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and signs off. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
+`make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
 The smaller targets can also be run on their own:
 
@@ -36,6 +36,8 @@ The smaller targets can also be run on their own:
 | `check-views` | compares the committed netlists with ones freshly made from the sizes, and shows a diff when they differ |
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
+| `datasheet`, `check-datasheet` | writes `docs/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
+| `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
 | `pending` | prints `signoff/pending` |
 | `clean` | removes `build/` and `.venv` |
 
