@@ -47,8 +47,8 @@ def test_worst_of_nothing_is_refused():
 
 def test_fits_of_another_kit_are_refused():
     fits = fit.load(FITS)
-    other = Sizes("sky130B", Device(0.55, 0.15), Device(0.42, 0.15), Device(0.42, 0.15))
-    with pytest.raises(ThoramError, match="kit 'sky130A' and the sizes of 'sky130B'"):
+    other = Sizes("nokit", Device(0.55, 0.15), Device(0.42, 0.15), Device(0.42, 0.15))
+    with pytest.raises(ThoramError, match="kit 'sky130A' and the sizes of 'nokit'"):
         bounds.table(fits, other)
 
 

@@ -103,7 +103,7 @@ Every one is well above the 300 mV limit, even at fs and VDDC 1.944 V where the 
 
 ## Cross-checks
 
-`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V by hand from the committed fit numbers (0.193835) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds schematic cells from the tt, 1.8 V bounds and simulates them with `tests/cases/read_disturb.sp` and `tests/cases/write_sweep.sp`. `python3 -m pytest tests/test_bounds.py -q -s`, run on 2026-12-24, gave 9 passed and 1 failed. The sizes and node voltages below are from a scratch copy of its fixture with prints added, run outside the repository on the same day.
+`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers (0.193835) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds schematic cells from the tt, 1.8 V bounds and simulates them with `tests/cases/read_disturb.sp` and `tests/cases/write_sweep.sp`. `python3 -m pytest tests/test_bounds.py -q -s`, run on 2026-12-24, gave 9 passed and 1 failed. The sizes and node voltages below are from a scratch copy of its fixture with prints added, run outside the repository on the same day.
 
 | cell | sizes um | result | expected | test |
 |---|---|---|---|---|
