@@ -59,7 +59,7 @@ MISSED := $(shell sed -n 's/^\(tests\/[^ ]*\).*/\1/p' $(MISSES))
 pytest:
 	$(PYTHON) -m pytest $(addprefix --deselect ,$(MISSED))
 	@echo "Listed misses ($(MISSES)), run on their own and not gating:"
-	@$(PYTHON) -m pytest -q -p no:cacheprovider $(MISSED) | tail -n 3 || true
+	@$(PYTHON) -m pytest -q -rA -p no:cacheprovider $(MISSED) | sed -n '/short test summary/,$$p' || true
 
 signoff:
 	signoff run $(CONFIG)

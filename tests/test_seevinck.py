@@ -107,3 +107,11 @@ def test_runner_unknown_kit(tmp_path):
         run(ROOT / "benches" / "read.sp", ROOT / "netlist" / "thoram_bitcell.spice", "tt",
             {"vdd": VDD, "vddc": 1.8}, kit="nokit", runs=tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
+
+
+def test_runner_reports_singular_matrix(tmp_path):
+    deck = tmp_path / "floating.sp"
+    deck.write_text("* a node with no path to ground\nVa a 0 1\nC1 a b 1p\nC2 b c 1p\n.op\n.end\n")
+    with pytest.raises(ThoramError, match="ngspice failed"):
+        run(deck, ROOT / "netlist" / "thoram_bitcell.spice", "tt", {"vdd": VDD},
+            runs=tmp_path / "runs")

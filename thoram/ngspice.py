@@ -14,8 +14,9 @@ RUNS = ROOT / "build" / "runs"
 # ngspice's own defaults, written out so that every run is bounded by iteration counts
 ITERATIONS = {"itl1": 100, "itl2": 50, "itl4": 10}
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
-                   re.IGNORECASE | re.MULTILINE)
+# a singular matrix leaves ngspice running on with a result that means nothing
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
+                   r"|singular matrix", re.IGNORECASE | re.MULTILINE)
 OWN_MODELS = re.compile(r"^\s*\.(lib|include|inc|subckt)\b", re.IGNORECASE)
 TAIL_LINES = 20
 
