@@ -39,7 +39,7 @@ Every device of the cell is swept at its own W/L from the sizes file, at each co
 
 The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over all four curves. The error of a law is its largest relative error of current over its range, and a fit over its tolerance stops `thoram fit` with an error. The tolerances are 10 percent for saturation and 20 percent for the linear form. The linear form is a square law with neither velocity saturation nor mobility reduction, and at L = 0.15 um it misses the nfet sweeps by up to 18 percent (17.9 percent for the fs pass gate). The largest misses are at the two ends, low Vds at Vgs = 1.5 V (fit low) and Vds = 0.5 V at Vgs = 1.944 V (fit high). Near the point the write uses (Vgs = 1.5 V, Vds about 0.5 V) the fit is within about 3 percent.
 
-The fits below are `design/device_fits.toml` as written by `thoram fit` from the new sizes. They were confirmed by `python3 -m thoram.cli fit --out build/fits_check.toml`, run on 2026-12-24, which gave the same numbers in 15 s wall with its three ngspice processes held to two cores. The per-point misses of the linear form quoted above are from the sweeps of that run. Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
+The fits below are `design/device_fits.toml` as written by `thoram fit` from the committed sizes. They were confirmed by `python3 -m thoram.cli fit --out build/fits_check.toml`, run on 2026-12-24, which gave the same numbers in 15 s wall with its three ngspice processes held to two cores. The per-point misses of the linear form quoted above are from the sweeps of that run. Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
 
 | corner | role | W/L um | Vt V | alpha | Ksat | Klin | sat error | lin error |
 |---|---|---|---|---|---|---|---|---|
@@ -100,6 +100,20 @@ The simulated cell writes with a wide margin at every row. The figures below are
 | fs | 665 mV | 608 mV | 551 mV |
 
 Every one is well above the 300 mV limit, even at fs and VDDC 1.944 V where the PR is closest to its bound. Inequality (3) in this form is conservative for our cell. It charges the pull-up with its full gate drive at the moment Q reaches Vm, while in the cell QB has already risen by then and weakened it.
+
+## Choice of the committed sizes
+
+The bounds leave a wide space, so the sizes were picked from the benches of the specification. We ran `signoff sim signoff/bitcell.toml read write leakage --schematic --corner fs,sf,ff --samples 0` and `signoff sim signoff/bitcell.toml read --schematic --corner sf --samples 40` on copies of the project with the sizes below, on 2026-12-24 (schematic runs, not a sign-off). Each figure is the worst over the corners run, with the read at VDDC 1.656 V and the write at 1.944 V, where they are least.
+
+| PD | PU | footprint | read SNM | least read SNM of 40 samples at sf, 1.8 V | write trip | leakage | PR against its bound |
+|---|---|---|---|---|---|---|---|
+| 0.55/0.15 | 0.42/0.15 | 4.56 by 2.035 um (9.28 um2) | 194.81 mV | 115.85 mV | 460.66 mV | 385.4 pA | 1.000 above 0.651 |
+| 0.55/0.15 | 0.42/0.20 | 4.56 by 2.035 um (9.28 um2) | 184.87 mV | 104.71 mV | 524.65 mV | 28.98 pA | not run |
+| 0.55/0.15 | 0.42/0.23 | 4.56 by 2.055 um (9.37 um2) | 179.78 mV | 98.75 mV | 553.64 mV | 16.45 pA | 0.652 under 0.696 |
+| 0.60/0.15 | 0.42/0.25 | 4.66 by 2.075 um (9.67 um2) | 197.95 mV | 127.67 mV | 559.64 mV | 14.15 pA | 0.600 under 0.704 |
+| 0.65/0.15 | 0.42/0.25 | 4.76 by 2.075 um (9.88 um2) | 216.61 mV | 155.67 mV | 550.64 mV | 14.15 pA | 0.600 under 0.704 |
+
+PG stays at 0.42/0.15 in every row. The short pull-up leaks most at fs, and a longer one also pulls the PR under the bound of (3) and widens the write margin, but it costs read margin, which is the figure that mismatch threatens. A wider pull-down buys that back. We took the last row, which keeps every noise-margin and write-trip row more than 90 mV clear of its limit at every corner and meets both stretch rows, for 0.6 um2 more than the first. A longer pull-up costs little height (0.04 um at L = 0.25 um), because its gate grows upwards from the pull-down's gate edge and only the clearance of the cross-coupling poly pads grows with it. Note that the 40 samples draw different devices on the schematic and on the extracted netlist, whose devices come in another order, so the sign-off run's least sample differs from the column above.
 
 ## Cross-checks
 
