@@ -56,7 +56,7 @@ The flow needs Python 3.11 or later with venv, and these tools on PATH:
 | KLayout | the layout generator (through its Python module) and the kit's DRC deck |
 | `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml` |
 
-These are not Debian packages here, so `.ci/run` stops with a message when one is missing.
+`.ci/run` installs make, patch, Icarus Verilog, ngspice and KLayout from Debian's packages when they are missing. Magic has no Debian package here, Debian's netgen-lvs is older than the Netgen that sign-off was run with, and `signoff` belongs to the machine, so for these three `.ci/run` stops with a message when one is missing.
 
 A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` means the cell is signed off. `SIGNOFF OPEN` means every failing item is on the pending list `signoff/pending`, so the run exits 0 but the cell is not signed off. A row of that list must be removed as soon as its item passes.
 
@@ -71,6 +71,7 @@ A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` mean
 | `benches/` | ngspice testbenches and their post scripts |
 | `signoff/` | `bitcell.toml`, the locked limits copy `bitcell.limits.toml` (never edited here) and `pending` |
 | `docs/` | the datasheet, the sizing note and the review table (`review.md`) |
+| `doc/` | the short account of the cases from the second review of the plan (`design_review.rst`) |
 | `tests/` | pytest suites, with `cases/` holding the inputs we wrote and `faults/` the planted faults |
 | `.ci/run` | the CI script |
 | `build/` | everything generated (GDS, sign-off reports), never committed |

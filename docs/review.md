@@ -1,6 +1,6 @@
 # Review findings and what covers them
 
-The design review of the architecture raised thirteen findings (DR-1 to DR-13), and a second review of the plan added two cases. Each one needs a test or a run in this project. The tables below name it, or say plainly that the part it concerns is not built yet and which row of `signoff/pending` holds it.
+The design review of the architecture raised thirteen findings (DR-1 to DR-13), and a second review of the plan added two cases, which are described in short in the project's design review note (Design review: cases from a second review of the plan, under `doc/`). Each one needs a test or a run in this project. The tables below name it, or say plainly that the part it concerns is not built yet and which row of `signoff/pending` holds it.
 
 ## Design review of the architecture
 
