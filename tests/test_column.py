@@ -206,17 +206,18 @@ EXTRACTED = ROOT / "build" / "extracted" / "thoram_column16.spice"
 def hand(tmp_path_factory):
     """Bench, read current and bitline capacitance at tt, three ngspice runs at a time.
 
-    The extracted column is used when `signoff extract` has written it, else the schematic.
-    The read current comes from the schematic cell in both cases, because extraction adds
-    only capacitors.
+    The column is extracted afresh by `signoff extract` from the GDS that `make views`
+    drew, so neither a stale extraction nor the schematic stands in for it. The read
+    current comes from the schematic cell, because extraction adds only capacitors.
     """
     cell = ROOT / "netlist" / "thoram_bitcell.spice"
-    if EXTRACTED.is_file():
-        netlist, source = EXTRACTED, "extracted"
-    else:
-        netlist = tmp_path_factory.mktemp("netlist") / "thoram_column16.spice"
-        netlist.write_text(cell.read_text() + (ROOT / "netlist" / "thoram_column16.spice").read_text())
-        source = "schematic"
+    EXTRACTED.unlink(missing_ok=True)
+    done = subprocess.run(["signoff", "extract", "signoff/bitcell.toml", "thoram_column16"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0 and EXTRACTED.is_file(), (
+        "signoff extract of thoram_column16 failed (run `make views` first):\n"
+        + done.stdout + done.stderr)
+    netlist, source = EXTRACTED, "extracted"
 
     params = {"vdd": VDD, "vddc": 1.8}
     jobs = {"bench": (ROOT / "benches" / "column.sp", netlist),
