@@ -117,18 +117,18 @@ PG stays at 0.42/0.15 in every row. The short pull-up leaks most at fs, and a lo
 
 ## Cross-checks
 
-`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers (0.193835) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds schematic cells from the tt, 1.8 V bounds and simulates them with `tests/cases/read_disturb.sp` and `tests/cases/write_sweep.sp`. `python3 -m pytest tests/test_bounds.py -q -s`, run on 2026-12-24, gave 9 passed and 1 failed. The sizes and node voltages below are from a scratch copy of its fixture with prints added, run outside the repository on the same day.
+`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers (0.193835) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds schematic cells from the tt, 1.8 V bounds and simulates them with `tests/cases/read_disturb.sp` and `tests/cases/write_sweep.sp`. `python3 -m pytest tests/test_bounds.py -q -s`, run on 2026-12-24, gave 9 passed and 1 failed. The sizes and node voltages below are from a scratch script outside the repository that builds and simulates the same four cells with the test's own fixture functions, run on the same day.
 
 | cell | sizes um | result | expected | test |
 |---|---|---|---|---|
 | at the least CR (0.194) | PD 0.42/0.15, PG 2.165/0.15 | no stable 0, the operating point is Q = QB = 0.940 V | within 25 percent of Vtn = 0.770 V | passes |
 | at half the least CR | PD 0.42/0.15, PG 4.335/0.15 | no stable 0, the operating point is Q = QB = 0.972 V | beyond 25 percent or flipped | passes |
-| at the greatest PR (1.362) | PU 0.57/0.25, PG 0.42/0.15 (PR 0.814) | trip at 720 mV, flips at 300 mV | flips at 300 mV | passes |
-| at twice the greatest PR | PU 1.145/0.25, PG 0.42/0.15 (PR 1.636) | trip at 593 mV, still flips at 300 mV | must not flip at 300 mV | fails |
+| at the greatest PR (1.362) | PU 0.955/0.25, PG 0.42/0.15 (PR 1.364) | trip at 629 mV, flips at 300 mV | flips at 300 mV | passes |
+| at twice the greatest PR | PU 1.905/0.25, PG 0.42/0.15 (PR 2.721) | trip at 462 mV, still flips at 300 mV | must not flip at 300 mV | fails |
 
 With the new sizes the read bound no longer holds at its own value. The cell at the least CR loses its 0 just as the one at half of it does, and a 20 ns transient of it from Q = 0 (a scratch deck through `thoram.ngspice.run`, 2026-12-24) settles at the same Q = QB = 0.940 V. Its test passes only because Q comes out 3 uV under QB and 0.940 V is within 25 percent of 0.770 V. The read target now sits 17 mV under Vm at tt, 1.8 V (see the first limit below).
 
-The test cells of the write bound are not at the ratios they are named for. `at_pullup_ratio` widens the PU by the ratio from the least width but keeps the committed PU length of 0.25 um. The cells it builds have PR 0.814 and 1.636. With the PU widened at 0.25 um to the ratios themselves (PU 0.955/0.25 for PR 1.364 and 1.905/0.25 for PR 2.721, `write_sweep.sp` through `thoram.ngspice.run` on 2026-12-24), the trips are 629 mV and 462 mV. The write bound therefore still does not catch a factor of 2. `test_twice_greatest_pullup_ratio_is_caught` fails for the reason given in the section above, and it is a listed miss in `tests/misses.txt`, which `make pytest` reports without failing the build.
+`at_pullup_ratio` widens the PU at the committed PU length of 0.25 um to the ratio asked for, against a PG at the least width, so the two write cells sit at PR 1.364 and 2.721. Their trips above (a scratch script that calls the test's own fixture functions, run on 2026-12-24 outside the repository) match the 462 mV that the failing test prints in CI. The write bound therefore does not catch a factor of 2: `test_twice_greatest_pullup_ratio_is_caught` fails for the reason given in the section above, and it is a listed miss in `tests/misses.txt`, which `make pytest` reports without failing the build.
 
 ## Limits of the method
 
