@@ -32,6 +32,6 @@ The design review of the architecture raised thirteen findings (DR-1 to DR-13), 
 | what | budget | measured | run |
 |---|---|---|---|
 | `signoff run signoff/bitcell.toml` | 20 minutes on 2 cores | 173.4 s wall, SIGNOFF PASS | `taskset -c 0,1 signoff run signoff/bitcell.toml` on 2026-12-24, with the three cells, the read, hold, write, leakage and column benches at five corners and both extra levels, 80 Monte Carlo samples and both faults |
-| CI as a whole | 55 minutes on 2 cores | 263.7 s and, in a later run with other work on the machine, 489 s wall, exit 0 both | `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone beside a copy of the shared folder, 2026-12-24, twice |
+| CI as a whole | 55 minutes on 2 cores | 263.7 s, 489 s (with other work on the machine) and 239 s wall, exit 0 each time | `taskset -c 0,1 bash .ci/run` with an empty HOME on a clean clone beside a copy of the shared folder, 2026-12-24, three times, the last on the commit before this table's update |
 | one column pattern run | not budgeted in the plan | 15.3 to 17.5 s at tt on one core | three schematic runs of `benches/column.sp` through `thoram/ngspice.py` under `taskset -c 5`, 2026-12-24 |
 | one 500-instance deck | not budgeted yet | not measured, the study is not built | |
