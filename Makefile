@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff size mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -57,7 +57,7 @@ MISSES := tests/misses.txt
 MISSED := $(shell sed -n 's/^\(tests\/[^ ]*\).*/\1/p' $(MISSES))
 
 pytest:
-	$(PYTHON) -m pytest $(addprefix --deselect ,$(MISSED))
+	$(PYTHON) -m pytest --durations=8 $(addprefix --deselect ,$(MISSED))
 	@echo "Listed misses ($(MISSES)), run on their own and not gating:"
 	@# with no miss listed, pytest would run the whole suite again
 	@if [ -n "$(MISSED)" ]; then \
@@ -82,6 +82,12 @@ range-corners:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the Optuna study of the sizes, kept in build/size/study.db, which a second call resumes;
+# the best feasible sizes go to build/size/best.toml
+TRIALS ?= 200
+size: setup
+	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --start design/thoram_bitcell.toml
 
 # more mismatch samples of the read and write benches than the specification's 40
 SAMPLES ?= 300
@@ -144,7 +150,7 @@ test:
 	if [ -n "$$failed" ]; then echo "make test failed in:$$failed" >&2; exit 1; fi
 
 cell:
-	@echo "Sizing is not built yet, so the cell is made from the committed sizes in design/thoram_bitcell.toml."
+	@echo "The study does not pick the cell yet, so it is made from the committed sizes in design/thoram_bitcell.toml."
 	@$(MAKE) --no-print-directory setup
 	@$(MAKE) --no-print-directory views
 	@$(MAKE) --no-print-directory signoff

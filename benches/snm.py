@@ -7,6 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from thoram.measure import snm_from_files  # noqa: E402
 from thoram.post import main, millivolts  # noqa: E402
 
+def lines(folder):
+    return [f"snm_mv = {millivolts(snm_from_files(folder / 'forced_q.txt', folder / 'forced_qb.txt'))}"]
+
+
 if __name__ == "__main__":
-    sys.exit(main(__file__, lambda folder: [
-        f"snm_mv = {millivolts(snm_from_files(folder / 'forced_q.txt', folder / 'forced_qb.txt'))}"]))
+    sys.exit(main(__file__, lines))

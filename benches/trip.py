@@ -7,6 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from thoram.measure import trip_from_file  # noqa: E402
 from thoram.post import main, millivolts  # noqa: E402
 
+def lines(folder):
+    return [f"trip_mv = {millivolts(trip_from_file(folder / 'write.txt'))}"]
+
+
 if __name__ == "__main__":
-    sys.exit(main(__file__, lambda folder: [
-        f"trip_mv = {millivolts(trip_from_file(folder / 'write.txt'))}"]))
+    sys.exit(main(__file__, lines))

@@ -7,7 +7,8 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse, and
-C-1 to C-5 the column's read timing and the datasheet's electrical figures. Every case needs a test or
+C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-3
+cases of the search over the corners. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
 and names the row of ``signoff/pending`` that holds it, if there is one.
@@ -33,10 +34,13 @@ Cases
      - medium
      - Trials run each bench deck unchanged, one process per bench, corner
        and condition, with the parameters set as sign-off sets them.
-     - ``thoram/ngspice.py`` assembles a bench deck in sign-off's order.
-       While it was written it gave the read and hold figures of
-       ``signoff sim --schematic`` at tt and sf to 0.01 mV, once. The 1 mV
-       test on a trial is not written. Open, ``thoram:optimiser``.
+     - ``tests/test_trial.py::test_trial_figures_equal_signoff_sim_at_tt_and_sf``
+       runs the committed cell's trial and ``signoff sim BENCH --schematic``
+       for the read, hold, write and leakage benches at tt and sf and holds
+       all 16 figures within 1 mV (they agree to the printed digit).
+       ``tests/test_models.py`` holds the figures of the two-device model
+       extract equal to those of the kit's whole section at three sizes.
+       Fixed.
    * - DR-2. Only the column of 16 was tiled, so the abutment of columns side
        by side was never checked.
      - high
@@ -125,8 +129,11 @@ Cases
      - medium
      - Trials run the DC benches and leakage only. The column bench runs on
        the winner and in sign-off.
-     - The column bench runs only in sign-off, 15.3 to 17.5 s at tt on one
-       core (Budgets). The optimiser is not built. Open,
+     - A trial runs 40 DC and leakage runs and no column run (sizing note,
+       The search over the corners), 17.9 s for the committed cell on one
+       core. The column bench runs only in sign-off, 15.3 to 17.5 s at tt on
+       one core (Budgets). The budget of the whole study waits for the
+       default run with the Monte Carlo of the finalists. Open,
        ``thoram:optimiser``.
    * - DR-12. The population as transients on a supply grid cost about 15
        CPU-hours, and the CI study about 13 minutes, with no budget.
@@ -170,17 +177,18 @@ Cases
      - medium
      - Trials run and constrain every binding row that sign-off judges for
        the cell, the config's own rows with their ``at`` included.
-     - None yet, the optimiser is not built. The test will add a row with
-       an ``at`` to a copy of the config and hold a candidate that fails it
-       infeasible. Open, ``thoram:optimiser``.
+     - ``tests/test_trial.py::test_own_row_with_an_at_is_run_and_judged``
+       adds a row at sf and -40 C to a copy of the configuration. The plan
+       holds the run ``read sf temp=-40``, its deck sets ``.temp -40``, the
+       committed cell is run there and is infeasible on that row. Fixed.
    * - DR-15. ``make cell`` was given the 40 minutes of ``thoram size``,
        though it also draws, signs off and writes the datasheet.
      - medium
      - ``thoram size`` with the Monte Carlo of the five smallest within 40
        minutes, ``make cell`` within 70, both on 2 cores.
-     - Not measured (Budgets). ``thoram size`` is not built, and
-       ``make cell`` makes the cell from the committed sizes. Open,
-       ``thoram:optimiser``.
+     - Not measured (Budgets). ``thoram size`` is built, but the Monte
+       Carlo of the finalists is not, and ``make cell`` still makes the cell
+       from the committed sizes. Open, ``thoram:optimiser``.
    * - DR-16. The study's development was held against
        ``column.split_mv``, which sits near the rail at 2 ns, and the energy
        check read to the rail, where the junction charge is about a quarter
@@ -210,8 +218,9 @@ Cases
        added to CI with no budget.
      - medium
      - Budgets of 10, 5 and 8 minutes inside CI's 55 minutes on 2 cores.
-     - ``make range`` took 55 s wall on 2 cores (Budgets). The other two
-       wait for ``thoram:optimiser`` and ``thoram:study``. Open for those.
+     - ``make range`` took 55 s wall and the short study 51 s wall, both on
+       2 cores (Budgets). The study chain waits for ``thoram:study``. Open
+       for that.
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -453,6 +462,37 @@ Cases
        against 0.8746 fF at tt), the retention voltage against the hold
        bench 3 mV either side (217 mV at fs), unequal corners in both
        orders, garbled and missing files. Fixed.
+   * - S-1. A model extract that kept every parameter of the kit's corner
+       section ran a read deck about twice as slow as one with the
+       parameters the two devices use, because ``ngbehavior=hsa`` makes
+       every parameter cost time in each run.
+     - low
+     - The extract keeps the option cards and the parameter cards that the
+       two devices use, directly or through other parameters (75 of about
+       1,560).
+     - ``tests/test_models.py`` holds the figures of four benches equal to
+       the whole section's at three sizes in different model bins, and a
+       hand-made set of cards for the closure. Fixed.
+   * - S-2. The smallest cell of the range (all devices 0.42/0.15, 8.536
+       um2) meets every binding row on the schematic with no guard band,
+       but leaks 385 pA at fs against the 100 pA of the stretch row, which
+       a trial records and does not hold.
+     - medium
+     - None here. A stretch row gates nothing, so the study does not hold
+       it. The guard bands from extraction and mismatch, and the choice of
+       the cell, are the next step.
+     - ``thoram trial --sizes tests/cases/size/small_fails.toml`` on
+       2026-12-24 (sizing note, The search over the corners). Open,
+       ``thoram:optimiser``.
+   * - S-3. With more than one job, the sampler's draws depend on the order
+       in which trials finish, so a study on 2 cores is not repeated trial
+       by trial from its seed.
+     - low
+     - None. With one job the seed fixes every draw, and a resumed study
+       keeps its trials whatever the job count.
+     - ``tests/test_size.py::test_one_job_draws_the_same_candidates_from_the_same_seed``
+       (same seed, same draws; another seed, other draws). Covered for one
+       job only.
 
 Budgets
 -------
@@ -503,8 +543,18 @@ Budgets
      - ``taskset -c 0,1 make range`` on 2026-12-24, two cases at a time
    * - short ``thoram size`` study in CI
      - 5 minutes on 2 cores
-     - not measured, the optimiser is not built
-     -
+     - 51 s wall, passed
+     - ``taskset -c 0,1 python -m pytest tests/test_size.py -k short_study``
+       on 2026-12-24. The study makes 6 trials on 2 jobs in three calls,
+       with a pruned trial, one outside the bounds, one failing a row, and a
+       call stopped in the middle and resumed
+   * - one trial of the committed cell
+     - not budgeted in the plan
+     - 17.9 s wall (16.4 to 18.8) with the model extract, 191.3 s with the
+       plain library call
+     - ``thoram trial --models extract`` against ``--models library``,
+       three runs each in turn on one pinned core, 2026-12-24 (sizing note,
+       Models of a trial)
    * - study chain in CI
      - 8 minutes on 2 cores
      - not measured, the study is not built

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from thoram import (ThoramError, bounds, calibrate, check, crossings, datasheet, electrical, fit,
-                    netlist, pulse, sizerange, sizes)
+                    netlist, pulse, size, sizerange, sizes, trial)
 from thoram.layout import tile
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
@@ -158,6 +158,8 @@ def _parser():
     electrical.register(commands)
     pulse.register(commands)
     sizerange.register(commands)
+    size.register(commands)
+    trial.register(commands)
 
     return parser
 

@@ -21,7 +21,7 @@ OWN_MODELS = re.compile(r"^\s*\.(lib|include|inc|subckt)\b", re.IGNORECASE)
 TAIL_LINES = 20
 
 
-def _body(deck):
+def deck_body(deck):
     lines = deck.read_text().splitlines()
     if not lines:
         raise ThoramError(f"bench deck {deck} is empty")
@@ -59,7 +59,7 @@ def run_deck(deck, netlist, corner, params, kit="sky130A", temp=27, seed=1):
     if not netlist.is_file():
         raise ThoramError(f"netlist {netlist} not found")
     library = model_library(kit)
-    body = _body(deck)
+    body = deck_body(deck)
 
     options = " ".join(f"{name}={value}" for name, value in ITERATIONS.items())
     lines = [f"* {deck.name} at {corner}, {temp} C",

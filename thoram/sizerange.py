@@ -84,11 +84,7 @@ def corner_cases():
 
 
 def sizes_text(cell, comment):
-    lines = [f"# {comment}", f'kit = "{cell.kit}"']
-    for device in sizes.DEVICES:
-        value = getattr(cell, device)
-        lines += ["", f"[{device}]", f"w = {value.w:g}", f"l = {value.l:g}"]
-    return "\n".join(lines) + "\n"
+    return sizes.text(cell, comment)
 
 
 def listed_misses(path=MISSES):

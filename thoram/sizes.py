@@ -112,6 +112,15 @@ def parse(text, source="sizes", check_kit=True):
     return Sizes(kit=data["kit"], **devices)
 
 
+def text(cell, comment):
+    """A sizes file of cell, with comment as its first line."""
+    lines = [f"# {comment}", f'kit = "{cell.kit}"']
+    for device in DEVICES:
+        value = getattr(cell, device)
+        lines += ["", f"[{device}]", f"w = {value.w:g}", f"l = {value.l:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def load(path=DEFAULT, check_kit=True):
     path = Path(path)
     if not path.is_file():

@@ -1,0 +1,254 @@
+import dataclasses
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from thoram import ThoramError, check, cli, size, sizes, trial
+
+optuna = pytest.importorskip("optuna")
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = Path(__file__).resolve().parent / "cases" / "size"
+COMMITTED = sizes.load(ROOT / "design" / "thoram_bitcell.toml")
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+# search space
+
+def test_grid_spans_the_generator_range():
+    space = size.grid(sizes.RANGE)
+    assert space["pd_w_nm"] == (420, 1200) and space["pu_l_nm"] == (150, 400)
+    assert size.cell_of({name: low for name, (low, _) in space.items()}, "sky130A").pd.w == 0.42
+
+
+def test_grid_rounds_inwards_to_the_grid():
+    box = {device: dict(keys) for device, keys in sizes.RANGE.items()}
+    box["pd"]["w"] = (0.421, 0.449)
+    assert size.grid(box)["pd_w_nm"] == (425, 445)
+
+
+def test_range_without_a_grid_point_stops():
+    with pytest.raises(ThoramError, match="no point of the 5 nm grid"):
+        size.grid(size.read_range(CASE / "range_no_grid.toml"))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("range_outside.toml", "not inside the generator's range"),
+    ("range_garbled.toml", "not \\[least, greatest\\]"),
+])
+def test_bad_range_files_stop(name, message):
+    with pytest.raises(ThoramError, match=message):
+        size.read_range(CASE / name)
+
+
+def test_parameters_and_sizes_round_trip():
+    assert size.cell_of(size.params_of(COMMITTED), COMMITTED.kit) == COMMITTED
+
+
+# a candidate's fate before simulation
+
+def test_candidate_no_smaller_than_the_best_is_pruned():
+    assert size.prune(9.877, 9.877)
+    assert size.prune(9.878, 9.877)
+    assert not size.prune(9.876, 9.877)
+    assert not size.prune(9.877, None)
+
+
+class Worst:
+    def __init__(self, cell_ratio_min, pullup_ratio_max):
+        self.cell_ratio_min, self.pullup_ratio_max = cell_ratio_min, pullup_ratio_max
+
+
+def test_bounds_just_past_each_limit():
+    ratio, pullup = COMMITTED.cell_ratio, COMMITTED.pullup_ratio
+    assert size.outside_bounds(COMMITTED, lambda cell: Worst(ratio, pullup)) is None
+    reason, past = size.outside_bounds(COMMITTED, lambda cell: Worst(ratio * 1.001, 9.0))
+    assert reason.startswith("cell ratio") and past == pytest.approx(0.001 / 1.001)
+    reason, past = size.outside_bounds(COMMITTED, lambda cell: Worst(0.5, pullup * 0.999))
+    assert reason.startswith("pull-up ratio") and past > 0
+
+
+def test_calibrated_bounds_reject_a_weak_pull_down():
+    limits = check.fitted("design/device_fits.toml", "design/bound_targets.toml")
+    assert size.outside_bounds(COMMITTED, limits) is None
+    reason, _ = size.outside_bounds(sizes.load(CASE / "low_cell_ratio.toml"), limits)
+    assert "under the least" in reason
+
+
+def test_shortfall_is_the_worst_row_relative_to_its_limit():
+    plan = trial.load_plan("signoff/bitcell.toml")
+    read = next(item for item in plan.constraints if item.name == "read_snm")
+    write = next(item for item in plan.constraints if item.name == "write_trip")
+    for order in ((read, 108.0, write, 240.0), (write, 240.0, read, 108.0)):
+        outcome = trial.Outcome(1.0, 1.0)
+        trial._judge(outcome, order[0], order[1], "a")
+        trial._judge(outcome, order[2], order[3], "b")
+        # read 12 mV under 120 (10 %), write 60 mV under 300 (20 %)
+        assert size.violation(outcome, plan) == pytest.approx(0.2)
+    outcome = trial.Outcome(1.0, 1.0)
+    trial._judge(outcome, read, 130.0, "a")
+    assert size.violation(outcome, plan) < 0
+
+
+def test_trial_whose_run_fails_is_kept_infeasible_with_the_error(tmp_path):
+    plan = trial.load_plan("signoff/bitcell.toml")
+    broken = dataclasses.replace(plan, benches={
+        **plan.benches, "read": dataclasses.replace(plan.benches["read"],
+                                                    deck=CASE / "read_broken.sp")})
+    worker = size.Study(None, broken, size.grid(sizes.RANGE), "sky130A",
+                        lambda cell: Worst(0.5, 9.0), 1, tmp_path)
+
+    class Ticket:
+        number = 7
+
+    attrs, state = worker.evaluate(Ticket(), COMMITTED, 9.877, None, None, ())
+    assert state == "complete" and attrs["feasible"] is False
+    assert attrs["shortfall"] == size.FAILED_RUN
+    assert attrs["error"].startswith("read tt: ngspice failed")
+    assert attrs["folder"] == str(tmp_path / "7") and (tmp_path / "7" / "read_tt" / "run.log").is_file()
+
+
+# bad input to the command
+
+def command(tmp_path, *extra):
+    return ["size", "--study", str(tmp_path / "study.db"), *extra]
+
+
+def test_zero_trials_stop(tmp_path, capsys):
+    assert cli.main(command(tmp_path, "--trials", "0")) == 2
+    assert "thoram: --trials 0" in capsys.readouterr().err
+
+
+def test_garbled_study_file_stops(tmp_path, capsys):
+    (tmp_path / "study.db").write_bytes(b"SQLite format 3\x00" + b"\x07" * 600)
+    assert cli.main(command(tmp_path, "--trials", "1")) == 2
+    assert "thoram:" in capsys.readouterr().err
+
+
+def test_study_file_of_something_else_stops(tmp_path, capsys):
+    (tmp_path / "study.db").write_text("trial,area\n0,9.877\n")
+    assert cli.main(command(tmp_path, "--trials", "1")) == 2
+    assert "is not an SQLite study database" in capsys.readouterr().err
+
+
+def test_limits_without_a_binding_row_stop(tmp_path, capsys):
+    assert cli.main(command(tmp_path, "--limits", str(CASE / "limits_stretch_only.toml"))) == 2
+    assert "no binding row" in capsys.readouterr().err
+
+
+def test_range_without_a_grid_point_stops_the_command(tmp_path, capsys):
+    assert cli.main(command(tmp_path, "--range", str(CASE / "range_no_grid.toml"))) == 2
+    assert "no point of the 5 nm grid" in capsys.readouterr().err
+
+
+def test_start_outside_the_range_stops(tmp_path, capsys):
+    status = cli.main(command(tmp_path, "--trials", "1", "--range", str(CASE / "range_narrow.toml"),
+                              "--start", "design/thoram_bitcell.toml"))
+    assert status == 2
+    assert "outside the searched range" in capsys.readouterr().err
+
+
+def test_study_made_with_other_settings_stops(tmp_path, capsys):
+    # a pruned-only study is enough to store the settings: the start is larger than the range
+    first = cli.main(command(tmp_path, "--trials", "1", "--range", str(CASE / "range_narrow.toml"),
+                             "--band", "area=11.9"))
+    assert first == 1
+    capsys.readouterr()
+    again = cli.main(command(tmp_path, "--trials", "2", "--range", str(CASE / "range_narrow.toml")))
+    assert again == 2
+    assert "other settings (bands)" in capsys.readouterr().err
+
+
+# the short study: pruning, infeasible trials and a resume, on two cores
+
+def _thoram(tmp_path, trials, *starts):
+    arguments = [sys.executable, "-m", "thoram.cli", "size", "--study", str(tmp_path / "study.db"),
+                 "--trials", str(trials), "--jobs", "2", "--seed", "7",
+                 "--band", "read_snm_levels=60"]
+    for start in starts:
+        path = ROOT / "design" / "thoram_bitcell.toml" if start == "committed" else CASE / f"{start}.toml"
+        arguments += ["--start", str(path)]
+    return arguments
+
+
+def _states(tmp_path):
+    storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / 'study.db'}")
+    return optuna.load_study(study_name=size.NAME, storage=storage).get_trials(deepcopy=False)
+
+
+def test_short_study_prunes_rejects_and_resumes(tmp_path):
+    # committed cell and a smaller one that misses the read margin with the band, two at once
+    done = subprocess.run(_thoram(tmp_path, 2, "committed", "small_fails"), cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    before = {frozen.number: frozen.datetime_complete for frozen in _states(tmp_path)}
+
+    # a cell under the bounds, a larger one and a smaller one, stopped while the last one runs
+    process = subprocess.Popen(_thoram(tmp_path, 5, "low_cell_ratio", "large", "smaller"), cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    running = tmp_path / "trials" / "4"
+    for _ in range(1200):
+        if running.is_dir() and len([path for path in running.iterdir() if path.is_dir()]) >= 2:
+            break
+        assert process.poll() is None, process.stdout.read()
+        time.sleep(0.1)
+    else:
+        pytest.fail("trial 4 never started its runs")
+    os.killpg(process.pid, signal.SIGKILL)
+    process.wait()
+
+    done = subprocess.run(_thoram(tmp_path, 5), cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "trials 4 were left running by a stopped run and are queued again" in done.stdout
+
+    trials = _states(tmp_path)
+    states = optuna.trial.TrialState
+    by_number = {frozen.number: frozen for frozen in trials}
+    assert [frozen.state for frozen in trials] == [states.COMPLETE, states.COMPLETE, states.COMPLETE,
+                                                   states.PRUNED, states.FAIL, states.COMPLETE]
+    assert {number: by_number[number].datetime_complete for number in before} == before
+
+    assert by_number[0].user_attrs["feasible"]
+    assert by_number[1].user_attrs["reason"].startswith("read_snm_levels fails")
+    assert by_number[2].user_attrs["result"].startswith("bound, cell ratio")
+    assert "figures" not in by_number[2].user_attrs
+    assert by_number[3].user_attrs["area_um2"] > by_number[0].user_attrs["area_um2"]
+    assert by_number[5].user_attrs["retry_of"] == 4
+    assert by_number[5].params == by_number[4].params
+    assert by_number[5].user_attrs["feasible"]
+
+    # the resumed run made the one trial that was lost and nothing else
+    assert [line.split()[1] for line in done.stdout.splitlines() if line.startswith("trial ")] == ["5"]
+    best = sizes.load(tmp_path / "best.toml", check_kit=False)
+    assert best == sizes.load(CASE / "smaller.toml")
+    assert "best: trial 5" in done.stdout
+
+
+# the seed
+
+def _draws(tmp_path, name, seed):
+    # with the area band every candidate fails on its footprint or on the bounds, so nothing
+    # is simulated
+    status = cli.main(["size", "--study", str(tmp_path / f"{name}.db"), "--trials", "6",
+                       "--jobs", "1", "--seed", str(seed), "--band", "area=11.9"])
+    assert status == 1
+    storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / f'{name}.db'}")
+    trials = optuna.load_study(study_name=size.NAME, storage=storage).get_trials(deepcopy=False)
+    assert not any(frozen.user_attrs.get("figures") for frozen in trials)
+    return [frozen.params for frozen in trials]
+
+
+def test_one_job_draws_the_same_candidates_from_the_same_seed(tmp_path, capsys):
+    first = _draws(tmp_path, "first", 3)
+    assert _draws(tmp_path, "again", 3) == first
+    assert _draws(tmp_path, "other", 4) != first

@@ -1,0 +1,518 @@
+"""thoram size: an Optuna study of the cell's sizes, for the least footprint that holds every row."""
+import hashlib
+import json
+import math
+import os
+import shutil
+import socket
+import sys
+import threading
+import tomllib
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from thoram import ThoramError, check, sizes, trial
+from thoram.layout.bitcell import footprint
+
+STUDY = Path("build/size/study.db")
+NAME = "thoram_bitcell"
+DEFAULT_TRIALS = 200
+DEFAULT_SEED = 20261224
+DEFAULT_BANDS = Path("design/guard_bands.toml")
+DEFAULT_FITS = "design/device_fits.toml"
+DEFAULT_TARGETS = "design/bound_targets.toml"
+BEST = "best.toml"
+FINISHED = ("COMPLETE", "PRUNED")
+# constraint value of a trial whose run or measurement failed
+FAILED_RUN = 1.0
+
+
+def _optuna():
+    try:
+        import optuna
+    except ImportError:
+        raise ThoramError("thoram size needs the optuna package (pip install optuna)") from None
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+    return optuna
+
+
+# search space
+
+def read_range(path):
+    """A narrower box than the generator's, as {device: {key: (least, greatest)}}."""
+    if path is None:
+        return sizes.RANGE
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ThoramError(f"range file {path} cannot be read ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ThoramError(f"{path}: not a readable TOML file ({error})") from None
+    unknown = set(data) - set(sizes.DEVICES)
+    if unknown:
+        raise ThoramError(f"{path}: unknown tables {sorted(unknown)}")
+    box = {device: dict(keys) for device, keys in sizes.RANGE.items()}
+    for device, table in data.items():
+        if not isinstance(table, dict) or set(table) - {"w", "l"}:
+            raise ThoramError(f"{path}: [{device}] takes w and l only")
+        for key, pair in table.items():
+            if not (isinstance(pair, list) and len(pair) == 2 and
+                    all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                        for value in pair)):
+                raise ThoramError(f"{path}: [{device}] {key} = {pair!r} is not [least, greatest] in um")
+            least, greatest = (float(value) for value in pair)
+            widest = sizes.RANGE[device][key]
+            if least > greatest or least < widest[0] - 1e-9 or greatest > widest[1] + 1e-9:
+                raise ThoramError(f"{path}: [{device}] {key} = {pair} is not inside the generator's "
+                                  f"range {widest[0]:g} to {widest[1]:g} um")
+            box[device][key] = (least, greatest)
+    return box
+
+
+def grid(box):
+    """{parameter: (least, greatest)} in nm on the grid; an error where a side has no point."""
+    step = sizes.GRID_NM
+    space = {}
+    for device in sizes.DEVICES:
+        for key in ("w", "l"):
+            least, greatest = box[device][key]
+            low = math.ceil(round(least * 1000, 6) / step) * step
+            high = math.floor(round(greatest * 1000, 6) / step) * step
+            if low > high:
+                raise ThoramError(f"[{device}] {key} from {least:g} to {greatest:g} um holds no "
+                                  f"point of the {step} nm grid")
+            space[f"{device}_{key}_nm"] = (low, high)
+    return space
+
+
+def cell_of(params, kit):
+    devices = {device: sizes.Device(params[f"{device}_w_nm"] / 1000, params[f"{device}_l_nm"] / 1000)
+               for device in sizes.DEVICES}
+    return sizes.Sizes(kit, **devices)
+
+
+def params_of(cell):
+    return {f"{device}_{key}_nm": round(getattr(getattr(cell, device), key) * 1000)
+            for device in sizes.DEVICES for key in ("w", "l")}
+
+
+# a candidate's fate before any simulation
+
+def area_of(cell):
+    width, height = footprint(cell)
+    return round(width * height, 6)
+
+
+def prune(area, best):
+    """True when the candidate is no smaller than the best feasible one."""
+    return best is not None and area >= best - 1e-9
+
+
+def outside_bounds(cell, limits):
+    """(reason, how far past the bound as a fraction) when the cell breaks a bound, else None."""
+    worst = limits(cell)
+    if cell.cell_ratio < worst.cell_ratio_min:
+        return (f"cell ratio {cell.cell_ratio:.4f} under the least {worst.cell_ratio_min:.4f}",
+                (worst.cell_ratio_min - cell.cell_ratio) / worst.cell_ratio_min)
+    if cell.pullup_ratio > worst.pullup_ratio_max:
+        return (f"pull-up ratio {cell.pullup_ratio:.4f} over the greatest "
+                f"{worst.pullup_ratio_max:.4f}",
+                (cell.pullup_ratio - worst.pullup_ratio_max) / worst.pullup_ratio_max)
+    return None
+
+
+def violation(outcome, plan):
+    """The trial's constraint: at most 0 when feasible, else the worst shortfall as a
+    fraction of its row's limit."""
+    if outcome.error:
+        return FAILED_RUN
+    scales = {constraint.name: constraint.scale for constraint in plan.constraints}
+    return max(-margin / scales[row] for row, (margin, _) in outcome.margins.items())
+
+
+# the study
+
+@dataclass(frozen=True)
+class Settings:
+    config: str
+    limits: str
+    limits_sha: str
+    config_sha: str
+    bands: dict
+    space: dict
+    seed: int
+    kit: str
+
+    def as_attrs(self):
+        return {"settings": json.dumps(self.__dict__, sort_keys=True)}
+
+
+def _sha(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _storage(optuna, path):
+    path = Path(path)
+    if path.exists():
+        with open(path, "rb") as handle:
+            if handle.read(16) != b"SQLite format 3\x00":
+                raise ThoramError(f"{path} is not an SQLite study database")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        return optuna.storages.RDBStorage(f"sqlite:///{path.resolve()}")
+    except Exception as error:          # SQLAlchemy and Optuna raise many kinds here
+        raise ThoramError(f"{path} cannot be opened as a study database ({error})") from None
+
+
+def open_study(path, settings):
+    """The study in path, made with settings, or a new one; settings that differ are an error."""
+    optuna = _optuna()
+    storage = _storage(optuna, path)
+    sampler = optuna.samplers.TPESampler(seed=settings.seed)
+    try:
+        study = optuna.create_study(storage=storage, sampler=sampler, study_name=NAME,
+                                    direction="minimize", load_if_exists=True)
+    except Exception as error:
+        raise ThoramError(f"{path} holds no readable study ({error})") from None
+    held = study.user_attrs.get("settings")
+    if held is None:
+        if study.get_trials(deepcopy=False):
+            raise ThoramError(f"{path} holds trials but no settings; it was not made by thoram size")
+        for key, value in settings.as_attrs().items():
+            study.set_user_attr(key, value)
+        return study
+    held = json.loads(held)
+    differ = sorted(key for key, value in json.loads(settings.as_attrs()["settings"]).items()
+                    if held.get(key) != value)
+    if differ:
+        raise ThoramError(f"{path} was made with other settings ({', '.join(differ)}); "
+                          f"remove it or give --study another file")
+    return study
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def recover(study):
+    """Trials left running by a run that was stopped are failed and queued again with their
+    parameters, so no candidate is lost and none counts twice. Returns their numbers."""
+    optuna = _optuna()
+    host = socket.gethostname()
+    stale = []
+    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        owner = frozen.user_attrs.get("owner", {})
+        if owner.get("host") == host and owner.get("pid") != os.getpid() and \
+                _alive(owner.get("pid", -1)):
+            raise ThoramError(f"trial {frozen.number} is being run by process {owner['pid']}; "
+                              f"the study is in use")
+        stale.append(frozen)
+    for frozen in stale:
+        study.tell(frozen.number, state=optuna.trial.TrialState.FAIL)
+        study.enqueue_trial(frozen.params, user_attrs={"retry_of": frozen.number})
+    return [frozen.number for frozen in stale]
+
+
+def best_feasible(study):
+    """(area, trial number) of the smallest feasible trial, or None."""
+    optuna = _optuna()
+    found = [(frozen.value, frozen.number)
+             for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+             if frozen.user_attrs.get("feasible")]
+    return min(found) if found else None
+
+
+class Study:
+    """Workers that ask, run and tell, one candidate each at a time."""
+
+    def __init__(self, study, plan, space, kit, limits, trials, folder, first_runs=True,
+                 out=sys.stdout):
+        self.optuna = _optuna()
+        self.study, self.plan, self.space, self.kit = study, plan, space, kit
+        self.limits, self.trials, self.folder, self.out = limits, trials, Path(folder), out
+        self.first_runs = first_runs
+        self.lock = threading.Lock()
+        self.stop = False
+
+    def _counts(self):
+        states = self.optuna.trial.TrialState
+        trials = self.study.get_trials(deepcopy=False)
+        done = sum(1 for frozen in trials if frozen.state in (states.COMPLETE, states.PRUNED))
+        running = sum(1 for frozen in trials if frozen.state == states.RUNNING)
+        return done, running
+
+    def _first(self):
+        """Run keys in the order of the best feasible trial's least margins, so that an
+        infeasible candidate fails early."""
+        best = best_feasible(self.study)
+        if not (self.first_runs and best):
+            return ()
+        margins = self.study.get_trials(deepcopy=False)[best[1]].user_attrs.get("run_margins", {})
+        return tuple(sorted(margins, key=lambda key: margins[key]))
+
+    def _ask(self):
+        with self.lock:
+            done, running = self._counts()
+            if self.stop or done + running >= self.trials:
+                return None
+            ticket = self.study.ask()
+            params = {name: ticket.suggest_int(name, low, high, step=sizes.GRID_NM)
+                      for name, (low, high) in self.space.items()}
+            ticket.set_user_attr("owner", {"host": socket.gethostname(), "pid": os.getpid()})
+            cell = cell_of(params, self.kit)
+            area = area_of(cell)
+            best = best_feasible(self.study)
+            twin = self._twin(params)
+            return ticket, cell, area, best, twin, self._first()
+
+    def _twin(self, params):
+        states = self.optuna.trial.TrialState
+        for frozen in self.study.get_trials(deepcopy=False, states=(states.COMPLETE,)):
+            if frozen.params == params and "feasible" in frozen.user_attrs:
+                return frozen
+        return None
+
+    def _tell(self, ticket, area, attrs, state):
+        with self.lock:
+            for key, value in attrs.items():
+                ticket.set_user_attr(key, value)
+            if "shortfall" in attrs:
+                ticket.set_constraint("shortfall", attrs["shortfall"])
+            if state == "pruned":
+                self.study.tell(ticket, state=self.optuna.trial.TrialState.PRUNED)
+            else:
+                self.study.tell(ticket, area)
+            print(self._line(ticket.number, area, attrs), file=self.out, flush=True)
+
+    def _line(self, number, area, attrs):
+        best = best_feasible(self.study)
+        shown = f"best {best[0]:.3f} um2 (trial {best[1]})" if best else "no feasible trial yet"
+        return f"trial {number:>4}  {area:7.3f} um2  {attrs['result']}; {shown}"
+
+    def evaluate(self, ticket, cell, area, best, twin, first):
+        attrs = {"sizes": params_of(cell), "area_um2": area}
+        if prune(area, best and best[0]):
+            attrs["result"] = f"pruned, not under {best[0]:.3f} um2"
+            return attrs, "pruned"
+        if twin is not None:
+            attrs.update({key: value for key, value in twin.user_attrs.items()
+                          if key not in ("owner", "retry_of")})
+            attrs["same_as"] = twin.number
+            attrs["result"] = f"as trial {twin.number}: {twin.user_attrs['result']}"
+            return attrs, "complete"
+
+        try:
+            broken = outside_bounds(cell, self.limits)
+        except ThoramError as error:
+            broken, attrs["bound_note"] = None, str(error)
+        if broken:
+            reason, past = broken
+            attrs.update(feasible=False, reason=reason, shortfall=past, result=f"bound, {reason}")
+            return attrs, "complete"
+
+        folder = self.folder / str(ticket.number)
+        shutil.rmtree(folder, ignore_errors=True)
+        outcome = trial.evaluate(self.plan, cell, folder, first=first)
+        attrs.update(outcome_attrs(outcome, self.plan))
+        if outcome.error:
+            attrs["folder"] = str(folder)
+        else:
+            shutil.rmtree(folder, ignore_errors=True)
+        return attrs, "complete"
+
+    def worker(self):
+        while True:
+            asked = self._ask()
+            if asked is None:
+                return
+            ticket, area = asked[0], asked[2]
+            try:
+                attrs, state = self.evaluate(*asked)
+            except BaseException:
+                with self.lock:
+                    self.stop = True
+                    self.study.tell(ticket, state=self.optuna.trial.TrialState.FAIL)
+                raise
+            self._tell(ticket, area, attrs, state)
+
+    def run(self, jobs):
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(self.worker) for _ in range(jobs)]
+            try:
+                for future in futures:
+                    future.result()
+            except BaseException:
+                # an interrupt lets the trials in hand finish and starts no new one
+                self.stop = True
+                raise
+
+
+def outcome_attrs(outcome, plan):
+    attrs = {"feasible": outcome.feasible,
+             "figures": outcome.figures,
+             "margins": {row: list(held) for row, held in outcome.margins.items()},
+             "recorded": {row: list(held) for row, held in outcome.recorded.items()},
+             "shortfall": violation(outcome, plan)}
+    scales = {constraint.name: constraint.scale for constraint in plan.constraints}
+    run_margins = {}
+    for constraint in plan.constraints:
+        for key in constraint.runs:
+            if key in outcome.figures and constraint.figure in outcome.figures[key]:
+                margin = constraint.margin(outcome.figures[key][constraint.figure]) / scales[constraint.name]
+                run_margins[key] = min(margin, run_margins.get(key, margin))
+    attrs["run_margins"] = run_margins
+    worst = outcome.worst(plan)
+    if outcome.error:
+        attrs.update(error=outcome.error, reason="a run or its measurement failed",
+                     result="error, " + outcome.error.splitlines()[0][:80])
+    elif worst:
+        row, margin, where = worst
+        unit = next(constraint.row.unit for constraint in plan.constraints if constraint.name == row)
+        word = "feasible" if outcome.feasible else "fails"
+        attrs["worst"] = {"row": row, "margin": margin, "where": where, "unit": unit}
+        attrs["result"] = f"{word}, {row} {margin:+.2f} {unit} ({where})"
+        if not outcome.feasible:
+            attrs["reason"] = f"{outcome.failed} fails at {outcome.margins[outcome.failed][1]}"
+    return attrs
+
+
+# command
+
+def _bands(args):
+    path = args.bands
+    if path is None and DEFAULT_BANDS.is_file():
+        path = DEFAULT_BANDS
+    return trial.gather_bands(path, args.band), path
+
+
+def _starts(study, paths, box):
+    for path in paths:
+        cell = sizes.load(path)
+        for device in sizes.DEVICES:
+            for key in ("w", "l"):
+                least, greatest = box[device][key]
+                value = getattr(getattr(cell, device), key)
+                if not least - 1e-9 <= value <= greatest + 1e-9:
+                    raise ThoramError(f"{path}: [{device}] {key} = {value:g} um is outside the "
+                                      f"searched range {least:g} to {greatest:g} um")
+        study.enqueue_trial(params_of(cell), user_attrs={"start": str(path)}, skip_if_exists=True)
+
+
+def _header(args, plan, bands, band_path, done):
+    lines = [f"thoram size: study {args.study}, seed {args.seed}, {done} of {args.trials} trials "
+             f"done, {args.jobs} at a time"]
+    for constraint in plan.constraints:
+        row = constraint.row
+        lines.append(f"  row {row.name}: {row.figure} {row.limit}, band {constraint.band:g} "
+                     f"{row.unit}".rstrip() + f", {len(constraint.runs) or 'no'} runs")
+    for constraint in plan.recorded:
+        lines.append(f"  row {constraint.name}: recorded only (stretch)")
+    for name, why in plan.left_out:
+        lines.append(f"  row {name}: not judged by trials, {why}")
+    if band_path is None and not bands:
+        lines.append(f"  no guard bands ({DEFAULT_BANDS} not found): rows are held to their "
+                     f"bare limits")
+    elif band_path is not None:
+        lines.append(f"  guard bands from {band_path}")
+    return lines
+
+
+def run(args):
+    if args.trials < 1:
+        raise ThoramError(f"--trials {args.trials}: give at least one trial")
+    if args.jobs < 1:
+        raise ThoramError(f"--jobs {args.jobs}: give at least one job")
+    bands, band_path = _bands(args)
+    plan = trial.load_plan(args.config, args.limits, bands)
+    box = read_range(args.range)
+    space = grid(box)
+    kit = trial.KITS[plan.kit]
+    limits = check.fitted(args.fits, args.targets)
+    settings = Settings(str(args.config), str(plan.limits), _sha(plan.limits), _sha(args.config),
+                        {constraint.name: constraint.band for constraint in plan.constraints},
+                        space, args.seed, kit)
+    study = open_study(args.study, settings)
+    retried = recover(study)
+    _starts(study, args.start, box)
+
+    optuna = _optuna()
+    done = len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,
+                                                         optuna.trial.TrialState.PRUNED)))
+    for line in _header(args, plan, bands, band_path, done):
+        print(line, flush=True)
+    if retried:
+        print(f"  trials {', '.join(map(str, retried))} were left running by a stopped run and "
+              f"are queued again", flush=True)
+
+    folder = Path(args.study).parent / "trials"
+    Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
+    return _summary(study, args)
+
+
+def _summary(study, args):
+    optuna = _optuna()
+    trials = study.get_trials(deepcopy=False)
+    states = optuna.trial.TrialState
+    complete = [frozen for frozen in trials if frozen.state == states.COMPLETE]
+    feasible = [frozen for frozen in complete if frozen.user_attrs.get("feasible")]
+    pruned = sum(1 for frozen in trials if frozen.state == states.PRUNED)
+    bound = sum(1 for frozen in complete if frozen.user_attrs.get("result", "").startswith("bound"))
+    errors = sum(1 for frozen in complete if "error" in frozen.user_attrs)
+    print(f"{len(complete) + pruned} trials: {len(feasible)} feasible, {pruned} pruned, "
+          f"{bound} outside the bounds, {errors} with a failed run, "
+          f"{len(complete) - len(feasible) - bound - errors} failing a row")
+    best = best_feasible(study)
+    if best is None:
+        print("thoram size: no feasible candidate", file=sys.stderr)
+        return 1
+    frozen = trials[best[1]]
+    cell = cell_of(frozen.params, study.user_attrs and json.loads(study.user_attrs["settings"])["kit"])
+    path = Path(args.study).parent / BEST
+    comment = (f"trial {frozen.number} of the study in {args.study} (seed {args.seed}, "
+               f"{args.trials} trials), written by thoram size")
+    path.write_text(sizes.text(cell, comment))
+    worst = frozen.user_attrs.get("worst", {})
+    print(f"best: trial {frozen.number}, {best[0]:.3f} um2, least margin "
+          f"{worst.get('margin', float('nan')):+.2f} {worst.get('unit', '')} on "
+          f"{worst.get('row', '?')} ({worst.get('where', '?')}); sizes in {path}")
+    return 0
+
+
+def _arguments(parser):
+    parser.add_argument("--trials", type=int, default=DEFAULT_TRIALS,
+                        help=f"trials the study holds when done (default {DEFAULT_TRIALS})")
+    cores = len(os.sched_getaffinity(0))
+    parser.add_argument("--jobs", type=int, default=cores,
+                        help=f"trials at once, one a core (default {cores}, the cores given)")
+    parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
+                        help=f"seed of the TPE sampler (default {DEFAULT_SEED})")
+    parser.add_argument("--config", default=str(trial.CONFIG),
+                        help=f"sign-off configuration (default {trial.CONFIG})")
+    parser.add_argument("--limits", help="another limits file in place of the configuration's")
+    parser.add_argument("--bands", help=f"guard-band file (default {DEFAULT_BANDS} if present)")
+    parser.add_argument("--band", action="append", default=[], metavar="ROW=VALUE",
+                        help="a row's guard band in its unit, over the file's")
+    parser.add_argument("--range", help="a box inside the generator's range to search")
+    parser.add_argument("--start", action="append", default=[], metavar="SIZES",
+                        help="a sizes file to try first (may repeat)")
+    parser.add_argument("--study", default=str(STUDY), help=f"study database (default {STUDY})")
+    parser.add_argument("--fits", default=DEFAULT_FITS, help=f"fit table (default {DEFAULT_FITS})")
+    parser.add_argument("--targets", default=DEFAULT_TARGETS,
+                        help=f"calibrated bound targets (default {DEFAULT_TARGETS})")
+
+
+def register(commands):
+    command = commands.add_parser("size", help="search the sizes for the least footprint that "
+                                               "holds every row")
+    _arguments(command)
+    command.set_defaults(run=run)
+    return command

@@ -14,7 +14,7 @@ The cell is drawn as a thin cell of 4.76 um by 2.075 um (9.877 um2, from `signof
 
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 
-Every size must lie inside the range below, which is the box that the layout generator draws DRC and LVS clean and that `thoram size` will search. It is declared once, as `RANGE` in `thoram/sizes.py`. A sizes file outside it stops every command with a message starting `thoram:` and exit code 2. The least W is the smallest bin of the kit's models.
+Every size must lie inside the range below, which is the box that the layout generator draws DRC and LVS clean and that `thoram size` searches. It is declared once, as `RANGE` in `thoram/sizes.py`. A sizes file outside it stops every command with a message starting `thoram:` and exit code 2. The least W is the smallest bin of the kit's models.
 
 | device | W (um) | L (um) |
 |---|---|---|
@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), signs off the cell and writes the datasheet. The optimiser (`thoram size`) is not built yet, so for now the cell is made from the committed sizes. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. The sizing note, `doc/sizing.md`, explains all three.
+`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), signs off the cell and writes the datasheet. For now the cell is made from the committed sizes, because the study does not pick it yet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept in `build/size/study.db` (`make size TRIALS=N`, resumed by a second call), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -49,6 +49,7 @@ The smaller targets can also be run on their own:
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
+| `size` | runs `thoram size` from the committed cell with `TRIALS` trials (200 by default), one a core, and writes the best feasible sizes to `build/size/best.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
 | `crossings` | runs the read, write, hold and leakage benches on the extracted cell at ss, sf and fs at -40 C and at ff, sf and fs at 125 C, three runs at a time, and writes `doc/crossings.csv` for the datasheet (not part of `make test`) |

@@ -169,6 +169,56 @@ So the views are compared by mean and sigma, never sample by sample, and the dat
 - Vm comes from the saturation fits near Vt, below the range they were fitted over, and uses the PD and PU of the sizes file, so a cell sized from the greatest PR has a slightly higher Vm than the one its bound was computed with.
 - Ksat and Klin are per square at the committed W/L. `thoram bounds` prints a note when the sizes file differs from the fitted sizes.
 
+## The search over the corners
+
+`thoram size` searches the six sizes for the least footprint that holds every binding row of the specification at every corner. It is an Optuna study with the TPE sampler at a fixed seed (20261224 unless `--seed` is given) and a fixed trial count (`--trials`, 200 by default), never a time limit. Each W and L is an integer number of nanometres on the 5 nm grid inside the generator's size range, or inside a narrower box given with `--range` (a TOML file with `w = [least, greatest]` in um for any device). The objective is the cell footprint that `thoram.layout.bitcell.footprint` works out from the sizes without drawing.
+
+Every candidate goes through the same steps, cheapest first.
+
+1. A candidate whose footprint is no smaller than the best feasible one so far is pruned.
+2. A candidate whose cell ratio is under the least CR, or whose pull-up ratio is over the greatest PR, of `thoram bounds` (calibrated targets, worst over the corners and supplies) is recorded as infeasible with the reason and is not simulated.
+3. A drawn row (the area) is judged from the footprint.
+4. The remaining candidates are simulated, and the trial ends at the first row that fails.
+
+A trial writes the candidate's schematic netlist into its own folder under `build/size/trials/` and runs the bench decks of `benches/` unchanged, one ngspice process with one thread for each bench, corner and condition. The deck is assembled as sign-off assembles it: the corner's models, `.option seed=1`, the corner's temperature, `.param vdd` and the corner's parameters, with the row's `at` over them, then the netlist and the bench. The bench's own post script (`benches/snm.py`, `trip.py` and `leakage.py`) measures the run through its `lines` function, so the trial reads exactly the figures that sign-off prints. With the committed specification a full trial makes 40 runs:
+
+| bench | conditions | rows |
+|---|---|---|
+| read | VDDC 1.8, 1.656 and 1.944 V at each of the five corners | read_snm, read_snm_levels |
+| hold | VDDC 1.0 V at each corner | hold_snm |
+| write | VDDC 1.8, 1.656 and 1.944 V at each corner | write_trip, write_trip_levels |
+| leakage | VDDC 1.8 V at each corner | leakage (stretch, recorded only) |
+
+The rows come from the files, never from the code. They are the binding rows of the limits file and of the configuration's own `[[spec]]` entries, with their `at` and `corners`, so a crossing kept as a row (sf at -40 C, say) is run and held like the others. `--limits FILE` reads another team's limits file in place of ours. Rows that trials can't judge are printed at the start with the reason. The column rows are judged on `thoram_column16` by sign-off, whose pattern transient is too long for a trial, and the mismatch rows are left to the finalists. Each binding row is raised by a guard band in its unit, from `--bands FILE` (default `design/guard_bands.toml` when it exists) or `--band ROW=VALUE`. A band of a row with a `min` raises the limit, and a band of a row with a `max` lowers it. With no band file the command says that rows are held to their bare limits.
+
+After a feasible trial, the next candidates run first the runs where the best feasible cell came closest to its limit (read at sf and 1.656 V in practice), so an infeasible candidate usually fails in its first run or two. The constraint that the sampler sees is the worst shortfall as a fraction of the row's limit, at most 0 when the candidate is feasible. A run that fails in ngspice or in its post script keeps the candidate as infeasible with the error and its run folder in the trial's attributes. The folders of other trials are removed once their figures are stored, because a trial leaves about 6 MB of sweep data.
+
+Trials run in parallel, one a core (`--jobs`, by default the cores the command was given). The study lives in SQLite at `build/size/study.db` with the settings it was made with (configuration, limits file and their contents, bands, search box, seed and kit). A second call with the same settings resumes it until it holds the asked number of finished trials, and a call with other settings stops with an error instead of mixing two studies. A trial left running by a run that was stopped is marked failed and queued again with the same sizes, so no candidate is lost and none is counted twice. `--start SIZES` queues a sizes file as the next trial, and `make size` starts from the committed cell so that pruning works from the first trial on. Each finished trial prints a line, for example:
+
+```
+trial   36    9.421 um2  feasible, read_snm_levels +19.51 mV (read sf vddc=1.656); best 9.421 um2 (trial 36)
+```
+
+At the end the command prints the counts of feasible, pruned, out-of-bounds, failed-run and failing trials and writes the best feasible sizes to `build/size/best.toml`. `thoram trial --sizes FILE` runs one candidate's whole trial with no early stop and prints every figure and row margin, which is the quickest way to see how a sizes file stands against the specification.
+
+### Models of a trial
+
+Loading the kit's models is most of the cost of a plain run. `thoram.models` therefore writes, per corner, an extract of the kit's corner section that holds only the subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, the option cards and the parameters these two use, directly or through other parameters. It is about 10,750 lines against some 70,700 in the 118 files that the sf section reads, and it goes into a cache folder outside the repository (`$XDG_CACHE_HOME/thoram/models`, or `~/.cache/thoram/models`), named by its content. The parameters matter more than their number suggests. The section's parameter files define about 1,560 parameters, of which the two devices use 75. Under `ngbehavior=hsa`, which the kit needs, an extract that kept them all ran a read deck in about 0.6 s, against about 0.3 s with the 75 alone.
+
+`tests/test_models.py` runs the read at sf and 1.656 V, the write at fs and 1.944 V, the hold at sf and 1.0 V and the leakage at fs on the extract and on the kit's whole section, for the least cell of the range, the committed cell and the greatest cell of the range, whose devices fall in different model bins, and holds every figure equal. `tests/test_trial.py` runs the committed cell's trial at tt and sf and `signoff sim signoff/bitcell.toml BENCH --schematic --corner tt,sf --samples 0` for the read, hold, write and leakage benches, and holds all 16 figures within 1 mV (1 fA for the leakage). They agree to the printed digit.
+
+One trial of the committed cell (`thoram trial --models M`, all 40 runs, one core) was timed as a whole process on 2026-12-24, three runs of each model source in turn after a warm-up, on one pinned core:
+
+| models | wall time, median (min to max) | against the extract |
+|---|---|---|
+| the extract | 17.9 s (16.4 to 18.8) | 1 |
+| the plain `.lib sky130.lib.spice CORNER` call, one process a run | 191.3 s (174.6 to 198.5) | 10.7 times slower (9.3 to 12.1, run by run) |
+| the kit's corner section file by file, as sign-off loads it (five runs each) | 23.0 s (21.5 to 26.1) | 1.24 times slower (1.13 to 1.47) |
+
+The plain library call is the naive flow. It makes ngspice read the files of every corner of the library, not just the one asked for, which costs about 4.3 s a run. Sign-off already names the section's files one by one, and against that the extract saves only the model load of about 0.2 s a run, because the DC sweeps themselves (about 0.3 s for a read, 0.5 s for a write) are most of what is left. All three sources printed the same figures.
+
+A first study of 40 trials with no guard bands, on 2 cores, started from the committed cell (`thoram size --trials 40 --jobs 2 --start design/thoram_bitcell.toml`, 2026-12-24) took about a minute, because 33 trials were pruned before any run. It ended with 6 feasible trials and the best at 9.421 um2, 19.51 mV over the read limit at sf and VDDC 1.656 V. The smallest cell of the range (every device at 0.42/0.15, 8.536 um2) also meets every binding row on the schematic, 27.89 mV over the read limit at the same place, but its short pull-up leaks 385 pA at fs against the 100 pA of the stretch row, which the study records and does not hold. Without guard bands for extraction and mismatch, these are not cells to ship. The bands, the Monte Carlo of the finalists and the cell the study picks are still open (`thoram:optimiser` in `signoff/pending`).
+
 ## Column bench
 
 The column bench `benches/column.sp`, written by `python3 -m thoram.column`, runs thoram_column16 with the periphery of one column at its WL0 end. That is the precharge pfets and their equaliser, two write drivers and a StrongARM sense amplifier. Every wordline and precharge_n is driven by two inverters of kit devices sized for a row of 32 cells, so the PWL sources drive only the inverter inputs, the write-driver gates and sense enable.
