@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff size mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -83,11 +83,17 @@ range-corners:
 signoff:
 	signoff run $(CONFIG)
 
-# the Optuna study of the sizes, kept in build/size/study.db, which a second call resumes;
-# the best feasible sizes go to build/size/best.toml
-TRIALS ?= 200
+# guard bands of the binding rows from schematic, extracted and mismatch runs of the
+# committed cell; writes design/guard_bands.toml, run outside CI
+bands: views
+	$(PYTHON) -m thoram.cli bands
+
+# the Optuna study of the sizes, kept in build/size/study.db, which a second call resumes,
+# and the Monte Carlo of the five smallest feasible trials; `make cell` also writes the pick
+# to the sizes file and the study's record to doc/
+TRIALS ?= 2000
 size: setup
-	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --start design/thoram_bitcell.toml
+	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --hold leakage --start design/thoram_bitcell.toml
 
 # more mismatch samples of the read and write benches than the specification's 40
 SAMPLES ?= 300
@@ -149,10 +155,17 @@ test:
 	$(MAKE) --no-print-directory pending || failed="$$failed pending"; \
 	if [ -n "$$failed" ]; then echo "make test failed in:$$failed" >&2; exit 1; fi
 
-cell:
-	@echo "The study does not pick the cell yet, so it is made from the committed sizes in design/thoram_bitcell.toml."
-	@$(MAKE) --no-print-directory setup
+cell: setup
+	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --hold leakage --start design/thoram_bitcell.toml \
+		--pick design/thoram_bitcell.toml --report doc
+	$(PYTHON) -m thoram.cli fit
+	$(PYTHON) -m thoram.cli calibrate
+	$(PYTHON) -m thoram.cli faults
 	@$(MAKE) --no-print-directory views
+	cp build/lef/thoram_bitcell.lef lef/thoram_bitcell.lef
+	@$(MAKE) --no-print-directory crossings
+	@$(MAKE) --no-print-directory write-pulse
+	@$(MAKE) --no-print-directory electrical
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory datasheet
 

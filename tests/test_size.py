@@ -173,7 +173,7 @@ def test_study_made_with_other_settings_stops(tmp_path, capsys):
 def _thoram(tmp_path, trials, *starts):
     arguments = [sys.executable, "-m", "thoram.cli", "size", "--study", str(tmp_path / "study.db"),
                  "--trials", str(trials), "--jobs", "2", "--seed", "7",
-                 "--band", "read_snm_levels=60"]
+                 "--band", "read_snm_levels=60", "--finalists", "0"]
     for start in starts:
         path = ROOT / "design" / "thoram_bitcell.toml" if start == "committed" else CASE / f"{start}.toml"
         arguments += ["--start", str(path)]
@@ -240,7 +240,8 @@ def _draws(tmp_path, name, seed):
     # with the area band every candidate fails on its footprint or on the bounds, so nothing
     # is simulated
     status = cli.main(["size", "--study", str(tmp_path / f"{name}.db"), "--trials", "6",
-                       "--jobs", "1", "--seed", str(seed), "--band", "area=11.9"])
+                       "--jobs", "1", "--seed", str(seed), "--band", "area=11.9",
+                       "--finalists", "0"])
     assert status == 1
     storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / f'{name}.db'}")
     trials = optuna.load_study(study_name=size.NAME, storage=storage).get_trials(deepcopy=False)
@@ -252,3 +253,116 @@ def test_one_job_draws_the_same_candidates_from_the_same_seed(tmp_path, capsys):
     first = _draws(tmp_path, "first", 3)
     assert _draws(tmp_path, "again", 3) == first
     assert _draws(tmp_path, "other", 4) != first
+
+
+# the finalists
+
+def finalist(number, area, read, write):
+    return size.Finalist(number, area, COMMITTED, {
+        "read_snm_mc": tuple((f"sf sample {index}", value) for index, value in enumerate(read, 1)),
+        "write_trip_mc": tuple((f"fs sample {index}", value)
+                               for index, value in enumerate(write, 1))})
+
+
+@pytest.fixture(scope="module")
+def sampled_rows():
+    return trial.load_plan(ROOT / "signoff" / "bitcell.toml").sampled
+
+
+def test_candidate_with_one_failing_sample_is_not_picked_in_either_order(sampled_rows):
+    small = finalist(3, 9.0, [200.0, 119.99, 180.0], [400.0, 410.0, 420.0])
+    large = finalist(8, 9.5, [150.0, 160.0, 170.0], [300.0, 350.0, 360.0])
+    for order in ([small, large], [large, small]):
+        assert size.pick(order, sampled_rows) is large
+    assert small.failing(sampled_rows) == [("read_snm_mc", "sf sample 2", 119.99)]
+
+
+def test_failing_write_sample_also_rules_a_candidate_out(sampled_rows):
+    small = finalist(3, 9.0, [200.0], [299.99])
+    large = finalist(8, 9.5, [150.0], [300.0])
+    for order in ([small, large], [large, small]):
+        assert size.pick(order, sampled_rows) is large
+
+
+def test_smallest_candidate_that_holds_at_the_limit_is_picked(sampled_rows):
+    small = finalist(3, 9.0, [120.0, 130.0], [300.0, 301.0])
+    large = finalist(8, 9.5, [150.0, 160.0], [350.0, 360.0])
+    for order in ([small, large], [large, small]):
+        assert size.pick(order, sampled_rows) is small
+    assert size.pick([finalist(1, 9.0, [100.0], [400.0])], sampled_rows) is None
+
+
+def _study_with(trials):
+    study = optuna.create_study(direction="minimize")
+    distributions = {name: optuna.distributions.IntDistribution(low, high, step=5)
+                     for name, (low, high) in size.grid(sizes.RANGE).items()}
+    for area, params, feasible in trials:
+        study.add_trial(optuna.trial.create_trial(
+            params=params, distributions=distributions, value=area,
+            user_attrs={"feasible": feasible, "figures": {"read sf": {"snm_mv": 200.0 + area},
+                                                          "write fs": {"trip_mv": 500.0 - area}}}))
+    return study
+
+
+def test_finalists_are_the_smallest_feasible_and_distinct():
+    base = size.params_of(COMMITTED)
+    other = dict(base, pd_w_nm=700)
+    third = dict(base, pd_w_nm=750)
+    study = _study_with([(9.9, base, True), (9.0, dict(base, pd_w_nm=500), False),
+                         (9.9, base, True), (10.1, other, True), (10.3, third, True)])
+    chosen = size.finalists(study, 2)
+    assert [frozen.number for frozen in chosen] == [0, 3]
+    assert len(size.finalists(study, 5)) == 3
+
+
+def test_pareto_plot_and_trial_record_are_written(tmp_path):
+    base = size.params_of(COMMITTED)
+    study = _study_with([(9.9, base, True), (10.1, dict(base, pd_w_nm=700), True)])
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml")
+    plan = dataclasses.replace(plan, constraints=tuple(
+        dataclasses.replace(item, runs=("read sf",) if item.name == "read_snm" else
+                            ("write fs",) if item.name == "write_trip" else ())
+        for item in plan.constraints if item.name in ("read_snm", "write_trip")))
+    size.pareto_plot(study, plan, tmp_path / "pareto.png", "test")
+    assert (tmp_path / "pareto.png").read_bytes()[:4] == b"\x89PNG"
+    lines = size.trials_csv(study, plan).splitlines()
+    assert lines[0].startswith("trial,state,pd_w")
+    assert lines[1].split(",")[10:12] == ["209.90", "490.10"]
+
+
+def test_pareto_plot_without_a_feasible_trial_stops(tmp_path):
+    study = _study_with([(9.0, size.params_of(COMMITTED), False)])
+    with pytest.raises(ThoramError, match="no feasible trial"):
+        size.pareto_plot(study, trial.load_plan(ROOT / "signoff" / "bitcell.toml"),
+                         tmp_path / "p.png", "test")
+
+
+# the study on record
+
+def test_committed_cell_is_the_pick_and_holds_every_sample(sampled_rows):
+    import csv
+    with open(ROOT / "doc" / "size_finalists.csv") as handle:
+        records = list(csv.DictReader(handle))
+    picked = {record["trial"] for record in records if record["picked"] == "1"}
+    assert len(picked) == 1
+    number = picked.pop()
+    limits = {row.name: row for row in sampled_rows}
+    mine = [record for record in records if record["trial"] == number]
+    assert {record["row"] for record in mine} == set(limits)
+    assert len(mine) == sum(row.samples * len(size.finalist_corners([row])) for row in sampled_rows)
+    assert all(limits[record["row"]].margin(float(record["value"])) >= 0 for record in mine)
+
+    # every smaller finalist has a failing sample
+    area = float(mine[0]["area_um2"])
+    for record in records:
+        if float(record["area_um2"]) < area:
+            others = [item for item in records if item["trial"] == record["trial"]]
+            assert any(limits[item["row"]].margin(float(item["value"])) < 0 for item in others)
+
+    with open(ROOT / "doc" / "size_trials.csv") as handle:
+        trials = {record["trial"]: record for record in csv.DictReader(handle)}
+    committed = sizes.load(ROOT / "design" / "thoram_bitcell.toml")
+    record = trials[number]
+    assert [float(record[f"{device}_{key}"]) for device in sizes.DEVICES for key in ("w", "l")] == \
+        [getattr(getattr(committed, device), key) for device in sizes.DEVICES for key in ("w", "l")]
+    assert f"trial {number} of a study" in (ROOT / "design" / "thoram_bitcell.toml").read_text()

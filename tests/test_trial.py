@@ -38,7 +38,9 @@ def test_plan_runs_every_condition_of_the_rows(plan):
         "read_snm", "write_trip", "hold_snm", "area", "read_snm_levels", "write_trip_levels"}
     assert [item.name for item in plan.recorded] == ["leakage"]
     assert dict(plan.left_out)["bitline_split"] == "judged on thoram_column16 by sign-off"
-    assert "read_snm_mc" in dict(plan.left_out)
+    assert "every sample" in dict(plan.left_out)["read_snm_mc"]
+    assert "statistic" in dict(plan.left_out)["read_snm_3sigma"]
+    assert [row.name for row in plan.sampled] == ["read_snm_mc", "write_trip_mc"]
 
 
 def test_deck_sets_supply_temperature_and_condition_as_signoff(plan):
@@ -50,6 +52,19 @@ def test_deck_sets_supply_temperature_and_condition_as_signoff(plan):
     assert ".param vddc=1.656" in lines and ".param vddc=1.8" not in lines
     assert lines.index('.include "/x/cell.spice"') < lines.index("Xdut bl blb wl vddc 0 thoram_bitcell")
     assert lines[-1] == ".end"
+
+
+def test_stretch_row_can_be_held():
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml", hold=("leakage",))
+    assert constraint(plan, "leakage").runs[0] == "leakage tt" and plan.recorded == ()
+    with pytest.raises(ThoramError, match="--hold read_snm"):
+        trial.load_plan(ROOT / "signoff" / "bitcell.toml", hold=("read_snm",))
+
+
+def test_held_stretch_row_alone_is_no_binding_row():
+    with pytest.raises(ThoramError, match="no binding row"):
+        trial.load_plan(ROOT / "signoff" / "bitcell.toml", CASE / "limits_stretch_only.toml",
+                        hold=("leakage",))
 
 
 def test_limits_without_a_binding_row_stop(tmp_path):

@@ -33,16 +33,17 @@ class Bound:
     vddc: float
     vt_n: float
     vt_p: float
-    switching_point: float
+    switching_point: float | None
     cell_ratio_min: float
-    pullup_ratio_max: float
+    pullup_ratio_max: float | None     # None where the write bound could not be worked out
+    note: str = ""
 
 
 @dataclass(frozen=True)
 class Worst:
     cell_ratio_min: float
     cell_ratio_at: Bound
-    pullup_ratio_max: float
+    pullup_ratio_max: float | None
     pullup_ratio_at: Bound
 
 
@@ -117,8 +118,9 @@ def pullup_ratio_max(pg, pu, switching, vddc, targets=PRINTED, wordline=WORDLINE
     return pass_gate / (pu.ksat / 2 * overdrive ** pu.alpha)
 
 
-def table(fits, sizes, targets=PRINTED):
-    """A Bound for every corner and cell supply."""
+def table(fits, sizes, targets=PRINTED, strict=True):
+    """A Bound for every corner and cell supply. Unless strict, a write bound that leaves its
+    fits is kept as None with the reason, so the read bound can still judge a cell."""
     if fits.kit != sizes.kit:
         raise ThoramError(f"the fits are of kit {fits.kit!r} and the sizes of {sizes.kit!r}")
     rows = []
@@ -126,12 +128,18 @@ def table(fits, sizes, targets=PRINTED):
         pd, pg, pu = fits[corner, "pd"], fits[corner, "pg"], fits[corner, "pu"]
         for vddc in SUPPLIES:
             try:
-                switching = switching_point(pd, pu, sizes, vddc)
-                row = Bound(corner, vddc, pd.vt, pu.vt, switching,
-                            cell_ratio_min(pd, pg, vddc, targets),
-                            pullup_ratio_max(pg, pu, switching, vddc, targets))
+                read = cell_ratio_min(pd, pg, vddc, targets)
             except ThoramError as error:
                 raise ThoramError(f"{_where(corner, vddc)}: {error}") from None
+            try:
+                switching = switching_point(pd, pu, sizes, vddc)
+                row = Bound(corner, vddc, pd.vt, pu.vt, switching, read,
+                            pullup_ratio_max(pg, pu, switching, vddc, targets))
+            except ThoramError as error:
+                if strict:
+                    raise ThoramError(f"{_where(corner, vddc)}: {error}") from None
+                row = Bound(corner, vddc, pd.vt, pu.vt, None, read, None,
+                            f"{_where(corner, vddc)}: {error}")
             rows.append(row)
     return rows
 
@@ -146,10 +154,16 @@ def worst(rows):
         raise ThoramError("no bounds to take the worst of")
     for row in rows:
         for value in (row.cell_ratio_min, row.pullup_ratio_max):
+            if value is row.pullup_ratio_max and value is None:
+                continue
             if not value > 0:
                 raise ThoramError(f"{_where(row.corner, row.vddc)}: bound {value!r} "
                                   f"is not a positive number")
     read = min(rows, key=lambda row: (-row.cell_ratio_min, row.corner, row.vddc))
+    # a write bound that could not be worked out anywhere leaves the greatest PR undecided
+    missing = [row for row in rows if row.pullup_ratio_max is None]
+    if missing:
+        return Worst(read.cell_ratio_min, read, None, missing[0])
     write = min(rows, key=lambda row: (row.pullup_ratio_max, row.corner, row.vddc))
     return Worst(read.cell_ratio_min, read, write.pullup_ratio_max, write)
 

@@ -323,6 +323,8 @@ def _limits(limits, cell_sizes):
     worst = limits(cell_sizes)
     for name in ("cell_ratio_min", "pullup_ratio_max"):
         value = getattr(worst, name)
+        if value is None and name == "pullup_ratio_max":
+            continue
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ThoramError(f"the bounds give {name} = {value!r}, which is not a positive ratio")
     return worst
@@ -371,7 +373,10 @@ def judge(path, limits):
             failures.append(f"{path}: cell ratio {side.cell_ratio:.4f} on the {side.label} is below "
                             f"the least cell ratio {bound.cell_ratio_min:.4f} "
                             f"({_where(bound.cell_ratio_at)})")
-        if side.pullup_ratio > bound.pullup_ratio_max:
+        if bound.pullup_ratio_max is None:
+            failures.append(f"{path}: the greatest pull-up ratio for the {side.label} cannot be "
+                            f"worked out ({bound.pullup_ratio_at.note})")
+        elif side.pullup_ratio > bound.pullup_ratio_max:
             failures.append(f"{path}: pull-up ratio {side.pullup_ratio:.4f} on the {side.label} is "
                             f"above the greatest pull-up ratio {bound.pullup_ratio_max:.4f} "
                             f"({_where(bound.pullup_ratio_at)})")
@@ -401,7 +406,7 @@ def fitted(fits_path, targets_path=bounds.DEFAULT_TARGETS):
     # The netlist names no kit, so the sizes take the one the fits were made for.
     def limits(cell_sizes):
         return bounds.worst(bounds.table(fits, dataclasses.replace(cell_sizes, kit=fits.kit),
-                                         targets))
+                                         targets, strict=False))
     return limits
 
 

@@ -3,7 +3,8 @@ import difflib
 import sys
 from pathlib import Path
 
-from thoram import (ThoramError, bounds, calibrate, check, crossings, datasheet, electrical, fit,
+from thoram import (ThoramError, bands, bounds, calibrate, check, crossings, datasheet, electrical,
+                    faults, fit,
                     netlist, pulse, size, sizerange, sizes, trial)
 from thoram.layout import tile
 
@@ -159,6 +160,8 @@ def _parser():
     pulse.register(commands)
     sizerange.register(commands)
     size.register(commands)
+    bands.register(commands)
+    faults.register(commands)
     trial.register(commands)
 
     return parser

@@ -1,4 +1,5 @@
 """thoram size: an Optuna study of the cell's sizes, for the least footprint that holds every row."""
+import datetime
 import hashlib
 import json
 import math
@@ -13,17 +14,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from thoram import ThoramError, check, sizes, trial
+from thoram import ThoramError, bands, check, netlist, sizes, trial
 from thoram.layout.bitcell import footprint
 
 STUDY = Path("build/size/study.db")
 NAME = "thoram_bitcell"
-DEFAULT_TRIALS = 200
+DEFAULT_TRIALS = 2000
 DEFAULT_SEED = 20261224
 DEFAULT_BANDS = Path("design/guard_bands.toml")
 DEFAULT_FITS = "design/device_fits.toml"
 DEFAULT_TARGETS = "design/bound_targets.toml"
 BEST = "best.toml"
+FINALISTS = 5
+# corners of the finalists' mismatch samples besides each sampled row's own
+FINALIST_CORNERS = ("tt", "sf")
 FINISHED = ("COMPLETE", "PRUNED")
 # constraint value of a trial whose run or measurement failed
 FAILED_RUN = 1.0
@@ -117,7 +121,7 @@ def outside_bounds(cell, limits):
     if cell.cell_ratio < worst.cell_ratio_min:
         return (f"cell ratio {cell.cell_ratio:.4f} under the least {worst.cell_ratio_min:.4f}",
                 (worst.cell_ratio_min - cell.cell_ratio) / worst.cell_ratio_min)
-    if cell.pullup_ratio > worst.pullup_ratio_max:
+    if worst.pullup_ratio_max is not None and cell.pullup_ratio > worst.pullup_ratio_max:
         return (f"pull-up ratio {cell.pullup_ratio:.4f} over the greatest "
                 f"{worst.pullup_ratio_max:.4f}",
                 (cell.pullup_ratio - worst.pullup_ratio_max) / worst.pullup_ratio_max)
@@ -145,6 +149,7 @@ class Settings:
     space: dict
     seed: int
     kit: str
+    bounds_sha: str            # fits and calibrated targets of the bound check
 
     def as_attrs(self):
         return {"settings": json.dumps(self.__dict__, sort_keys=True)}
@@ -385,11 +390,214 @@ def outcome_attrs(outcome, plan):
     return attrs
 
 
+# the finalists
+
+def finalists(study, count=FINALISTS):
+    """The count smallest feasible trials, one for each distinct set of sizes."""
+    optuna = _optuna()
+    chosen, seen = [], set()
+    complete = study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,))
+    for frozen in sorted(complete, key=lambda frozen: (frozen.value, frozen.number)):
+        key = tuple(sorted(frozen.params.items()))
+        if frozen.user_attrs.get("feasible") and key not in seen:
+            seen.add(key)
+            chosen.append(frozen)
+        if len(chosen) == count:
+            break
+    return chosen
+
+
+@dataclass(frozen=True)
+class Finalist:
+    number: int
+    area: float
+    cell: sizes.Sizes
+    samples: dict              # row name -> ((where, value), ...)
+
+    def failing(self, rows):
+        """(row, where, value) of every sample that misses its row's limit."""
+        by_name = {row.name: row for row in rows}
+        return [(name, where, value) for name, found in self.samples.items()
+                for where, value in found if by_name[name].margin(value) < 0]
+
+
+def finalist_corners(rows):
+    return tuple(sorted({corner for row in rows for corner in row.corners} | set(FINALIST_CORNERS),
+                        key=("tt", "ss", "ff", "sf", "fs").index))
+
+
+def sample_finalist(plan, frozen, kit, folder, jobs):
+    """Every mismatch sample of the sampled rows on the finalist's schematic, from signoff sim."""
+    rows = plan.sampled
+    cell = cell_of(frozen.params, kit)
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    views = folder / "netlist"
+    for path, text in netlist.views(cell, views, f"trial {frozen.number}").items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    tables = {}
+    for bench in sorted({row.figure.split(".")[0] for row in rows}):
+        mine = [row for row in rows if row.figure.split(".")[0] == bench]
+        spec = bands.simulate(plan.config, [bench], folder / bench, finalist_corners(mine),
+                              max(row.samples for row in mine), schematic=True, jobs=jobs,
+                              defines=(("netlists", views.resolve()),))
+        tables[bench] = bands.collect(spec, bench)
+    samples = {}
+    for row in rows:
+        bench, figure = row.figure.split(".")
+        table = tables[bench]
+        found = []
+        for corner in finalist_corners([row]):
+            for sample in range(1, row.samples + 1):
+                key = (corner, (), sample)
+                if key not in table or figure not in table[key]:
+                    raise ThoramError(f"trial {frozen.number}: no {row.figure} of sample {sample} "
+                                      f"at {corner} in {spec}")
+                found.append((f"{corner} sample {sample}", table[key][figure]))
+        samples[row.name] = tuple(found)
+    return Finalist(frozen.number, frozen.value, cell, samples)
+
+
+def pick(candidates, rows):
+    """The smallest candidate whose every sample holds its row, or None."""
+    for candidate in sorted(candidates, key=lambda candidate: (candidate.area, candidate.number)):
+        if not candidate.failing(rows):
+            return candidate
+    return None
+
+
+def _least(candidate, row):
+    return min(candidate.samples[row.name], key=lambda item: row.margin(item[1]))
+
+
+def finalist_lines(candidates, rows, winner):
+    lines = []
+    for candidate in sorted(candidates, key=lambda candidate: (candidate.area, candidate.number)):
+        parts = [f"{row.name} least {value:g} {row.unit} ({where})".rstrip()
+                 for row in rows for where, value in [_least(candidate, row)]]
+        failing = candidate.failing(rows)
+        word = "picked" if candidate is winner else f"{len(failing)} samples fail" if failing else "holds"
+        lines.append(f"finalist trial {candidate.number}, {candidate.area:.3f} um2: {word}; "
+                     + ", ".join(parts))
+    return lines
+
+
+def design_text(winner, study, args):
+    settings = json.loads(study.user_attrs["settings"])
+    comment = (f"Sizes of thoram_bitcell in um, written by thoram size. They are trial {winner.number} "
+               f"of a study of {args.trials} trials\n"
+               f"(TPE seed {settings['seed']}) made by\n"
+               f"  {_command(args)}\n"
+               f"the smallest of the {args.finalists} smallest feasible trials whose every mismatch "
+               f"sample holds the\nread and write limits. doc/sizing.md explains the study.")
+    return sizes.text(winner.cell, comment)
+
+
+def _command(args):
+    return "thoram size " + " ".join(sys.argv[sys.argv.index("size") + 1:]) \
+        if "size" in sys.argv else f"thoram size --trials {args.trials}"
+
+
+# the study on record
+
+def worst_figures(frozen, plan):
+    """{figure: worst value over the trial's runs} of every row the trials judge."""
+    worst = {}
+    for constraint in plan.constraints:
+        for key in constraint.runs:
+            value = frozen.user_attrs.get("figures", {}).get(key, {}).get(constraint.figure)
+            if value is None:
+                continue
+            held = worst.get(constraint.row.figure)
+            if held is None or constraint.row.margin(value) < constraint.row.margin(held):
+                worst[constraint.row.figure] = value
+    return worst
+
+
+TRIAL_FIELDS = ["trial", "state", "pd_w", "pd_l", "pg_w", "pg_l", "pu_w", "pu_l", "area_um2",
+                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result"]
+
+
+def trials_csv(study, plan):
+    import csv
+    import io
+    handle = io.StringIO()
+    writer = csv.writer(handle, lineterminator="\n")
+    writer.writerow(TRIAL_FIELDS)
+    for frozen in study.get_trials(deepcopy=False):
+        if frozen.state.name not in FINISHED:
+            continue
+        cell = cell_of(frozen.params, "sky130A")
+        worst = worst_figures(frozen, plan)
+        writer.writerow([frozen.number, frozen.state.name.lower(),
+                         *[f"{getattr(getattr(cell, device), key):g}" for device in sizes.DEVICES
+                           for key in ("w", "l")],
+                         f"{area_of(cell):.4f}", int(bool(frozen.user_attrs.get("feasible"))),
+                         *[f"{worst[figure]:.2f}" if figure in worst else ""
+                           for figure in ("read.snm_mv", "write.trip_mv", "hold.snm_mv")],
+                         frozen.user_attrs.get("result", "")])
+    return handle.getvalue()
+
+
+def finalists_csv(candidates, winner):
+    lines = ["trial,area_um2,picked,row,where,value"]
+    for candidate in sorted(candidates, key=lambda candidate: (candidate.area, candidate.number)):
+        for name, found in candidate.samples.items():
+            for where, value in found:
+                lines.append(f"{candidate.number},{candidate.area:.4f},"
+                             f"{int(candidate is winner)},{name},{where},{value:g}")
+    return "\n".join(lines) + "\n"
+
+
+def pareto_plot(study, plan, path, title, winner=None):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    optuna = _optuna()
+    points = []
+    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        if frozen.user_attrs.get("feasible") and "same_as" not in frozen.user_attrs:
+            worst = worst_figures(frozen, plan)
+            points.append((frozen.value, worst.get("read.snm_mv"), worst.get("write.trip_mv"),
+                           frozen.number))
+    if not points:
+        raise ThoramError("no feasible trial to plot")
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), sharex=True)
+    for axis, index, label in ((axes[0], 1, "worst read SNM (mV)"),
+                               (axes[1], 2, "worst write trip (mV)")):
+        shown = sorted((point[0], point[index], point[3]) for point in points
+                       if point[index] is not None)
+        axis.scatter([item[0] for item in shown], [item[1] for item in shown], s=14,
+                     color="tab:blue", label="feasible trials")
+        front, best = [], -math.inf
+        for area, value, _ in shown:
+            if value > best:
+                front.append((area, value))
+                best = value
+        axis.step([item[0] for item in front], [item[1] for item in front], where="post",
+                  color="tab:orange", label="Pareto front")
+        if winner is not None:
+            mine = [item for item in shown if item[2] == winner.number]
+            axis.scatter([item[0] for item in mine], [item[1] for item in mine], s=90,
+                         facecolors="none", edgecolors="tab:red", label="picked cell")
+        axis.set_xlabel("footprint (um2)")
+        axis.set_ylabel(label)
+        axis.grid(True, alpha=0.3)
+    axes[0].legend(loc="lower right", fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 # command
 
 def _bands(args):
+    # our bands belong to our limits, so another team's file starts with none unless given
     path = args.bands
-    if path is None and DEFAULT_BANDS.is_file():
+    if path is None and args.limits is None and DEFAULT_BANDS.is_file():
         path = DEFAULT_BANDS
     return trial.gather_bands(path, args.band), path
 
@@ -412,15 +620,15 @@ def _header(args, plan, bands, band_path, done):
              f"done, {args.jobs} at a time"]
     for constraint in plan.constraints:
         row = constraint.row
-        lines.append(f"  row {row.name}: {row.figure} {row.limit}, band {constraint.band:g} "
+        held = " (stretch, held)" if row.stretch else ""
+        lines.append(f"  row {row.name}{held}: {row.figure} {row.limit}, band {constraint.band:g} "
                      f"{row.unit}".rstrip() + f", {len(constraint.runs) or 'no'} runs")
     for constraint in plan.recorded:
         lines.append(f"  row {constraint.name}: recorded only (stretch)")
     for name, why in plan.left_out:
         lines.append(f"  row {name}: not judged by trials, {why}")
     if band_path is None and not bands:
-        lines.append(f"  no guard bands ({DEFAULT_BANDS} not found): rows are held to their "
-                     f"bare limits")
+        lines.append("  no guard bands: rows are held to their bare limits")
     elif band_path is not None:
         lines.append(f"  guard bands from {band_path}")
     return lines
@@ -431,15 +639,21 @@ def run(args):
         raise ThoramError(f"--trials {args.trials}: give at least one trial")
     if args.jobs < 1:
         raise ThoramError(f"--jobs {args.jobs}: give at least one job")
+    if args.finalists < 0:
+        raise ThoramError(f"--finalists {args.finalists}: give 0 or more")
+    if args.pick and not args.finalists:
+        raise ThoramError("--pick needs the finalists' Monte Carlo (--finalists 1 or more)")
     bands, band_path = _bands(args)
-    plan = trial.load_plan(args.config, args.limits, bands)
+    plan = trial.load_plan(args.config, args.limits, bands, args.hold)
     box = read_range(args.range)
     space = grid(box)
     kit = trial.KITS[plan.kit]
     limits = check.fitted(args.fits, args.targets)
     settings = Settings(str(args.config), str(plan.limits), _sha(plan.limits), _sha(args.config),
                         {constraint.name: constraint.band for constraint in plan.constraints},
-                        space, args.seed, kit)
+                        space, args.seed, kit,
+                        hashlib.sha256(Path(args.fits).read_bytes() +
+                                       Path(args.targets).read_bytes()).hexdigest())
     study = open_study(args.study, settings)
     retried = recover(study)
     _starts(study, args.start, box)
@@ -455,7 +669,45 @@ def run(args):
 
     folder = Path(args.study).parent / "trials"
     Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
-    return _summary(study, args)
+    status = _summary(study, args)
+    if status:
+        return status
+    return _finish(study, plan, kit, args)
+
+
+def _finish(study, plan, kit, args):
+    report = Path(args.report) if args.report else Path(args.study).parent
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "size_trials.csv").write_text(trials_csv(study, plan))
+    winner = None
+    if args.finalists and not plan.sampled:
+        print("no mismatch row that every sample must hold, so no finalists are sampled")
+    elif args.finalists:
+        chosen = finalists(study, args.finalists)
+        print(f"sampling the {len(chosen)} smallest feasible trials: "
+              f"{', '.join(str(frozen.number) for frozen in chosen)}", flush=True)
+        candidates = [sample_finalist(plan, frozen, kit,
+                                      Path(args.study).parent / "finalists" / str(frozen.number),
+                                      args.jobs)
+                      for frozen in chosen]
+        winner = pick(candidates, plan.sampled)
+        for line in finalist_lines(candidates, plan.sampled, winner):
+            print(line)
+        (report / "size_finalists.csv").write_text(finalists_csv(candidates, winner))
+    settings = json.loads(study.user_attrs["settings"])
+    title = (f"feasible trials of thoram size, TPE seed {settings['seed']}, {args.trials} trials, "
+             f"{datetime.date.today().isoformat()}")
+    pareto_plot(study, plan, report / "size_pareto.png", title, winner)
+    print(f"wrote {report / 'size_trials.csv'} and {report / 'size_pareto.png'}")
+
+    if args.pick:
+        if winner is None:
+            print("thoram size: no finalist holds every mismatch sample; "
+                  f"{args.pick} is left as it is", file=sys.stderr)
+            return 1
+        Path(args.pick).write_text(design_text(winner, study, args))
+        print(f"picked trial {winner.number} ({winner.area:.3f} um2), written to {args.pick}")
+    return 0
 
 
 def _summary(study, args):
@@ -498,13 +750,23 @@ def _arguments(parser):
     parser.add_argument("--config", default=str(trial.CONFIG),
                         help=f"sign-off configuration (default {trial.CONFIG})")
     parser.add_argument("--limits", help="another limits file in place of the configuration's")
-    parser.add_argument("--bands", help=f"guard-band file (default {DEFAULT_BANDS} if present)")
+    parser.add_argument("--bands", help=f"guard-band file (default {DEFAULT_BANDS} if present and "
+                                        f"no --limits is given)")
     parser.add_argument("--band", action="append", default=[], metavar="ROW=VALUE",
                         help="a row's guard band in its unit, over the file's")
     parser.add_argument("--range", help="a box inside the generator's range to search")
+    parser.add_argument("--hold", action="append", default=[], metavar="ROW",
+                        help="a stretch row to hold like a binding one (may repeat)")
     parser.add_argument("--start", action="append", default=[], metavar="SIZES",
                         help="a sizes file to try first (may repeat)")
     parser.add_argument("--study", default=str(STUDY), help=f"study database (default {STUDY})")
+    parser.add_argument("--finalists", type=int, default=FINALISTS,
+                        help=f"smallest feasible trials given the Monte Carlo of the mismatch rows "
+                             f"(default {FINALISTS}, 0 for none)")
+    parser.add_argument("--pick", metavar="SIZES",
+                        help="write the smallest finalist that holds every sample to this file")
+    parser.add_argument("--report", help="folder of size_trials.csv, size_finalists.csv and "
+                                         "size_pareto.png (default the study's folder)")
     parser.add_argument("--fits", default=DEFAULT_FITS, help=f"fit table (default {DEFAULT_FITS})")
     parser.add_argument("--targets", default=DEFAULT_TARGETS,
                         help=f"calibrated bound targets (default {DEFAULT_TARGETS})")

@@ -114,7 +114,7 @@ def parse(text, source="sizes", check_kit=True):
 
 def text(cell, comment):
     """A sizes file of cell, with comment as its first line."""
-    lines = [f"# {comment}", f'kit = "{cell.kit}"']
+    lines = [f"# {line}".rstrip() for line in comment.splitlines()] + [f'kit = "{cell.kit}"']
     for device in DEVICES:
         value = getattr(cell, device)
         lines += ["", f"[{device}]", f"w = {value.w:g}", f"l = {value.l:g}"]

@@ -89,6 +89,7 @@ class Plan:
     constraints: tuple         # Constraint of every binding row the trials judge
     recorded: tuple            # stretch rows whose figures are kept but gate nothing
     left_out: tuple            # (row name, why the trials don't judge it)
+    sampled: tuple             # mismatch rows that every sample must hold, for the finalists
     options: str
     config: Path
     limits: Path
@@ -163,9 +164,10 @@ def gather_bands(path, items):
     return bands
 
 
-def load_plan(config=CONFIG, limits=None, bands=None):
+def load_plan(config=CONFIG, limits=None, bands=None, hold=()):
     """The runs and constraints of a trial, from the configuration and its limits file, or
-    from another limits file in its place."""
+    from another limits file in its place. Stretch rows named in hold are held like binding
+    rows."""
     config = Path(config)
     data = _toml(config, "configuration")
     limits = Path(limits) if limits else Path(data.get("include", ""))
@@ -190,14 +192,18 @@ def load_plan(config=CONFIG, limits=None, bands=None):
     if stray:
         raise ThoramError(f"guard bands name rows that no file defines: {', '.join(stray)}")
 
-    constraints, recorded, left_out, runs = [], [], [], {}
+    constraints, recorded, left_out, sampled, runs = [], [], [], [], {}
     for row in table.rows.values():
         bench, _, _ = row.figure.partition(".")
         if row.cell not in (None, cell):
             left_out.append((row.name, f"judged on {row.cell} by sign-off"))
             continue
         if row.samples:
-            left_out.append((row.name, "a mismatch row, judged on the finalists"))
+            if row.statistic is None and bench in benches:
+                sampled.append(row)
+                left_out.append((row.name, "a mismatch row, every sample judged on the finalists"))
+            else:
+                left_out.append((row.name, "a mismatch statistic, judged by sign-off"))
             continue
         if bench == cell:
             if row.figure.split(".", 1)[1] not in DRAWN:
@@ -217,12 +223,16 @@ def load_plan(config=CONFIG, limits=None, bands=None):
                 run = Run(bench, corner, conditions)
                 runs.setdefault(run.key, run)
                 keys.append(run.key)
-        if row.stretch:
+        if row.stretch and row.name not in hold:
             recorded.append(Constraint(row, 0.0, tuple(keys)))
         else:
             constraints.append(Constraint(row, bands.get(row.name, 0.0), tuple(keys)))
 
-    if not any(constraint.runs for constraint in constraints):
+    held = {constraint.name for constraint in constraints if constraint.row.stretch}
+    stray = sorted(set(hold) - held)
+    if stray:
+        raise ThoramError(f"--hold {', '.join(stray)}: not a stretch row that a trial can run")
+    if not any(constraint.runs and not constraint.row.stretch for constraint in constraints):
         raise ThoramError(f"{limits}: no binding row that a trial can judge on {cell}")
 
     bench_order = list(benches)
@@ -231,7 +241,7 @@ def load_plan(config=CONFIG, limits=None, bands=None):
                                                      corner_order.index(run.corner),
                                                      run.conditions))
     return Plan(cell, kit, table.corners, _passives(limits), benches, tuple(ordered),
-                tuple(constraints), tuple(recorded), tuple(left_out),
+                tuple(constraints), tuple(recorded), tuple(left_out), tuple(sampled),
                 str(spice.get("options", "")), config, limits)
 
 

@@ -1,0 +1,1 @@
+* no post.log beside this deck

@@ -201,6 +201,25 @@ trial   36    9.421 um2  feasible, read_snm_levels +19.51 mV (read sf vddc=1.656
 
 At the end the command prints the counts of feasible, pruned, out-of-bounds, failed-run and failing trials and writes the best feasible sizes to `build/size/best.toml`. `thoram trial --sizes FILE` runs one candidate's whole trial with no early stop and prints every figure and row margin, which is the quickest way to see how a sizes file stands against the specification.
 
+### Guard bands
+
+A trial simulates the schematic at the nominal process corners, but the cell is signed off after extraction, and a real array holds cells with mismatch. Each binding row is therefore raised by a guard band, which `thoram bands` (`make bands`) derives from runs of the committed cell and writes to `design/guard_bands.toml` together with the run that made it. A band is the sum of two parts, each the worst over the row's runs.
+
+- The extraction part is the loss of margin from the schematic to the extracted figure at the same corner and condition (`signoff sim ... --samples 0`, with and without `--schematic`).
+- The mismatch part is the distance from the nominal extracted figure to the mean less three sigma of 40 fixed-seed samples, taken at tt, sf and fs and at the row's own condition (`signoff sim ... --corner tt,sf,fs --samples 40 --at ...`, one call for each bench and condition). The mean is taken because a noise margin is the lesser of two lobes, so mismatch lowers its mean as well as spreading it.
+
+The sum is rounded up to 0.1 in the row's unit. The run of 2026-12-24 on the cell PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25 gave:
+
+| row | band | extraction part | mismatch part, and where |
+|---|---|---|---|
+| read_snm | 87.7 mV | 0 | 87.62 mV (fs, mean 390.34, sigma 21.64 mV) |
+| read_snm_levels | 90.9 mV | 0 | 90.88 mV (fs at 1.656 V, mean 316.06, sigma 22.70 mV) |
+| write_trip | 133.1 mV | 0 | 133.08 mV (fs, mean 628.72, sigma 51.39 mV) |
+| write_trip_levels | 161.4 mV | 0 | 161.36 mV (tt at 1.944 V, mean 694.10, sigma 55.27 mV) |
+| hold_snm | 67.1 mV | 0 | 67.01 mV (sf at 1.0 V, mean 331.87, sigma 17.99 mV) |
+
+The extraction parts are zero because these benches are DC sweeps and the extracted netlist differs from the schematic only by wiring without resistance (`parasitics` is not `rc`), so both views give the same nominal figures to the printed digit. The band of a row is applied at every corner, although its mismatch part is the worst corner's, so it is conservative where the row has room (read at fs) and about right where it binds (read at sf and 1.656 V). Note that the spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a band taken from the committed cell is too small for a much smaller one. The Monte Carlo of the finalists catches that.
+
 ### Models of a trial
 
 Loading the kit's models is most of the cost of a plain run. `thoram.models` therefore writes, per corner, an extract of the kit's corner section that holds only the subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, the option cards and the parameters these two use, directly or through other parameters. It is about 10,750 lines against some 70,700 in the 118 files that the sf section reads, and it goes into a cache folder outside the repository (`$XDG_CACHE_HOME/thoram/models`, or `~/.cache/thoram/models`), named by its content. The parameters matter more than their number suggests. The section's parameter files define about 1,560 parameters, of which the two devices use 75. Under `ngbehavior=hsa`, which the kit needs, an extract that kept them all ran a read deck in about 0.6 s, against about 0.3 s with the 75 alone.
