@@ -88,7 +88,8 @@ signoff:
 bands: views
 	$(PYTHON) -m thoram.cli bands
 
-# the Optuna study of the sizes, kept in build/size/study.db, which a second call resumes,
+# the Optuna study of the sizes, kept in build/size/study-KEY.db (KEY from its settings),
+# which a second call with the same settings resumes,
 # and the Monte Carlo of the five smallest feasible trials; `make cell` also writes the pick
 # to the sizes file and the study's record to doc/
 TRIALS ?= 2000

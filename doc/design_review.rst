@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse, and
-C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-3
+C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-4
 cases of the search over the corners. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -130,11 +130,11 @@ Cases
      - Trials run the DC benches and leakage only. The column bench runs on
        the winner and in sign-off.
      - A trial runs 40 DC and leakage runs and no column run (sizing note,
-       The search over the corners), 17.9 s for the committed cell on one
+       The search over the corners), 17.9 s for the first-pass cell on one
        core. The column bench runs only in sign-off, 15.3 to 17.5 s at tt on
-       one core (Budgets). The budget of the whole study waits for the
-       default run with the Monte Carlo of the finalists. Open,
-       ``thoram:optimiser``.
+       one core. ``thoram size`` at its default 2000 trials with the Monte
+       Carlo of the five smallest took 17 min 6 s on 2 cores in ``make
+       cell`` on 2026-12-24, against 40 minutes (Budgets). Fixed.
    * - DR-12. The population as transients on a supply grid cost about 15
        CPU-hours, and the CI study about 13 minutes, with no budget.
      - medium
@@ -186,9 +186,10 @@ Cases
      - medium
      - ``thoram size`` with the Monte Carlo of the five smallest within 40
        minutes, ``make cell`` within 70, both on 2 cores.
-     - Not measured (Budgets). ``thoram size`` is built, but the Monte
-       Carlo of the finalists is not, and ``make cell`` still makes the cell
-       from the committed sizes. Open, ``thoram:optimiser``.
+     - ``taskset -c 0,1 make cell`` on 2026-12-24: 32 min 8 s in all (1928 s),
+       against 70 minutes, with the study, the refit, the views, the
+       crossings, the write pulse, the electrical figures, sign-off and the
+       datasheet (Budgets). Fixed.
    * - DR-16. The study's development was held against
        ``column.split_mv``, which sits near the rail at 2 ns, and the energy
        check read to the rail, where the junction charge is about a quarter
@@ -478,12 +479,17 @@ Cases
        but leaks 385 pA at fs against the 100 pA of the stretch row, which
        a trial records and does not hold.
      - medium
-     - None here. A stretch row gates nothing, so the study does not hold
-       it. The guard bands from extraction and mismatch, and the choice of
-       the cell, are the next step.
+     - The binding rows are held with guard bands from extraction and
+       mismatch (S-4), and ``make cell`` holds the leakage row with
+       ``--hold leakage``, because a first study without it picked a
+       pull-up that leaks 275 pA at fs. A stretch row still gates nothing
+       in sign-off.
      - ``thoram trial --sizes tests/cases/size/small_fails.toml`` on
-       2026-12-24 (sizing note, The search over the corners). Open,
-       ``thoram:optimiser``.
+       2026-12-24 (sizing note, The search over the corners). In the study
+       of ``make cell`` the held leakage failed one trial and the picked
+       cell leaks 22.6 pA at fs on the schematic.
+       ``tests/test_trial.py::test_stretch_row_can_be_held`` holds
+       the option. Fixed.
    * - S-3. With more than one job, the sampler's draws depend on the order
        in which trials finish, so a study on 2 cores is not repeated trial
        by trial from its seed.
@@ -493,6 +499,29 @@ Cases
      - ``tests/test_size.py::test_one_job_draws_the_same_candidates_from_the_same_seed``
        (same seed, same draws; another seed, other draws). Covered for one
        job only.
+
+   * - S-4. Trials run the schematic at the nominal corners, so a cell
+       sized to the bare limits fails after extraction or under mismatch,
+       and a guard band guessed by hand is either too thin or wastes area.
+     - high
+     - Every binding row is raised by a band derived from runs of the
+       first-pass cell: the loss from schematic to extracted at the same
+       corner and condition, plus the distance from the nominal extracted
+       figure to the mean less three sigma of 40 samples at tt, sf and fs
+       at the row's own condition, rounded up to 0.1. The five smallest
+       feasible trials are then sampled and every sample is held to the
+       bare limit, because the spread grows as the devices shrink.
+     - ``thoram bands`` on 2026-12-24 wrote ``design/guard_bands.toml``
+       (read_snm 87.7, read_snm_levels 90.9, write_trip 133.1,
+       write_trip_levels 161.4, hold_snm 67.1 mV, extraction parts zero;
+       sizing note, Guard bands). ``tests/test_bands.py`` holds the sum,
+       the rounding, the mean less three sigma against a hand calculation
+       of four samples, unequal corners in both orders, and missing and
+       garbled run folders. ``tests/test_size.py`` holds the pick: a
+       candidate with one failing read or write sample is passed over in
+       either order, and the committed cell is the smallest finalist whose
+       every sample holds. The extraction parts are zero because the DC
+       benches see no wire resistance. Fixed, with that limit listed.
 
 Budgets
 -------
@@ -531,12 +560,18 @@ Budgets
      -
    * - ``thoram size`` with the Monte Carlo of the five smallest
      - 40 minutes on 2 cores
-     - not measured, the optimiser is not built
-     -
+     - 17 min 6 s wall: 2000 trials in 428 s, the finalists' 1000 samples
+       in 594 s
+     - ``thoram size --trials 2000 --hold leakage --start
+       design/thoram_bitcell.toml --pick design/thoram_bitcell.toml
+       --report doc`` as the first step of ``taskset -c 0,1 make cell`` on
+       2026-12-24, timed from the run's log
    * - ``make cell``
      - 70 minutes on 2 cores
-     - not measured
-     -
+     - 1928 s wall (32 min 8 s), SIGNOFF PASS
+     - ``taskset -c 0,1 make cell`` on 2026-12-24, from a build folder
+       without a study, with the crossings, write-pulse and electrical runs
+       three at a time
    * - ``make range`` in CI
      - 10 minutes on 2 cores
      - 55 s wall, 13 clean of 13

@@ -110,3 +110,35 @@ def test_footprint_grows_with_pull_down():
     wide, _ = bitcell.footprint(sizes.Sizes("sky130A", sizes.Device(0.8, 0.15),
                                             sizes.Device(0.42, 0.15), sizes.Device(0.42, 0.15)))
     assert wide == pytest.approx(narrow + 2 * (0.8 - 0.42), abs=1e-6)
+
+
+@pytest.mark.parametrize("cell_sizes", [sizes.load()] + OTHERS, ids=["committed", "minimum", "long"])
+def test_breakdown_sums_to_footprint_and_matches_drawn_diffusion(cell_sizes, tmp_path):
+    widths, heights, areas = bitcell.breakdown(cell_sizes)
+    width, height = bitcell.footprint(cell_sizes)
+    assert sum(value for _, value in widths) == pytest.approx(width, abs=1e-6)
+    assert sum(value for _, value in heights) == pytest.approx(height, abs=1e-6)
+    assert sum(value for _, value in areas) == pytest.approx(width * height, abs=1e-6)
+    assert all(value > 0 for _, value in widths + heights + areas)
+    # the parts against the drawn cell: the left n-diffusion strip, the p-diffusion of PU1 to
+    # its right, and the lower and upper edges of the strip
+    layout, top, _ = _drawn(cell_sizes, tmp_path)
+    dbu = layout.dbu
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(*bitcell.LAYERS["diff"]))).merged()
+    well = db.Region(top.begin_shapes_rec(layout.find_layer(*bitcell.LAYERS["nwell"])))
+    middle = width / 2 / dbu
+    left = [poly.bbox() for poly in diff.each() if poly.bbox().right <= middle]
+    strip = [box for box in left if (well & db.Region(box)).is_empty()]
+    pullup = [box for box in left if not (well & db.Region(box)).is_empty()]
+    assert len(strip) == 1 and len(pullup) == 1
+    strip, pullup = strip[0], pullup[0]
+    named = dict(widths)
+    isolation = next(value for name, value in widths if name.startswith("n-well isolation"))
+    strips = next(value for name, value in widths if name.startswith("n-diffusion strips"))
+    assert (pullup.left - strip.right) * dbu == pytest.approx(isolation / 2, abs=1e-6)
+    assert strip.width() * dbu == pytest.approx(strips / 2, abs=1e-6)
+    assert pullup.width() * dbu == pytest.approx(named["pull-ups, both"] / 2, abs=1e-6)
+    assert strip.left * dbu == pytest.approx(widths[0][1] / 2, abs=1e-6)
+    lower, rows = heights[0][1], heights[1][1]
+    assert strip.bottom * dbu == pytest.approx(lower, abs=1e-6)
+    assert strip.top * dbu == pytest.approx(lower + rows, abs=1e-6)

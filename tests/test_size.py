@@ -168,6 +168,24 @@ def test_study_made_with_other_settings_stops(tmp_path, capsys):
     assert "other settings (bands)" in capsys.readouterr().err
 
 
+def test_default_study_file_is_named_by_its_settings(tmp_path, monkeypatch, capsys):
+    # each call fails the drawn area row before any run, which stores the settings
+    monkeypatch.setattr(size, "STUDY_FOLDER", tmp_path)
+    base = ["size", "--trials", "1", "--range", str(CASE / "range_narrow.toml")]
+    assert cli.main(base + ["--band", "area=11.9"]) == 1
+    first = sorted(tmp_path.glob("study-*.db"))
+    assert len(first) == 1
+    assert cli.main(base + ["--band", "area=11.8"]) == 1
+    second = sorted(tmp_path.glob("study-*.db"))
+    assert len(second) == 2
+    # the first settings again resume their own file, which already holds its trial
+    capsys.readouterr()
+    assert cli.main(base + ["--band", "area=11.9"]) == 1
+    assert sorted(tmp_path.glob("study-*.db")) == second
+    out = capsys.readouterr().out
+    assert f"study {first[0]}, seed" in out and "1 of 1 trials done" in out
+
+
 # the short study: pruning, infeasible trials and a resume, on two cores
 
 def _thoram(tmp_path, trials, *starts):

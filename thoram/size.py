@@ -17,7 +17,7 @@ from pathlib import Path
 from thoram import ThoramError, bands, check, netlist, sizes, trial
 from thoram.layout.bitcell import footprint
 
-STUDY = Path("build/size/study.db")
+STUDY_FOLDER = Path("build/size")
 NAME = "thoram_bitcell"
 DEFAULT_TRIALS = 2000
 DEFAULT_SEED = 20261224
@@ -153,6 +153,10 @@ class Settings:
 
     def as_attrs(self):
         return {"settings": json.dumps(self.__dict__, sort_keys=True)}
+
+    def key(self):
+        """12 hex digits that name the study file of these settings."""
+        return hashlib.sha256(self.as_attrs()["settings"].encode()).hexdigest()[:12]
 
 
 def _sha(path):
@@ -654,6 +658,8 @@ def run(args):
                         space, args.seed, kit,
                         hashlib.sha256(Path(args.fits).read_bytes() +
                                        Path(args.targets).read_bytes()).hexdigest())
+    if args.study is None:
+        args.study = str(STUDY_FOLDER / f"study-{settings.key()}.db")
     study = open_study(args.study, settings)
     retried = recover(study)
     _starts(study, args.start, box)
@@ -759,7 +765,9 @@ def _arguments(parser):
                         help="a stretch row to hold like a binding one (may repeat)")
     parser.add_argument("--start", action="append", default=[], metavar="SIZES",
                         help="a sizes file to try first (may repeat)")
-    parser.add_argument("--study", default=str(STUDY), help=f"study database (default {STUDY})")
+    parser.add_argument("--study", help=f"study database (default {STUDY_FOLDER}/study-KEY.db, "
+                                         f"KEY from the study's settings, so that other settings "
+                                         f"start another file and the same ones resume it)")
     parser.add_argument("--finalists", type=int, default=FINALISTS,
                         help=f"smallest feasible trials given the Monte Carlo of the mismatch rows "
                              f"(default {FINALISTS}, 0 for none)")

@@ -198,6 +198,43 @@ def footprint(sizes):
     return p.width, p.height
 
 
+def breakdown(sizes):
+    """The footprint split into its parts, without drawing: (widths, heights, areas), each a
+    list of (part, um or um2) in the order of the cell. The widths sum to the width and the
+    heights to the height. The areas give each width part the height of the device rows and
+    edges, and the taps the whole width, so they sum to the footprint."""
+    p = plan(sizes)
+    strips = 2 * max(sizes.pd.w, sizes.pg.w)
+    pullups = 2 * sizes.pu.w
+    well = 2 * (r.NDIFF_NWELL + r.NWELL_ENC_PDIFF)
+    edges = 2 * p.strip_left
+    widths = [
+        ("column edges: half a poly spacing and a poly end cap at each side", edges),
+        ("n-diffusion strips of PD and PG, the wider of the two, both halves", strips),
+        ("n-well isolation: n-diffusion to n-well and n-well around the p-diffusion, "
+         "both sides of the well", well),
+        ("pull-ups, both", pullups),
+        ("cross-coupling poly contacts between the pull-ups", p.width - edges - strips - well
+         - pullups),
+    ]
+    rows = p.diff_top - p.diff_bottom
+    half_space = r.DIFF_SPACE / 2
+    taps = p.height - p.diff_top - half_space
+    heights = [
+        ("lower edge: n-well around the pull-ups' p-diffusion", p.diff_bottom),
+        ("device rows: two gate rows and three contact rows", rows),
+        ("taps: butted p-tap, p-tap of the left strip and n-tap, with their spacings", taps),
+        ("upper edge: half a diffusion spacing", half_space),
+    ]
+    body = p.height - taps
+    areas = [("devices, contacts and cross-coupling", (strips + pullups + widths[4][1]) * body),
+             ("n-well isolation", well * body),
+             ("column edges", edges * body),
+             ("taps", p.width * taps)]
+    rounded = lambda parts: [(name, round(value, 6)) for name, value in parts]
+    return rounded(widths), rounded(heights), rounded(areas)
+
+
 class _Shapes:
     def __init__(self):
         self.boxes = {name: [] for name in LAYERS}

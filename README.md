@@ -10,7 +10,7 @@ thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V 
 | VDDC | supply | column cell supply for the pull-ups and the n-well |
 | VSS | ground | pull-down sources and the p-substrate taps |
 
-The cell is drawn as a thin cell of 4.76 um by 2.075 um (9.877 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing.
+The cell (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21 um, picked by `thoram size`) is drawn as a thin cell of 4.57 um by 2.075 um (9.48275 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing and the study that picked the cell.
 
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 
@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv`, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), signs off the cell and writes the datasheet. For now the cell is made from the committed sizes, because the study does not pick it yet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept in `build/size/study.db` (`make size TRIALS=N`, resumed by a second call), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -49,7 +49,8 @@ The smaller targets can also be run on their own:
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
-| `size` | runs `thoram size` from the committed cell with `TRIALS` trials (200 by default), one a core, and writes the best feasible sizes to `build/size/best.toml` (not part of `make test`) |
+| `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
+| `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
 | `crossings` | runs the read, write, hold and leakage benches on the extracted cell at ss, sf and fs at -40 C and at ff, sf and fs at 125 C, three runs at a time, and writes `doc/crossings.csv` for the datasheet (not part of `make test`) |

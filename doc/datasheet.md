@@ -3,33 +3,33 @@
 
 thoram_bitcell is a six-transistor SRAM bit cell on SKY130 (sky130A), built from the 1.8 V core devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. It is a thin cell, with the n-well and both pull-ups in the middle and one pull-down and one pass gate in each half to the left and right. The bitlines and the cell supply run vertically, the wordline horizontally, and the cell is mirrored in x and y when tiled.
 
-The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.225 µm inside both side edges, so the wells of neighbouring columns never merge.
+The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.12 µm inside both side edges, so the wells of neighbouring columns never merge.
 
 ## Pins
 
 | Pin | Direction | Use | Layers | Track across the cell (µm) | Function |
 |---|---|---|---|---|---|
 | BL | inout | signal | li1, met1, met2 | met2, x 0.315 to 0.575 | true bitline, shared by the column |
-| BLB | inout | signal | li1, met1, met2 | met2, x 4.185 to 4.445 | complement bitline, shared by the column |
+| BLB | inout | signal | li1, met1, met2 | met2, x 3.995 to 4.255 | complement bitline, shared by the column |
 | WL | input | signal | li1, met1 | met1, y 0.695 to 0.865 | wordline, shared by the row |
-| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.250 to 2.510 | column supply of the pull-ups and the n-well |
+| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.155 to 2.415 | column supply of the pull-ups and the n-well |
 | VSS | inout | ground | pwell, li1, met1, met2 | met1, y 1.555 to 2.075<br>met2, x 0.715 to 0.975 | ground of the pull-downs and the p-taps |
 
 ## Devices
 
 | Devices | Role | Model | W (µm) | L (µm) | W/L |
 |---|---|---|---|---|---|
-| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 4.333 |
-| PG1, PG2 | pass gate | sky130_fd_pr__nfet_01v8 | 0.42 | 0.15 | 2.800 |
-| PU1, PU2 | pull-up | sky130_fd_pr__pfet_01v8 | 0.42 | 0.25 | 1.680 |
+| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.545 | 0.15 | 3.633 |
+| PG1, PG2 | pass gate | sky130_fd_pr__nfet_01v8 | 0.42 | 0.175 | 2.400 |
+| PU1, PU2 | pull-up | sky130_fd_pr__pfet_01v8 | 0.43 | 0.21 | 2.048 |
 
-The cell ratio (pull-down W/L over pass-gate W/L) is 1.548 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 0.600. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
+The cell ratio (pull-down W/L over pass-gate W/L) is 1.514 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 0.853. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
 
 ## Footprint
 
 | Width (µm) | Height (µm) | Area (µm²) |
 |---|---|---|
-| 4.76 | 2.075 | 9.877 |
+| 4.57 | 2.075 | 9.48275 |
 
 Width and height are the SIZE of the LEF, and the area is the figure thoram_bitcell.area_um2 of the run.
 
@@ -41,21 +41,21 @@ The corners are tt, ss, ff, sf and fs at VDD 1.8 V and 27 C. Every value of a bi
 
 | Row | What | Condition | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|---|---|
-| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 278.7 mV | sf | 278.7 to 413.05 (5 values) | met |
-| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 607.62 mV | fs | 607.62 to 876.61 (5 values) | met |
-| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 344.92 mV | sf, VDDC 1 V | 344.92 to 433.01 (5 values) | met |
-| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.94 mV | ss | 1883.94 to 1891.75 (5 values) | met |
+| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 276.16 mV | sf | 276.16 to 407.3 (5 values) | met |
+| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 584.63 mV | fs | 584.63 to 838.6 (5 values) | met |
+| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 355.67 mV | sf, VDDC 1 V | 355.67 to 442.31 (5 values) | met |
+| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.8 mV | ss | 1883.8 to 1891.63 (5 values) | met |
 | `pattern_errors` | cells of the 16-cell column that read back wrong after each is written with 0 and with 1 at transistor level | VDDC 1.8 V, on thoram_column16 | at most 0 | 0 | tt | 0 (5 values) | met |
 | `pattern_checks` | read-back comparisons made by the pattern test: every cell of the column, both values | VDDC 1.8 V, on thoram_column16 | at least 32 | 32 | tt | 32 (5 values) | met |
-| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.877 µm² | the bounding box of thoram_bitcell | 9.877 (1 value) | met |
-| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 216.61 mV | sf, VDDC 1.656 V | 216.61 to 478.26 (10 values) | met |
-| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 550.64 mV | fs, VDDC 1.944 V | 550.64 to 929.58 (10 values) | met |
+| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.48275 µm² | the bounding box of thoram_bitcell | 9.48275 (1 value) | met |
+| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 213.33 mV | sf, VDDC 1.656 V | 213.33 to 474.9 (10 values) | met |
+| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 516.64 mV | fs, VDDC 1.944 V | 516.64 to 899.58 (10 values) | met |
 | `pattern_errors_levels` | the column's write-and-read pattern at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V, on thoram_column16 | at most 0 | 0 | tt, VDDC 1.656 V | 0 (10 values) | met |
-| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 14.106 pA | fs | 12.123 to 14.106 (5 values) | met (stretch) |
-| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 210.05 mV | sf, sample 18 | 210.05 to 384.15 (80 values) | met (stretch) |
-| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 517.6 mV | fs, sample 29 | 517.6 to 887.08 (80 values) | met (stretch) |
-| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 201.564829 mV | sf, mean less 3 sigma | 201.564829 to 267.8703812 (2 values) | met (stretch) |
-| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 474.5367912 mV | fs, mean less 3 sigma | 474.5367912 to 610.5529907 (2 values) | met (stretch) |
+| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 22.603 pA | fs | 12.276 to 22.603 (5 values) | met (stretch) |
+| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 142.1 mV | sf, sample 18 | 142.1 to 358.46 (80 values) | met (stretch) |
+| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 455.63 mV | fs, sample 15 | 455.63 to 831.54 (80 values) | met (stretch) |
+| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 152.1628422 mV | sf, mean less 3 sigma | 152.1628422 to 220.8905509 (2 values) | met (stretch) |
+| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 455.7057885 mV | fs, mean less 3 sigma | 455.7057885 to 606.900191 (2 values) | met (stretch) |
 
 Rows marked (own) are added by the sign-off configuration to the locked specification. They are judged in the same run.
 
@@ -65,10 +65,10 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 
 | Row | Figure | Corner | Samples | Mean | Sigma | Least | Mean - 3 sigma | Limit |
 |---|---|---|---|---|---|---|---|---|
-| `read_snm_mc` | Read SNM | tt | 40 | 328.24 mV | 20.12 mV | 277.86 mV (sample 18) | 267.87 mV | at least 120 mV |
-| `read_snm_mc` | Read SNM | sf | 40 | 257.9 mV | 18.78 mV | 210.05 mV (sample 18) | 201.56 mV | at least 120 mV |
-| `write_trip_mc` | Write trip | tt | 40 | 764.5 mV | 51.32 mV | 635.55 mV (sample 15) | 610.55 mV | at least 300 mV |
-| `write_trip_mc` | Write trip | fs | 40 | 628.72 mV | 51.39 mV | 517.6 mV (sample 29) | 474.54 mV | at least 300 mV |
+| `read_snm_mc` | Read SNM | tt | 40 | 311.35 mV | 30.15 mV | 215.23 mV (sample 18) | 220.89 mV | at least 120 mV |
+| `read_snm_mc` | Read SNM | sf | 40 | 241.56 mV | 29.8 mV | 142.1 mV (sample 18) | 152.16 mV | at least 120 mV |
+| `write_trip_mc` | Write trip | tt | 40 | 732.67 mV | 41.92 mV | 661.58 mV (sample 24) | 606.9 mV | at least 300 mV |
+| `write_trip_mc` | Write trip | fs | 40 | 594.81 mV | 46.37 mV | 455.63 mV (sample 15) | 455.71 mV | at least 300 mV |
 
 ## Figures per corner
 
@@ -76,36 +76,36 @@ Each figure is the worse of the two sides of the cell (both butterfly lobes, a w
 
 | Corner | Read SNM, VDDC 1.656 V (mV) | Read SNM, VDDC 1.8 V (mV) | Read SNM, VDDC 1.944 V (mV) | Write trip, VDDC 1.656 V (mV) | Write trip, VDDC 1.8 V (mV) | Write trip, VDDC 1.944 V (mV) | Hold SNM, VDDC 1 V (mV) | Leakage, VDDC 1.8 V (pA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 282.08 | 350.18 | 408.51 | 794.6 | 740.62 | 689.63 | 424.57 | 12.123 |
-| ss | 315.75 | 386.62 | 447.39 | 720.59 | 664.61 | 610.63 | 433.01 | 12.625 |
-| ff | 244.11 | 308.17 | 362.75 | 858.6 | 806.62 | 756.64 | 409.54 | 12.858 |
-| sf | 216.61 | 278.7 | 331.7 | 929.58 | 876.61 | 828.62 | 344.92 | 13.657 |
-| fs | 338.83 | 413.05 | 478.26 | 664.61 | 607.62 | 550.64 | 423.77 | 14.106 |
+| tt | 278.3 | 347.55 | 408.16 | 772.6 | 709.61 | 646.63 | 435.41 | 12.276 |
+| ss | 309.9 | 383.18 | 447.29 | 706.59 | 641.62 | 577.63 | 442.31 | 12.768 |
+| ff | 232.22 | 296.02 | 351.78 | 836.6 | 774.62 | 712.64 | 426.53 | 13.934 |
+| sf | 213.33 | 276.16 | 330.75 | 899.58 | 838.6 | 780.62 | 355.67 | 12.768 |
+| fs | 332.57 | 407.3 | 474.9 | 652.61 | 584.63 | 516.64 | 395.61 | 22.603 |
 
-The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (216.61 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
+The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (213.33 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
 
 ![Read butterfly curves](datasheet_butterfly.png)
 
 ## Read timing
 
-The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 99.1 µA (ss) and the longest time to split is 43.3 ps (ss).
+The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 86.96 µA (ss) and the longest time to split is 48.4 ps (ss).
 
 | Corner | Read current (µA) | Time to 100 mV split (ps) | Split at 2 ns (mV) |
 |---|---|---|---|
-| tt | 125.82 | 31.7 | 1888 |
-| ss | 99.1 | 43.3 | 1883.94 |
-| ff | 154.79 | 22.2 | 1891.75 |
-| sf | 143.49 | 21.6 | 1885.68 |
-| fs | 106.57 | 40.1 | 1889.66 |
+| tt | 109.31 | 36.1 | 1887.87 |
+| ss | 86.96 | 48.4 | 1883.8 |
+| ff | 133.65 | 26.5 | 1891.63 |
+| sf | 125.3 | 28.2 | 1885.59 |
+| fs | 93.06 | 44.5 | 1889.5 |
 
 ## Write pulse
 
-A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 57 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
+A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 58 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
 
 | Write | Least pulse | Write time, 500 ps pulse |
 |---|---|---|
-| Q from 1 to 0, BL pulled low | 57 ps | 51.5 ps |
-| Q from 0 to 1, BLB pulled low | 57 ps | 51.2 ps |
+| Q from 1 to 0, BL pulled low | 58 ps | 51.6 ps |
+| Q from 0 to 1, BLB pulled low | 57 ps | 51.4 ps |
 
 ## Run
 
@@ -131,71 +131,71 @@ The worst crossing of each figure:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| sf | 125 C | 1.656 V | Read SNM | 188.99 mV | at least 120 mV (`read_snm_levels`) | 68.99 mV | met |
-| fs | 125 C | 1.944 V | Write trip | 545.66 mV | at least 300 mV (`write_trip_levels`) | 245.66 mV | met |
-| sf | -40 C | 1 V | Hold SNM | 331.45 mV | at least 150 mV (`hold_snm`) | 181.45 mV | met |
-| fs | 125 C | 1.8 V | Leakage | 839.47 pA | at most 100 pA (`leakage`) | -739.47 pA | missed (stretch, not gated) |
+| sf | 125 C | 1.656 V | Read SNM | 197.12 mV | at least 120 mV (`read_snm_levels`) | 77.12 mV | met |
+| fs | 125 C | 1.944 V | Write trip | 487.67 mV | at least 300 mV (`write_trip_levels`) | 187.67 mV | met |
+| sf | -40 C | 1 V | Hold SNM | 341.9 mV | at least 150 mV (`hold_snm`) | 191.9 mV | met |
+| fs | 125 C | 1.8 V | Leakage | 2196.2 pA | at most 100 pA (`leakage`) | -2096.2 pA | missed (stretch, not gated) |
 
-At 125 C the leakage reaches 839.47 pA (fs), against 14.106 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
+At 125 C the leakage reaches 2196.2 pA (fs), against 22.603 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
 
 Every crossing, with the worst of each figure in bold:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin |
 |---|---|---|---|---|---|---|
-| ss | -40 C | 1.656 V | Read SNM | 323.14 mV | at least 120 mV (`read_snm_levels`) | 203.14 mV |
-| ss | -40 C | 1.8 V | Read SNM | 404.29 mV | at least 120 mV (`read_snm`) | 284.29 mV |
-| ss | -40 C | 1.944 V | Read SNM | 472.9 mV | at least 120 mV (`read_snm_levels`) | 352.9 mV |
-| sf | -40 C | 1.656 V | Read SNM | 232.93 mV | at least 120 mV (`read_snm_levels`) | 112.93 mV |
-| sf | -40 C | 1.8 V | Read SNM | 304.7 mV | at least 120 mV (`read_snm`) | 184.7 mV |
-| sf | -40 C | 1.944 V | Read SNM | 364 mV | at least 120 mV (`read_snm_levels`) | 244 mV |
-| fs | -40 C | 1.656 V | Read SNM | 350.17 mV | at least 120 mV (`read_snm_levels`) | 230.17 mV |
-| fs | -40 C | 1.8 V | Read SNM | 431.81 mV | at least 120 mV (`read_snm`) | 311.81 mV |
-| fs | -40 C | 1.944 V | Read SNM | 503.87 mV | at least 120 mV (`read_snm_levels`) | 383.87 mV |
-| ff | 125 C | 1.656 V | Read SNM | 216.9 mV | at least 120 mV (`read_snm_levels`) | 96.9 mV |
-| ff | 125 C | 1.8 V | Read SNM | 275.36 mV | at least 120 mV (`read_snm`) | 155.36 mV |
-| ff | 125 C | 1.944 V | Read SNM | 326.81 mV | at least 120 mV (`read_snm_levels`) | 206.81 mV |
-| **sf** | **125 C** | **1.656 V** | **Read SNM** | **188.99 mV** | **at least 120 mV (`read_snm_levels`)** | **68.99 mV** |
-| sf | 125 C | 1.8 V | Read SNM | 245.02 mV | at least 120 mV (`read_snm`) | 125.02 mV |
-| sf | 125 C | 1.944 V | Read SNM | 294.81 mV | at least 120 mV (`read_snm_levels`) | 174.81 mV |
-| fs | 125 C | 1.656 V | Read SNM | 318.59 mV | at least 120 mV (`read_snm_levels`) | 198.59 mV |
-| fs | 125 C | 1.8 V | Read SNM | 385.95 mV | at least 120 mV (`read_snm`) | 265.95 mV |
-| fs | 125 C | 1.944 V | Read SNM | 444.97 mV | at least 120 mV (`read_snm_levels`) | 324.97 mV |
-| ss | -40 C | 1.656 V | Write trip | 716.57 mV | at least 300 mV (`write_trip_levels`) | 416.57 mV |
-| ss | -40 C | 1.8 V | Write trip | 665.59 mV | at least 300 mV (`write_trip`) | 365.59 mV |
-| ss | -40 C | 1.944 V | Write trip | 615.61 mV | at least 300 mV (`write_trip_levels`) | 315.61 mV |
-| sf | -40 C | 1.656 V | Write trip | 922.56 mV | at least 300 mV (`write_trip_levels`) | 622.56 mV |
-| sf | -40 C | 1.8 V | Write trip | 872.58 mV | at least 300 mV (`write_trip`) | 572.58 mV |
-| sf | -40 C | 1.944 V | Write trip | 827.6 mV | at least 300 mV (`write_trip_levels`) | 527.6 mV |
-| fs | -40 C | 1.656 V | Write trip | 657.59 mV | at least 300 mV (`write_trip_levels`) | 357.59 mV |
-| fs | -40 C | 1.8 V | Write trip | 605.61 mV | at least 300 mV (`write_trip`) | 305.61 mV |
-| fs | -40 C | 1.944 V | Write trip | 553.62 mV | at least 300 mV (`write_trip_levels`) | 253.62 mV |
-| ff | 125 C | 1.656 V | Write trip | 859.64 mV | at least 300 mV (`write_trip_levels`) | 559.64 mV |
-| ff | 125 C | 1.8 V | Write trip | 803.66 mV | at least 300 mV (`write_trip`) | 503.66 mV |
-| ff | 125 C | 1.944 V | Write trip | 749.67 mV | at least 300 mV (`write_trip_levels`) | 449.67 mV |
-| sf | 125 C | 1.656 V | Write trip | 932.61 mV | at least 300 mV (`write_trip_levels`) | 632.61 mV |
-| sf | 125 C | 1.8 V | Write trip | 877.63 mV | at least 300 mV (`write_trip`) | 577.63 mV |
-| sf | 125 C | 1.944 V | Write trip | 824.65 mV | at least 300 mV (`write_trip_levels`) | 524.65 mV |
-| fs | 125 C | 1.656 V | Write trip | 666.65 mV | at least 300 mV (`write_trip_levels`) | 366.65 mV |
-| fs | 125 C | 1.8 V | Write trip | 605.66 mV | at least 300 mV (`write_trip`) | 305.66 mV |
-| **fs** | **125 C** | **1.944 V** | **Write trip** | **545.66 mV** | **at least 300 mV (`write_trip_levels`)** | **245.66 mV** |
-| ss | -40 C | 1 V | Hold SNM | 426.59 mV | at least 150 mV (`hold_snm`) | 276.59 mV |
-| **sf** | **-40 C** | **1 V** | **Hold SNM** | **331.45 mV** | **at least 150 mV (`hold_snm`)** | **181.45 mV** |
-| fs | -40 C | 1 V | Hold SNM | 439.98 mV | at least 150 mV (`hold_snm`) | 289.98 mV |
-| ff | 125 C | 1 V | Hold SNM | 412.71 mV | at least 150 mV (`hold_snm`) | 262.71 mV |
-| sf | 125 C | 1 V | Hold SNM | 370.61 mV | at least 150 mV (`hold_snm`) | 220.61 mV |
-| fs | 125 C | 1 V | Hold SNM | 390.58 mV | at least 150 mV (`hold_snm`) | 240.58 mV |
-| ss | -40 C | 1.8 V | Leakage | 12.552 pA | at most 100 pA (`leakage`) | 87.448 pA |
-| sf | -40 C | 1.8 V | Leakage | 11.844 pA | at most 100 pA (`leakage`) | 88.156 pA |
-| fs | -40 C | 1.8 V | Leakage | 11.839 pA | at most 100 pA (`leakage`) | 88.161 pA |
-| ff | 125 C | 1.8 V | Leakage | 528.51 pA | at most 100 pA (`leakage`) | -428.51 pA |
-| sf | 125 C | 1.8 V | Leakage | 273.94 pA | at most 100 pA (`leakage`) | -173.94 pA |
-| **fs** | **125 C** | **1.8 V** | **Leakage** | **839.47 pA** | **at most 100 pA (`leakage`)** | **-739.47 pA** |
+| ss | -40 C | 1.656 V | Read SNM | 307.67 mV | at least 120 mV (`read_snm_levels`) | 187.67 mV |
+| ss | -40 C | 1.8 V | Read SNM | 390.55 mV | at least 120 mV (`read_snm`) | 270.55 mV |
+| ss | -40 C | 1.944 V | Read SNM | 462.56 mV | at least 120 mV (`read_snm_levels`) | 342.56 mV |
+| sf | -40 C | 1.656 V | Read SNM | 222.19 mV | at least 120 mV (`read_snm_levels`) | 102.19 mV |
+| sf | -40 C | 1.8 V | Read SNM | 294.46 mV | at least 120 mV (`read_snm`) | 174.46 mV |
+| sf | -40 C | 1.944 V | Read SNM | 355.24 mV | at least 120 mV (`read_snm_levels`) | 235.24 mV |
+| fs | -40 C | 1.656 V | Read SNM | 338.52 mV | at least 120 mV (`read_snm_levels`) | 218.52 mV |
+| fs | -40 C | 1.8 V | Read SNM | 419.62 mV | at least 120 mV (`read_snm`) | 299.62 mV |
+| fs | -40 C | 1.944 V | Read SNM | 493 mV | at least 120 mV (`read_snm_levels`) | 373 mV |
+| ff | 125 C | 1.656 V | Read SNM | 206.64 mV | at least 120 mV (`read_snm_levels`) | 86.64 mV |
+| ff | 125 C | 1.8 V | Read SNM | 265.04 mV | at least 120 mV (`read_snm`) | 145.04 mV |
+| ff | 125 C | 1.944 V | Read SNM | 317.17 mV | at least 120 mV (`read_snm_levels`) | 197.17 mV |
+| **sf** | **125 C** | **1.656 V** | **Read SNM** | **197.12 mV** | **at least 120 mV (`read_snm_levels`)** | **77.12 mV** |
+| sf | 125 C | 1.8 V | Read SNM | 254.29 mV | at least 120 mV (`read_snm`) | 134.29 mV |
+| sf | 125 C | 1.944 V | Read SNM | 305.9 mV | at least 120 mV (`read_snm_levels`) | 185.9 mV |
+| fs | 125 C | 1.656 V | Read SNM | 320.96 mV | at least 120 mV (`read_snm_levels`) | 200.96 mV |
+| fs | 125 C | 1.8 V | Read SNM | 389.65 mV | at least 120 mV (`read_snm`) | 269.65 mV |
+| fs | 125 C | 1.944 V | Read SNM | 450.62 mV | at least 120 mV (`read_snm_levels`) | 330.62 mV |
+| ss | -40 C | 1.656 V | Write trip | 720.57 mV | at least 300 mV (`write_trip_levels`) | 420.57 mV |
+| ss | -40 C | 1.8 V | Write trip | 662.59 mV | at least 300 mV (`write_trip`) | 362.59 mV |
+| ss | -40 C | 1.944 V | Write trip | 603.62 mV | at least 300 mV (`write_trip_levels`) | 303.62 mV |
+| sf | -40 C | 1.656 V | Write trip | 904.56 mV | at least 300 mV (`write_trip_levels`) | 604.56 mV |
+| sf | -40 C | 1.8 V | Write trip | 848.58 mV | at least 300 mV (`write_trip`) | 548.58 mV |
+| sf | -40 C | 1.944 V | Write trip | 795.6 mV | at least 300 mV (`write_trip_levels`) | 495.6 mV |
+| fs | -40 C | 1.656 V | Write trip | 659.59 mV | at least 300 mV (`write_trip_levels`) | 359.59 mV |
+| fs | -40 C | 1.8 V | Write trip | 598.6 mV | at least 300 mV (`write_trip`) | 298.6 mV |
+| fs | -40 C | 1.944 V | Write trip | 536.62 mV | at least 300 mV (`write_trip_levels`) | 236.62 mV |
+| ff | 125 C | 1.656 V | Write trip | 828.63 mV | at least 300 mV (`write_trip_levels`) | 528.63 mV |
+| ff | 125 C | 1.8 V | Write trip | 760.65 mV | at least 300 mV (`write_trip`) | 460.65 mV |
+| ff | 125 C | 1.944 V | Write trip | 693.66 mV | at least 300 mV (`write_trip_levels`) | 393.66 mV |
+| sf | 125 C | 1.656 V | Write trip | 884.61 mV | at least 300 mV (`write_trip_levels`) | 584.61 mV |
+| sf | 125 C | 1.8 V | Write trip | 817.63 mV | at least 300 mV (`write_trip`) | 517.63 mV |
+| sf | 125 C | 1.944 V | Write trip | 752.65 mV | at least 300 mV (`write_trip_levels`) | 452.65 mV |
+| fs | 125 C | 1.656 V | Write trip | 636.65 mV | at least 300 mV (`write_trip_levels`) | 336.65 mV |
+| fs | 125 C | 1.8 V | Write trip | 562.65 mV | at least 300 mV (`write_trip`) | 262.65 mV |
+| **fs** | **125 C** | **1.944 V** | **Write trip** | **487.67 mV** | **at least 300 mV (`write_trip_levels`)** | **187.67 mV** |
+| ss | -40 C | 1 V | Hold SNM | 442.56 mV | at least 150 mV (`hold_snm`) | 292.56 mV |
+| **sf** | **-40 C** | **1 V** | **Hold SNM** | **341.9 mV** | **at least 150 mV (`hold_snm`)** | **191.9 mV** |
+| fs | -40 C | 1 V | Hold SNM | 413.6 mV | at least 150 mV (`hold_snm`) | 263.6 mV |
+| ff | 125 C | 1 V | Hold SNM | 407.81 mV | at least 150 mV (`hold_snm`) | 257.81 mV |
+| sf | 125 C | 1 V | Hold SNM | 381.09 mV | at least 150 mV (`hold_snm`) | 231.09 mV |
+| fs | 125 C | 1 V | Hold SNM | 359.63 mV | at least 150 mV (`hold_snm`) | 209.63 mV |
+| ss | -40 C | 1.8 V | Leakage | 12.665 pA | at most 100 pA (`leakage`) | 87.335 pA |
+| sf | -40 C | 1.8 V | Leakage | 11.715 pA | at most 100 pA (`leakage`) | 88.285 pA |
+| fs | -40 C | 1.8 V | Leakage | 11.724 pA | at most 100 pA (`leakage`) | 88.276 pA |
+| ff | 125 C | 1.8 V | Leakage | 1115.8 pA | at most 100 pA (`leakage`) | -1015.8 pA |
+| sf | 125 C | 1.8 V | Leakage | 206.77 pA | at most 100 pA (`leakage`) | -106.77 pA |
+| **fs** | **125 C** | **1.8 V** | **Leakage** | **2196.2 pA** | **at most 100 pA (`leakage`)** | **-2096.2 pA** |
 
 ## Electrical figures
 
-These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 a8c5141e5ef5...) and column (sha256 845fad1aa651...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
+These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 b8d7fc53b463...) and column (sha256 bf9b5273d69c...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
 
-A bitline's capacitance is the charge that its source delivers while it ramps the bitline by 100 mV around 1.8 V, divided by that ramp. Every wordline is low and the other bitline stays at VDD. The figure includes the junctions and gate overlaps of the pass gates, which a sum of the extracted capacitors would leave out. We take it on the column of 16 cells and on the single cell, and the straight line through the two gives the part per cell and the part that does not grow with the number of cells (periphery in the table). The column is bare, so that second part is only the fringe at the two ends of the bitline, and the precharge, write driver, column multiplexer, sense amplifier and the wiring to them must be added to it. For example, BL of a column of 32 cells at tt is 32 × 0.8746 fF + 0.0158 fF = 28.00 fF before those circuits. BL and BLB are given apart because their wires differ in the layout.
+A bitline's capacitance is the charge that its source delivers while it ramps the bitline by 100 mV around 1.8 V, divided by that ramp. Every wordline is low and the other bitline stays at VDD. The figure includes the junctions and gate overlaps of the pass gates, which a sum of the extracted capacitors would leave out. We take it on the column of 16 cells and on the single cell, and the straight line through the two gives the part per cell and the part that does not grow with the number of cells (periphery in the table). The column is bare, so that second part is only the fringe at the two ends of the bitline, and the precharge, write driver, column multiplexer, sense amplifier and the wiring to them must be added to it. For example, BL of a column of 32 cells at tt is 32 × 0.8770 fF + 0.0157 fF = 28.08 fF before those circuits. BL and BLB are given apart because their wires differ in the layout.
 
 The wordline capacitance is taken the same way on the single cell holding a 0, with both bitlines at VDD and the wordline ramped over its whole swing from 0 to VDD. That is the charge a wordline driver delivers for each cell of the row, including the read disturbance of the low node.
 
@@ -205,9 +205,9 @@ The worst of each figure is its largest value.
 
 | Corner | BL per cell (fF) | BLB per cell (fF) | BL periphery (fF) | BLB periphery (fF) | WL per cell (fF) | Retention voltage (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.8746 | 0.6799 | 0.0158 | 0.0405 | 2.2864 | 110 |
-| ss | 0.8954 | 0.7006 | 0.0158 | 0.0404 | 2.2777 | 161 |
-| ff | 0.8516 | 0.6569 | 0.0158 | 0.0405 | 2.3009 | 91 |
-| sf | 0.8368 | 0.6421 | 0.0158 | 0.0405 | 2.2887 | 204 |
-| fs | 0.9100 | 0.7153 | 0.0158 | 0.0404 | 2.2852 | 217 |
-| worst | **0.9100** (fs) | **0.7153** (fs) | **0.0158** (every corner) | **0.0405** (tt, ff and sf) | **2.3009** (ff) | **217** (fs) |
+| tt | 0.8770 | 0.6840 | 0.0157 | 0.0405 | 2.3550 | 108 |
+| ss | 0.8980 | 0.7051 | 0.0157 | 0.0404 | 2.3535 | 137 |
+| ff | 0.8536 | 0.6607 | 0.0157 | 0.0405 | 2.3617 | 128 |
+| sf | 0.8387 | 0.6458 | 0.0157 | 0.0405 | 2.3588 | 163 |
+| fs | 0.9128 | 0.7198 | 0.0157 | 0.0404 | 2.3523 | 290 |
+| worst | **0.9128** (fs) | **0.7198** (fs) | **0.0157** (every corner) | **0.0405** (tt, ff and sf) | **2.3617** (ff) | **290** (fs) |

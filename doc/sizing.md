@@ -39,46 +39,48 @@ Every device of the cell is swept at its own W/L from the sizes file, at each co
 | the same, pass gate | as above | Vgs = 1.5 V, Vds 0.35 to 0.65 V |
 | the same, pull-up | as above | every Vgs, Vds 0 to 0.5 V (not used by the bounds) |
 
-The square law has neither velocity saturation nor mobility reduction, and over Vds 0 to 0.5 V at all four gate levels it missed the nfet sweeps by up to 17.9 percent. We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target (0.46 to 0.56 V at the calibrated target), and the pass gate in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit (0.39 to 0.59 V). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws now have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
+The square law has neither velocity saturation nor mobility reduction, and over Vds 0 to 0.5 V at all four gate levels it missed the nfet sweeps by up to 17.9 percent. We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target (0.46 to 0.58 V at the calibrated target), and the pass gate in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit (0.39 to 0.62 V). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws now have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
 
-The fits below are `design/device_fits.toml` as written by `python3 -m thoram.cli fit` from the committed sizes on 2026-12-24 (about 10 s wall). Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
+The fits below are `design/device_fits.toml` as written by `thoram fit` from the committed sizes, the cell picked by the study (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21 um), when `make cell` ran on 2026-12-24 (about 20 s wall). Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
 
 | corner | role | W/L um | Vt V | alpha | Ksat | Klin | sat error | lin error |
 |---|---|---|---|---|---|---|---|---|
-| tt | pd | 0.65/0.15 | 0.770 | 1.134 | 132.20 | 135.70 | 2.5% | 9.1% |
-| tt | pg | 0.42/0.15 | 0.781 | 1.104 | 129.67 | 152.91 | 2.3% | 5.7% |
-| tt | pu | 0.42/0.25 | 0.788 | 1.772 | 49.36 | 44.13 | 6.0% | 6.3% |
-| ss | pd | 0.65/0.15 | 0.793 | 1.193 | 115.01 | 119.42 | 2.8% | 8.7% |
-| ss | pg | 0.42/0.15 | 0.833 | 1.152 | 107.84 | 129.19 | 2.3% | 4.5% |
-| ss | pu | 0.42/0.25 | 0.812 | 1.782 | 45.10 | 40.92 | 5.5% | 5.9% |
-| ff | pd | 0.65/0.15 | 0.741 | 1.045 | 155.34 | 152.87 | 1.8% | 9.3% |
-| ff | pg | 0.42/0.15 | 0.735 | 1.023 | 155.59 | 173.60 | 1.7% | 6.4% |
-| ff | pu | 0.42/0.25 | 0.765 | 1.760 | 53.37 | 46.96 | 6.5% | 6.9% |
-| sf | pd | 0.65/0.15 | 0.693 | 1.124 | 135.16 | 136.92 | 2.6% | 9.0% |
-| sf | pg | 0.42/0.15 | 0.674 | 1.087 | 134.77 | 151.36 | 2.6% | 7.7% |
-| sf | pu | 0.42/0.25 | 0.908 | 1.693 | 47.97 | 44.04 | 5.0% | 7.7% |
-| fs | pd | 0.65/0.15 | 0.847 | 1.145 | 129.19 | 134.47 | 2.2% | 9.1% |
-| fs | pg | 0.42/0.15 | 0.886 | 1.129 | 124.12 | 154.13 | 2.1% | 3.1% |
-| fs | pu | 0.42/0.25 | 0.662 | 1.881 | 48.74 | 43.56 | 7.2% | 4.7% |
+| tt | pd | 0.545/0.15 | 0.774 | 1.134 | 128.39 | 129.83 | 2.5% | 8.9% |
+| tt | pg | 0.42/0.175 | 0.754 | 1.227 | 132.51 | 153.35 | 3.1% | 5.8% |
+| tt | pu | 0.43/0.21 | 0.752 | 1.744 | 47.75 | 41.27 | 6.2% | 6.3% |
+| ss | pd | 0.545/0.15 | 0.804 | 1.189 | 111.48 | 115.68 | 2.7% | 8.8% |
+| ss | pg | 0.42/0.175 | 0.801 | 1.263 | 111.42 | 125.57 | 2.3% | 4.8% |
+| ss | pu | 0.43/0.21 | 0.794 | 1.752 | 42.77 | 37.82 | 5.9% | 6.1% |
+| ff | pd | 0.545/0.15 | 0.745 | 1.008 | 153.65 | 141.69 | 1.5% | 8.6% |
+| ff | pg | 0.42/0.175 | 0.705 | 1.175 | 156.73 | 178.01 | 3.1% | 6.4% |
+| ff | pu | 0.43/0.21 | 0.702 | 1.748 | 52.63 | 44.55 | 6.8% | 6.3% |
+| sf | pd | 0.545/0.15 | 0.688 | 1.120 | 132.14 | 131.49 | 2.6% | 8.8% |
+| sf | pg | 0.42/0.175 | 0.661 | 1.211 | 136.59 | 152.70 | 3.3% | 6.9% |
+| sf | pu | 0.43/0.21 | 0.885 | 1.656 | 46.69 | 41.33 | 5.1% | 7.8% |
+| fs | pd | 0.545/0.15 | 0.860 | 1.149 | 124.57 | 128.07 | 2.3% | 9.0% |
+| fs | pg | 0.42/0.175 | 0.848 | 1.244 | 128.31 | 154.88 | 2.7% | 3.8% |
+| fs | pu | 0.43/0.21 | 0.612 | 1.863 | 46.51 | 40.53 | 7.3% | 4.6% |
 
-`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. At the time of writing the deck gave 230.94 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.506 V, fit 231.16 uA), 97.70 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.488 V, fit 99.28 uA) and 79.65 uA for the pass gate in saturation at the read (Vgs = Vds = 1.294 V, fit 87.00 uA). The last one is 9.2 percent high, because the saturation fit is taken at Vds = 1.8 V.
+`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. At the time of writing the deck gave 186.29 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.519 V, fit 187.77 uA), 90.30 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.503 V, fit 91.52 uA) and 67.82 uA for the pass gate in saturation at the read (Vgs = Vds = 1.281 V, fit 72.49 uA). The last one is 6.9 percent high, because the saturation fit is taken at Vds = 1.8 V.
 
-Note that the fitted Vt is an extrapolated threshold of the strong-inversion curve, which at L = 0.15 um is nearly straight. It lies well above a constant-current threshold. In the tt saturation sweep the pull-down reaches 100 nA per square at Vgs = 0.596 V against a fitted Vt of 0.770 V.
+Note that the fitted Vt is an extrapolated threshold of the strong-inversion curve, which at L = 0.15 um is nearly straight. It lies well above a constant-current threshold. In the tt saturation sweep the pull-down reaches 100 nA per square at Vgs = 0.604 V against a fitted Vt of 0.774 V.
 
 ## Calibration of the targets
 
-The plain inequalities missed the simulated cell in both directions. With r = 1 the worst least CR was 0.394 (sf, VDDC 1.656 V), and a cell at that ratio has no stable 0 in the read bench. With g = 0 the worst greatest PR was 0.704 (fs, VDDC 1.944 V), while a cell at twice that ratio still wrote with a trip of 462 mV.
+The plain inequalities missed the simulated cell in both directions. With r = 1 the read node sits at Vt, above the pull-down's linear fit, so the bound can only be worked out on a fit over the full Vds range. On such a fit of the first-pass cell the worst least CR was 0.394 (sf, VDDC 1.656 V), and a cell at that ratio has no stable 0 in the read bench. With g = 0 the worst greatest PR of the committed cell is 0.828 (fs, VDDC 1.944 V), while a cell at twice that ratio (PU 0.835/0.21 um) still writes with a trip of 367 mV.
 
-The read form is lenient because its target is too high for our devices. The fitted Vt of the pull-down is an extrapolated strong-inversion threshold, 0.69 to 0.85 V, which lies within 20 mV of the switching point Vm of the inverter. A "0" node that rises that far has already flipped the cell, and real read stability needs the node well under Vm. The write form is conservative because it charges the pull-up with its full gate drive at the moment Q reaches Vm. In the cell QB has risen by then, so the pull-up is much weaker than the inequality assumes.
+The read form is lenient because its target is too high for our devices. The fitted Vt of the pull-down is an extrapolated strong-inversion threshold, 0.69 to 0.86 V, which lies within 15 mV of the switching point Vm of the inverter at VDDC 1.656 V. A "0" node that rises that far has already flipped the cell, and real read stability needs the node well under Vm. The write form is conservative because it charges the pull-up with its full gate drive at the moment Q reaches Vm. In the cell QB has risen by then, so the pull-up is much weaker than the inequality assumes.
 
-`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner (0.607 to 0.684 Vt). The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run on 2026-12-24 with the fits above, in 85 s wall, and gave:
+`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner (0.611 to 0.674 Vt). The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run on 2026-12-24 with the fits above, in about 2 min wall, and gave:
 
 | target | value | bound | cell at the bound | bench at | figure | at half or twice the ratio |
 |---|---|---|---|---|---|---|
-| read, r | 0.657 | least CR 0.952 | PD 0.42/0.16 um (CR 0.938) | sf, VDDC 1.656 V | read SNM 119.90 mV | 45.56 mV at half the least CR |
-| write, g | 0.528 | greatest PR 1.757 | PU 1.23/0.25 um (PR 1.757) | fs, VDDC 1.944 V | write trip 299.64 mV | 0 mV (never flips) at twice the greatest PR |
+| read, r | 0.671 | least CR 0.953 | PD 0.42/0.185 um (CR 0.946) | sf, VDDC 1.656 V | read SNM 145.62 mV | 71.34 mV at half the least CR |
+| write, g | 0.55 | greatest PR 2.019 | PU 1.02/0.21 um (PR 2.024) | fs, VDDC 1.944 V | write trip 299.64 mV | 0 mV (never flips) at twice the greatest PR |
 
-So the read node may rise to about two thirds of Vt (0.46 V at sf), and the pull-up behaves as if its gate had risen to about half of Vm when Q is pulled to Vm. A factor of 2 on either ratio now fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.9 against the range's 4.67), so within the range the write is limited by the read and area rather than by (3).
+The read figure is well above the middle of its window (120 mV). The search raised the target at every step and stopped at 0.673, next to the top of its span. That top is set at fs, where a higher target would put the read node above 0.58 V, the end of the pull-down's linear fit. The pull-down at the bound is also under 0.42 um wide and is made longer on the 5 nm grid, so neighbouring targets give the same cell (0.671 and 0.673 both build PD 0.42/0.185 um). The figure is still 4.4 mV inside the window.
+
+So the read node may rise to about two thirds of Vt (0.46 V at sf), and the pull-up behaves as if its gate had risen to a little over half of Vm when Q is pulled to Vm. A factor of 2 on either ratio fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.86 against the range's 4.67), and with PG as committed (W/L 2.4) the greatest PR the range can reach is 1.94, under the bound. So within the range the write is limited by the read and area rather than by (3).
 
 ## Bounds
 
@@ -86,29 +88,31 @@ From `python3 -m thoram.cli bounds`, run on 2026-12-24 with the fits and targets
 
 | corner | VDDC V | Vt n V | abs Vt p V | Vm V | least CR | greatest PR |
 |---|---|---|---|---|---|---|
-| tt | 1.656 | 0.770 | 0.788 | 0.774 | 0.715 | 5.639 |
-| tt | 1.800 | 0.770 | 0.788 | 0.787 | 0.582 | 3.596 |
-| tt | 1.944 | 0.770 | 0.788 | 0.805 | 0.491 | 2.549 |
-| ss | 1.656 | 0.793 | 0.812 | 0.795 | 0.567 | 5.490 |
-| ss | 1.800 | 0.793 | 0.812 | 0.809 | 0.458 | 3.371 |
-| ss | 1.944 | 0.793 | 0.812 | 0.828 | 0.384 | 2.332 |
-| ff | 1.656 | 0.741 | 0.765 | 0.746 | 0.889 | 5.388 |
-| ff | 1.800 | 0.741 | 0.765 | 0.757 | 0.732 | 3.550 |
-| ff | 1.944 | 0.741 | 0.765 | 0.772 | 0.622 | 2.569 |
-| sf | 1.656 | 0.693 | 0.908 | 0.695 | 0.952 | 8.040 |
-| sf | 1.800 | 0.693 | 0.908 | 0.707 | 0.796 | 4.857 |
-| sf | 1.944 | 0.693 | 0.908 | 0.723 | 0.684 | 3.366 |
-| fs | 1.656 | 0.847 | 0.662 | 0.855 | 0.489 | 3.731 |
-| fs | 1.800 | 0.847 | 0.662 | 0.869 | 0.385 | 2.457 |
-| fs | 1.944 | 0.847 | 0.662 | 0.888 | 0.317 | 1.757 |
+| tt | 1.656 | 0.774 | 0.752 | 0.783 | 0.719 | 5.777 |
+| tt | 1.800 | 0.774 | 0.752 | 0.803 | 0.584 | 3.821 |
+| tt | 1.944 | 0.774 | 0.752 | 0.827 | 0.492 | 2.781 |
+| ss | 1.656 | 0.804 | 0.794 | 0.808 | 0.575 | 6.126 |
+| ss | 1.800 | 0.804 | 0.794 | 0.826 | 0.461 | 3.819 |
+| ss | 1.944 | 0.804 | 0.794 | 0.851 | 0.384 | 2.679 |
+| ff | 1.656 | 0.745 | 0.702 | 0.756 | 0.910 | 5.171 |
+| ff | 1.800 | 0.745 | 0.702 | 0.773 | 0.747 | 3.567 |
+| ff | 1.944 | 0.745 | 0.702 | 0.793 | 0.634 | 2.670 |
+| sf | 1.656 | 0.688 | 0.885 | 0.693 | 0.953 | 7.870 |
+| sf | 1.800 | 0.688 | 0.885 | 0.711 | 0.797 | 4.960 |
+| sf | 1.944 | 0.688 | 0.885 | 0.733 | 0.685 | 3.546 |
+| fs | 1.656 | 0.860 | 0.612 | 0.875 | 0.505 | 4.070 |
+| fs | 1.800 | 0.860 | 0.612 | 0.895 | 0.393 | 2.762 |
+| fs | 1.944 | 0.860 | 0.612 | 0.921 | 0.322 | 2.019 |
 
-The worst least CR is 0.952 (sf, VDDC 1.656 V) and the worst greatest PR is 1.757 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
+The worst least CR is 0.953 (sf, VDDC 1.656 V) and the worst greatest PR is 2.019 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
 
 ## Where the committed cell sits
 
-The committed cell (PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25) has CR 1.548 and PR 0.600. Its CR is 1.63 times the worst least CR, and its PR is a third of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-24, exits 0 and reports a pass, with a cell ratio of 1.5476 against 0.9522 (sf, VDDC 1.656 V) and a pull-up ratio of 0.6000 against 1.7568 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (CR 0.26) is caught by the same command.
+The committed cell (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21) has CR 1.514 and PR 0.853. Its CR is 1.59 times the worst least CR, and its PR is 0.42 of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-24, exits 0 and reports a pass, with a cell ratio of 1.5139 against 0.9526 (sf, VDDC 1.656 V) and a pull-up ratio of 0.8532 against 2.0191 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (PD 0.42/0.3 um, CR 0.58) is caught by the same command, which exits 1 with a cell ratio of 0.5833 against 0.9526 on both sides. It also reports on both sides that the greatest PR can't be worked out, because the weaker pull-down raises Vm at fs and VDDC 1.944 V until the pass gate's Vds (0.673 V) leaves its linear fit.
 
-The simulated cell writes with a wide margin at every row. The figures below are from the write bench of the specification (`benches/write.sp`), not from the single-sided `tests/cases/write_sweep.sp`. The bench sweeps BL of one cell and BLB of another down from 1.8 V, each cell holding 1 on the swept side, and reports the lower trip of the two sides. They were run on 2026-12-24 with `signoff sim signoff/bitcell.toml write --schematic --corner C --samples 0 -j 2 --out build/runs/sizing-write-C` for each corner C, which prints the nominal VDDC and both levels. These are schematic runs and not a sign-off.
+## Where the first-pass cell sat
+
+The first-pass cell (PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25) wrote with a wide margin at every row. The figures below are from the write bench of the specification (`benches/write.sp`), not from the single-sided `tests/cases/write_sweep.sp`. The bench sweeps BL of one cell and BLB of another down from 1.8 V, each cell holding 1 on the swept side, and reports the lower trip of the two sides. They were run on 2026-12-24 with `signoff sim signoff/bitcell.toml write --schematic --corner C --samples 0 -j 2 --out build/runs/sizing-write-C` for each corner C, which prints the nominal VDDC and both levels. These are schematic runs and not a sign-off.
 
 | corner | VDDC 1.656 V | VDDC 1.8 V | VDDC 1.944 V |
 |---|---|---|---|
@@ -118,11 +122,11 @@ The simulated cell writes with a wide margin at every row. The figures below are
 | sf | 930 mV | 877 mV | 829 mV |
 | fs | 665 mV | 608 mV | 551 mV |
 
-Every one is well above the 300 mV limit, even at fs and VDDC 1.944 V, where the write is weakest.
+Every one was well above the 300 mV limit, even at fs and VDDC 1.944 V, where the write is weakest.
 
-## Choice of the committed sizes
+## Choice of the first-pass sizes
 
-The bounds leave a wide space, so the sizes were picked from the benches of the specification. We ran `signoff sim signoff/bitcell.toml read write leakage --schematic --corner fs,sf,ff --samples 0` and `signoff sim signoff/bitcell.toml read --schematic --corner sf --samples 40` on copies of the project with the sizes below, on 2026-12-24 (schematic runs, not a sign-off). Each figure is the worst over the corners run, with the read at VDDC 1.656 V and the write at 1.944 V, where they are least.
+Before the search over the corners, the bounds left a wide space, so the first-pass sizes were picked from the benches of the specification. The figures below come from `signoff sim signoff/bitcell.toml read write leakage --schematic --corner fs,sf,ff --samples 0` and `signoff sim signoff/bitcell.toml read --schematic --corner sf --samples 40`, run on copies of the project with these sizes on 2026-12-24 (schematic runs, not a sign-off). Each figure is the worst over the corners run, with the read at VDDC 1.656 V and the write at 1.944 V, where they are least.
 
 | PD | PU | footprint | read SNM | least read SNM of 40 samples at sf, 1.8 V | write trip | leakage | PR against the printed bound of the time |
 |---|---|---|---|---|---|---|---|
@@ -132,11 +136,11 @@ The bounds leave a wide space, so the sizes were picked from the benches of the 
 | 0.60/0.15 | 0.42/0.25 | 4.66 by 2.075 um (9.67 um2) | 197.95 mV | 127.67 mV | 559.64 mV | 14.15 pA | 0.600 under 0.704 |
 | 0.65/0.15 | 0.42/0.25 | 4.76 by 2.075 um (9.88 um2) | 216.61 mV | 155.67 mV | 550.64 mV | 14.15 pA | 0.600 under 0.704 |
 
-PG stays at 0.42/0.15 in every row. The short pull-up leaks most at fs, and a longer one also pulls the PR under the bound of (3) and widens the write margin, but it costs read margin, which is the figure that mismatch threatens. A wider pull-down buys that back. We took the last row, which keeps every noise-margin and write-trip row more than 90 mV clear of its limit at every corner and meets both stretch rows, for 0.6 um2 more than the first. A longer pull-up costs little height (0.04 um at L = 0.25 um), because its gate grows upwards from the pull-down's gate edge and only the clearance of the cross-coupling poly pads grows with it. Note that the 40 samples draw different devices on the schematic and on the extracted netlist, whose devices come in another order, so the sign-off run's least sample differs from the column above.
+PG stays at 0.42/0.15 in every row. The short pull-up leaks most at fs, and a longer one also pulls the PR under the bound of (3) and widens the write margin, but it costs read margin, which is the figure that mismatch threatens. A wider pull-down buys that back. The last row was taken as the first-pass cell, because it keeps every noise-margin and write-trip row more than 90 mV clear of its limit at every corner and meets both stretch rows, for 0.6 um2 more than the first. A longer pull-up costs little height (0.04 um at L = 0.25 um), because its gate grows upwards from the pull-down's gate edge and only the clearance of the cross-coupling poly pads grows with it. Note that the 40 samples draw different devices on the schematic and on the extracted netlist, whose devices come in another order, so the sign-off run's least sample differs from the column above.
 
 ## Mismatch samples of the two views
 
-The datasheet once gave a least read SNM over the 40 samples at sf of 210.05 mV after extraction, while the schematic gave 155.67 mV, both at sample 18. The nominal figures of the two views are equal (278.7 mV at sf), because the extracted netlist has no wire resistance and the read bench is a DC sweep, so the gap lies in the mismatch draws.
+For the first-pass cell, the datasheet once gave a least read SNM over the 40 samples at sf of 210.05 mV after extraction, while the schematic gave 155.67 mV, both at sample 18. The nominal figures of the two views are equal (278.7 mV at sf), because the extracted netlist has no wire resistance and the read bench is a DC sweep, so the gap lies in the mismatch draws.
 
 The kit draws each device's mismatch from the run's seed as ngspice builds the devices, so the draws go to the devices in the order the netlist lists them. Our schematic lists PG1, PD1, PU1, PG2, PD2 and PU2, and Magic's extraction lists PG1, PG2, PD2, PU1, PD1 and PU2. The same seed therefore gives the devices of the two views different offsets, and sample 18 of one view is not sample 18 of the other. A scratch run outside the repository (the read deck of the sign-off run at sf with seeds 1 to 40, 2026-12-24) showed this directly. The schematic with its devices put in Magic's order gave exactly the extracted figures (mean 257.90 mV, sigma 18.78 mV, least 210.05 mV). The extracted netlist with its junction areas taken out gave the same figures again, so the junctions play no part.
 
@@ -158,7 +162,7 @@ So the views are compared by mean and sigma, never sample by sample, and the dat
 
 ## Cross-checks
 
-`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers and targets (0.582424) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds the four cells of the table above (at the least CR, at half of it, at the greatest PR and at twice it) and runs the read or write bench on their schematics at the corner and level each bound names. It holds the first to its window of 90 to 150 mV, the second under the 120 mV limit, the third to its window of 225 to 375 mV and the fourth under the 300 mV limit, and it holds the figures recorded in `design/bound_targets.toml` to the same runs within 0.01 mV.
+`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers and targets (0.584352) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds the four cells of the table above (at the least CR, at half of it, at the greatest PR and at twice it) and runs the read or write bench on their schematics at the corner and level each bound names. It holds the first to its window of 90 to 150 mV, the second under the 120 mV limit, the third to its window of 225 to 375 mV and the fourth under the 300 mV limit, and it holds the figures recorded in `design/bound_targets.toml` to the same runs within 0.01 mV.
 
 `tests/test_fit.py` holds the tt fits against an operating point at the biases of the bounds (see Device fits).
 
@@ -171,7 +175,7 @@ So the views are compared by mean and sigma, never sample by sample, and the dat
 
 ## The search over the corners
 
-`thoram size` searches the six sizes for the least footprint that holds every binding row of the specification at every corner. It is an Optuna study with the TPE sampler at a fixed seed (20261224 unless `--seed` is given) and a fixed trial count (`--trials`, 200 by default), never a time limit. Each W and L is an integer number of nanometres on the 5 nm grid inside the generator's size range, or inside a narrower box given with `--range` (a TOML file with `w = [least, greatest]` in um for any device). The objective is the cell footprint that `thoram.layout.bitcell.footprint` works out from the sizes without drawing.
+`thoram size` searches the six sizes for the least footprint that holds every binding row of the specification at every corner. It is an Optuna study with the TPE sampler at a fixed seed (20261224 unless `--seed` is given) and a fixed trial count (`--trials`, 2000 by default), never a time limit. Each W and L is an integer number of nanometres on the 5 nm grid inside the generator's size range, or inside a narrower box given with `--range` (a TOML file with `w = [least, greatest]` in um for any device). The objective is the cell footprint that `thoram.layout.bitcell.footprint` works out from the sizes without drawing.
 
 Every candidate goes through the same steps, cheapest first.
 
@@ -193,7 +197,7 @@ The rows come from the files, never from the code. They are the binding rows of 
 
 After a feasible trial, the next candidates run first the runs where the best feasible cell came closest to its limit (read at sf and 1.656 V in practice), so an infeasible candidate usually fails in its first run or two. The constraint that the sampler sees is the worst shortfall as a fraction of the row's limit, at most 0 when the candidate is feasible. A run that fails in ngspice or in its post script keeps the candidate as infeasible with the error and its run folder in the trial's attributes. The folders of other trials are removed once their figures are stored, because a trial leaves about 6 MB of sweep data.
 
-Trials run in parallel, one a core (`--jobs`, by default the cores the command was given). The study lives in SQLite at `build/size/study.db` with the settings it was made with (configuration, limits file and their contents, bands, search box, seed and kit). A second call with the same settings resumes it until it holds the asked number of finished trials, and a call with other settings stops with an error instead of mixing two studies. A trial left running by a run that was stopped is marked failed and queued again with the same sizes, so no candidate is lost and none is counted twice. `--start SIZES` queues a sizes file as the next trial, and `make size` starts from the committed cell so that pruning works from the first trial on. Each finished trial prints a line, for example:
+Trials run in parallel, one a core (`--jobs`, by default the cores the command was given). The study lives in SQLite under `build/size/` with the settings it was made with (configuration, limits file and their contents, bands, search box, seed, kit, and the fits and targets of the bound check). The file is named by those settings (`study-KEY.db`, KEY the first 12 hex digits of their SHA-256), so a second call with the same settings resumes it until it holds the asked number of finished trials, and a call with other settings, such as `make cell` after it has refitted the devices to a new cell, starts a file of its own and leaves the old one as it was. A file given with `--study` that was made with other settings stops the command with an error instead of mixing two studies. A trial left running by a run that was stopped is marked failed and queued again with the same sizes, so no candidate is lost and none is counted twice. `--start SIZES` queues a sizes file as the next trial, and `make size` starts from the committed cell so that pruning works from the first trial on. Each finished trial prints a line, for example:
 
 ```
 trial   36    9.421 um2  feasible, read_snm_levels +19.51 mV (read sf vddc=1.656); best 9.421 um2 (trial 36)
@@ -208,7 +212,7 @@ A trial simulates the schematic at the nominal process corners, but the cell is 
 - The extraction part is the loss of margin from the schematic to the extracted figure at the same corner and condition (`signoff sim ... --samples 0`, with and without `--schematic`).
 - The mismatch part is the distance from the nominal extracted figure to the mean less three sigma of 40 fixed-seed samples, taken at tt, sf and fs and at the row's own condition (`signoff sim ... --corner tt,sf,fs --samples 40 --at ...`, one call for each bench and condition). The mean is taken because a noise margin is the lesser of two lobes, so mismatch lowers its mean as well as spreading it.
 
-The sum is rounded up to 0.1 in the row's unit. The run of 2026-12-24 on the cell PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25 gave:
+The sum is rounded up to 0.1 in the row's unit. The run of 2026-12-24 on the first-pass cell (PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25), which was the committed cell before the study picked one, gave:
 
 | row | band | extraction part | mismatch part, and where |
 |---|---|---|---|
@@ -218,7 +222,69 @@ The sum is rounded up to 0.1 in the row's unit. The run of 2026-12-24 on the cel
 | write_trip_levels | 161.4 mV | 0 | 161.36 mV (tt at 1.944 V, mean 694.10, sigma 55.27 mV) |
 | hold_snm | 67.1 mV | 0 | 67.01 mV (sf at 1.0 V, mean 331.87, sigma 17.99 mV) |
 
-The extraction parts are zero because these benches are DC sweeps and the extracted netlist differs from the schematic only by wiring without resistance (`parasitics` is not `rc`), so both views give the same nominal figures to the printed digit. The band of a row is applied at every corner, although its mismatch part is the worst corner's, so it is conservative where the row has room (read at fs) and about right where it binds (read at sf and 1.656 V). Note that the spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a band taken from the committed cell is too small for a much smaller one. The Monte Carlo of the finalists catches that.
+The extraction parts are zero because these benches are DC sweeps and the extracted netlist differs from the schematic only by wiring without resistance (`parasitics` is not `rc`), so both views give the same nominal figures to the printed digit. The band of a row is applied at every corner, although its mismatch part is the worst corner's, so it is conservative where the row has room (read at fs) and about right where it binds (read at sf and 1.656 V). Note that the spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a band taken from the first-pass cell is too small for a much smaller one. The Monte Carlo of the finalists catches that, because it judges every sample of each finalist against the bare limit.
+
+### The finalists and the pick
+
+A trial judges the nominal corners only. The mismatch rows of the specification (`read_snm_mc` and `write_trip_mc`, every one of 40 fixed-seed samples at their own corners) are judged on the finalists, the five smallest feasible trials with distinct sizes (`--finalists`). Each finalist's schematic is run with `signoff sim signoff/bitcell.toml read write --schematic --samples 40` at the rows' corners (read at tt and sf, write at tt, sf and fs), and the winner is the smallest finalist whose every sample holds each row's bare limit. A finalist with one failing sample is passed over for the next one. `--pick FILE` writes the winner to the sizes file with a header that names the trial, the trial count, the seed and the command, and `--report DIR` writes the record of the study there: every trial with its sizes, footprint and worst figures (`size_trials.csv`), every sample of every finalist (`size_finalists.csv`) and a Pareto plot (`size_pareto.png`). With no finalist that holds, the sizes file is left as it was and the command fails.
+
+`--hold ROW` holds a stretch row like a binding one. `make cell` holds the leakage row (100 pA at every corner), because a first study without it picked a pull-up of 0.42/0.155 um that leaks 275 pA at fs, and a cell that several chips reuse should not leak that much where the stretch row asks for 100 pA.
+
+### The study behind the committed cell
+
+`make cell` ran on 2026-12-24 under `taskset -c 0,1` (2 cores), with the bands of the table above:
+
+```
+thoram size --trials 2000 --hold leakage --start design/thoram_bitcell.toml --pick design/thoram_bitcell.toml --report doc
+```
+
+The study started from the first-pass cell (trial 0) and made 2000 trials in 428 s: 12 feasible, 1893 pruned as no smaller than the best feasible one, 3 outside the bounds, 92 failing a row and none with a failed run. Of the 92, 83 failed the read at sf and VDDC 1.656 V, 1 the read at tt and 1.656 V, 1 the write at fs and 1.944 V, 1 the held leakage at fs and 6 the drawn area. The finalists' Monte Carlo took 594 s more, so `thoram size` took 17 min 6 s in all (14:49:34 to 15:06:40 in the run's log). The finalists, from `doc/size_trials.csv` and `doc/size_finalists.csv`:
+
+| trial | PD | PG | PU | footprint | read SNM, worst corner (sf, 1.656 V) | least of 40 read samples (tt, sf) | least of 40 write samples (tt, sf, fs) | result |
+|---|---|---|---|---|---|---|---|---|
+| 1668 | 0.545/0.15 | 0.42/0.175 | 0.43/0.21 | 9.483 um2 | 213.33 mV | 145.93 mV (sf, sample 18) | 468.63 mV (fs, sample 15) | picked |
+| 331 | 0.585/0.15 | 0.43/0.16 | 0.43/0.18 | 9.509 um2 | 212.67 mV | 148.47 mV (sf, sample 18) | 491.64 mV (fs, sample 11) | holds |
+| 344 | 0.625/0.15 | 0.43/0.15 | 0.425/0.185 | 9.605 um2 | 214.23 mV | 151.78 mV (sf, sample 18) | 492.63 mV (fs, sample 18) | holds |
+| 253 | 0.605/0.155 | 0.425/0.16 | 0.435/0.195 | 9.612 um2 | 216.03 mV | 157.27 mV (sf, sample 18) | 495.64 mV (fs, sample 18) | holds |
+| 328 | 0.575/0.16 | 0.435/0.18 | 0.42/0.215 | 9.612 um2 | 214.47 mV | 161.31 mV (sf, sample 18) | 561.63 mV (fs, sample 14) | holds |
+
+All five hold the bare limits (120 mV read, 300 mV write) in every sample, so the smallest was picked. The schematic samples are not the draws that sign-off makes on the extracted netlist (see Mismatch samples of the two views); the sign-off run of the picked cell is in the datasheet.
+
+![Footprint against the worst read SNM and the worst write trip of the feasible trials](size_pareto.png)
+
+The plot (`doc/size_pareto.png`, written by the same run) shows every feasible trial with its worst read SNM and worst write trip over the corners and levels, the Pareto front and the picked cell. Every feasible trial has its least margin on the read at sf and 1.656 V, 1.8 to 12.3 mV over the limit with its band (210.9 mV), so that row is the one active at the edge of the search. The next closest is the write at fs and 1.944 V, 33.3 to 96.2 mV over its raised limit (461.4 mV), and 55.2 mV for the picked cell; the held leakage comes third, 34.6 to 86.0 pA under 100 pA at fs.
+
+The picked cell against the first-pass cell, both on the schematic from the same study (trial 0 was the first-pass cell):
+
+| | first-pass cell | picked cell, trial 1668 |
+|---|---|---|
+| PD, PG, PU | 0.65/0.15, 0.42/0.15, 0.42/0.25 | 0.545/0.15, 0.42/0.175, 0.43/0.21 |
+| cell ratio, pull-up ratio | 1.548, 0.600 | 1.514, 0.853 |
+| footprint | 4.76 by 2.075 um, 9.877 um2 | 4.57 by 2.075 um, 9.483 um2 (4.0 percent less) |
+| worst read SNM (sf, 1.656 V) | 216.61 mV, 5.71 mV over 210.9 | 213.33 mV, 2.43 mV over 210.9 |
+| worst write trip | 550.64 mV | 516.64 mV |
+| worst hold SNM | 344.92 mV | 355.67 mV |
+
+The pull-down is narrower, and the read margin it loses is bought back by a longer pass gate (0.175 um), which keeps the cell ratio near 1.5. The longer pass gate and the shorter pull-up cost no height. The footprint splits as follows (`thoram.layout.bitcell.breakdown`, which `tests/test_layout.py` holds to the footprint and to the drawn diffusion):
+
+| width part | first-pass cell | picked cell |
+|---|---|---|
+| column edges, half a poly spacing and a poly end cap each side | 0.47 um | 0.47 um |
+| n-diffusion strips of PD and PG, the wider, both halves | 1.30 um | 1.09 um |
+| n-well isolation: n-diffusion to n-well (0.34 um) and n-well around the p-diffusion (0.18 um), both sides | 1.04 um | 1.04 um |
+| pull-ups, both | 0.84 um | 0.86 um |
+| cross-coupling poly contacts between the pull-ups | 1.11 um | 1.11 um |
+| width | 4.76 um | 4.57 um |
+
+| height part | both cells |
+|---|---|
+| lower edge, n-well around the pull-ups' p-diffusion | 0.18 um |
+| device rows, two gate rows and three contact rows | 1.20 um |
+| taps: the butted p-tap, the p-tap of the left strip and the n-tap, with their spacings | 0.56 um |
+| upper edge, half a diffusion spacing | 0.135 um |
+| height | 2.075 um |
+
+As area, the devices with their contacts and cross-coupling take 4.64 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.56 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 1.09 / 2 + 0.34) = 2.24 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
 
 ### Models of a trial
 
@@ -236,7 +302,7 @@ One trial of the committed cell (`thoram trial --models M`, all 40 runs, one cor
 
 The plain library call is the naive flow. It makes ngspice read the files of every corner of the library, not just the one asked for, which costs about 4.3 s a run. Sign-off already names the section's files one by one, and against that the extract saves only the model load of about 0.2 s a run, because the DC sweeps themselves (about 0.3 s for a read, 0.5 s for a write) are most of what is left. All three sources printed the same figures.
 
-A first study of 40 trials with no guard bands, on 2 cores, started from the committed cell (`thoram size --trials 40 --jobs 2 --start design/thoram_bitcell.toml`, 2026-12-24) took about a minute, because 33 trials were pruned before any run. It ended with 6 feasible trials and the best at 9.421 um2, 19.51 mV over the read limit at sf and VDDC 1.656 V. The smallest cell of the range (every device at 0.42/0.15, 8.536 um2) also meets every binding row on the schematic, 27.89 mV over the read limit at the same place, but its short pull-up leaks 385 pA at fs against the 100 pA of the stretch row, which the study records and does not hold. Without guard bands for extraction and mismatch, these are not cells to ship. The bands, the Monte Carlo of the finalists and the cell the study picks are still open (`thoram:optimiser` in `signoff/pending`).
+A first study of 40 trials with no guard bands, on 2 cores, started from the committed cell (`thoram size --trials 40 --jobs 2 --start design/thoram_bitcell.toml`, 2026-12-24) took about a minute, because 33 trials were pruned before any run. It ended with 6 feasible trials and the best at 9.421 um2, 19.51 mV over the read limit at sf and VDDC 1.656 V. The smallest cell of the range (every device at 0.42/0.15, 8.536 um2) also meets every binding row on the schematic, 27.89 mV over the read limit at the same place, but its short pull-up leaks 385 pA at fs against the 100 pA of the stretch row, which the study records and does not hold. Without guard bands for extraction and mismatch, these are not cells to ship. The study with the bands, which picked the committed cell, is described in The finalists and the pick above.
 
 ## Column bench
 
