@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse, and
-C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-4
+C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-5
 cases of the search over the corners. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -521,7 +521,28 @@ Cases
        candidate with one failing read or write sample is passed over in
        either order, and the committed cell is the smallest finalist whose
        every sample holds. The extraction parts are zero because the DC
-       benches see no wire resistance. Fixed, with that limit listed.
+       benches see no wire resistance. Fixed for the first-pass cell; that
+       the picked cell's own bands are wider is S-5.
+
+   * - S-5. The bands come from the first-pass cell, but a smaller cell
+       has a wider spread, so the picked cell can hold its rows with bands
+       that do not cover its own mismatch.
+     - high
+     - None yet. The finalists' Monte Carlo holds the specification's
+       mismatch rows at 1.8 V, which the picked cell meets, but the read
+       at the lowest level is not sampled there. The bands must be taken
+       per row and condition on the picked cell and the study run again
+       until band and pick agree.
+     - ``thoram bands`` on the picked cell, outside the repository, on
+       2026-12-24: read bands of 128.1 and 129.4 mV against 87.7 and
+       90.9 mV, and at sf and VDDC 1.656 V a least of 40 extracted read
+       samples of 84.4 mV, mean less three sigma 91.5 mV. A study of 2000
+       trials with the picked cell's bands, on a copy, found its best at
+       10.313 um2. A trial check of each finalist's own 40-sample spread
+       failed both the picked and the first-pass cell on the schematic at
+       that place, while the first-pass cell's extracted samples held, so
+       40 samples can't settle it (sizing note, The picked cell's own
+       bands). Open, ``thoram:bands``.
 
 Budgets
 -------

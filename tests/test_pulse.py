@@ -11,7 +11,7 @@ RESULT = ROOT / pulse.OUT
 # Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`.
 # Every 25th row is kept, and every row from 30 ps before the wordline rises to 30 ps after
 # it falls.
-RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (56, 57, 58)}
+RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (56, 57, 58, 59)}
 
 
 def threshold_writes(least):
@@ -67,11 +67,12 @@ def test_worst_is_the_longer_pulse(order):
 
 @pytest.mark.parametrize("side", list(pulse.SIDES))
 def test_recorded_runs_change_at_the_least_pulse(side):
-    # 1 ps under the figure of doc/write_pulse.toml does not write, 1 ps over does
-    least = pulse.load(RESULT).least_ps
-    assert sorted(RECORDED) == [least - 1, least, least + 1]
-    outcome = {width: pulse.writes(path, pulse.SIDES[side], width)
-               for width, path in RECORDED.items()}
+    # 1 ps under the side's figure of doc/write_pulse.toml does not write, the figure and
+    # 1 ps over do
+    least = {result.side: result.least_ps for result in pulse.load(RESULT).sides}[side]
+    widths = (least - 1, least, least + 1)
+    assert set(widths) <= set(RECORDED)
+    outcome = {width: pulse.writes(RECORDED[width], pulse.SIDES[side], width) for width in widths}
     assert outcome == {least - 1: False, least: True, least + 1: True}
 
 
@@ -148,8 +149,8 @@ def edit_result(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("least_pulse_ps = 57\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 57 ps"),
-    ("least_pulse_ps = 57\nwidths", "least_pulse_ps = 58\nwidths", "do not show 57 ps not writing"),
+    ("least_pulse_ps = 58\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 58 ps"),
+    ("least_pulse_ps = 58\nwidths", "least_pulse_ps = 59\nwidths", "do not show 58 ps not writing"),
     ("corner = \"ss\"", "corner = \"tt\"", "taken at 'ss'"),
     ("generator = \"thoram pulse\"", "generator = \"thoram other\"", "generator is"),
     ("# Written", "# Copied", "not the title"),

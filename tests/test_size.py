@@ -384,3 +384,16 @@ def test_committed_cell_is_the_pick_and_holds_every_sample(sampled_rows):
     assert [float(record[f"{device}_{key}"]) for device in sizes.DEVICES for key in ("w", "l")] == \
         [getattr(getattr(committed, device), key) for device in sizes.DEVICES for key in ("w", "l")]
     assert f"trial {number} of a study" in (ROOT / "design" / "thoram_bitcell.toml").read_text()
+
+
+def test_no_known_cell_smaller_than_the_pick_holds_every_row(tmp_path, capsys):
+    # tests/cases/size/smaller.toml is 0.02 um2 under the committed pick; with the committed
+    # bands it should fail a row, or the study missed a smaller feasible cell
+    status = cli.main(["trial", "--sizes", str(CASE / "smaller.toml"),
+                       "--bands", str(ROOT / "design" / "guard_bands.toml"),
+                       "--dir", str(tmp_path / "trial")])
+    assert status in (0, 1)
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    smaller = size.area_of(sizes.load(CASE / "smaller.toml"))
+    assert smaller < size.area_of(COMMITTED)
+    assert not last.startswith("feasible"), f"{last}: a smaller cell than the pick holds every row"

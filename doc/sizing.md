@@ -286,6 +286,24 @@ The pull-down is narrower, and the read margin it loses is bought back by a long
 
 As area, the devices with their contacts and cross-coupling take 4.64 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.56 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 1.09 / 2 + 0.34) = 2.24 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
 
+### The picked cell's own bands
+
+The bands that the study used came from the first-pass cell. `thoram bands --out ... --build ...` was run again on the picked cell on 2026-12-24 (same method, 40 extracted samples at tt, sf and fs, outside the repository), and its mismatch is clearly wider. The sigma of the read SNM is about 30 mV at every corner and level, against 19 to 23 mV for the first-pass cell, although the pull-down lost only 16 percent of its area.
+
+| row | band of the first-pass cell | band of the picked cell | where the picked cell's part is largest |
+|---|---|---|---|
+| read_snm | 87.7 mV | 128.1 mV | fs, mean 370.28, sigma 30.34 mV |
+| read_snm_levels | 90.9 mV | 129.4 mV | fs at 1.944 V, mean 437.74, sigma 30.74 mV |
+| write_trip | 133.1 mV | 129.0 mV | fs, mean 594.81, sigma 46.37 mV |
+| write_trip_levels | 161.4 mV | 102.2 mV | fs at 1.944 V, mean 542.81, sigma 42.77 mV |
+| hold_snm | 67.1 mV | 88.6 mV | sf at 1.0 V, mean 337.46, sigma 23.44 mV |
+
+Where the read binds, at sf and VDDC 1.656 V, the picked cell's 40 extracted samples have a mean of 178.90 mV, a sigma of 29.14 mV, a mean less three sigma of 91.49 mV and a least sample of 84.40 mV, under the 120 mV of the read_snm_levels row. The specification judges mismatch at VDDC 1.8 V only (`read_snm_mc` and the 3-sigma rows, at tt and sf), where the picked cell holds with 142.1 mV least and 152.16 mV for the mean less three sigma at sf, so sign-off passes. A cell that several chips reuse should still hold its guard band at every level, so the band and the pick are not yet consistent, and `thoram:bands` in `signoff/pending` holds the item. The study with the picked cell's bands in place of the committed ones (`thoram size --trials 2000 --jobs 4 --hold leakage --start design/thoram_bitcell.toml`, run on a copy on 2026-12-24) found 36 feasible trials and its best at 10.313 um2 (PD 0.605/0.15, PG 0.42/0.18, PU 0.57/0.195), larger than the first-pass cell. A stronger pull-up is its way to a wider read margin at sf. Those bands are conservative, because each is the worst corner's mismatch applied at every corner.
+
+Forty samples are also a thin base for three sigma. A check of each finalist's own spread was tried on 2026-12-24 and kept out of the tool: 40 schematic samples at the run where each binding row came closest to its limit, with the mean less three sigma held to the bare limit. On the schematic both the picked cell (94.19 mV) and the first-pass cell (103.72 mV) fell short at sf and VDDC 1.656 V. The first-pass cell's extracted samples had given at least 125.7 mV there (its band run above), and its schematic sigma at sf and 1.8 V was 27.28 mV against 18.78 mV extracted, while 200 samples of both views agree at about 23 mV (Mismatch samples of the two views). A pick made on such a check would turn on which devices the 40 draws hit. The next step is a band per row and condition, from more samples than the specification's 40, taken again on the cell that the study then picks until band and pick agree.
+
+The study is not exhaustive either. PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21 (`tests/cases/size/smaller.toml`, 9.462 um2) is 0.02 um2 smaller than the pick and holds every row with the committed bands, 3.4 mV over on the read at sf and 1.656 V (`thoram trial`), but none of the 2000 trials drew it. `tests/test_size.py::test_no_known_cell_smaller_than_the_pick_holds_every_row` is a listed miss for it.
+
 ### Models of a trial
 
 Loading the kit's models is most of the cost of a plain run. `thoram.models` therefore writes, per corner, an extract of the kit's corner section that holds only the subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8, the option cards and the parameters these two use, directly or through other parameters. It is about 10,750 lines against some 70,700 in the 118 files that the sf section reads, and it goes into a cache folder outside the repository (`$XDG_CACHE_HOME/thoram/models`, or `~/.cache/thoram/models`), named by its content. The parameters matter more than their number suggests. The section's parameter files define about 1,560 parameters, of which the two devices use 75. Under `ngbehavior=hsa`, which the kit needs, an extract that kept them all ran a read deck in about 0.6 s, against about 0.3 s with the 75 alone.
