@@ -564,12 +564,14 @@ Budgets
        samples and both faults
    * - CI as a whole
      - 55 minutes on 2 cores
-     - 476 s wall, exit 0, with ``make range``, the window, pulse,
-       electrical and driven-column tests (pytest alone 159 s) and the new
-       Monte Carlo rows in it
-     - ``taskset -c 0,1 bash .ci/run`` with an empty HOME on a clean clone
-       beside a copy of the shared folder, 2026-12-24, on the commit that
-       brought the read timing in (earlier runs: 239 to 489 s)
+     - 741 s wall, exit 0, 705 tests passed and one listed miss (pytest
+       alone 326 s, the short study 49 s), ``make range``, SIGNOFF PASS and
+       the datasheet check
+     - ``CI=true taskset -c 0,1 bash .ci/run`` with an empty HOME on a
+       clean clone of the commit that brought the picked cell's fixtures
+       in, beside a copy of the shared folder, 2026-12-24. A scratch
+       ngspice run, not pinned, shared the machine for the last 3 minutes
+       (earlier runs: 239 to 710 s)
    * - one column pattern run
      - not budgeted in the plan
      - 15.3 to 17.5 s at tt on one core
