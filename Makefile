@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -95,6 +95,14 @@ bands: views
 TRIALS ?= 2000
 size: setup
 	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --hold leakage --start design/thoram_bitcell.toml
+
+# the supply study's population (10,000 mismatched instances at tt, a few to an ngspice run,
+# one thread each) and its report in doc/study.md, run outside CI
+INSTANCES ?= 10000
+STUDY_JOBS ?= $(shell nproc)
+study: netlist
+	$(PYTHON) -m thoram.cli study population --instances $(INSTANCES) --jobs $(STUDY_JOBS)
+	$(PYTHON) -m thoram.cli study report
 
 # more mismatch samples of the read and write benches than the specification's 40
 SAMPLES ?= 300

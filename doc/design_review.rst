@@ -6,9 +6,9 @@ architecture (DR-1 to DR-13), a second review of the plan (SR-1 and SR-2) and
 a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
-X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse, and
-C-1 to C-5 the column's read timing and the datasheet's electrical figures, and S-1 to S-5
-cases of the search over the corners. Every case needs a test or
+X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
+C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-5
+cases of the search over the corners, and P-1 to P-6 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
 and names the row of ``signoff/pending`` that holds it, if there is one.
@@ -114,7 +114,13 @@ Cases
      - high
      - The seed is the base plus the deck index, the same across a deck's
        supply points, with a reference figure per instance.
-     - None yet. Open, ``thoram:study``.
+     - ``thoram study population`` runs each deck twice, once in each
+       stored state, with the seed base + k, and every instance prints the
+       current of PD1 with Q forced to 0.1 V, QB to 1.8 V and the wordline
+       low. ``tests/test_population.py`` stops a deck whose reference moves
+       between its two runs and two decks whose references repeat, holds
+       one seed to the same table twice and another seed to another one,
+       and holds the deck of seed 6 equal to deck 1 of base 5. Fixed.
    * - DR-10. Stretch rows in ``signoff/pending`` would block every release
        and cover nothing.
      - medium
@@ -140,7 +146,11 @@ Cases
      - medium
      - One DC sweep of VDDC per deck in 4 mV steps, with development as
        I t / C.
-     - None yet. Open, ``thoram:study``.
+     - The read current is one DC sweep of VDDC in 4 mV steps a deck, as
+       planned. The margins of a deck are batched too, but the write is a
+       ramp (P-3) and a deck holds 5 instances, not 500 (P-6). The
+       development, its transient check and the ``make study`` budget are
+       not done. Open, ``thoram:study``.
    * - DR-13. A cell-by-cell pattern on the 16x16 array takes about 2 hours a
        run, past CI's 60 minutes.
      - medium
@@ -220,8 +230,9 @@ Cases
      - medium
      - Budgets of 10, 5 and 8 minutes inside CI's 55 minutes on 2 cores.
      - ``make range`` took 55 s wall and the short study 51 s wall, both on
-       2 cores (Budgets). The study chain waits for ``thoram:study``. Open
-       for that.
+       2 cores (Budgets). The CI study chain, so far one 500-instance
+       population of 100 decks, is in Budgets. The transient and energy
+       checks are not built. Open for those.
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -544,6 +555,62 @@ Cases
        40 samples can't settle it (sizing note, The picked cell's own
        bands). Open, ``thoram:bands``.
 
+   * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
+       a DC point grows with the square of the cells in a deck: 39 s
+       against 3.4 s without it for a 101-point sweep of 200 cells.
+     - high
+     - The population's runs leave hsa off. A nominal instance gives the
+       benches' figures without it.
+     - ``tests/test_population.py::test_nominal_instance_matches_the_benches``:
+       with the mismatch off, read SNM 347.559 mV at tt and 1.8 V against
+       the read bench's 347.55, within 0.1 mV at every run. Fixed.
+   * - P-2. Every instance of a kit subcircuit carries its own copy of the
+       subcircuit's 48 bin models, so a deck of 500 cells took 3 GB and
+       hundreds of thousands of models.
+     - medium
+     - The population's models keep only the bins that the cell's sizes
+       fall in (2 of 96), and a size that no bin holds stops the command.
+     - ``test_kept_bins_give_the_figures_of_the_whole_extract`` holds every
+       figure of one instance equal with and without the other bins;
+       ``test_size_that_no_bin_holds_stops``. Fixed.
+   * - P-3. In a DC write sweep of several cells, the point where one cell
+       flips can start gmin stepping, which throws the cells near their
+       own trip into either state at once: three of five cells gave
+       812.53 mV at the same point.
+     - high
+     - The write is a transient ramp of the bitline at 1 mV a ns, each cell
+       flipping on its own, measured with the write bench's code. A run
+       whose log shows gmin or source stepping is refused.
+     - ``test_nominal_instance_matches_the_benches`` holds the ramped trip
+       within 2 mV under the write bench's DC trip (707.705 against
+       709.61 mV at tt and 1.8 V); ``test_run_that_needed_gmin_stepping_stops``.
+       Fixed, the ramp's lag of about 2 mV kept.
+   * - P-4. Forced butterfly sweeps through voltage-controlled switches
+       jumped at one point in 2 of 100 decks, every cell of the deck at
+       once, and the butterfly check refused them.
+     - medium
+     - The nodes are forced as the read bench forces them, through
+       resistors that alter sets to 1 mOhm or 1 TOhm.
+     - The 500-instance population of the CI study runs without a
+       refusal (Budgets). Fixed.
+   * - P-5. ngspice drops a ``write`` whose line is too long without an
+       error, so a deck of 500 cells lost its read-current file.
+     - medium
+     - Vectors go out in files of 200 at most, read back side by side with
+       their sweeps compared.
+     - Every run of the CI study reads all its files; a missing part stops
+       the reader. Fixed.
+   * - P-6. A deck of many cells is slow, because every cell flips at its
+       own time and each flip holds the whole deck's timestep down. One
+       core took 1.1 s an instance with 5 a deck, 1.29 s with 10, 1.48 s
+       with 20 and over 2.6 s with 100.
+     - medium
+     - A deck holds 5 instances by default (``--per-deck``), not the plan's
+       500. Deck k still takes the seed base + k for both its runs.
+     - The timings above, ``thoram study population --instances N
+       --per-deck N --jobs 1`` on one pinned core, 2026-12-24. The
+       10,000-instance budget is in Budgets.
+
 Budgets
 -------
 
@@ -577,10 +644,12 @@ Budgets
      - 15.3 to 17.5 s at tt on one core
      - three schematic runs of ``benches/column.sp`` through
        ``thoram/ngspice.py`` under ``taskset -c 5``, 2026-12-24
-   * - one 500-instance deck
-     - not budgeted yet
-     - not measured, the study is not built
-     -
+   * - the CI study's population of 500 instances
+     - 8 minutes on 2 cores for the study chain
+     - CI500_TIME
+     - ``taskset -c 2,3 thoram study population --instances 500 --jobs 2``
+       on 2026-12-24, 100 decks of 5, while another run used two other
+       cores
    * - ``thoram size`` with the Monte Carlo of the five smallest
      - 40 minutes on 2 cores
      - 17 min 6 s wall: 2000 trials in 428 s, the finalists' 1000 samples

@@ -7,6 +7,7 @@ from thoram import (ThoramError, bands, bounds, calibrate, check, crossings, dat
                     faults, fit,
                     netlist, pulse, size, sizerange, sizes, trial)
 from thoram.layout import tile
+from thoram.study import population, report
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
 DEFAULT_NETLISTS = "netlist"
@@ -163,6 +164,11 @@ def _parser():
     bands.register(commands)
     faults.register(commands)
     trial.register(commands)
+    study = commands.add_parser("study", help="the per-column supply study on a mismatched "
+                                              "population of the cell")
+    study_commands = study.add_subparsers(dest="study_command", required=True)
+    population.register(study_commands)
+    report.register(study_commands)
 
     return parser
 

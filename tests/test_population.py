@@ -1,0 +1,305 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thoram import ThoramError, models, sizes
+from thoram.study import population
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases" / "study"
+NETLIST = ROOT / "netlist" / "thoram_bitcell.spice"
+
+
+# the VDDC grid
+
+@pytest.mark.parametrize("vddc", [1.6, 1.656, 1.728, 1.8, 1.944, 2.0])
+def test_levels_and_ends_are_grid_points(vddc):
+    assert population.grid()[population.grid_index(vddc)] == pytest.approx(vddc, abs=1e-9)
+
+
+@pytest.mark.parametrize("vddc", [2.004, 1.596, 1.657, float("nan")],
+                         ids=["past_the_end", "under_the_start", "between_points", "nan"])
+def test_supply_off_the_grid_is_refused(vddc):
+    with pytest.raises(ThoramError, match="never extrapolates"):
+        population.grid_index(vddc)
+
+
+# the weaker state and the seed guard
+
+def state_run(state, reference, current, trip, snm=None):
+    return population.StateRun(state, np.array(reference, float), np.array(current, float),
+                               np.array(trip, float), None if snm is None else np.array(snm, float))
+
+
+def test_weaker_state_is_kept_in_both_orders():
+    first = state_run("q0", [50.0, 60.0], [[100.0, 80.0], [90.0, np.nan]], [[700.0], [650.0]],
+                      [[200.0], [210.0]])
+    second = state_run("q1", [50.0, 60.0], [[95.0, 85.0], [91.0, 92.0]], [[690.0], [660.0]])
+    for runs in ([first, second], [second, first]):
+        deck = population.combine(0, 7, runs)
+        assert deck.current.tolist()[0] == [95.0, 80.0]
+        # a cell that flipped in one state has no read current
+        assert deck.current[1, 0] == 90.0 and math.isnan(deck.current[1, 1])
+        assert deck.trip.tolist() == [[690.0], [650.0]]
+        assert deck.snm.tolist() == [[200.0], [210.0]]
+
+
+def test_reference_that_moves_between_state_runs_stops():
+    first = state_run("q0", [50.0, 60.0], [[1.0], [1.0]], [[700.0], [700.0]], [[1.0], [1.0]])
+    second = state_run("q1", [50.0, 60.01], [[1.0], [1.0]], [[700.0], [700.0]])
+    with pytest.raises(ThoramError, match="instance 1 .* did not draw the same instances"):
+        population.combine(3, 10, [first, second])
+
+
+def test_missing_state_run_stops():
+    first = state_run("q0", [50.0], [[1.0]], [[700.0]], [[1.0]])
+    with pytest.raises(ThoramError, match="both of q0, q1"):
+        population.combine(0, 1, [first])
+
+
+def deck(number, reference):
+    count = len(reference)
+    return population.Deck(number, 100 + number, np.array(reference, float), np.ones((count, 3)),
+                           np.ones((count, 4)), np.ones((count, 4)))
+
+
+def test_deck_whose_reference_repeats_another_stops():
+    decks = [deck(0, [50.0, 52.0]), deck(1, [51.0, 49.0]), deck(2, [50.0, 52.0000001])]
+    with pytest.raises(ThoramError, match="decks 0 .* and 2 .* drew the same instances"):
+        population.check_distinct(decks)
+    population.check_distinct(decks[:2])
+
+
+# files
+
+def test_raw_file_is_read():
+    names, table = population.read_raw(CASES / "two_points.raw")
+    assert names == ["v(v-sweep)", "i(vb0)", "i(vb1)"]
+    assert table.tolist() == [[1.6, 1.0e-4, 1.1e-4], [1.604, 1.01e-4, 1.12e-4]]
+
+
+@pytest.mark.parametrize("name, message", [("cut_short.raw", "cut short"),
+                                           ("no_binary.raw", "no 'Binary:'"),
+                                           ("absent.raw", "not found")])
+def test_bad_raw_file_stops(name, message):
+    with pytest.raises(ThoramError, match=message):
+        population.read_raw(CASES / name)
+
+
+def test_population_file_is_read():
+    loaded = population.load(CASES / "population.csv")
+    assert loaded.deck.tolist() == [0, 0, 1] and loaded.seed.tolist() == [20261224] * 2 + [20261225]
+    # 1.8 V is grid point 50, 0.1 uA a point over each instance's base
+    assert loaded.current_at(1.8).tolist() == pytest.approx([105.0, 95.0, 115.0])
+    assert loaded.snm[:, loaded.level(1.656)].tolist() == [200.0, -5.0, 260.0]
+    assert loaded.trip[:, loaded.level(1.944)].tolist() == [680.0, 580.0, 640.0]
+    with pytest.raises(ThoramError, match="never extrapolates"):
+        loaded.current_at(2.004)
+    with pytest.raises(ThoramError, match="not one of the levels"):
+        loaded.level(1.7)
+
+
+@pytest.mark.parametrize("name, message", [("truncated.csv", "cut short or garbled"),
+                                           ("garbled.csv", "not a number"),
+                                           ("wrong_header.csv", "header"),
+                                           ("absent.csv", "not found")])
+def test_bad_population_file_stops(name, message):
+    with pytest.raises(ThoramError, match=message):
+        population.load(CASES / name)
+
+
+# decks
+
+@pytest.mark.parametrize("state, side, swept", [("q0", "blbsrc", "Vblb"), ("q1", "blsrc", "Vbl")])
+def test_deck_sets_the_state_and_ramps_the_side_that_holds_one(tmp_path, state, side, swept):
+    text = population.deck_text(tmp_path / "models.spice", NETLIST, 3, 41, state)
+    assert ".option seed=41" in text
+    high = state == "q1"
+    assert f"v(x2.q)={1.8 if high else 0} v(x2.qb)={0 if high else 1.8}" in text
+    ramp = [line for line in text.splitlines() if "pwl(" in line]
+    assert len(ramp) == 1 and ramp[0].startswith(f"{swept} {side} 0 dc 1.8 pwl(0 1.8 1800n 0)")
+    assert text.count("\ntran 1n 1800n 0 1n\n") == 4
+    # the butterfly runs once a deck, in the q0 run
+    assert text.count("dc vfq 0 ") == (0 if high else 4)
+
+
+def test_deck_of_an_unknown_state_stops(tmp_path):
+    with pytest.raises(ThoramError, match="state 'q2'"):
+        population.deck_text(tmp_path / "m.spice", NETLIST, 1, 1, "q2")
+
+
+# runs
+
+def _population(tmp_path, name, seed, instances=4, per_deck=2):
+    out = tmp_path / name
+    done = subprocess.run([sys.executable, "-m", "thoram.cli", "study", "population",
+                           "--instances", str(instances), "--per-deck", str(per_deck),
+                           "--seed", str(seed), "--jobs", "2", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out / "population.csv"
+
+
+def _table(path):
+    return [line for line in path.read_text().splitlines() if not line.startswith("#")]
+
+
+def test_same_seed_gives_the_same_table_and_another_seed_another(tmp_path):
+    first = _population(tmp_path, "first", 5)
+    assert _table(_population(tmp_path, "again", 5)) == _table(first)
+    other = _population(tmp_path, "other", 6)
+    assert _table(other) != _table(first)
+    # deck 1 of seed 5 and deck 0 of seed 6 use the same seed, so they hold the same instances
+    assert _table(first)[3].split(",")[1:] == _table(other)[1].split(",")[1:]
+    loaded = population.load(first)
+    assert loaded.seed.tolist() == [5, 5, 6, 6]
+    assert len(set(loaded.reference.round(4))) == 4
+
+
+def _one_instance(folder, model_path):
+    runs = []
+    for state in population.STATES:
+        run = folder / state
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text(population.deck_text(model_path, NETLIST, 1, 1, state))
+        (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout[-2000:]
+        runs.append(population.read_state(run, 1, state))
+    return population.combine(0, 1, runs)
+
+
+def test_kept_bins_give_the_figures_of_the_whole_extract(tmp_path):
+    whole = models.extract("sky130A", "tt")
+    pruned = tmp_path / "pruned.spice"
+    pruned.write_text(population.keep_bins(whole.read_text(), sizes.load(), str(whole)))
+    assert pruned.read_text().count(".model") < whole.read_text().count(".model") / 10
+    first, second = _one_instance(tmp_path / "whole", whole), _one_instance(tmp_path / "pruned", pruned)
+    for name in ("reference", "current", "snm", "trip"):
+        assert getattr(second, name) == pytest.approx(getattr(first, name), rel=1e-9, abs=1e-9), name
+
+
+def test_size_that_no_bin_holds_stops():
+    whole = models.extract("sky130A", "tt").read_text()
+    long = sizes.Sizes("sky130A", sizes.Device(0.5, 30.0), sizes.Device(0.42, 0.15),
+                       sizes.Device(0.42, 0.15))
+    with pytest.raises(ThoramError, match="no nmos model bin holds W/L 0.5/30"):
+        population.keep_bins(whole, long)
+
+
+def test_nominal_instance_matches_the_benches(tmp_path):
+    # with the kit's mismatch off, one instance must give the read bench's SNM and the write
+    # bench's trip at tt, 1.8 V; the ramped write lags the DC sweep by about a mV
+    nominal = models.extract("sky130A", "tt")
+    runs = {}
+    for state in population.STATES:
+        folder = tmp_path / state
+        folder.mkdir()
+        (folder / "run.sp").write_text(population.deck_text(nominal, NETLIST, 1, 1, state))
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True)
+        assert done.returncode == 0, done.stdout[-2000:]
+        runs[state] = population.read_state(folder, 1, state)
+    combined = population.combine(0, 1, list(runs.values()))
+    level = population.LEVELS.index(1.8)
+
+    bench = subprocess.run(["signoff", "sim", "signoff/bitcell.toml", "read", "write",
+                            "--schematic", "--corner", "tt", "--samples", "0",
+                            "--out", str(tmp_path / "bench")], cwd=ROOT, capture_output=True,
+                           text=True)
+    assert bench.returncode == 0, bench.stdout[-2000:] + bench.stderr[-2000:]
+    read = (tmp_path / "bench" / "spec" / "read" / "tt" / "post.log").read_text()
+    write = (tmp_path / "bench" / "spec" / "write" / "tt" / "post.log").read_text()
+    snm = float(read.split("snm_mv =")[1].split()[0])
+    trip = float(write.split("trip_mv =")[1].split()[0])
+    assert combined.snm[0, level] == pytest.approx(snm, abs=0.1)
+    assert trip - 2.0 <= combined.trip[0, level] <= trip + 0.1
+
+
+# development on a 32-cell column
+
+from thoram.study import development  # noqa: E402
+
+
+def test_column_capacitance_is_read_from_the_datasheet_source():
+    found = development.column_capacitance()
+    figures = __import__("thoram.electrical", fromlist=["load"]).load().figures
+    bl = 32 * figures["tt", "bl_cell"] + figures["tt", "bl_periphery"]
+    blb = 32 * figures["tt", "blb_cell"] + figures["tt", "blb_periphery"]
+    assert found.total_ff == pytest.approx(max(bl, blb), rel=1e-12)
+    assert found.side == ("bl" if bl >= blb else "blb")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["bl-first", "blb-first"])
+def test_larger_side_is_taken_in_both_orders(tmp_path, order, monkeypatch):
+    sides = [("bl", 0.9, 0.02), ("blb", 0.7, 0.04)][::order]
+    figures = {("tt", f"{side}_cell"): cell for side, cell, _ in sides}
+    figures.update({("tt", f"{side}_periphery"): periphery for side, _, periphery in sides})
+    monkeypatch.setattr(development.electrical, "load",
+                        lambda path: type("Loaded", (), {"figures": figures})())
+    found = development.column_capacitance(tmp_path / "e.csv")
+    assert (found.side, found.total_ff) == ("bl", pytest.approx(32 * 0.9 + 0.02))
+
+
+def test_development_by_hand():
+    # 100 uA for 50 ps after t0 on 28 fF: 100e-6 * 50e-12 / 28e-15 = 0.17857 V
+    assert development.development_mv(100.0, 62.0, 12.0, 28.0) == pytest.approx(178.5714, rel=1e-6)
+    assert development.development_mv(100.0, 10.0, 12.0, 28.0) == 0.0
+    assert development.time_to_mv(100.0, 100.0, 12.0, 28.0) == pytest.approx(40.0)
+    with pytest.raises(ThoramError, match="never develops"):
+        development.time_to_mv([100.0, 0.0], 100.0, 12.0, 28.0)
+
+
+def test_missing_capacitance_file_stops(tmp_path):
+    with pytest.raises(ThoramError, match="not found"):
+        development.column_capacitance(tmp_path / "absent.csv")
+
+
+# the report
+
+from thoram.study import report  # noqa: E402
+
+
+def test_report_of_a_hand_made_population(tmp_path):
+    assert report.run(type("Args", (), {"population": str(CASES / "population.csv"),
+                                        "out": str(tmp_path)})()) == 0
+    text = (tmp_path / "study.md").read_text()
+    assert "3 mismatched instances" in text and "seeds 20261224 to 20261225" in text
+    # SNM at 1.656 V: 200, -5 and 260 mV, so one instance has no read SNM there
+    assert "| 1.656 V | 1 | 0 |" in text
+    assert "| read SNM | 1.656 V | 151.67 mV |" in text
+    assert (tmp_path / "study_population.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_report_of_a_file_that_names_no_command_stops(tmp_path):
+    lines = (CASES / "population.csv").read_text().splitlines()
+    path = tmp_path / "population.csv"
+    path.write_text("\n".join(["# population without its command"] + lines[1:]) + "\n")
+    with pytest.raises(ThoramError, match="does not name the command"):
+        report.run(type("Args", (), {"population": str(path), "out": str(tmp_path)})())
+
+
+def test_run_that_needed_gmin_stepping_stops(tmp_path, monkeypatch):
+    # a stand-in for ngspice that prints the note of a convergence aid and exits cleanly
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Note: Starting dynamic gmin stepping'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{__import__('os').environ['PATH']}")
+    with pytest.raises(ThoramError, match="gmin stepping"):
+        population._run_state(tmp_path / "m.spice", NETLIST, 1, 1, "q0", tmp_path / "run")
+
+
+def test_ci_population_equals_the_committed_one(tmp_path):
+    # the study chain of CI: 500 instances in 100 decks from the default seed, equal to the
+    # table committed from the same command
+    made = _population(tmp_path, "ci", population.SEED, instances=500, per_deck=population.PER_DECK)
+    committed = CASES / "ci_population.csv"
+    assert "--instances 500 --seed 20261224" in committed.read_text().splitlines()[0]
+    assert _table(made) == _table(committed)

@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, and its read SNM and write trip at the four levels, in both stored states, and `thoram study report` summarises a population in `doc/study.md`.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -50,6 +50,7 @@ The smaller targets can also be run on their own:
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
+| `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study report`, which writes `doc/study.md` and its histograms (not part of `make test`) |
 | `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
