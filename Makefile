@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -103,6 +103,11 @@ STUDY_JOBS ?= $(shell nproc)
 study: netlist
 	$(PYTHON) -m thoram.cli study population --instances $(INSTANCES) --jobs $(STUDY_JOBS)
 	$(PYTHON) -m thoram.cli study report
+
+# the development I (t - t0) / C against transients of 100 instances at three supplies
+study-check: netlist
+	$(PYTHON) -m thoram.cli study check --instances 100 --supplies 1.656,1.8,1.944 \
+		--jobs $(STUDY_JOBS)
 
 # more mismatch samples of the read and write benches than the specification's 40
 SAMPLES ?= 300

@@ -8,7 +8,7 @@ cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
 C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-5
-cases of the search over the corners, and P-1 to P-6 cases of the study's population. Every case needs a test or
+cases of the search over the corners, and P-1 to P-7 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
 and names the row of ``signoff/pending`` that holds it, if there is one.
@@ -222,9 +222,19 @@ Cases
      - ``tests/test_column.py::test_bitline_slope_matches_read_current``
        holds the bitline's slope after WL passes 90 % (split under 600 mV)
        to read_ua / C at tt within 25 percent (7.08 against 7.87 V/ns, 10
-       percent low), with the wordline driven through inverters (C-1). The
-       study's edge offset waits for the study. Slope check covered, the
-       rest open in ``thoram:study``.
+       percent low), with the wordline driven through inverters (C-1).
+       ``thoram study check`` fits t0 on the nominal instance (32.33 ps of
+       57.32 ps to 100 mV at tt and 1.8 V) and runs transients of the same
+       mismatched instances, read through the column bench's wordline
+       driver onto 32 cells' bitline capacitance. ``thoram study check
+       --instances 100 --supplies 1.656,1.8,1.944`` on the first 100
+       instances of seed 20261224 (2026-12-24, 80 s on 2 cores) found 23,
+       31 and 32 instances more than 5 percent off, the worst -14.4 percent
+       at 1.8 V, because more than half of the time is the edge and each
+       instance turns on at its own point of it. One t0 is not enough; the
+       development must follow each instance's current along the edge.
+       Slope check covered; the 5 percent check fails (a listed miss in
+       CI on five instances). Open in ``thoram:study``.
    * - DR-18. ``make range``, a short Optuna study and the study chain were
        added to CI with no budget.
      - medium
@@ -600,6 +610,17 @@ Cases
        their sweeps compared.
      - Every run of the CI study reads all its files; a missing part stops
        the reader. Fixed.
+   * - P-7. The check decks loaded more model bins than the population's
+       decks, and every bin's expressions draw from the seed whether a
+       device uses it or not, so the same seed gave other instances (the
+       reference currents differed by up to 7 percent).
+     - high
+     - The population and its check load the same models, the bins of the
+       cell and of the column's wordline driver, and the check refuses a
+       deck whose reference figures differ from the population's by more
+       than 0.1 percent.
+     - ``tests/test_population.py::test_check_deck_draws_the_population_instances``.
+       Fixed.
    * - P-6. A deck of many cells is slow, because every cell flips at its
        own time and each flip holds the whole deck's timestep down. One
        core took 1.1 s an instance with 5 a deck, 1.29 s with 10, 1.48 s

@@ -303,3 +303,52 @@ def test_ci_population_equals_the_committed_one(tmp_path):
     committed = CASES / "ci_population.csv"
     assert "--instances 500 --seed 20261224" in committed.read_text().splitlines()[0]
     assert _table(made) == _table(committed)
+
+
+# the development check
+
+from thoram.study import check  # noqa: E402
+
+
+def test_t0_by_hand():
+    # 57.32 ps to 100 mV with 112.34 uA on 28.079 fF: 100 * 28.079 / 112.34 = 24.9947 ps of
+    # full current, so the edge takes 32.3253 ps
+    assert check.fit_t0(57.32, 112.34, 28.079) == pytest.approx(32.3253, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["high-first", "low-first"])
+def test_worst_disagreement_in_both_orders(order):
+    found = check.Agreement(1.8, 32.0, np.array([105.0, 90.0])[::order], np.array([100.0, 100.0]))
+    index, worst = found.worst
+    assert worst == pytest.approx(-0.10) and found.predicted[index] == 90.0
+
+
+def test_crossing_is_interpolated_and_a_missing_one_is_none():
+    time = np.array([0.0, 1.0, 2.0])
+    assert check._crossing(time, np.array([1.8, 1.75, 1.65]), 1.7, falling=True) == pytest.approx(1.5)
+    assert check._crossing(time, np.array([0.0, 0.6, 1.2]), 0.9, falling=False) == pytest.approx(1.5)
+    assert check._crossing(time, np.array([1.8, 1.79, 1.78]), 1.7, falling=True) is None
+
+
+def test_check_deck_draws_the_population_instances(tmp_path):
+    # the cells come first in both decks and both load the same bins, so one seed gives the
+    # same instances; the reference current tells
+    import concurrent.futures
+    cell = sizes.load()
+    models_path = population.mismatch_models(cell)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = [pool.submit(population._run_state, models_path, NETLIST, 3, 11, state,
+                            tmp_path / state) for state in population.STATES]
+        deck = population.combine(0, 11, [run.result() for run in runs])
+        reference, times = check.slower(models_path, NETLIST, 3, 11, 1.8, 28.0, tmp_path / "check",
+                                        pool)
+    assert reference == pytest.approx(deck.reference, rel=1e-4)
+    assert np.all((times > 30) & (times < 100))
+
+
+def test_development_check_on_a_few_instances_at_one_supply(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "thoram.cli", "study", "check",
+                           "--population", str(CASES / "ci_population.csv"), "--instances", "5",
+                           "--supplies", "1.8", "--out", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

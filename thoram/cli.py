@@ -7,7 +7,7 @@ from thoram import (ThoramError, bands, bounds, calibrate, check, crossings, dat
                     faults, fit,
                     netlist, pulse, size, sizerange, sizes, trial)
 from thoram.layout import tile
-from thoram.study import population, report
+from thoram.study import check as study_check, population, report
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
 DEFAULT_NETLISTS = "netlist"
@@ -169,6 +169,7 @@ def _parser():
     study_commands = study.add_subparsers(dest="study_command", required=True)
     population.register(study_commands)
     report.register(study_commands)
+    study_check.register(study_commands)
 
     return parser
 

@@ -2,6 +2,7 @@
 and write trip at every cell supply level, a few instances to a deck."""
 import concurrent.futures
 import datetime
+import hashlib
 import math
 import os
 import re
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thoram import ThoramError, measure, models, sizes
+from thoram import ThoramError, column, measure, models, sizes
 
 OUT = Path("build/study")
 NETLIST = Path("netlist/thoram_bitcell.spice")
@@ -80,12 +81,14 @@ def _bin(block, source):
     return (kind, *edges)
 
 
-def keep_bins(text, cell, source="models"):
+def keep_bins(text, cell, source="models", extra=None):
     """The model text with only the bins that the cell's devices fall in. Every instance of a
     kit subcircuit carries its own copy of the subcircuit's bin models, so a deck of hundreds
     of cells otherwise holds hundreds of thousands of models."""
     wanted = {"nmos": [(cell.pd.w, cell.pd.l), (cell.pg.w, cell.pg.l)],
               "pmos": [(cell.pu.w, cell.pu.l)]}
+    for kind, more in (extra or {}).items():
+        wanted[kind] = wanted[kind] + list(more)
     lines = text.splitlines()
     kept, found, index = [], {kind: set() for kind in wanted}, 0
     while index < len(lines):
@@ -113,18 +116,29 @@ def keep_bins(text, cell, source="models"):
     return "\n".join(kept) + "\n"
 
 
-def mismatch_models(cell, kit="sky130A", cache=None):
-    """The tt extract of the two devices with the kit's mismatch switched on and only the bins
-    of the cell's sizes, written beside the extract once."""
+def driver_bins():
+    """Device sizes of the column bench's wordline driver, by kind."""
+    stages = column.WORDLINE_DRIVER
+    return {"nmos": [(nfet, 0.15) for nfet, _ in stages],
+            "pmos": [(pfet, 0.15) for _, pfet in stages]}
+
+
+def mismatch_models(cell, mismatch=True, kit="sky130A", cache=None):
+    """The tt extract of the two devices with the kit's mismatch switched on (or left off),
+    written beside the extract once. It keeps the bins of the cell's sizes and of the column's
+    wordline driver, which the check decks add. Every bin's expressions draw from the seed
+    whether or not a device uses the bin, so the population and its check must load the very
+    same bins for a seed to give the same instances."""
     nominal = models.extract(kit, "tt", cache=cache)
     text = nominal.read_text()
     if text.count(".param MC_MM_SWITCH=0\n") != 1:
         raise ThoramError(f"{nominal}: no single '.param MC_MM_SWITCH=0' card to switch on")
-    text = keep_bins(text.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n"), cell,
-                     str(nominal))
-    key = "_".join(f"{getattr(cell, device).w:g}x{getattr(cell, device).l:g}"
-                   for device in sizes.DEVICES)
-    path = nominal.with_name(f"{nominal.stem}_mismatch_{key}.spice")
+    if mismatch:
+        text = text.replace(".param MC_MM_SWITCH=0\n", ".param MC_MM_SWITCH=1\n")
+    text = keep_bins(text, cell, str(nominal), driver_bins())
+    state = "mismatch" if mismatch else "nominal"
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    path = nominal.with_name(f"{nominal.stem}_{state}_{digest}.spice")
     if not path.is_file():
         partial = path.with_suffix(f".{os.getpid()}.part")
         partial.write_text(text)

@@ -1,0 +1,212 @@
+"""thoram study check: the development I (t - t0) / C of the population against transients of
+the same instances, each read onto a bitline of the 32-cell column's capacitance through the
+column bench's wordline driver."""
+import concurrent.futures
+import math
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from thoram import ThoramError, column, models, sizes
+from thoram.study import development, population
+
+SPLIT_MV = 100
+TOLERANCE = 0.05
+START_PS, EDGE_PS, STOP_PS = 200, 100, 1500
+STEP_PS = 1
+SUPPLIES = (1.656, 1.8, 1.944)
+CHECK_INSTANCES = 100
+
+
+def deck_text(model_path, netlist, count, seed, state, vddc, capacitance_ff):
+    """The cells come first and in the population's order, so the seed gives every cell the
+    draw it had there; the drivers follow."""
+    high = state == "q1"
+    lines = [f"* thoram study check, {count} instances, seed {seed}, stored {state}, VDDC {vddc} V",
+             f".include {model_path}", f".include {Path(netlist).resolve()}",
+             f".option seed={seed}", ".temp 27", ".option reltol=1e-4",
+             f"Vvdd vdd 0 {population.VDD}", f"Vvddc vddc 0 {vddc}"]
+    lines += [f"X{index} bl{index} blb{index} wl{index} vddc 0 thoram_bitcell"
+              for index in range(count)]
+    lines += [f"Vfq force_q 0 {population.REFERENCE_Q}", f"Vfqb force_qb 0 {population.REFERENCE_QB}"]
+    initial = []
+    for index in range(count):
+        lines += [f"Vq{index} fq{index} x{index}.q 0", f"Rfq{index} force_q fq{index} 1m",
+                  f"Rfqb{index} force_qb x{index}.qb 1m",f"Cbl{index} bl{index} 0 {capacitance_ff:.6g}f",
+                  f"Cblb{index} blb{index} 0 {capacitance_ff:.6g}f",
+                  *column._driver(f"wl{index}", column.WORDLINE_DRIVER),
+                  f"CWL{index} wl{index} 0 {(column.ROW - 1) * column.WORDLINE_CELL_FF:g}f",
+                  f"Vin{index} wl{index}_in 0 pwl(0 0 {START_PS}p 0 {START_PS + EDGE_PS}p "
+                  f"{population.VDD})"]
+        initial.append(f"v(bl{index})={population.VDD} v(blb{index})={population.VDD} "
+                       f"v(x{index}.q)={vddc if high else 0} v(x{index}.qb)={0 if high else vddc}")
+    lines += [".ic " + " ".join(initial[start:start + 8]) for start in range(0, count, 8)]
+    control = [".control", "set filetype=binary", "op",
+               *population._writes("reference", [f"i(vq{index})" for index in range(count)]),
+               *[f"alter rf{node}{index} = 1T" for index in range(count) for node in ("q", "qb")],
+               f"tran {STEP_PS}p {STOP_PS}p 0 {STEP_PS}p",
+               *population._writes("read", [vector for index in range(count) for vector in (
+                   f"v(wl{index})", f"v(bl{index})", f"v(blb{index})")]),
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def _crossing(time, values, level, falling):
+    above = values > level
+    changes = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
+    if not len(changes):
+        return None
+    step = changes[0]
+    fraction = (values[step] - level) / (values[step] - values[step + 1])
+    return time[step] + fraction * (time[step + 1] - time[step])
+
+
+def split_times(folder, count, state):
+    """ps from the wordline's 50 % rise to SPLIT_MV on the bitline that the state discharges."""
+    names, table = population.read_parts(folder, "read")
+    time = table[:, 0]
+    side = "bl" if state == "q0" else "blb"
+    found = []
+    for index in range(count):
+        columns = population._columns(Path(folder) / "read", names,
+                                      [f"v(wl{index})", f"v({side}{index})"])
+        rise = _crossing(time, table[:, columns[0]], population.VDD / 2, falling=False)
+        split = _crossing(time, table[:, columns[1]], population.VDD - SPLIT_MV / 1000, falling=True)
+        if rise is None or split is None:
+            raise ThoramError(f"{folder}: instance {index} never reaches {SPLIT_MV} mV of split "
+                              f"by {STOP_PS} ps")
+        found.append((split - rise) * 1e12)
+    return np.array(found)
+
+
+def _run(model_path, netlist, count, seed, state, vddc, capacitance_ff, folder):
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck_text(model_path, netlist, count, seed, state, vddc,
+                                             capacitance_ff))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=population.TIMEOUT)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise ThoramError(f"{folder}: ngspice failed")
+    names, table = population.read_parts(folder, "reference")
+    reference = table[0, 1:] * 1e6
+    times = split_times(folder, count, state)
+    for path in folder.glob("*.raw"):
+        path.unlink()
+    return reference, times
+
+
+def slower(model_path, netlist, count, seed, vddc, capacitance_ff, folder, pool):
+    """(reference, the slower state's time to split) of each instance."""
+    runs = [pool.submit(_run, model_path, netlist, count, seed, state, vddc, capacitance_ff,
+                        Path(folder) / state) for state in population.STATES]
+    (first, first_times), (second, second_times) = [run.result() for run in runs]
+    return first, np.maximum(first_times, second_times)
+
+
+def fit_t0(nominal_time_ps, nominal_current_ua, capacitance_ff):
+    """The one edge offset that makes the nominal instance's prediction exact."""
+    return nominal_time_ps - SPLIT_MV * capacitance_ff / nominal_current_ua
+
+
+@dataclass
+class Agreement:
+    vddc: float
+    t0_ps: float
+    predicted: np.ndarray
+    simulated: np.ndarray
+
+    @property
+    def error(self):
+        return (self.predicted - self.simulated) / self.simulated
+
+    @property
+    def worst(self):
+        index = int(np.argmax(np.abs(self.error)))
+        return index, float(self.error[index])
+
+
+def nominal_t0(netlist, cell, capacitance_ff, folder, pool, vddc=1.8):
+    """t0 from the nominal instance (mismatch off): its transient time to split at vddc less
+    SPLIT_MV C / I, with I its DC read current of the population's sweep."""
+    nominal = population.mismatch_models(cell, mismatch=False)
+    runs = [pool.submit(population._run_state, nominal, netlist, 1, 1, state,
+                        Path(folder) / f"dc_{state}") for state in population.STATES]
+    deck = population.combine(0, 1, [run.result() for run in runs])
+    current = float(deck.current[0, population.grid_index(vddc)])
+    _, times = slower(nominal, netlist, 1, 1, vddc, capacitance_ff, Path(folder) / "tran", pool)
+    return fit_t0(float(times[0]), current, capacitance_ff), float(times[0]), current
+
+
+def agree(loaded, netlist, cell, capacitance_ff, t0_ps, count, vddc, folder, pool):
+    """Transients of the first count instances of the population against their prediction."""
+    decks = sorted(set(loaded.deck[:count].tolist()))
+    mismatch = population.mismatch_models(cell)
+    predicted, simulated = [], []
+    for deck in decks:
+        rows = np.nonzero(loaded.deck == deck)[0]
+        seed = int(loaded.seed[rows[0]])
+        reference, times = slower(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
+                                  Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
+        moved = np.abs(reference / loaded.reference[rows] - 1)
+        if np.any(moved > 1e-3):
+            raise ThoramError(f"deck {deck} (seed {seed}): the check deck's reference figures differ "
+                              f"from the population's by up to {moved.max():.2%}, so it did not "
+                              f"draw the same instances")
+        current = loaded.current[rows, population.grid_index(vddc)]
+        predicted += list(development.time_to_mv(current, SPLIT_MV, t0_ps, capacitance_ff))
+        simulated += list(times)
+    return Agreement(vddc, t0_ps, np.array(predicted)[:count], np.array(simulated)[:count])
+
+
+def run(args):
+    loaded = population.load(args.population)
+    cell = sizes.load(args.sizes)
+    netlist = Path(args.netlist)
+    supplies = [float(value) for value in args.supplies.split(",")]
+    for vddc in supplies:
+        population.grid_index(vddc)
+    if not 1 <= args.instances <= len(loaded.instance):
+        raise ThoramError(f"--instances {args.instances}: the population holds "
+                          f"{len(loaded.instance)}")
+    capacitance = development.column_capacitance().total_ff
+    out = Path(args.out)
+    lines = ["vddc,instance,predicted_ps,simulated_ps,error"]
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        t0, nominal_time, nominal_current = nominal_t0(netlist, cell, capacitance, out / "nominal", pool)
+        print(f"t0 = {t0:.2f} ps from the nominal instance: {nominal_time:.2f} ps to "
+              f"{SPLIT_MV} mV with {nominal_current:.2f} uA on {capacitance:.3f} fF")
+        for vddc in supplies:
+            found = agree(loaded, netlist, cell, capacitance, t0, args.instances, vddc, out, pool)
+            outside = int(np.sum(np.abs(found.error) > TOLERANCE))
+            failed += outside
+            index, worst = found.worst
+            print(f"VDDC {vddc:.3f} V: {len(found.error)} instances, worst {worst:+.2%} "
+                  f"(instance {index}), {outside} outside {TOLERANCE:.0%}")
+            lines += [f"{vddc:.3f},{index},{p:.3f},{s:.3f},{e:.5f}" for index, (p, s, e) in
+                      enumerate(zip(found.predicted, found.simulated, found.error))]
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "check.csv").write_text("\n".join(lines) + "\n")
+    print(f"wrote {out / 'check.csv'}")
+    return 1 if failed else 0
+
+
+def register(commands):
+    command = commands.add_parser("check", help="the development I (t - t0) / C against "
+                                                "transients of the population's instances")
+    command.add_argument("--population", default=str(population.OUT / "population.csv"))
+    command.add_argument("--instances", type=int, default=CHECK_INSTANCES)
+    command.add_argument("--supplies", default=",".join(f"{vddc:g}" for vddc in SUPPLIES))
+    command.add_argument("--jobs", type=int, default=2)
+    command.add_argument("--sizes", default=str(sizes.DEFAULT))
+    command.add_argument("--netlist", default=str(population.NETLIST))
+    command.add_argument("--out", default=str(population.OUT / "check"))
+    command.set_defaults(run=run)
+    return command
