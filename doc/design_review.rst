@@ -665,9 +665,14 @@ Budgets
      - 15.3 to 17.5 s at tt on one core
      - three schematic runs of ``benches/column.sp`` through
        ``thoram/ngspice.py`` under ``taskset -c 5``, 2026-12-24
+   * - ``make study``, 10,000 instances
+     - 2 hours on 2 cores (60 minutes aimed at)
+     - STUDY10K_TIME
+     - ``taskset -c 4,5 thoram study population --instances 10000 --jobs 2``
+       on 2026-12-24, 2000 decks of 5, while other runs used other cores
    * - the CI study's population of 500 instances
      - 8 minutes on 2 cores for the study chain
-     - CI500_TIME
+     - 280.6 s wall, 500 instances in 100 decks of 5
      - ``taskset -c 2,3 thoram study population --instances 500 --jobs 2``
        on 2026-12-24, 100 decks of 5, while another run used two other
        cores

@@ -31,15 +31,14 @@ GRID_START, GRID_STOP, GRID_STEP = 1.600, 2.000, 0.004
 # same step and span as the read bench
 SWEEP_STEP = 0.001
 # The write is a slow ramp of the bitline in a transient, 1 mV a ns, not a DC sweep. In a DC
-# sweep of hundreds of cells, the point where one cell flips can start gmin stepping, which
+# sweep of several cells, the point where one cell flips can start gmin stepping, which
 # throws the cells near their own trip into either state at once.
 RAMP_NS = 1800
 RAMP_STEP_NS = 1
 # reference figure: PD1's current with Q forced to 0.1 V, QB to 1.8 V and the wordline low
 REFERENCE_Q, REFERENCE_QB = 0.1, 1.8
-# a state run repeats the other's reference to this relative tolerance (Newton stops about
-# 1e-5 short of exact), and two decks that
-# agree this closely drew the same mismatch
+# the two state runs of a deck must repeat each reference figure to this relative tolerance,
+# because Newton stops about 1e-5 short of exact
 SAME = 1e-4
 STATES = ("q0", "q1")
 TIMEOUT = 3600

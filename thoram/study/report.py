@@ -1,5 +1,5 @@
 """thoram study report: doc/study.md and its histograms from a population file."""
-import math
+import datetime
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +49,8 @@ def text(loaded, source, capacitance, command, plot_name):
     count, decks = len(loaded.instance), len(set(loaded.deck.tolist()))
     flipped = int(np.sum(np.isnan(loaded.current_at(1.8))))
     lines = ["# Per-column supply study", "",
-             f"Written by `thoram study report` from `{source}`. Do not edit, run `make study` again.", "",
+             f"Written by `thoram study report --population {source}` on "
+             f"{datetime.date.today().isoformat()}. Do not edit, run it again.", "",
              "## The population", "",
              f"{count} mismatched instances of thoram_bitcell at tt and 27 C, in {decks} decks of "
              f"seeds {loaded.seed.min()} to {loaded.seed.max()}, made by `{command}`. Each deck is "
@@ -81,9 +82,12 @@ def text(loaded, source, capacitance, command, plot_name):
               f"from `{electrical.OUT}` at {development.CORNER} (written by `make electrical` on the "
               "extracted cell and column).", "",
               "## Not yet in this report", "",
-              "The wordline offset t0, the transient check of the development against the column "
-              f"bench, the least supply for {SPLIT_MV} mV at a fixed time, the sense time, the "
-              "assignment and the energy table are not built yet (`thoram:study` in "
+              "The development I (t - t0) / C, with one t0 fitted on the nominal instance, misses "
+              "transients of the same instances (`make study-check`) by up to 14 percent, against "
+              "the 5 percent it must meet, because the wordline edge is more than half of the time "
+              f"to {SPLIT_MV} mV. The least supply for {SPLIT_MV} mV at a fixed time therefore "
+              "waits for a development that follows each instance along the edge, and the sense "
+              "time, the assignment and the energy table are not built yet (`thoram:study` in "
               "`signoff/pending`)."]
     return "\n".join(lines) + "\n"
 
