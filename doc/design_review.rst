@@ -523,7 +523,7 @@ Cases
 
    * - S-4. Trials run the schematic at the nominal corners, so a cell
        sized to the bare limits fails after extraction or under mismatch,
-       and a guard band guessed by hand is either too thin or wastes area.
+       and a guard band that is only guessed is either too thin or wastes area.
      - high
      - Every binding row is raised by a band derived from runs of the
        first-pass cell: the loss from schematic to extracted at the same
