@@ -104,7 +104,7 @@ study: netlist
 	$(PYTHON) -m thoram.cli study population --instances $(INSTANCES) --jobs $(STUDY_JOBS)
 	$(PYTHON) -m thoram.cli study report
 
-# the development I (t - t0) / C against transients of 100 instances at three supplies
+# the development of the study against transients of 100 instances at three supplies
 study-check: netlist
 	$(PYTHON) -m thoram.cli study check --instances 100 --supplies 1.656,1.8,1.944 \
 		--jobs $(STUDY_JOBS)

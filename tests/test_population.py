@@ -352,3 +352,15 @@ def test_development_check_on_a_few_instances_at_one_supply(tmp_path):
                            "--supplies", "1.8", "--out", str(tmp_path)], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_edge_time_by_hand():
+    # a wordline that steps to VDD at 10 ps and a cell that gives 100 uA at VDD and nothing
+    # below half of it: 28 fF x 100 mV = 2800 aC takes 28 ps of 100 uA after the step
+    time = np.linspace(0, 100, 1001)
+    waveform = np.where(time < 10, 0.0, 1.8)
+    wordline = np.array([0.0, 0.89, 0.9, 1.8])
+    current = np.array([0.0, 0.0, 100.0, 100.0])
+    assert check.edge_time(wordline, current, time, waveform, 28.0) == pytest.approx(28.0, abs=0.15)
+    with pytest.raises(ThoramError, match="never delivers"):
+        check.edge_time(wordline, current / 100, time, waveform, 28.0)

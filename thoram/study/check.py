@@ -165,6 +165,30 @@ def agree(loaded, netlist, cell, capacitance_ff, t0_ps, count, vddc, folder, poo
     return Agreement(vddc, t0_ps, np.array(predicted)[:count], np.array(simulated)[:count])
 
 
+def agree_edge(loaded, netlist, cell, capacitance_ff, offset_ps, waveform, count, vddc, folder,
+               pool):
+    """Transients of the first count instances against each one's own current along the
+    nominal wordline edge, plus the offset fitted on the nominal instance."""
+    mismatch = population.mismatch_models(cell)
+    predicted, simulated = [], []
+    for deck in sorted(set(loaded.deck[:count].tolist())):
+        rows = np.nonzero(loaded.deck == deck)[0]
+        seed = int(loaded.seed[rows[0]])
+        reference, times = slower(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
+                                  Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
+        swept, edge = edge_predictions(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
+                                       waveform, Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
+        for found in (reference, swept):
+            moved = np.abs(found / loaded.reference[rows] - 1)
+            if np.any(moved > 1e-3):
+                raise ThoramError(f"deck {deck} (seed {seed}): a check deck's reference figures "
+                                  f"differ from the population's by up to {moved.max():.2%}, so "
+                                  f"it did not draw the same instances")
+        predicted += list(edge + offset_ps)
+        simulated += list(times)
+    return Agreement(vddc, offset_ps, np.array(predicted)[:count], np.array(simulated)[:count])
+
+
 def run(args):
     loaded = population.load(args.population)
     cell = sizes.load(args.sizes)
@@ -177,21 +201,31 @@ def run(args):
                           f"{len(loaded.instance)}")
     capacitance = development.column_capacitance().total_ff
     out = Path(args.out)
-    lines = ["vddc,instance,predicted_ps,simulated_ps,error"]
+    lines = ["vddc,instance,simulated_ps,single_t0_ps,single_t0_error,edge_ps,edge_error"]
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         t0, nominal_time, nominal_current = nominal_t0(netlist, cell, capacitance, out / "nominal", pool)
-        print(f"t0 = {t0:.2f} ps from the nominal instance: {nominal_time:.2f} ps to "
-              f"{SPLIT_MV} mV with {nominal_current:.2f} uA on {capacitance:.3f} fF")
+        waveform = nominal_waveform(netlist, cell, capacitance, out / "waveform")
+        nominal = population.mismatch_models(cell, mismatch=False)
+        _, nominal_edge = edge_predictions(nominal, netlist, 1, 1, 1.8, capacitance, waveform,
+                                           out / "nominal_edge", pool)
+        offset = nominal_time - float(nominal_edge[0])
+        print(f"nominal instance: {nominal_time:.2f} ps to {SPLIT_MV} mV with {nominal_current:.2f} uA "
+              f"on {capacitance:.3f} fF; one t0 = {t0:.2f} ps; along the edge "
+              f"{nominal_edge[0]:.2f} ps, offset {offset:+.2f} ps")
         for vddc in supplies:
-            found = agree(loaded, netlist, cell, capacitance, t0, args.instances, vddc, out, pool)
-            outside = int(np.sum(np.abs(found.error) > TOLERANCE))
+            single = agree(loaded, netlist, cell, capacitance, t0, args.instances, vddc, out, pool)
+            edge = agree_edge(loaded, netlist, cell, capacitance, offset, waveform, args.instances,
+                              vddc, out, pool)
+            outside = int(np.sum(np.abs(edge.error) > TOLERANCE))
             failed += outside
-            index, worst = found.worst
-            print(f"VDDC {vddc:.3f} V: {len(found.error)} instances, worst {worst:+.2%} "
-                  f"(instance {index}), {outside} outside {TOLERANCE:.0%}")
-            lines += [f"{vddc:.3f},{index},{p:.3f},{s:.3f},{e:.5f}" for index, (p, s, e) in
-                      enumerate(zip(found.predicted, found.simulated, found.error))]
+            print(f"VDDC {vddc:.3f} V, {len(edge.error)} instances: one t0 worst "
+                  f"{single.worst[1]:+.2%} ({int(np.sum(np.abs(single.error) > TOLERANCE))} outside "
+                  f"{TOLERANCE:.0%}); along the edge worst {edge.worst[1]:+.2%} ({outside} outside)")
+            lines += [f"{vddc:.3f},{index},{simulated:.3f},{one:.3f},{one_error:.5f},"
+                      f"{along:.3f},{along_error:.5f}"
+                      for index, (simulated, one, one_error, along, along_error) in enumerate(zip(
+                          edge.simulated, single.predicted, single.error, edge.predicted, edge.error))]
     out.mkdir(parents=True, exist_ok=True)
     (out / "check.csv").write_text("\n".join(lines) + "\n")
     print(f"wrote {out / 'check.csv'}")
@@ -210,3 +244,104 @@ def register(commands):
     command.add_argument("--out", default=str(population.OUT / "check"))
     command.set_defaults(run=run)
     return command
+
+
+# each instance's current along the wordline edge
+
+WL_STEP = 0.01
+
+
+def wordline_deck_text(model_path, netlist, count, seed, state, vddc):
+    """DC sweep of the wordline with both bitlines at VDD, in the population deck's order and
+    models, so the seed gives the population's instances."""
+    high = state == "q1"
+    lines = [f"* thoram study wordline sweep, {count} instances, seed {seed}, stored {state}",
+             f".include {model_path}", f".include {Path(netlist).resolve()}",
+             f".option seed={seed}", ".temp 27", ".option reltol=1e-4",
+             f"Vwl wl 0 0", f"Vvddc vddc 0 {population.VDD}",
+             f"Vbl blsrc 0 {population.VDD}", f"Vblb blbsrc 0 {population.VDD}",
+             f"Vfq force_q 0 {population.REFERENCE_Q}", f"Vfqb force_qb 0 {population.REFERENCE_QB}"]
+    lines += [f"X{index} bl{index} blb{index} wl vddc 0 thoram_bitcell" for index in range(count)]
+    nodesets = []
+    for index in range(count):
+        lines += [f"Vb{index} blsrc bl{index} 0", f"Vc{index} blbsrc blb{index} 0",
+                  f"Vq{index} fq{index} x{index}.q 0", f"Rfq{index} force_q fq{index} 1m",
+                  f"Rfqb{index} force_qb x{index}.qb 1m"]
+        nodesets.append(f"v(x{index}.q)={vddc if high else 0} v(x{index}.qb)={0 if high else vddc}")
+    lines += [".nodeset " + " ".join(nodesets[start:start + 8]) for start in range(0, count, 8)]
+    side = "vc" if high else "vb"
+    control = [".control", "set filetype=binary", "op",
+               *population._writes("reference", [f"i(vq{index})" for index in range(count)]),
+               *[f"alter rf{node}{index} = 1T" for index in range(count) for node in ("q", "qb")],
+               f"alter vvddc dc={vddc}",
+               f"dc vwl 0 {population.VDD} {WL_STEP}",
+               *population._writes("wordline", [f"i({side}{index})" for index in range(count)]),
+               ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def _wordline_run(model_path, netlist, count, seed, state, vddc, folder):
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(wordline_deck_text(model_path, netlist, count, seed, state, vddc))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=population.TIMEOUT)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise ThoramError(f"{folder}: ngspice failed")
+    stepped = population.STEPPING.search(done.stdout + done.stderr)
+    if stepped:
+        raise ThoramError(f"{folder}: ngspice fell back on {stepped[0].lower()}")
+    _, reference = population.read_parts(folder, "reference")
+    names, table = population.read_parts(folder, "wordline")
+    return reference[0, 1:] * 1e6, table[:, 0], table[:, 1:].T * 1e6
+
+
+def edge_time(wordline, current_ua, time_ps, waveform, capacitance_ff, split_mv=SPLIT_MV):
+    """ps from the waveform's 50 % point until the charge of the current along it reaches
+    C x split, with the current a function of the wordline voltage (uA x ps = aC = fF x mV)."""
+    along = np.interp(waveform, wordline, current_ua)
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (along[1:] + along[:-1]) * np.diff(time_ps))])
+    target = capacitance_ff * split_mv
+    reached = np.nonzero(charge >= target)[0]
+    if not len(reached):
+        raise ThoramError(f"the current along the wordline never delivers {target:g} aC by "
+                          f"{time_ps[-1]:.0f} ps")
+    step = reached[0]
+    fraction = (target - charge[step - 1]) / (charge[step] - charge[step - 1])
+    end = time_ps[step - 1] + fraction * (time_ps[step] - time_ps[step - 1])
+    rise = _crossing(time_ps, waveform, population.VDD / 2, falling=False)
+    return end - rise
+
+
+def nominal_waveform(netlist, cell, capacitance_ff, folder, vddc=1.8):
+    """(time in ps, the nominal instance's wordline in V) of its check transient in state q0."""
+    nominal = population.mismatch_models(cell, mismatch=False)
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(deck_text(nominal, netlist, 1, 1, "q0", vddc, capacitance_ff))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=population.TIMEOUT)
+    if done.returncode != 0:
+        raise ThoramError(f"{folder}: ngspice failed")
+    names, table = population.read_parts(folder, "read")
+    (column,) = population._columns(folder / "read", names, ["v(wl0)"])
+    return table[:, 0] * 1e12, table[:, column]
+
+
+def edge_predictions(model_path, netlist, count, seed, vddc, capacitance_ff, waveform, folder, pool):
+    """(reference, the slower state's time to split) of each instance from its own current
+    along the nominal wordline edge."""
+    time_ps, wordline_v = waveform
+    runs = [pool.submit(_wordline_run, model_path, netlist, count, seed, state, vddc,
+                        Path(folder) / f"wl_{state}") for state in population.STATES]
+    results = [run.result() for run in runs]
+    times = []
+    for index in range(count):
+        times.append(max(edge_time(sweep, currents[index], time_ps, wordline_v, capacitance_ff)
+                         for _, sweep, currents in results))
+    return results[0][0], np.array(times)

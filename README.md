@@ -51,7 +51,7 @@ The smaller targets can also be run on their own:
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study report`, which writes `doc/study.md` and its histograms (not part of `make test`) |
-| `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.8 and 1.944 V, against the development I (t - t0) / C with t0 fitted on the nominal instance, within 5 percent (not part of `make test`) |
+| `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.8 and 1.944 V, against each instance's own DC current along the nominal wordline edge plus one offset fitted on the nominal instance, within 5 percent, and prints beside it the error of a single t0 (not part of `make test`) |
 | `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |

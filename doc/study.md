@@ -40,4 +40,4 @@ C = 32 x 0.8770 fF + 0.0157 fF = 28.079 fF on BL, the larger bitline, from `doc/
 
 ## Not yet in this report
 
-The development I (t - t0) / C, with one t0 fitted on the nominal instance, misses transients of the same instances (`make study-check`) by up to 14 percent, against the 5 percent it must meet, because the wordline edge is more than half of the time to 100 mV. The least supply for 100 mV at a fixed time therefore waits for a development that follows each instance along the edge, and the sense time, the assignment and the energy table are not built yet (`thoram:study` in `signoff/pending`).
+The development I (t - t0) / C, with one t0 fitted on the nominal instance, misses transients of the same instances (`make study-check`) by up to 14 percent, against the 5 percent it must meet, because the wordline edge is more than half of the time to 100 mV. Each instance's own DC current along the nominal wordline waveform, with one offset fitted on the nominal instance, holds the transients within about 1 percent, but the population does not carry that wordline sweep yet. The least supply for 100 mV at a fixed time waits for it, and the sense time, the assignment and the energy table are not built yet (`thoram:study` in `signoff/pending`).
