@@ -656,14 +656,14 @@ Budgets
        samples and both faults
    * - CI as a whole
      - 55 minutes on 2 cores
-     - 741 s wall, exit 0, 705 tests passed and one listed miss (pytest
-       alone 326 s, the short study 49 s), ``make range``, SIGNOFF PASS and
-       the datasheet check
+     - 1000 s wall, exit 0, 751 tests passed and one listed miss (pytest
+       alone 567 s, the CI study's population 251 s, the short study 52 s),
+       ``make range``, SIGNOFF PASS and the datasheet check
      - ``CI=true taskset -c 0,1 bash .ci/run`` with an empty HOME on a
-       clean clone of the commit that brought the picked cell's fixtures
-       in, beside a copy of the shared folder, 2026-12-24. A scratch
-       ngspice run, not pinned, shared the machine for the last 3 minutes
-       (earlier runs: 239 to 710 s)
+       clean clone of the commit that brought ``thoram study check`` in,
+       beside a copy of the shared folder, 2026-12-24, while the
+       10,000-instance population ran on two other cores (earlier runs:
+       239 to 741 s)
    * - one column pattern run
      - not budgeted in the plan
      - 15.3 to 17.5 s at tt on one core
@@ -676,7 +676,9 @@ Budgets
        on 2026-12-24, 2000 decks of 5, while other runs used other cores
    * - the CI study's population of 500 instances
      - 8 minutes on 2 cores for the study chain
-     - 280.6 s wall, 500 instances in 100 decks of 5
+     - 280.6 s wall on its own; 251 s as
+       ``test_ci_population_equals_the_committed_one`` in the CI run, and
+       the check's tests a few seconds more
      - ``taskset -c 2,3 thoram study population --instances 500 --jobs 2``
        on 2026-12-24, 100 decks of 5, while another run used two other
        cores
