@@ -148,9 +148,17 @@ Cases
        I t / C.
      - The read current is one DC sweep of VDDC in 4 mV steps a deck, as
        planned. The margins of a deck are batched too, but the write is a
-       ramp (P-3) and a deck holds 5 instances, not 500 (P-6). The
-       development, its transient check and the ``make study`` budget are
-       not done. Open, ``thoram:study``.
+       ramp (P-3) and a deck holds 5 instances, not 500 (P-6). Timed side
+       by side on one pinned core, two runs each after a warm-up
+       (2026-12-24): the read current of 200 instances at all 101 supply
+       points, both states, in 40 decks of 5 took 5.0 s wall (median),
+       and one column-read transient per instance at one supply, both
+       states, 48.1 s, 9.6 times as long. That is short of the 50 times
+       asked for a single supply; it passes 50 from six supplies on, and
+       the study needs 101. The transients of a single cell on a lumped
+       bitline are far cheaper than the 3,000-device column runs this
+       case assumed. The development itself is open (DR-17), and so is
+       the ``make study`` budget (Budgets). Open, ``thoram:study``.
    * - DR-13. A cell-by-cell pattern on the 16x16 array takes about 2 hours a
        run, past CI's 60 minutes.
      - medium
