@@ -679,7 +679,9 @@ Budgets
        ``thoram/ngspice.py`` under ``taskset -c 5``, 2026-12-24
    * - ``make study``, 10,000 instances
      - 2 hours on 2 cores (60 minutes aimed at)
-     - STUDY10K_TIME
+     - 5239 s wall (87 minutes), within the plan's 2 hours but over the
+       60 minutes aimed at; its first 500 instances equal the CI study's
+       table bit for bit
      - ``taskset -c 4,5 thoram study population --instances 10000 --jobs 2``
        on 2026-12-24, 2000 decks of 5, while other runs used other cores
    * - the CI study's population of 500 instances

@@ -1,25 +1,25 @@
 # Per-column supply study
 
-Written by `thoram study report --population tests/cases/study/ci_population.csv` on 2026-12-24. Do not edit, run it again.
+Written by `thoram study report --population build/study/population.csv` on 2026-12-24. Do not edit, run it again.
 
 ## The population
 
-500 mismatched instances of thoram_bitcell at tt and 27 C, in 100 decks of seeds 20261224 to 20261323, made by `thoram study population --instances 500 --seed 20261224 --jobs 2 --out build/study-ci`. Each deck is run twice, once in each stored state, and the reference current of every instance (PD1 with Q forced to 0.1 V, QB to 1.8 V and the wordline low) must agree between the two runs. The read current is that of the weaker state, with the wordline and both bitlines at 1.8 V. Read SNM and write trip are the lower of the two sides.
+10000 mismatched instances of thoram_bitcell at tt and 27 C, in 2000 decks of seeds 20261224 to 20263223, made by `thoram study population --instances 10000 --jobs 2 --out /work/scratch/study10k`. Each deck is run twice, once in each stored state, and the reference current of every instance (PD1 with Q forced to 0.1 V, QB to 1.8 V and the wordline low) must agree between the two runs. The read current is that of the weaker state, with the wordline and both bitlines at 1.8 V. Read SNM and write trip are the lower of the two sides.
 
 | figure | level | mean | sigma | least | greatest |
 |---|---|---|---|---|---|
-| read current | 1.656 V | 104.33 uA | 5.14 uA | 87.23 uA | 120.32 uA |
-| read current | 1.728 V | 106.88 uA | 5.28 uA | 89.15 uA | 123.54 uA |
-| read current | 1.800 V | 108.98 uA | 5.41 uA | 90.76 uA | 126.18 uA |
-| read current | 1.944 V | 112.23 uA | 5.62 uA | 93.20 uA | 130.25 uA |
-| read SNM | 1.656 V | 253.75 mV | 22.73 mV | 185.83 mV | 305.78 mV |
-| read SNM | 1.728 V | 289.32 mV | 22.70 mV | 222.16 mV | 339.99 mV |
-| read SNM | 1.800 V | 322.73 mV | 22.71 mV | 256.41 mV | 374.03 mV |
-| read SNM | 1.944 V | 383.40 mV | 22.87 mV | 318.72 mV | 435.90 mV |
-| write trip | 1.656 V | 756.08 mV | 39.78 mV | 634.95 mV | 878.89 mV |
-| write trip | 1.728 V | 724.18 mV | 39.81 mV | 601.21 mV | 848.40 mV |
-| write trip | 1.800 V | 692.49 mV | 39.88 mV | 568.66 mV | 816.46 mV |
-| write trip | 1.944 V | 629.36 mV | 40.12 mV | 503.32 mV | 754.49 mV |
+| read current | 1.656 V | 104.06 uA | 5.00 uA | 84.68 uA | 120.57 uA |
+| read current | 1.728 V | 106.59 uA | 5.12 uA | 86.27 uA | 124.81 uA |
+| read current | 1.800 V | 108.67 uA | 5.24 uA | 87.60 uA | 128.62 uA |
+| read current | 1.944 V | 111.90 uA | 5.44 uA | 89.70 uA | 134.13 uA |
+| read SNM | 1.656 V | 253.58 mV | 22.97 mV | 141.15 mV | 324.58 mV |
+| read SNM | 1.728 V | 289.14 mV | 23.02 mV | 176.92 mV | 359.98 mV |
+| read SNM | 1.800 V | 322.52 mV | 23.10 mV | 210.72 mV | 393.05 mV |
+| read SNM | 1.944 V | 383.15 mV | 23.39 mV | 272.43 mV | 452.75 mV |
+| write trip | 1.656 V | 753.74 mV | 38.31 mV | 600.88 mV | 919.84 mV |
+| write trip | 1.728 V | 721.83 mV | 38.36 mV | 567.52 mV | 888.78 mV |
+| write trip | 1.800 V | 690.13 mV | 38.48 mV | 535.99 mV | 858.44 mV |
+| write trip | 1.944 V | 626.97 mV | 38.74 mV | 471.49 mV | 794.71 mV |
 
 Instances that fail a margin at each level:
 
