@@ -3,8 +3,6 @@ the same instances, each read onto a bitline of the 32-cell column's capacitance
 column bench's wordline driver."""
 import concurrent.futures
 import math
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -83,17 +81,9 @@ def split_times(folder, count, state):
 
 
 def _run(model_path, netlist, count, seed, state, vddc, capacitance_ff, folder):
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck_text(model_path, netlist, count, seed, state, vddc,
-                                             capacitance_ff))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=population.TIMEOUT)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
-        raise ThoramError(f"{folder}: ngspice failed")
+    # the transient's start from .ic may need an aid once; the bitlines start where .ic puts them
+    folder = population.run_ngspice(folder, deck_text(model_path, netlist, count, seed, state, vddc,
+                                                      capacitance_ff), refuse_stepping=False)
     names, table = population.read_parts(folder, "reference")
     reference = table[0, 1:] * 1e6
     times = split_times(folder, count, state)
@@ -281,19 +271,8 @@ def wordline_deck_text(model_path, netlist, count, seed, state, vddc):
 
 
 def _wordline_run(model_path, netlist, count, seed, state, vddc, folder):
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(wordline_deck_text(model_path, netlist, count, seed, state, vddc))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=population.TIMEOUT)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
-        raise ThoramError(f"{folder}: ngspice failed")
-    stepped = population.STEPPING.search(done.stdout + done.stderr)
-    if stepped:
-        raise ThoramError(f"{folder}: ngspice fell back on {stepped[0].lower()}")
+    folder = population.run_ngspice(folder, wordline_deck_text(model_path, netlist, count, seed,
+                                                               state, vddc))
     _, reference = population.read_parts(folder, "reference")
     names, table = population.read_parts(folder, "wordline")
     return reference[0, 1:] * 1e6, table[:, 0], table[:, 1:].T * 1e6
@@ -319,15 +298,8 @@ def edge_time(wordline, current_ua, time_ps, waveform, capacitance_ff, split_mv=
 def nominal_waveform(netlist, cell, capacitance_ff, folder, vddc=1.8):
     """(time in ps, the nominal instance's wordline in V) of its check transient in state q0."""
     nominal = population.mismatch_models(cell, mismatch=False)
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck_text(nominal, netlist, 1, 1, "q0", vddc, capacitance_ff))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=population.TIMEOUT)
-    if done.returncode != 0:
-        raise ThoramError(f"{folder}: ngspice failed")
+    folder = population.run_ngspice(folder, deck_text(nominal, netlist, 1, 1, "q0", vddc,
+                                                      capacitance_ff), refuse_stepping=False)
     names, table = population.read_parts(folder, "read")
     (column,) = population._columns(folder / "read", names, ["v(wl0)"])
     return table[:, 0] * 1e12, table[:, column]

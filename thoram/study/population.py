@@ -408,11 +408,13 @@ def check_distinct(decks):
 
 # running
 
-def _run_state(model_path, netlist, count, seed, state, folder):
+def run_ngspice(folder, text, refuse_stepping=True):
+    """Run one deck in a fresh folder, one thread, its output kept in run.log. A run that
+    fails, or that fell back on a convergence aid where refuse_stepping, stops the study."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text(deck_text(model_path, netlist, count, seed, state))
+    (folder / "run.sp").write_text(text)
     # hsa behaviour is left off here: with it, the time of a DC point grows with the square
     # of the instances in a deck, and a nominal instance gives the same figures without it
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
@@ -423,16 +425,22 @@ def _run_state(model_path, netlist, count, seed, state, folder):
         raise ThoramError("ngspice not found on PATH") from None
     except subprocess.TimeoutExpired:
         raise ThoramError(f"{folder}: ngspice ran past {TIMEOUT} s") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
-        tail = "\n".join((done.stdout + done.stderr).splitlines()[-10:])
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    if done.returncode != 0 or "error" in output.lower():
+        tail = "\n".join(output.splitlines()[-10:])
         raise ThoramError(f"{folder}: ngspice failed\n{tail}")
     # a convergence aid solves the whole deck again from scratch, which can leave the other
     # cells in either state, so its figures are not kept
-    stepped = STEPPING.search(done.stdout + done.stderr)
+    stepped = STEPPING.search(output) if refuse_stepping else None
     if stepped:
         raise ThoramError(f"{folder}: ngspice fell back on {stepped[0].lower()}, which can throw "
                           f"the other cells of the deck into either state")
+    return folder
+
+
+def _run_state(model_path, netlist, count, seed, state, folder):
+    folder = run_ngspice(folder, deck_text(model_path, netlist, count, seed, state))
     measured = read_state(folder, count, state)
     for path in folder.glob("*.raw"):
         path.unlink()
