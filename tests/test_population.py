@@ -31,22 +31,26 @@ def test_supply_off_the_grid_is_refused(vddc):
 
 # the weaker state and the seed guard
 
-def state_run(state, reference, current, trip, snm=None):
+def state_run(state, reference, current, trip, snm=None, split=None):
     return population.StateRun(state, np.array(reference, float), np.array(current, float),
-                               np.array(trip, float), None if snm is None else np.array(snm, float))
+                               np.array(trip, float), None if snm is None else np.array(snm, float),
+                               split=None if split is None else np.array(split, float))
 
 
 def test_weaker_state_is_kept_in_both_orders():
-    first = state_run("q0", [50.0, 60.0], [[100.0, 80.0], [90.0, np.nan]], [[700.0], [650.0]],
-                      [[200.0], [210.0]])
-    second = state_run("q1", [50.0, 60.0], [[95.0, 85.0], [91.0, 92.0]], [[690.0], [660.0]])
+    first = state_run("q0", [50.0, 60.0, 70.0], [[100.0, 80.0], [90.0, np.nan], [99.0, 99.0]],
+                      [[700.0], [650.0], [640.0]], [[200.0], [210.0], [220.0]],
+                      split=[[50.0, 52.0], [55.0, np.nan], [51.0, 51.0]])
+    second = state_run("q1", [50.0, 60.0, 70.0], [[95.0, 85.0], [91.0, 92.0], [98.0, 98.0]],
+                       [[690.0], [660.0], [645.0]], split=[[51.0, 51.5], [54.0, 56.0], [52.0, 50.0]])
     for runs in ([first, second], [second, first]):
         deck = population.combine(0, 7, runs)
         assert deck.current.tolist()[0] == [95.0, 80.0]
-        # a cell that flipped in one state has no read current
-        assert deck.current[1, 0] == 90.0 and math.isnan(deck.current[1, 1])
-        assert deck.trip.tolist() == [[690.0], [650.0]]
-        assert deck.snm.tolist() == [[200.0], [210.0]]
+        assert deck.split.tolist()[0] == [51.0, 52.0] and deck.split.tolist()[2] == [52.0, 51.0]
+        # a cell that flipped in one state's sweep at one point has no read current anywhere
+        assert np.all(np.isnan(deck.current[1])) and np.all(np.isnan(deck.split[1]))
+        assert deck.trip.tolist() == [[690.0], [650.0], [640.0]]
+        assert deck.snm.tolist() == [[200.0], [210.0], [220.0]]
 
 
 def test_reference_that_moves_between_state_runs_stops():
@@ -65,7 +69,7 @@ def test_missing_state_run_stops():
 def deck(number, reference):
     count = len(reference)
     return population.Deck(number, 100 + number, np.array(reference, float), np.ones((count, 3)),
-                           np.ones((count, 4)), np.ones((count, 4)))
+                           np.ones((count, 5)), np.ones((count, 5)), np.ones((count, 6)))
 
 
 def test_deck_whose_reference_repeats_another_stops():
@@ -98,15 +102,72 @@ def test_population_file_is_read():
     assert loaded.current_at(1.8).tolist() == pytest.approx([105.0, 95.0, 115.0])
     assert loaded.snm[:, loaded.level(1.656)].tolist() == [200.0, -5.0, 260.0]
     assert loaded.trip[:, loaded.level(1.944)].tolist() == [680.0, 580.0, 640.0]
+    assert loaded.split[:, 3].tolist() == [55.0, 62.0, 52.0]
+    assert (loaded.capacitance_ff, loaded.split_mv) == (28.0, 100.0)
     with pytest.raises(ThoramError, match="never extrapolates"):
         loaded.current_at(2.004)
-    with pytest.raises(ThoramError, match="not one of the levels"):
+    with pytest.raises(ThoramError, match="not one of the supplies where the margins"):
         loaded.level(1.7)
+
+
+def test_margins_between_measured_supplies_are_the_lesser_and_past_them_an_error():
+    loaded = population.load(CASES / "population.csv")
+    snm, trip = loaded.margins(1.7)
+    # 1.7 V lies between 1.656 and 1.728 V
+    assert snm.tolist() == [200.0, -5.0, 260.0] and trip.tolist() == [770.0, 670.0, 730.0]
+    snm, trip = loaded.margins(1.62)
+    assert snm.tolist() == [170.0, -40.0, 230.0] and trip.tolist() == [800.0, 700.0, 760.0]
+    assert loaded.margins(1.944)[1].tolist() == [680.0, 580.0, 640.0]
+    with pytest.raises(ThoramError, match="outside 1.6 to 1.944 V"):
+        loaded.margins(1.948)
+
+
+def test_time_to_split_by_hand():
+    loaded = population.load(CASES / "population.csv")
+    # at a measured supply the time is the file's own: instance 0 at 1.8 V has 105 uA and
+    # 55 ps, so t0 = 55 - 100 mV x 28 fF / 105 uA = 28.3333 ps
+    assert loaded.t0(1.8)[0] == pytest.approx(55 - 2800 / 105, abs=1e-9)
+    assert loaded.time_to_split(1.8).tolist() == pytest.approx([55.0, 62.0, 52.0], abs=1e-9)
+    # 1.7 V, between 1.656 V (101.4 uA, 60 ps, t0 32.3866) and 1.728 V (103.2 uA, 57 ps,
+    # t0 29.8682), weight 0.044 / 0.072: t0 30.8476 ps, and 2800 / 102.5 = 27.3171 ps more
+    assert loaded.t0(1.7)[0] == pytest.approx(30.8476, abs=1e-4)
+    assert loaded.time_to_split(1.7)[0] == pytest.approx(58.1647, abs=1e-4)
+    # development at 58.1647 ps is 100 mV, and nothing before t0
+    assert loaded.development_mv(1.7, 58.1647)[0] == pytest.approx(100.0, abs=1e-3)
+    assert loaded.development_mv(1.7, 30.0)[0] == 0.0
+    with pytest.raises(ThoramError, match="never extrapolates"):
+        loaded.time_to_split(2.004)
+
+
+def test_least_supply_at_a_fixed_time():
+    loaded = population.load(CASES / "population.csv")
+    assert loaded.least_supply(100.0).tolist() == [1.6, 1.6, 1.6]
+    # every instance needs more than 2.0 V for 100 mV in 40 ps
+    assert np.all(np.isnan(loaded.least_supply(40.0)))
+    least = loaded.least_supply(56.5)
+    # instance 1 needs 57 ps even at 2.0 V
+    assert math.isnan(least[1])
+    for index in (0, 2):
+        assert loaded.time_to_split(least[index])[index] <= 56.5
+        assert loaded.time_to_split(round(least[index] - 0.004, 3))[index] > 56.5
+    # instance 0: 57 ps at 1.728 V and 55 ps at 1.8 V; instance 2: 58 ps at 1.6, 56 at 1.656 V
+    assert 1.728 < least[0] < 1.8 and 1.6 < least[2] < 1.656
+
+
+def test_flipped_instance_has_no_current_and_no_split():
+    loaded = population.load(CASES / "flipped.csv")
+    assert np.isnan(loaded.current_at(1.8)[1]) and np.isnan(loaded.time_to_split(1.8)[1])
+    assert math.isnan(loaded.least_supply(100.0)[1])
+    assert loaded.snm[1, 0] == -40.0
 
 
 @pytest.mark.parametrize("name, message", [("truncated.csv", "cut short or garbled"),
                                            ("garbled.csv", "not a number"),
                                            ("wrong_header.csv", "header"),
+                                           ("no_development.csv", "no single '# development:'"),
+                                           ("bad_development.csv", "must be positive"),
+                                           ("current_at_some_points.csv", "at some supplies"),
+                                           ("split_without_current.csv", "at some supplies"),
                                            ("absent.csv", "not found")])
 def test_bad_population_file_stops(name, message):
     with pytest.raises(ThoramError, match=message):
@@ -122,10 +183,21 @@ def test_deck_sets_the_state_and_ramps_the_side_that_holds_one(tmp_path, state, 
     high = state == "q1"
     assert f"v(x2.q)={1.8 if high else 0} v(x2.qb)={0 if high else 1.8}" in text
     ramp = [line for line in text.splitlines() if "pwl(" in line]
-    assert len(ramp) == 1 and ramp[0].startswith(f"{swept} {side} 0 dc 1.8 pwl(0 1.8 1800n 0)")
-    assert text.count("\ntran 1n 1800n 0 1n\n") == 4
-    # the butterfly runs once a deck, in the q0 run
-    assert text.count("dc vfq 0 ") == (0 if high else 4)
+    # fast to 1.2 V in 10 ns, then 1 mV a ns to 0
+    assert len(ramp) == 1 and ramp[0].startswith(f"{swept} {side} 0 dc 1.8 pwl(0 1.8 10n 1.2 1210n 0)")
+    assert text.count("\ntran 1n 1210n 0 1n\n") == 5
+    # the butterfly runs once a deck, in the q0 run, at 1.6 V and the four levels
+    assert text.count("dc vfq 0 ") == (0 if high else 5)
+    assert text.count("dc vwl 0 1.8 0.01\n") == 6
+
+
+@pytest.mark.parametrize("trip, refused", [(1149.9, False), (1150.1, True)])
+def test_trip_near_the_fast_part_of_the_ramp_is_refused(trip, refused):
+    if refused:
+        with pytest.raises(ThoramError, match="fast part of the ramp"):
+            population.slow_part(trip, "case")
+    else:
+        assert population.slow_part(trip, "case") == trip
 
 
 def test_deck_of_an_unknown_state_stops(tmp_path):
@@ -207,7 +279,7 @@ def test_nominal_instance_matches_the_benches(tmp_path):
         assert done.returncode == 0, done.stdout[-2000:]
         runs[state] = population.read_state(folder, 1, state)
     combined = population.combine(0, 1, list(runs.values()))
-    level = population.LEVELS.index(1.8)
+    level = population.MARGIN_SUPPLIES.index(1.8)
 
     bench = subprocess.run(["signoff", "sim", "signoff/bitcell.toml", "read", "write",
                             "--schematic", "--corner", "tt", "--samples", "0",
@@ -325,9 +397,10 @@ def test_worst_disagreement_in_both_orders(order):
 
 def test_crossing_is_interpolated_and_a_missing_one_is_none():
     time = np.array([0.0, 1.0, 2.0])
-    assert check._crossing(time, np.array([1.8, 1.75, 1.65]), 1.7, falling=True) == pytest.approx(1.5)
-    assert check._crossing(time, np.array([0.0, 0.6, 1.2]), 0.9, falling=False) == pytest.approx(1.5)
-    assert check._crossing(time, np.array([1.8, 1.79, 1.78]), 1.7, falling=True) is None
+    crossing = development.crossing
+    assert crossing(time, np.array([1.8, 1.75, 1.65]), 1.7, falling=True) == pytest.approx(1.5)
+    assert crossing(time, np.array([0.0, 0.6, 1.2]), 0.9, falling=False) == pytest.approx(1.5)
+    assert crossing(time, np.array([1.8, 1.79, 1.78]), 1.7, falling=True) is None
 
 
 def test_check_deck_draws_the_population_instances(tmp_path):
@@ -361,6 +434,13 @@ def test_edge_time_by_hand():
     waveform = np.where(time < 10, 0.0, 1.8)
     wordline = np.array([0.0, 0.89, 0.9, 1.8])
     current = np.array([0.0, 0.0, 100.0, 100.0])
-    assert check.edge_time(wordline, current, time, waveform, 28.0) == pytest.approx(28.0, abs=0.15)
+    assert development.edge_time(wordline, current, time, waveform, 28.0) == pytest.approx(28.0, abs=0.15)
     with pytest.raises(ThoramError, match="never delivers"):
-        check.edge_time(wordline, current / 100, time, waveform, 28.0)
+        development.edge_time(wordline, current / 100, time, waveform, 28.0)
+    # the offset fitted on the nominal instance is added at its own supply, and a supply
+    # without one is an error
+    edge = development.Edge(time, waveform, 28.0, {1.8: 3.0, 1.944: -1.0})
+    assert edge.time_to_split(1.8, wordline, current) == pytest.approx(31.0, abs=0.15)
+    assert edge.time_to_split(1.944, wordline, current) == pytest.approx(27.0, abs=0.15)
+    with pytest.raises(ThoramError, match="no edge offset"):
+        edge.time_to_split(1.7, wordline, current)

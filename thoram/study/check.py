@@ -1,17 +1,17 @@
-"""thoram study check: the development I (t - t0) / C of the population against transients of
-the same instances, each read onto a bitline of the 32-cell column's capacitance through the
-column bench's wordline driver."""
+"""thoram study check: the population's time to the split against transients of the same
+instances, each read onto a bitline of the 32-cell column's capacitance through the column
+bench's wordline driver, and the edge calibration that the population takes from the nominal
+instance."""
 import concurrent.futures
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from thoram import ThoramError, column, models, sizes
+from thoram import ThoramError, column, sizes
 from thoram.study import development, population
 
-SPLIT_MV = 100
+SPLIT_MV = development.SPLIT_MV
 TOLERANCE = 0.05
 START_PS, EDGE_PS, STOP_PS = 200, 100, 1500
 STEP_PS = 1
@@ -52,16 +52,6 @@ def deck_text(model_path, netlist, count, seed, state, vddc, capacitance_ff):
     return "\n".join(lines + control) + "\n"
 
 
-def _crossing(time, values, level, falling):
-    above = values > level
-    changes = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    if not len(changes):
-        return None
-    step = changes[0]
-    fraction = (values[step] - level) / (values[step] - values[step + 1])
-    return time[step] + fraction * (time[step + 1] - time[step])
-
-
 def split_times(folder, count, state):
     """ps from the wordline's 50 % rise to SPLIT_MV on the bitline that the state discharges."""
     names, table = population.read_parts(folder, "read")
@@ -71,8 +61,8 @@ def split_times(folder, count, state):
     for index in range(count):
         columns = population._columns(Path(folder) / "read", names,
                                       [f"v(wl{index})", f"v({side}{index})"])
-        rise = _crossing(time, table[:, columns[0]], population.VDD / 2, falling=False)
-        split = _crossing(time, table[:, columns[1]], population.VDD - SPLIT_MV / 1000, falling=True)
+        rise = development.crossing(time, table[:, columns[0]], population.VDD / 2, falling=False)
+        split = development.crossing(time, table[:, columns[1]], population.VDD - SPLIT_MV / 1000, falling=True)
         if rise is None or split is None:
             raise ThoramError(f"{folder}: instance {index} never reaches {SPLIT_MV} mV of split "
                               f"by {STOP_PS} ps")
@@ -134,49 +124,64 @@ def nominal_t0(netlist, cell, capacitance_ff, folder, pool, vddc=1.8):
     return fit_t0(float(times[0]), current, capacitance_ff), float(times[0]), current
 
 
-def agree(loaded, netlist, cell, capacitance_ff, t0_ps, count, vddc, folder, pool):
-    """Transients of the first count instances of the population against their prediction."""
+def agree(loaded, netlist, cell, t0_ps, count, vddc, folder, pool):
+    """Transients of the first count instances of the population against their time to the
+    split as the population predicts it, and against one t0 for every instance."""
     decks = sorted(set(loaded.deck[:count].tolist()))
     mismatch = population.mismatch_models(cell)
-    predicted, simulated = [], []
+    capacitance = loaded.capacitance_ff
+    simulated = []
     for deck in decks:
         rows = np.nonzero(loaded.deck == deck)[0]
         seed = int(loaded.seed[rows[0]])
-        reference, times = slower(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
+        reference, times = slower(mismatch, netlist, len(rows), seed, vddc, capacitance,
                                   Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
         moved = np.abs(reference / loaded.reference[rows] - 1)
         if np.any(moved > 1e-3):
             raise ThoramError(f"deck {deck} (seed {seed}): the check deck's reference figures differ "
                               f"from the population's by up to {moved.max():.2%}, so it did not "
                               f"draw the same instances")
-        current = loaded.current[rows, population.grid_index(vddc)]
-        predicted += list(development.time_to_mv(current, SPLIT_MV, t0_ps, capacitance_ff))
         simulated += list(times)
-    return Agreement(vddc, t0_ps, np.array(predicted)[:count], np.array(simulated)[:count])
+    simulated = np.array(simulated)[:count]
+    current = loaded.current_at(vddc)[:count]
+    single = development.time_to_mv(current, loaded.split_mv, t0_ps, capacitance)
+    return (Agreement(vddc, t0_ps, loaded.time_to_split(vddc)[:count], simulated),
+            Agreement(vddc, t0_ps, single, simulated))
 
 
-def agree_edge(loaded, netlist, cell, capacitance_ff, offset_ps, waveform, count, vddc, folder,
-               pool):
-    """Transients of the first count instances against each one's own current along the
-    nominal wordline edge, plus the offset fitted on the nominal instance."""
-    mismatch = population.mismatch_models(cell)
-    predicted, simulated = [], []
-    for deck in sorted(set(loaded.deck[:count].tolist())):
-        rows = np.nonzero(loaded.deck == deck)[0]
-        seed = int(loaded.seed[rows[0]])
-        reference, times = slower(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
-                                  Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
-        swept, edge = edge_predictions(mismatch, netlist, len(rows), seed, vddc, capacitance_ff,
-                                       waveform, Path(folder) / f"deck{deck}_{vddc:.3f}", pool)
-        for found in (reference, swept):
-            moved = np.abs(found / loaded.reference[rows] - 1)
-            if np.any(moved > 1e-3):
-                raise ThoramError(f"deck {deck} (seed {seed}): a check deck's reference figures "
-                                  f"differ from the population's by up to {moved.max():.2%}, so "
-                                  f"it did not draw the same instances")
-        predicted += list(edge + offset_ps)
-        simulated += list(times)
-    return Agreement(vddc, offset_ps, np.array(predicted)[:count], np.array(simulated)[:count])
+def nominal_waveform(netlist, cell, capacitance_ff, folder, vddc=1.8):
+    """(time in ps, the nominal instance's wordline in V) of its check transient in state q0."""
+    nominal = population.mismatch_models(cell, mismatch=False)
+    folder = population.run_ngspice(folder, deck_text(nominal, netlist, 1, 1, "q0", vddc,
+                                                      capacitance_ff), refuse_stepping=False)
+    names, table = population.read_parts(folder, "read")
+    (column,) = population._columns(folder / "read", names, ["v(wl0)"])
+    return table[:, 0] * 1e12, table[:, column]
+
+
+def calibrate_edge(netlist, cell, capacitance_ff, folder, pool):
+    """The nominal instance's wordline waveform and, at each supply of the population, the
+    offset between its transient time to the split and its edge time."""
+    nominal = population.mismatch_models(cell, mismatch=False)
+    folder = Path(folder)
+    time_ps, wordline_v = nominal_waveform(netlist, cell, capacitance_ff, folder / "waveform")
+    bare = development.Edge(time_ps, wordline_v, capacitance_ff,
+                            {vddc: 0.0 for vddc in population.SUPPLIES}, SPLIT_MV)
+    sweeps = [pool.submit(population._run_state, nominal, netlist, 1, 1, state,
+                          folder / f"dc_{state}", bare) for state in population.STATES]
+    # each transient goes to the pool itself: a task that waits on tasks behind it in the
+    # same pool would hold a worker for ever
+    transients = {(vddc, state): pool.submit(_run, nominal, netlist, 1, 1, state, vddc,
+                                             capacitance_ff, folder / f"tran_{vddc:.3f}" / state)
+                  for vddc in population.SUPPLIES for state in population.STATES}
+    runs = [sweep.result() for sweep in sweeps]
+    offsets = {}
+    for column, vddc in enumerate(population.SUPPLIES):
+        edge = max(float(run.split[0, column]) for run in runs)
+        simulated = max(float(transients[vddc, state].result()[1][0])
+                        for state in population.STATES)
+        offsets[vddc] = simulated - edge
+    return development.Edge(time_ps, wordline_v, capacitance_ff, offsets, SPLIT_MV)
 
 
 def run(args):
@@ -189,33 +194,27 @@ def run(args):
     if not 1 <= args.instances <= len(loaded.instance):
         raise ThoramError(f"--instances {args.instances}: the population holds "
                           f"{len(loaded.instance)}")
-    capacitance = development.column_capacitance().total_ff
+    capacitance = loaded.capacitance_ff
     out = Path(args.out)
-    lines = ["vddc,instance,simulated_ps,single_t0_ps,single_t0_error,edge_ps,edge_error"]
+    lines = ["vddc,instance,simulated_ps,single_t0_ps,single_t0_error,predicted_ps,error"]
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        t0, nominal_time, nominal_current = nominal_t0(netlist, cell, capacitance, out / "nominal", pool)
-        waveform = nominal_waveform(netlist, cell, capacitance, out / "waveform")
-        nominal = population.mismatch_models(cell, mismatch=False)
-        _, nominal_edge = edge_predictions(nominal, netlist, 1, 1, 1.8, capacitance, waveform,
-                                           out / "nominal_edge", pool)
-        offset = nominal_time - float(nominal_edge[0])
-        print(f"nominal instance: {nominal_time:.2f} ps to {SPLIT_MV} mV with {nominal_current:.2f} uA "
-              f"on {capacitance:.3f} fF; one t0 = {t0:.2f} ps; along the edge "
-              f"{nominal_edge[0]:.2f} ps, offset {offset:+.2f} ps")
+        t0, nominal_time, nominal_current = nominal_t0(netlist, cell, capacitance, out / "nominal",
+                                                       pool)
+        print(f"nominal instance: {nominal_time:.2f} ps to {SPLIT_MV} mV with "
+              f"{nominal_current:.2f} uA on {capacitance:.3f} fF; one t0 = {t0:.2f} ps")
         for vddc in supplies:
-            single = agree(loaded, netlist, cell, capacitance, t0, args.instances, vddc, out, pool)
-            edge = agree_edge(loaded, netlist, cell, capacitance, offset, waveform, args.instances,
-                              vddc, out, pool)
-            outside = int(np.sum(np.abs(edge.error) > TOLERANCE))
+            own, single = agree(loaded, netlist, cell, t0, args.instances, vddc, out, pool)
+            outside = int(np.sum(np.abs(own.error) > TOLERANCE))
             failed += outside
-            print(f"VDDC {vddc:.3f} V, {len(edge.error)} instances: one t0 worst "
+            print(f"VDDC {vddc:.3f} V, {len(own.error)} instances: one t0 worst "
                   f"{single.worst[1]:+.2%} ({int(np.sum(np.abs(single.error) > TOLERANCE))} outside "
-                  f"{TOLERANCE:.0%}); along the edge worst {edge.worst[1]:+.2%} ({outside} outside)")
+                  f"{TOLERANCE:.0%}); the population's own edge worst {own.worst[1]:+.2%} "
+                  f"({outside} outside)")
             lines += [f"{vddc:.3f},{index},{simulated:.3f},{one:.3f},{one_error:.5f},"
-                      f"{along:.3f},{along_error:.5f}"
-                      for index, (simulated, one, one_error, along, along_error) in enumerate(zip(
-                          edge.simulated, single.predicted, single.error, edge.predicted, edge.error))]
+                      f"{predicted:.3f},{error:.5f}"
+                      for index, (simulated, one, one_error, predicted, error) in enumerate(zip(
+                          own.simulated, single.predicted, single.error, own.predicted, own.error))]
     out.mkdir(parents=True, exist_ok=True)
     (out / "check.csv").write_text("\n".join(lines) + "\n")
     print(f"wrote {out / 'check.csv'}")
@@ -236,84 +235,3 @@ def register(commands):
     return command
 
 
-# each instance's current along the wordline edge
-
-WL_STEP = 0.01
-
-
-def wordline_deck_text(model_path, netlist, count, seed, state, vddc):
-    """DC sweep of the wordline with both bitlines at VDD, in the population deck's order and
-    models, so the seed gives the population's instances."""
-    high = state == "q1"
-    lines = [f"* thoram study wordline sweep, {count} instances, seed {seed}, stored {state}",
-             f".include {model_path}", f".include {Path(netlist).resolve()}",
-             f".option seed={seed}", ".temp 27", ".option reltol=1e-4",
-             f"Vwl wl 0 0", f"Vvddc vddc 0 {population.VDD}",
-             f"Vbl blsrc 0 {population.VDD}", f"Vblb blbsrc 0 {population.VDD}",
-             f"Vfq force_q 0 {population.REFERENCE_Q}", f"Vfqb force_qb 0 {population.REFERENCE_QB}"]
-    lines += [f"X{index} bl{index} blb{index} wl vddc 0 thoram_bitcell" for index in range(count)]
-    nodesets = []
-    for index in range(count):
-        lines += [f"Vb{index} blsrc bl{index} 0", f"Vc{index} blbsrc blb{index} 0",
-                  f"Vq{index} fq{index} x{index}.q 0", f"Rfq{index} force_q fq{index} 1m",
-                  f"Rfqb{index} force_qb x{index}.qb 1m"]
-        nodesets.append(f"v(x{index}.q)={vddc if high else 0} v(x{index}.qb)={0 if high else vddc}")
-    lines += [".nodeset " + " ".join(nodesets[start:start + 8]) for start in range(0, count, 8)]
-    side = "vc" if high else "vb"
-    control = [".control", "set filetype=binary", "op",
-               *population._writes("reference", [f"i(vq{index})" for index in range(count)]),
-               *[f"alter rf{node}{index} = 1T" for index in range(count) for node in ("q", "qb")],
-               f"alter vvddc dc={vddc}",
-               f"dc vwl 0 {population.VDD} {WL_STEP}",
-               *population._writes("wordline", [f"i({side}{index})" for index in range(count)]),
-               ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
-
-
-def _wordline_run(model_path, netlist, count, seed, state, vddc, folder):
-    folder = population.run_ngspice(folder, wordline_deck_text(model_path, netlist, count, seed,
-                                                               state, vddc))
-    _, reference = population.read_parts(folder, "reference")
-    names, table = population.read_parts(folder, "wordline")
-    return reference[0, 1:] * 1e6, table[:, 0], table[:, 1:].T * 1e6
-
-
-def edge_time(wordline, current_ua, time_ps, waveform, capacitance_ff, split_mv=SPLIT_MV):
-    """ps from the waveform's 50 % point until the charge of the current along it reaches
-    C x split, with the current a function of the wordline voltage (uA x ps = aC = fF x mV)."""
-    along = np.interp(waveform, wordline, current_ua)
-    charge = np.concatenate([[0.0], np.cumsum(0.5 * (along[1:] + along[:-1]) * np.diff(time_ps))])
-    target = capacitance_ff * split_mv
-    reached = np.nonzero(charge >= target)[0]
-    if not len(reached):
-        raise ThoramError(f"the current along the wordline never delivers {target:g} aC by "
-                          f"{time_ps[-1]:.0f} ps")
-    step = reached[0]
-    fraction = (target - charge[step - 1]) / (charge[step] - charge[step - 1])
-    end = time_ps[step - 1] + fraction * (time_ps[step] - time_ps[step - 1])
-    rise = _crossing(time_ps, waveform, population.VDD / 2, falling=False)
-    return end - rise
-
-
-def nominal_waveform(netlist, cell, capacitance_ff, folder, vddc=1.8):
-    """(time in ps, the nominal instance's wordline in V) of its check transient in state q0."""
-    nominal = population.mismatch_models(cell, mismatch=False)
-    folder = population.run_ngspice(folder, deck_text(nominal, netlist, 1, 1, "q0", vddc,
-                                                      capacitance_ff), refuse_stepping=False)
-    names, table = population.read_parts(folder, "read")
-    (column,) = population._columns(folder / "read", names, ["v(wl0)"])
-    return table[:, 0] * 1e12, table[:, column]
-
-
-def edge_predictions(model_path, netlist, count, seed, vddc, capacitance_ff, waveform, folder, pool):
-    """(reference, the slower state's time to split) of each instance from its own current
-    along the nominal wordline edge."""
-    time_ps, wordline_v = waveform
-    runs = [pool.submit(_wordline_run, model_path, netlist, count, seed, state, vddc,
-                        Path(folder) / f"wl_{state}") for state in population.STATES]
-    results = [run.result() for run in runs]
-    times = []
-    for index in range(count):
-        times.append(max(edge_time(sweep, currents[index], time_ps, wordline_v, capacitance_ff)
-                         for _, sweep, currents in results))
-    return results[0][0], np.array(times)

@@ -28,12 +28,25 @@ VDD = 1.8
 LEVELS = (1.656, 1.728, 1.8, 1.944)
 # read-current sweep of VDDC, which lands on every level
 GRID_START, GRID_STOP, GRID_STEP = 1.600, 2.000, 0.004
+# The wordline sweep, which gives each instance its time to the split, is taken at the levels
+# and at both ends of the grid. The margins are taken at the levels and at the grid's low end:
+# the sense time lets every instance develop by 1.944 V, so no assignment goes above it, and
+# between two measured supplies a margin is taken as the lesser of the two, which holds for a
+# margin that moves one way with VDDC.
+SUPPLIES = (GRID_START, *LEVELS, GRID_STOP)
+MARGIN_SUPPLIES = (GRID_START, *LEVELS)
+WORDLINE_STEP = 0.01
 # same step and span as the read bench
 SWEEP_STEP = 0.001
 # The write is a slow ramp of the bitline in a transient, 1 mV a ns, not a DC sweep. In a DC
 # sweep of several cells, the point where one cell flips can start gmin stepping, which
 # throws the cells near their own trip into either state at once.
-RAMP_NS = 1800
+# The ramp first falls fast to RAMP_FROM, far above any trip, and a cell that flips before the
+# slow part starts is refused.
+RAMP_FROM = 1.2
+RAMP_FAST_NS = 10
+RAMP_CLEAR_MV = 50
+RAMP_NS = RAMP_FAST_NS + round(1000 * RAMP_FROM)
 RAMP_STEP_NS = 1
 # reference figure: PD1's current with Q forced to 0.1 V, QB to 1.8 V and the wordline low
 REFERENCE_Q, REFERENCE_QB = 0.1, 1.8
@@ -42,6 +55,7 @@ REFERENCE_Q, REFERENCE_QB = 0.1, 1.8
 SAME = 1e-4
 STATES = ("q0", "q1")
 TIMEOUT = 3600
+_RAMP = f"pwl(0 {VDD} {RAMP_FAST_NS}n {RAMP_FROM} {RAMP_NS}n 0)"
 STEPPING = re.compile(r"gmin stepping|source stepping", re.IGNORECASE)
 
 
@@ -170,8 +184,8 @@ def deck_text(model_path, netlist, count, seed, state):
              # off, past the supply, where the butterfly's cover check refuses it
              ".option reltol=1e-4",
              f"Vwl wl 0 {VDD}", f"Vvddc vddc 0 {VDD}",
-             f"Vbl blsrc 0 dc {VDD}" + (f" pwl(0 {VDD} {RAMP_NS}n 0)" if high else ""),
-             f"Vblb blbsrc 0 dc {VDD}" + ("" if high else f" pwl(0 {VDD} {RAMP_NS}n 0)"),
+             f"Vbl blsrc 0 dc {VDD}" + (f" {_RAMP}" if high else ""),
+             f"Vblb blbsrc 0 dc {VDD}" + ("" if high else f" {_RAMP}"),
              f"Vfq force_q 0 {REFERENCE_Q}", f"Vfqb force_qb 0 {REFERENCE_QB}"]
     nodesets = []
     for index in range(count):
@@ -201,9 +215,17 @@ def deck_text(model_path, netlist, count, seed, state):
                 *_writes("current", [vector for index in everyone for vector in (
                     f"i(vb{index})", f"i(vc{index})", f"v(x{index}.q)", f"v(x{index}.qb)")])]
 
+    # read current along the wordline, on the side that the stored value discharges
+    side = "vc" if high else "vb"
+    for level in SUPPLIES:
+        control += [f"alter vvddc dc={level}", f"dc vwl 0 {VDD} {WORDLINE_STEP}",
+                    *_writes(f"wordline_{level:.3f}", [vector for index in everyone for vector in (
+                        f"i({side}{index})", f"v(x{index}.q)", f"v(x{index}.qb)")])]
+    control += [f"alter vwl dc={VDD}"]
+
     # write trip: the side that holds 1 is ramped down from VDD
     bitline, stored, other = ("blsrc", "q", "qb") if high else ("blbsrc", "qb", "q")
-    for level in LEVELS:
+    for level in MARGIN_SUPPLIES:
         control += [f"alter vvddc dc={level}",
                     f"tran {RAMP_STEP_NS}n {RAMP_NS}n 0 {RAMP_STEP_NS}n",
                     *_writes(f"write_{level:.3f}", [f"v({bitline})"] + [
@@ -212,7 +234,7 @@ def deck_text(model_path, netlist, count, seed, state):
 
     # butterfly of the read, once a deck, as the read bench forces one node at a time
     if not high:
-        for level in LEVELS:
+        for level in MARGIN_SUPPLIES:
             control += [f"alter vvddc dc={level}",
                         *force("q", "1m"), f"dc vfq 0 {level} {SWEEP_STEP}",
                         *_writes(f"forced_q_{level:.3f}", [f"v(x{index}.qb)" for index in everyone]),
@@ -298,8 +320,11 @@ class StateRun:
     state: str
     reference: np.ndarray      # uA, one an instance
     current: np.ndarray        # uA, instance by grid point, from the bitline on the 0 side
-    trip: np.ndarray           # mV, instance by level
-    snm: np.ndarray | None     # mV, instance by level, q0 runs only
+    trip: np.ndarray           # mV, instance by supply of MARGIN_SUPPLIES
+    snm: np.ndarray | None     # mV, instance by supply of MARGIN_SUPPLIES, q0 runs only
+    wordline: np.ndarray | None = None   # V, the points of the wordline sweep
+    along: np.ndarray | None = None      # uA, instance by supply by wordline point
+    split: np.ndarray | None = None      # ps to the split on the column, instance by supply
 
 
 def read_state(folder, count, state):
@@ -326,9 +351,26 @@ def read_state(folder, count, state):
     flipped = np.any(held_high - held_low < points[:, None] / 2, axis=0)
     current[flipped] = np.nan
 
+    wordline, along = None, np.empty((count, len(SUPPLIES), 0))
+    for column, level in enumerate(SUPPLIES):
+        path = folder / f"wordline_{level:.3f}"
+        names, table = read_parts(folder, f"wordline_{level:.3f}")
+        if wordline is None:
+            wordline = table[:, 0]
+            along = np.empty((count, len(SUPPLIES), len(wordline)))
+        elif not np.array_equal(table[:, 0], wordline):
+            raise ThoramError(f"{path}: its wordline sweep is not that of the other supplies")
+        if abs(wordline[0]) > 1e-9 or abs(wordline[-1] - VDD) > 1e-9:
+            raise ThoramError(f"{path}: the wordline sweep does not run from 0 to {VDD} V")
+        currents = _columns(path, names, [f"i({side}{index})" for index in range(count)])
+        held_low = table[:, _columns(path, names, [f"v(x{index}.{low})" for index in range(count)])]
+        held_high = table[:, _columns(path, names, [f"v(x{index}.{high})" for index in range(count)])]
+        along[:, column, :] = table[:, currents].T * 1e6
+        along[np.any(held_high - held_low < level / 2, axis=0), column, :] = np.nan
+
     stored, other = ("q", "qb") if state == "q1" else ("qb", "q")
-    trip = np.empty((count, len(LEVELS)))
-    for column, level in enumerate(LEVELS):
+    trip = np.empty((count, len(MARGIN_SUPPLIES)))
+    for column, level in enumerate(MARGIN_SUPPLIES):
         path = folder / f"write_{level:.3f}"
         names, table = read_parts(folder, f"write_{level:.3f}")
         (bitline,) = _columns(path, names, ["v(blsrc)" if state == "q1" else "v(blbsrc)"])
@@ -340,11 +382,12 @@ def read_state(folder, count, state):
             trip[index, column] = 1000 * measure.trip(
                 ramp, table[:, stored_columns[index]], table[:, other_columns[index]],
                 level, f"{path}, instance {index}")
+            slow_part(trip[index, column], f"{path}, instance {index}")
 
     snm = None
     if state == "q0":
-        snm = np.empty((count, len(LEVELS)))
-        for column, level in enumerate(LEVELS):
+        snm = np.empty((count, len(MARGIN_SUPPLIES)))
+        for column, level in enumerate(MARGIN_SUPPLIES):
             q_path, qb_path = folder / f"forced_q_{level:.3f}", folder / f"forced_qb_{level:.3f}"
             q_names, q_table = read_parts(folder, f"forced_q_{level:.3f}")
             qb_names, qb_table = read_parts(folder, f"forced_qb_{level:.3f}")
@@ -354,7 +397,28 @@ def read_state(folder, count, state):
                 snm[index, column] = 1000 * measure.snm(
                     q_table[:, 0], q_table[:, qb_columns[index]],
                     qb_table[:, 0], qb_table[:, q_columns[index]])
-    return StateRun(state, reference, current, trip, snm)
+    return StateRun(state, reference, current, trip, snm, wordline, along)
+
+
+def slow_part(trip_mv, name):
+    """A trip read in the fast part of the write ramp, or too near it, is refused."""
+    if trip_mv > 1000 * RAMP_FROM - RAMP_CLEAR_MV:
+        raise ThoramError(f"{name}: the cell flips at {trip_mv:.1f} mV, less than "
+                          f"{RAMP_CLEAR_MV} mV under the fast part of the ramp above "
+                          f"{RAMP_FROM} V, where the trip can't be read")
+    return trip_mv
+
+
+def split_times(run, edge):
+    """ps from the wordline's 50 % point to the split on the column, each instance at each
+    supply, from its own current along the nominal wordline edge; NaN for a cell that flips."""
+    times = np.full(run.along.shape[:2], np.nan)
+    for index in range(times.shape[0]):
+        for column, level in enumerate(SUPPLIES):
+            if np.all(np.isfinite(run.along[index, column])):
+                times[index, column] = edge.time_to_split(level, run.wordline,
+                                                          run.along[index, column])
+    return times
 
 
 # a deck: both state runs of one seed
@@ -367,6 +431,7 @@ class Deck:
     current: np.ndarray        # uA, the weaker state at each grid point
     snm: np.ndarray            # mV
     trip: np.ndarray           # mV, the lower side
+    split: np.ndarray | None = None   # ps, the slower state
 
 
 def combine(number, seed, runs):
@@ -387,9 +452,17 @@ def combine(number, seed, runs):
                           f"{second.reference[worst]:.6g} uA in the other, so the two runs did not "
                           f"draw the same instances")
     current = np.fmin(first.current, second.current)
-    current[np.isnan(first.current) | np.isnan(second.current)] = np.nan
+    # a cell that flips in any read sweep of either state has no read current and no split
+    # anywhere: it counts as a cell that fails every read
+    flipped = np.any(np.isnan(first.current) | np.isnan(second.current), axis=1)
+    split = None
+    if first.split is not None and second.split is not None:
+        split = np.maximum(first.split, second.split)
+        flipped |= np.any(np.isnan(split), axis=1)
+        split[flipped] = np.nan
+    current[flipped] = np.nan
     return Deck(number, seed, first.reference, current, first.snm,
-                np.minimum(first.trip, second.trip))
+                np.minimum(first.trip, second.trip), split)
 
 
 def check_distinct(decks):
@@ -439,9 +512,12 @@ def run_ngspice(folder, text, refuse_stepping=True):
     return folder
 
 
-def _run_state(model_path, netlist, count, seed, state, folder):
+def _run_state(model_path, netlist, count, seed, state, folder, edge=None):
     folder = run_ngspice(folder, deck_text(model_path, netlist, count, seed, state))
     measured = read_state(folder, count, state)
+    if edge is not None:
+        measured.split = split_times(measured, edge)
+    measured.along = None
     for path in folder.glob("*.raw"):
         path.unlink()
     return measured
@@ -454,23 +530,53 @@ FIELDS_FIXED = ["deck", "seed", "instance", "reference_ua"]
 
 def fields():
     return (FIELDS_FIXED + [f"read_ua_{vddc:.3f}" for vddc in grid()]
-            + [f"snm_mv_{level:.3f}" for level in LEVELS] + [f"trip_mv_{level:.3f}" for level in LEVELS])
+            + [f"split_ps_{level:.3f}" for level in SUPPLIES]
+            + [f"snm_mv_{level:.3f}" for level in MARGIN_SUPPLIES]
+            + [f"trip_mv_{level:.3f}" for level in MARGIN_SUPPLIES])
 
 
-def text(decks, command):
+DEVELOPMENT = "# development:"
+
+
+def text(decks, command, edge):
+    offsets = " ".join(f"offset_ps_{level:.3f}={edge.offsets_ps[level]:.4f}" for level in SUPPLIES)
     lines = [f"# Mismatched instances of thoram_bitcell at tt and 27 C, written by `{command}`",
              f"# on {datetime.date.today().isoformat()}. Read current is the weaker stored state "
-             "at each VDDC point, with the wordline and both bitlines at 1.8 V; read SNM and "
-             "write trip are the lower side.",
+             "at each VDDC point, with the wordline and both bitlines at 1.8 V; the time to the "
+             "split is the slower state's, from its current along the nominal wordline edge; "
+             "read SNM and write trip are the lower side.",
+             f"{DEVELOPMENT} capacitance_ff={edge.capacitance_ff:.4f} split_mv={edge.split_mv:g} "
+             + offsets,
              ",".join(fields())]
     for deck in decks:
         for index in range(len(deck.reference)):
             values = [deck.number, deck.seed, index, f"{deck.reference[index]:.6f}"]
             values += ["" if math.isnan(value) else f"{value:.4f}" for value in deck.current[index]]
+            values += ["" if math.isnan(value) else f"{value:.3f}" for value in deck.split[index]]
             values += [f"{value:.2f}" for value in deck.snm[index]]
             values += [f"{value:.2f}" for value in deck.trip[index]]
             lines.append(",".join(map(str, values)))
     return "\n".join(lines) + "\n"
+
+
+def _measured(vddc, supplies=MARGIN_SUPPLIES):
+    found = [abs(vddc - level) < 1e-9 for level in supplies]
+    if not any(found):
+        raise ThoramError(f"VDDC {vddc!r} V is not one of the supplies where the margins are "
+                          f"measured ({', '.join(f'{level:g}' for level in supplies)})")
+    return found.index(True)
+
+
+def _neighbours(vddc, supplies):
+    """The measured supplies at and either side of a grid point, as indices of supplies; a
+    grid point past the last measured supply is an error, never an extrapolation."""
+    grid_index(vddc)
+    below = [column for column, level in enumerate(supplies) if level <= vddc + 1e-9]
+    above = [column for column, level in enumerate(supplies) if level >= vddc - 1e-9]
+    if not below or not above:
+        raise ThoramError(f"VDDC {vddc:g} V lies outside {supplies[0]:g} to {supplies[-1]:g} V, "
+                          f"where the population's figures are measured")
+    return max(below), min(above)
 
 
 @dataclass
@@ -480,24 +586,77 @@ class Population:
     instance: np.ndarray
     reference: np.ndarray
     current: np.ndarray        # uA, instance by grid point
-    snm: np.ndarray            # mV, instance by level
+    split: np.ndarray          # ps to split_mv on the column, instance by supply of SUPPLIES
+    snm: np.ndarray            # mV, instance by supply of MARGIN_SUPPLIES
     trip: np.ndarray
+    capacitance_ff: float
+    split_mv: float
 
     def current_at(self, vddc):
         return self.current[:, grid_index(vddc)]
 
     def level(self, vddc):
-        if not any(abs(vddc - level) < 1e-9 for level in LEVELS):
-            raise ThoramError(f"VDDC {vddc!r} V is not one of the levels "
-                              f"{', '.join(f'{level:g}' for level in LEVELS)}")
-        return [abs(vddc - level) < 1e-9 for level in LEVELS].index(True)
+        return _measured(vddc)
+
+    def margins(self, vddc):
+        """(read SNM, write trip) at a grid point: the measured figures, or between two
+        measured supplies the lesser of the two."""
+        below, above = _neighbours(vddc, MARGIN_SUPPLIES)
+        return (np.minimum(self.snm[:, below], self.snm[:, above]),
+                np.minimum(self.trip[:, below], self.trip[:, above]))
+
+    def t0(self, vddc):
+        """The edge offset of each instance at a grid point: exact at a measured supply, where
+        it gives the instance's own time to the split, and linear in VDDC between two."""
+        below, above = _neighbours(vddc, SUPPLIES)
+        offsets = [self.split[:, column] - self.split_mv * self.capacitance_ff
+                   / self.current_at(SUPPLIES[column]) for column in (below, above)]
+        if below == above:
+            return offsets[0]
+        weight = (vddc - SUPPLIES[below]) / (SUPPLIES[above] - SUPPLIES[below])
+        return offsets[0] + weight * (offsets[1] - offsets[0])
+
+    def development_mv(self, vddc, time_ps):
+        """Development of each instance time_ps after the wordline's 50 % point, NaN for an
+        instance that flips in the read."""
+        return self.current_at(vddc) * np.maximum(time_ps - self.t0(vddc), 0.0) / self.capacitance_ff
+
+    def time_to_split(self, vddc):
+        return self.t0(vddc) + self.split_mv * self.capacitance_ff / self.current_at(vddc)
+
+    def least_supply(self, time_ps):
+        """The least grid point at which each instance reaches split_mv by time_ps; NaN for an
+        instance that needs more than the grid's top or flips in the read."""
+        least = np.full(len(self.instance), np.nan)
+        for vddc in grid()[::-1]:
+            reached = self.time_to_split(vddc) <= time_ps
+            least[reached] = vddc
+        return least
+
+
+def _development(path, lines):
+    found = [line for line in lines if line.startswith(DEVELOPMENT)]
+    if len(found) != 1:
+        raise ThoramError(f"{path}: no single '{DEVELOPMENT}' line with the column's capacitance")
+    pairs = dict(word.split("=", 1) for word in found[0][len(DEVELOPMENT):].split() if "=" in word)
+    try:
+        capacitance, split = float(pairs["capacitance_ff"]), float(pairs["split_mv"])
+    except (KeyError, ValueError):
+        raise ThoramError(f"{path}: the '{DEVELOPMENT}' line has no readable capacitance_ff "
+                          f"and split_mv") from None
+    if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(split) and split > 0):
+        raise ThoramError(f"{path}: capacitance {capacitance} fF and split {split} mV must be "
+                          f"positive")
+    return capacitance, split
 
 
 def load(path):
     path = Path(path)
     if not path.is_file():
         raise ThoramError(f"{path} not found, `thoram study population` writes it")
-    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    lines = path.read_text().splitlines()
+    capacitance, split_mv = _development(path, lines)
+    rows = [line for line in lines if line and not line.startswith("#")]
     if not rows or rows[0].split(",") != fields():
         raise ThoramError(f"{path}: the header is not that of a population file")
     width = len(fields())
@@ -514,13 +673,22 @@ def load(path):
     if not values:
         raise ThoramError(f"{path}: no instance")
     table = np.array(values)
-    fixed, points = len(FIELDS_FIXED), len(grid())
-    margins = table[:, fixed + points:]
+    fixed, points, edges = len(FIELDS_FIXED), len(grid()), len(SUPPLIES)
+    measured = len(MARGIN_SUPPLIES)
+    current = table[:, fixed:fixed + points]
+    split = table[:, fixed + points:fixed + points + edges]
+    margins = table[:, fixed + points + edges:]
     if not np.all(np.isfinite(margins)) or not np.all(np.isfinite(table[:, :fixed])):
         raise ThoramError(f"{path}: a margin or reference field is empty or not finite")
+    # an instance that flips in the read has neither current nor split, and no other empties
+    flipped = np.all(np.isnan(current), axis=1)
+    if np.any(np.isnan(current[~flipped])) or np.any(np.isnan(split[~flipped])) \
+            or not np.all(np.isnan(split[flipped])):
+        raise ThoramError(f"{path}: an instance has read current at some supplies and not at "
+                          f"others, or a time to the split without a current")
     return Population(table[:, 0].astype(int), table[:, 1].astype(int), table[:, 2].astype(int),
-                      table[:, 3], table[:, fixed:fixed + points],
-                      margins[:, :len(LEVELS)], margins[:, len(LEVELS):])
+                      table[:, 3], current, split, margins[:, :measured], margins[:, measured:],
+                      capacitance, split_mv)
 
 
 # the command
@@ -552,10 +720,16 @@ def run(args):
               for start in range(0, args.instances, args.per_deck)]
     command = "thoram study population " + " ".join(sys.argv[sys.argv.index("population") + 1:]) \
         if "population" in sys.argv else "thoram study population"
+    # the check decks import this module, so the edge calibration is imported here
+    from thoram.study import check, development
+    capacitance = development.column_capacitance().total_ff
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        edge = check.calibrate_edge(netlist, cell, capacitance, out / "edge", pool)
+        print("nominal edge offsets: " + ", ".join(
+            f"{level:.3f} V {edge.offsets_ps[level]:+.2f} ps" for level in SUPPLIES), flush=True)
         futures = {(number, state): pool.submit(_run_state, model_path, netlist, count,
                                                 args.seed + number, state,
-                                                out / "runs" / f"deck{number}_{state}")
+                                                out / "runs" / f"deck{number}_{state}", edge)
                    for number, count in enumerate(counts) for state in STATES}
         for done, future in enumerate(concurrent.futures.as_completed(futures.values()), 1):
             future.result()
@@ -565,7 +739,7 @@ def run(args):
              for number in range(len(counts))]
     check_distinct(decks)
     path = out / "population.csv"
-    path.write_text(text(decks, command))
+    path.write_text(text(decks, command, edge))
     print(f"wrote {path}: {sum(counts)} instances in {len(counts)} decks, seeds {args.seed} to "
           f"{args.seed + len(counts) - 1}")
     return 0

@@ -21,21 +21,48 @@ open("no_binary.raw", "wb").write(header.replace("Binary:", "Values:").encode() 
 
 # populations: three instances in two decks, read current rising 0.1 uA a grid point
 grid = np.round(1.6 + 0.004 * np.arange(101), 6)
+edges = (1.6, 1.656, 1.728, 1.8, 1.944, 2.0)
+margins = (1.6, 1.656, 1.728, 1.8, 1.944)
 fields = (["deck", "seed", "instance", "reference_ua"] + [f"read_ua_{v:.3f}" for v in grid]
-          + [f"snm_mv_{v:.3f}" for v in (1.656, 1.728, 1.8, 1.944)]
-          + [f"trip_mv_{v:.3f}" for v in (1.656, 1.728, 1.8, 1.944)])
+          + [f"split_ps_{v:.3f}" for v in edges]
+          + [f"snm_mv_{v:.3f}" for v in margins] + [f"trip_mv_{v:.3f}" for v in margins])
 rows = []
-for deck, instance, reference, base, snm, trip in [
-        (0, 0, 53.5, 100.0, (200, 240, 280, 340), (800, 770, 740, 680)),
-        (0, 1, 52.1, 90.0, (-5, 30, 60, 120), (700, 670, 640, 580)),
-        (1, 0, 50.8, 110.0, (260, 300, 330, 400), (760, 730, 700, 640))]:
+for deck, instance, reference, base, split, snm, trip in [
+        (0, 0, 53.5, 100.0, (62, 60, 57, 55, 51, 50), (170, 200, 240, 280, 340),
+         (830, 800, 770, 740, 680)),
+        (0, 1, 52.1, 90.0, (70, 68, 65, 62, 58, 57), (-40, -5, 30, 60, 120),
+         (730, 700, 670, 640, 580)),
+        (1, 0, 50.8, 110.0, (58, 56, 54, 52, 49, 48), (230, 260, 300, 330, 400),
+         (790, 760, 730, 700, 640))]:
     current = [f"{base + 0.1 * k:.4f}" for k in range(len(grid))]
     rows.append(",".join(map(str, [deck, 20261224 + deck, instance, f"{reference:.6f}"] + current
+                             + [f"{value:.3f}" for value in split]
                              + [f"{value:.2f}" for value in snm + trip])))
 title = "# hand-made population of three instances, written by `python3 make_cases.py` in tests/cases/study"
-open("population.csv", "w").write("\n".join([title, ",".join(fields)] + rows) + "\n")
-open("truncated.csv", "w").write("\n".join([title, ",".join(fields)] + rows[:2] + [rows[2][:300]]) + "\n")
-open("garbled.csv", "w").write("\n".join([title, ",".join(fields)] + rows[:2]
-                                         + [rows[2].replace("50.800000", "50.8x0000")]) + "\n")
-open("wrong_header.csv", "w").write("\n".join([title, ",".join(fields[:-1] + ["trip_mv_2.000"])]
-                                              + rows) + "\n")
+development = ("# development: capacitance_ff=28.0000 split_mv=100 "
+               + " ".join(f"offset_ps_{v:.3f}=3.0000" for v in edges))
+head = [title, development, ",".join(fields)]
+
+
+def write(name, lines):
+    open(name, "w").write("\n".join(lines) + "\n")
+
+
+write("population.csv", head + rows)
+write("truncated.csv", head + rows[:2] + [rows[2][:300]])
+write("garbled.csv", head + rows[:2] + [rows[2].replace("50.800000", "50.8x0000")])
+write("wrong_header.csv", [title, development, ",".join(fields[:-1] + ["trip_mv_2.000"])] + rows)
+write("no_development.csv", [title, ",".join(fields)] + rows)
+write("bad_development.csv", [title, development.replace("capacitance_ff=28.0000",
+                                                         "capacitance_ff=-28")] + head[2:] + rows)
+# one instance without read current at one grid point only, and one with a current but no split
+one_point = rows[1].split(",")
+one_point[4 + 50] = ""
+write("current_at_some_points.csv", head + [rows[0], ",".join(one_point), rows[2]])
+no_split = rows[1].split(",")
+no_split[4 + len(grid) + 3] = ""
+write("split_without_current.csv", head + [rows[0], ",".join(no_split), rows[2]])
+# an instance that flips in the read: no current and no split anywhere, margins kept
+flipped = rows[1].split(",")
+flipped[4:4 + len(grid) + len(edges)] = [""] * (len(grid) + len(edges))
+write("flipped.csv", head + [rows[0], ",".join(flipped), rows[2]])
