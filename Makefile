@@ -105,9 +105,12 @@ study: netlist
 	$(PYTHON) -m thoram.cli study report
 
 # the development of the study against transients of 100 instances at three supplies
+# the check's rows go to doc/study_check.csv for the study report; 1.7 V lies between two
+# measured supplies, where each instance's edge offset is interpolated
 study-check: netlist
-	$(PYTHON) -m thoram.cli study check --instances 100 --supplies 1.656,1.8,1.944 \
-		--jobs $(STUDY_JOBS)
+	$(PYTHON) -m thoram.cli study check --instances 100 --supplies 1.656,1.7,1.8,1.944 \
+		--jobs $(STUDY_JOBS) --out build/study-check
+	cp build/study-check/check.csv doc/study_check.csv
 
 # more mismatch samples of the read and write benches than the specification's 40
 SAMPLES ?= 300

@@ -340,6 +340,8 @@ from thoram.study import report  # noqa: E402
 
 def test_report_of_a_hand_made_population(tmp_path):
     assert report.run(type("Args", (), {"population": str(CASES / "population.csv"),
+                                        "check": str(CASES / "check_rows.csv"),
+                                        "timing": str(tmp_path / "absent.toml"),
                                         "out": str(tmp_path)})()) == 0
     text = (tmp_path / "study.md").read_text()
     assert "3 mismatched instances" in text and "seeds 20261224 to 20261225" in text
@@ -354,7 +356,8 @@ def test_report_of_a_file_that_names_no_command_stops(tmp_path):
     path = tmp_path / "population.csv"
     path.write_text("\n".join(["# population without its command"] + lines[1:]) + "\n")
     with pytest.raises(ThoramError, match="does not name the command"):
-        report.run(type("Args", (), {"population": str(path), "out": str(tmp_path)})())
+        report.run(type("Args", (), {"population": str(path), "check": "", "timing": "",
+                                     "out": str(tmp_path)})())
 
 
 def test_run_that_needed_gmin_stepping_stops(tmp_path, monkeypatch):
@@ -444,3 +447,49 @@ def test_edge_time_by_hand():
     assert edge.time_to_split(1.944, wordline, current) == pytest.approx(27.0, abs=0.15)
     with pytest.raises(ThoramError, match="no edge offset"):
         edge.time_to_split(1.7, wordline, current)
+
+
+# the report's check and timing sections
+
+def test_check_rows_are_summarised_with_the_worst_of_either_sign():
+    rows = report.check_summary(CASES / "check_rows.csv")
+    # 1.8 V: errors +1 % and -4 %, one t0 -5 % and +11 %; 1.944 V: +5.2 % (outside) and -0.5 %
+    assert rows[0] == (1.8, 2, pytest.approx(-0.04), 0, pytest.approx(0.11), 1)
+    assert rows[1] == (1.944, 2, pytest.approx(0.052), 1, pytest.approx(-0.05455), 1)
+
+
+@pytest.mark.parametrize("name, message", [("check_garbled.csv", "not a row of the check"),
+                                           ("population.csv", "not that of `thoram study check`")])
+def test_bad_check_file_stops(name, message):
+    with pytest.raises(ThoramError, match=message):
+        report.check_summary(CASES / name)
+
+
+def test_report_without_check_or_timing_says_so(tmp_path):
+    loaded = population.load(CASES / "population.csv")
+    capacitance = development.column_capacitance()
+    made = report.text(loaded, "p.csv", capacitance, "thoram study population", "p.png")
+    assert "has not been run for this report" in made and "has not been measured" in made
+    assert "differs, so the population must be run again" in made
+    made = report.text(loaded, "p.csv", capacitance, "c", "p.png",
+                       report.check_summary(CASES / "check_rows.csv"),
+                       report.timing_record(CASES / "timing.toml"))
+    assert "| 1.944 V | 2 | +5.20% | 1 | -5.46% | 1 |" in made
+    assert "4500 CPU seconds, 150 times as long" in made and "1.50 times the batched" in made
+
+
+def test_bad_timing_record_stops():
+    with pytest.raises(ThoramError, match="must be a positive number"):
+        report.timing_record(CASES / "timing_zero.toml")
+    with pytest.raises(ThoramError, match="not a timing record"):
+        report.timing_record(CASES / "population.csv")
+    assert report.timing_record(CASES / "absent.toml") is None
+
+
+def test_sense_time_is_the_slowest_instance_at_the_top_level():
+    loaded = population.load(CASES / "population.csv")
+    # 51, 58 and 49 ps at 1.944 V
+    assert loaded.sense_time() == pytest.approx(58.0)
+    assert population.load(CASES / "flipped.csv").sense_time() == pytest.approx(51.0)
+    least, bands = report.least_supplies(loaded, 58.0)
+    assert [band[2] for band in bands] == [1, 0, 1, 0, 1, 0]

@@ -171,7 +171,7 @@ def _writes(name, vectors):
             for part, start in enumerate(range(0, len(vectors), WRITE_VECTORS))]
 
 
-def deck_text(model_path, netlist, count, seed, state):
+def deck_text(model_path, netlist, count, seed, state, margins=True):
     """One ngspice run of count instances in one stored state. Each node is forced as the read
     bench forces it, through a resistor to a shared source that alter sets to 1 mOhm or 1 TOhm."""
     if state not in STATES:
@@ -225,7 +225,7 @@ def deck_text(model_path, netlist, count, seed, state):
 
     # write trip: the side that holds 1 is ramped down from VDD
     bitline, stored, other = ("blsrc", "q", "qb") if high else ("blbsrc", "qb", "q")
-    for level in MARGIN_SUPPLIES:
+    for level in MARGIN_SUPPLIES if margins else ():
         control += [f"alter vvddc dc={level}",
                     f"tran {RAMP_STEP_NS}n {RAMP_NS}n 0 {RAMP_STEP_NS}n",
                     *_writes(f"write_{level:.3f}", [f"v({bitline})"] + [
@@ -233,7 +233,7 @@ def deck_text(model_path, netlist, count, seed, state):
                         for vector in (f"v(x{index}.{stored})", f"v(x{index}.{other})")])]
 
     # butterfly of the read, once a deck, as the read bench forces one node at a time
-    if not high:
+    if not high and margins:
         for level in MARGIN_SUPPLIES:
             control += [f"alter vvddc dc={level}",
                         *force("q", "1m"), f"dc vfq 0 {level} {SWEEP_STEP}",
@@ -591,6 +591,7 @@ class Population:
     trip: np.ndarray
     capacitance_ff: float
     split_mv: float
+    offsets_ps: dict | None = None     # the nominal instance's edge offset at each supply
 
     def current_at(self, vddc):
         return self.current[:, grid_index(vddc)]
@@ -633,6 +634,14 @@ class Population:
             least[reached] = vddc
         return least
 
+    def sense_time(self, vddc=LEVELS[-1]):
+        """The time at which the slowest instance that reads at all just reaches split_mv at
+        vddc."""
+        times = self.time_to_split(vddc)
+        if not np.any(np.isfinite(times)):
+            raise ThoramError("no instance of the population reads")
+        return float(np.nanmax(times))
+
 
 def _development(path, lines):
     found = [line for line in lines if line.startswith(DEVELOPMENT)]
@@ -647,7 +656,14 @@ def _development(path, lines):
     if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(split) and split > 0):
         raise ThoramError(f"{path}: capacitance {capacitance} fF and split {split} mV must be "
                           f"positive")
-    return capacitance, split
+    offsets = {}
+    for level in SUPPLIES:
+        try:
+            offsets[level] = float(pairs[f"offset_ps_{level:.3f}"])
+        except (KeyError, ValueError):
+            raise ThoramError(f"{path}: the '{DEVELOPMENT}' line has no readable edge offset at "
+                              f"{level:.3f} V") from None
+    return capacitance, split, offsets
 
 
 def load(path):
@@ -655,7 +671,7 @@ def load(path):
     if not path.is_file():
         raise ThoramError(f"{path} not found, `thoram study population` writes it")
     lines = path.read_text().splitlines()
-    capacitance, split_mv = _development(path, lines)
+    capacitance, split_mv, offsets = _development(path, lines)
     rows = [line for line in lines if line and not line.startswith("#")]
     if not rows or rows[0].split(",") != fields():
         raise ThoramError(f"{path}: the header is not that of a population file")
@@ -688,7 +704,7 @@ def load(path):
                           f"others, or a time to the split without a current")
     return Population(table[:, 0].astype(int), table[:, 1].astype(int), table[:, 2].astype(int),
                       table[:, 3], current, split, margins[:, :measured], margins[:, measured:],
-                      capacitance, split_mv)
+                      capacitance, split_mv, offsets)
 
 
 # the command

@@ -8,7 +8,8 @@ from thoram import ThoramError, electrical
 from thoram.study import development, population
 
 OUT = Path("doc")
-SPLIT_MV = 100
+CHECK = OUT / "study_check.csv"
+TIMING = OUT / "study_timing.toml"
 
 
 def _command(path):
@@ -25,29 +26,107 @@ def _stats(values):
     return finite.mean(), finite.std(ddof=1) if len(finite) > 1 else 0.0, finite.min(), finite.max()
 
 
-def histograms(loaded, path, title):
+def least_supplies(loaded, sense_ps):
+    """(least supply of each instance for the split at sense_ps, its counts in bands): the
+    grid's floor, then up to each level in turn, then above the top level or no read."""
+    least = loaded.least_supply(sense_ps)
+    floor = population.GRID_START
+    bands = [(None, floor, int(np.sum(np.abs(least - floor) < 1e-9)))]
+    for low, high in zip([floor, *population.LEVELS[:-1]], population.LEVELS):
+        bands.append((low, high, int(np.sum((least > low + 1e-9) & (least <= high + 1e-9)))))
+    bands.append((population.LEVELS[-1], None, int(np.sum(~(least <= population.LEVELS[-1] + 1e-9)))))
+    return least, bands
+
+
+def histograms(loaded, least, sense_ps, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    panels = [(loaded.current_at(1.8), "read current at VDDC 1.8 V (uA)"),
-              (loaded.snm[:, loaded.level(1.656)], "read SNM at VDDC 1.656 V (mV)"),
-              (loaded.trip[:, loaded.level(1.656)], "write trip at VDDC 1.656 V (mV)")]
-    figure, axes = plt.subplots(1, 3, figsize=(13, 4))
-    for axis, (values, label) in zip(axes, panels):
+    panels = [(loaded.current_at(1.8), "read current at VDDC 1.8 V (uA)", 60),
+              (loaded.snm[:, loaded.level(1.656)], "read SNM at VDDC 1.656 V (mV)", 60),
+              (loaded.trip[:, loaded.level(1.656)], "write trip at VDDC 1.656 V (mV)", 60),
+              (least, f"least VDDC for {loaded.split_mv:g} mV at {sense_ps:.2f} ps (V)",
+               population.grid()[::2])]
+    figure, axes = plt.subplots(1, 4, figsize=(17, 4))
+    for axis, (values, label, bins) in zip(axes, panels):
         finite = values[np.isfinite(values)]
-        axis.hist(finite, bins=60, color="tab:blue")
+        axis.hist(finite, bins=bins, color="tab:blue")
         axis.set_xlabel(label)
         axis.set_ylabel("instances")
         axis.grid(alpha=0.3)
+    # most instances need no more than the grid's floor, so the few that need more are shown
+    # on a log scale
+    axes[3].set_yscale("log")
+    for level in population.LEVELS:
+        axes[3].axvline(level, color="tab:red", linewidth=0.8)
     figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
 
-def text(loaded, source, capacitance, command, plot_name):
+def check_summary(path):
+    """Rows of the transient check's csv, or None when it was not run."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    header = "vddc,instance,simulated_ps,single_t0_ps,single_t0_error,predicted_ps,error"
+    if not lines or lines[0] != header:
+        raise ThoramError(f"{path}: the header is not that of `thoram study check`")
+    rows = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            vddc, single, error = float(fields[0]), float(fields[4]), float(fields[6])
+        except (IndexError, ValueError):
+            raise ThoramError(f"{path}:{number}: not a row of the check") from None
+        if len(fields) != 7 or not (np.isfinite(single) and np.isfinite(error)):
+            raise ThoramError(f"{path}:{number}: not a row of the check")
+        rows.setdefault(vddc, []).append((single, error))
+    if not rows:
+        raise ThoramError(f"{path}: no row")
+    summary = []
+    for vddc, found in sorted(rows.items()):
+        single, error = np.array(found).T
+        summary.append((vddc, len(found), _worst(error), int(np.sum(np.abs(error) > check_tolerance())),
+                        _worst(single), int(np.sum(np.abs(single) > check_tolerance()))))
+    return summary
+
+
+def check_tolerance():
+    from thoram.study import check
+    return check.TOLERANCE
+
+
+def _worst(errors):
+    return float(errors[int(np.argmax(np.abs(errors)))])
+
+
+def timing_record(path):
+    """The committed record of the timing run, or None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    import tomllib
+    try:
+        record = tomllib.loads(path.read_text())
+        figures = {key: record[key] for key in ("instances", "supplies", "run", "batched_cpu_s",
+                                                "transient_cpu_s", "one_supply_transient_cpu_s")}
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise ThoramError(f"{path}: not a timing record ({error})") from None
+    for key in ("batched_cpu_s", "transient_cpu_s", "one_supply_transient_cpu_s"):
+        if not (isinstance(figures[key], (int, float)) and figures[key] > 0):
+            raise ThoramError(f"{path}: {key} must be a positive number of seconds")
+    return figures
+
+
+def text(loaded, source, capacitance, command, plot_name, check_rows=None, timing=None,
+         check_path=CHECK, timing_path=TIMING):
     count, decks = len(loaded.instance), len(set(loaded.deck.tolist()))
     flipped = int(np.sum(np.isnan(loaded.current_at(1.8))))
+    sense = loaded.sense_time()
+    least, bands = least_supplies(loaded, sense)
     lines = ["# Per-column supply study", "",
              f"Written by `thoram study report --population {source}` on "
              f"{datetime.date.today().isoformat()}. Do not edit, run it again.", "",
@@ -57,40 +136,93 @@ def text(loaded, source, capacitance, command, plot_name):
              "run twice, once in each stored state, and the reference current of every instance "
              "(PD1 with Q forced to 0.1 V, QB to 1.8 V and the wordline low) must agree between "
              "the two runs. The read current is that of the weaker state, with the wordline and "
-             "both bitlines at 1.8 V. Read SNM and write trip are the lower of the two sides.", "",
+             "both bitlines at 1.8 V. Read SNM and write trip are the lower of the two sides, "
+             "measured at the four levels and at 1.6 V.", "",
              "| figure | level | mean | sigma | least | greatest |", "|---|---|---|---|---|---|"]
     for level in population.LEVELS:
-        mean, sigma, least, greatest = _stats(loaded.current_at(level))
+        mean, sigma, low, high = _stats(loaded.current_at(level))
         lines.append(f"| read current | {level:.3f} V | {mean:.2f} uA | {sigma:.2f} uA | "
-                     f"{least:.2f} uA | {greatest:.2f} uA |")
+                     f"{low:.2f} uA | {high:.2f} uA |")
     for name, table in (("read SNM", loaded.snm), ("write trip", loaded.trip)):
         for level in population.LEVELS:
-            mean, sigma, least, greatest = _stats(table[:, loaded.level(level)])
+            mean, sigma, low, high = _stats(table[:, loaded.level(level)])
             lines.append(f"| {name} | {level:.3f} V | {mean:.2f} mV | {sigma:.2f} mV | "
-                         f"{least:.2f} mV | {greatest:.2f} mV |")
+                         f"{low:.2f} mV | {high:.2f} mV |")
     lines += ["", "Instances that fail a margin at each level:", "",
               "| VDDC | no read SNM | does not write |", "|---|---|---|"]
-    for level in population.LEVELS:
+    for level in population.MARGIN_SUPPLIES:
         read = int(np.sum(loaded.snm[:, loaded.level(level)] <= 0))
         write = int(np.sum(loaded.trip[:, loaded.level(level)] <= 0))
         lines.append(f"| {level:.3f} V | {read} | {write} |")
-    lines += ["", f"{flipped} instances flipped in the read at 1.8 V and carry no read current.", "",
-              f"![Histograms of the population]({plot_name})", "",
-              "## Bitline capacitance of a 32-cell column", "",
+    lines += ["", f"{flipped} instances flipped in a read sweep and carry no read current.", "",
+              f"![Histograms of the population]({plot_name})", ""]
+
+    lines += ["## Bitline development", "",
               f"C = 32 x {capacitance.per_cell_ff:.4f} fF + {capacitance.periphery_ff:.4f} fF = "
               f"{capacitance.total_ff:.3f} fF on {capacitance.side.upper()}, the larger bitline, "
               f"from `{electrical.OUT}` at {development.CORNER} (written by `make electrical` on the "
-              "extracted cell and column).", "",
-              "## Not yet in this report", "",
-              "The development I (t - t0) / C, with one t0 fitted on the nominal instance, misses "
-              "transients of the same instances (`make study-check`) by up to 14 percent, against "
-              "the 5 percent it must meet, because the wordline edge is more than half of the time "
-              f"to {SPLIT_MV} mV. Each instance's own DC current along the nominal wordline "
-              "waveform, with one offset fitted on the nominal instance, holds the transients "
-              "within about 1 percent, but the population does not carry that wordline sweep yet. "
-              f"The least supply for {SPLIT_MV} mV at a fixed time waits for it, and the sense "
-              "time, the assignment and the energy table are not built yet (`thoram:study` in "
-              "`signoff/pending`)."]
+              "extracted cell and column). The population was written with "
+              f"{loaded.capacitance_ff:.3f} fF"
+              + ("." if abs(loaded.capacitance_ff - capacitance.total_ff) < 5e-4 else
+                 ", which differs, so the population must be run again."), "",
+              "The wordline is driven through the column bench's wordline driver, and its edge "
+              f"takes more than half of the time to {loaded.split_mv:g} mV. Each instance's time "
+              "to the split is therefore taken from its own DC current along the nominal "
+              "wordline waveform (a wordline sweep in 10 mV steps at 1.6 V, the four levels and "
+              "2.0 V), plus one offset at each of these supplies that makes the nominal "
+              "instance's figure equal its own transient:", "",
+              "| VDDC | " + " | ".join(f"{level:.3f} V" for level in population.SUPPLIES) + " |",
+              "|---|" + "---|" * len(population.SUPPLIES),
+              "| offset | " + " | ".join(f"{loaded.offsets_ps[level]:+.2f} ps"
+                                       for level in population.SUPPLIES) + " |", "",
+              "Between these supplies an instance's edge offset t0 is linear in VDDC, and its "
+              "development at time t after the wordline's 50 % point is I (t - t0) / C with I "
+              "its read current at that grid point.", ""]
+    if check_rows is None:
+        lines += [f"The transient check (`make study-check`, `{check_path}`) has not been run "
+                  "for this report.", ""]
+    else:
+        lines += [f"The transient check (`make study-check`, `{check_path}`) reads the same "
+                  "instances through the column bench's wordline driver onto a bitline of C "
+                  f"and compares the time to {loaded.split_mv:g} mV, against "
+                  f"{check_tolerance():.0%}:", "",
+                  "| VDDC | instances | worst error | outside | one t0, worst | one t0, outside |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {vddc:.3f} V | {number} | {worst:+.2%} | {outside} | {single:+.2%} | "
+                  f"{single_outside} |"
+                  for vddc, number, worst, outside, single, single_outside in check_rows]
+        lines += ["", "One t0 fitted on the nominal instance for every instance is shown beside it "
+                  "and fails, because each instance turns on at its own point of the edge.", ""]
+    if timing is None:
+        lines += [f"The cost of the batched sweeps against transients (`{timing_path}`) has not "
+                  "been measured for this report.", ""]
+    else:
+        ratio = timing["transient_cpu_s"] / timing["batched_cpu_s"]
+        one = timing["one_supply_transient_cpu_s"] / timing["batched_cpu_s"]
+        lines += [f"The batched DC sweeps of {timing['instances']} instances (read current at "
+                  f"{timing['supplies']} grid points and the six wordline sweeps, both states) "
+                  f"took {timing['batched_cpu_s']:.1f} CPU seconds, and column-read transients "
+                  f"of the same instances at every grid point, both states, "
+                  f"{timing['transient_cpu_s']:.0f} CPU seconds, {ratio:.0f} times as long. "
+                  f"Transients at one supply only took {timing['one_supply_transient_cpu_s']:.1f} "
+                  f"CPU seconds, {one:.2f} times the batched sweeps ({timing['run']}).", ""]
+
+    lines += ["## The least supply", "",
+              f"The sense time is {sense:.2f} ps after the wordline's 50 % point, when the "
+              f"slowest instance just reaches {loaded.split_mv:g} mV at "
+              f"{population.LEVELS[-1]:.3f} V. The least VDDC at which each instance reaches "
+              f"{loaded.split_mv:g} mV by then, on the 4 mV grid:", "",
+              "| least VDDC | instances |", "|---|---|"]
+    for low, high, number in bands:
+        if high is None:
+            name = f"above {low:.3f} V, or no read"
+        elif low is None:
+            name = f"{high:.3f} V, the grid's floor"
+        else:
+            name = f"over {low:.3f} V, up to {high:.3f} V"
+        lines.append(f"| {name} | {number} |")
+    lines += ["", "The assignment of the levels to groups of cells and its energy are not built "
+              "yet (`thoram:study` in `signoff/pending`)."]
     return "\n".join(lines) + "\n"
 
 
@@ -99,11 +231,17 @@ def run(args):
     loaded = population.load(source)
     command = _command(source)
     capacitance = development.column_capacitance()
+    check_rows = check_summary(args.check)
+    timing = timing_record(args.timing)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     plot = out / "study_population.png"
-    histograms(loaded, plot, f"{len(loaded.instance)} instances of thoram_bitcell at tt, {command}")
-    (out / "study.md").write_text(text(loaded, source, capacitance, command, plot.name))
+    sense = loaded.sense_time()
+    least, _ = least_supplies(loaded, sense)
+    histograms(loaded, least, sense, plot,
+               f"{len(loaded.instance)} instances of thoram_bitcell at tt, {command}")
+    (out / "study.md").write_text(text(loaded, source, capacitance, command, plot.name,
+                                       check_rows, timing, args.check, args.timing))
     print(f"wrote {out / 'study.md'} and {plot}")
     return 0
 
@@ -112,6 +250,10 @@ def register(commands):
     command = commands.add_parser("report", help="doc/study.md and its histograms from a "
                                                  "population file")
     command.add_argument("--population", default=str(population.OUT / "population.csv"))
+    command.add_argument("--check", default=str(CHECK),
+                         help=f"csv of `thoram study check` (default {CHECK})")
+    command.add_argument("--timing", default=str(TIMING),
+                         help=f"record of the timing run (default {TIMING})")
     command.add_argument("--out", default=str(OUT), help=f"folder of the report (default {OUT})")
     command.set_defaults(run=run)
     return command

@@ -1,0 +1,7 @@
+# hand-made timing record for tests/test_population.py
+instances = 200
+supplies = 101
+run = "a hand-made case"
+batched_cpu_s = 30.0
+transient_cpu_s = 4500.0
+one_supply_transient_cpu_s = 45.0
