@@ -97,14 +97,14 @@ size: setup
 	$(PYTHON) -m thoram.cli size --trials $(TRIALS) --hold leakage --start design/thoram_bitcell.toml
 
 # the supply study's population (10,000 mismatched instances at tt, a few to an ngspice run,
-# one thread each) and its report in doc/study.md, run outside CI
+# one thread each), the assignment on an array drawn from it, and doc/study.md, run outside CI
 INSTANCES ?= 10000
 STUDY_JOBS ?= $(shell nproc)
 study: netlist
 	$(PYTHON) -m thoram.cli study population --instances $(INSTANCES) --jobs $(STUDY_JOBS)
-	$(PYTHON) -m thoram.cli study report
+	$(PYTHON) -m thoram.cli study assign
 
-# the development of the study against transients of 100 instances at three supplies
+# the development of the study against transients of 100 instances at four supplies;
 # the check's rows go to doc/study_check.csv for the study report; 1.7 V lies between two
 # measured supplies, where each instance's edge offset is interpolated
 study-check: netlist

@@ -378,6 +378,15 @@ def test_ci_population_equals_the_committed_one(tmp_path):
     committed = CASES / "ci_population.csv"
     assert "--instances 500 --seed 20261224" in committed.read_text().splitlines()[0]
     assert _table(made) == _table(committed)
+    # and the assignment that follows it in the chain, held to the committed figures
+    figures = tmp_path / "figures.txt"
+    done = subprocess.run([sys.executable, "-m", "thoram.cli", "study", "assign", "--population",
+                           str(made), "--out", str(tmp_path / "report"), "--figures", str(figures)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    body = [line for line in figures.read_text().splitlines() if not line.startswith("#")]
+    assert body == [line for line in (CASES / "ci_assign.txt").read_text().splitlines()
+                    if not line.startswith("#")]
 
 
 # the development check

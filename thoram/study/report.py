@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from thoram import ThoramError, electrical
-from thoram.study import development, population
+from thoram.study import assign, development, population
 
 OUT = Path("doc")
 CHECK = OUT / "study_check.csv"
@@ -221,9 +221,131 @@ def text(loaded, source, capacitance, command, plot_name, check_rows=None, timin
         else:
             name = f"over {low:.3f} V, up to {high:.3f} V"
         lines.append(f"| {name} | {number} |")
-    lines += ["", "The assignment of the levels to groups of cells and its energy are not built "
-              "yet (`thoram:study` in `signoff/pending`)."]
     return "\n".join(lines) + "\n"
+
+
+def _percent(value):
+    return f"{100 * value:.1f} %"
+
+
+def assignment_text(result, energy_plot):
+    """The sense time, the Table I layout, the savings and the yield."""
+    paper_misses, paper_count = assign.PAPER_MISSES
+    top = assign.TOP
+    lines = ["## The sense time", "",
+             f"The fixed design runs every column at {top:.3f} V, as the paper's runs at its top "
+             f"level, and the sense amplifier fires {result.sense_ps:.2f} ps after the "
+             "wordline's 50 % point, when the slowest instance of the population just reaches "
+             f"{result.split_mv:g} mV there. At 1.8 V, {result.misses_at_nominal} of "
+             f"{result.instances} instances miss {result.split_mv:g} mV by then (the paper: "
+             f"{paper_misses} of {paper_count}), and the mean instance develops "
+             f"{result.mean_development_mv:.1f} mV, {result.excess_mv:.1f} mV more than needed "
+             f"and so {_percent(result.excess_energy)} more bitline energy (the paper: "
+             f"{assign.PAPER_EXCESS_MV} mV and {_percent(assign.PAPER_EXCESS_ENERGY)}).", "",
+             "## Supply assignment and bitline energy", "",
+             f"The array has {assign.COLUMNS} columns of {assign.CELLS} cells drawn uniformly, "
+             f"with replacement, from the population (seed {assign.ARRAY_SEED}). A group passes "
+             f"a supply when every cell of it reaches {result.split_mv:g} mV at the sense time "
+             "and has a positive read SNM and write trip there. Between measured supplies a "
+             "margin is the lesser of its two neighbours. The four-level design follows the "
+             "paper's Section III.D: every group is tested at the highest level first and "
+             "marked failed if it fails there, then the rest go to the lowest level they pass. "
+             "The lowest-passing design gives every group the lowest level it passes, so it "
+             "keeps a group that fails only at the top. The unbounded design gives each group "
+             "the least point of the 4 mV grid, from "
+             f"{population.GRID_START:.3f} to {top:.3f} V, at which it passes. A failed group "
+             f"is counted at {top:.3f} V.", "",
+             f"Each column costs C Vbl Vdd, with C = {result.capacitance_ff:.3f} fF, Vbl the "
+             "mean development of its cells at the sense time and Vdd the "
+             f"{assign.PRECHARGE_V:g} V precharge supply. The table gives the whole array's "
+             "energy for one read of every column, in the layout of the paper's Table I, with "
+             "the paper's figures below ours.", "",
+             "| design | " + " | ".join(f"{size} cells a group" for size in assign.GROUPS) + " |",
+             "|---|" + "---|" * len(assign.GROUPS)]
+    for name in assign.DESIGNS:
+        lines.append(f"| {name} | " + " | ".join(
+            f"{result.designs[name, size].total_fj:.1f} fJ" for size in assign.GROUPS) + " |")
+    for name, paper_figures in assign.PAPER_ENERGY_FJ.items():
+        lines.append(f"| paper, {name} | " + " | ".join(f"{value} fJ" for value in paper_figures)
+                     + " |")
+    lines += ["", "Savings against the fixed design, on the paper's base E_fixed / E_config - 1 "
+              "and on 1 - E_config / E_fixed, each beside the paper's figure for its four "
+              "levels:", "",
+              "| design | group | E_fixed / E_config - 1 | paper | 1 - E_config / E_fixed | paper |",
+              "|---|---|---|---|---|---|"]
+    for name in assign.DESIGNS[:-1]:
+        for index, size in enumerate(assign.GROUPS):
+            over, under = assign.savings(result.designs[name, size].total_fj,
+                                         result.designs["fixed", size].total_fj)
+            paper_over = _percent(assign.PAPER_SAVING_OVER_CONFIG[index]) \
+                if name == "four levels" else ""
+            paper_under = _percent(assign.PAPER_SAVING_OVER_FIXED[index]) \
+                if name == "four levels" else ""
+            lines.append(f"| {name} | {size} | {_percent(over)} | {paper_over} | "
+                         f"{_percent(under)} | {paper_under} |")
+    rise = result.mean_current_ua[top] / result.mean_current_ua[population.LEVELS[0]] - 1
+    lines += ["", f"Our savings are far below the paper's because the mean read current rises "
+              f"only {_percent(rise)} from {population.LEVELS[0]:.3f} to {top:.3f} V. The pass "
+              "gate, whose gate sits at the wordline's 1.8 V, limits the current, and only the "
+              "pull-down's gate moves with VDDC, so a higher supply buys a weak cell little "
+              "development, and a lower one takes little from a strong cell.", "",
+              "The groups at each supply (the unbounded design's groups at the grid's floor "
+              "would go lower on a wider grid):", "",
+              "| design | group | grid's floor | " + " | ".join(f"{level:.3f} V"
+                                                       for level in population.LEVELS)
+              + " | other grid points | failed |", "|---|---|" + "---|" * (len(population.LEVELS) + 3)]
+    levels = assign.level_columns(result.cells)
+    for name in assign.DESIGNS:
+        for size in assign.GROUPS:
+            chosen = result.designs[name, size].chosen
+            at = [int(np.sum(chosen == column)) for column in [0, *levels]]
+            other = int(np.sum(chosen >= 0)) - sum(at)
+            lines.append(f"| {name} | {size} | " + " | ".join(map(str, at))
+                         + f" | {other} | {int(np.sum(chosen < 0))} |")
+    lines += ["", f"![Array energy against group size]({energy_plot})", "",
+              "## Yield", "",
+              "Groups that fail at each level, by the kind of failure (a group fails a kind when "
+              "any of its cells does, so one group can count under more than one kind):", "",
+              "| group | VDDC | development | read | write | any |", "|---|---|---|---|---|---|"]
+    for size in assign.GROUPS:
+        table = result.failures[size]
+        for level in population.LEVELS:
+            lines.append(f"| {size} | {level:.3f} V | " + " | ".join(
+                str(table[level, kind]) for kind in (*assign.KINDS, "any")) + " |")
+    lines += ["", "Failed groups of each design: " + ", ".join(
+        f"{name} {'/'.join(str(result.designs[name, size].failed) for size in assign.GROUPS)}"
+        for name in assign.DESIGNS) + f" (groups of {'/'.join(map(str, assign.GROUPS))} cells).",
+        ""]
+    return "\n".join(lines)
+
+
+def energy_plot(result, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, 2, figsize=(11, 4))
+    sizes = list(assign.GROUPS)
+    for name in assign.DESIGNS:
+        totals = [result.designs[name, size].total_fj for size in sizes]
+        axes[0].plot(sizes, totals, marker="o", label=name)
+        axes[1].plot(sizes, [total / result.designs["fixed", size].total_fj
+                             for total, size in zip(totals, sizes)], marker="o", label=name)
+    for name, figures in assign.PAPER_ENERGY_FJ.items():
+        axes[1].plot(sizes, [value / assign.PAPER_ENERGY_FJ["fixed"][0] for value in figures],
+                     linestyle="--", marker="x", label=f"paper, {name}")
+    axes[0].set_ylabel("array energy (fJ)")
+    axes[1].set_ylabel("energy over the fixed design's")
+    for axis in axes:
+        axis.set_xlabel("cells a group")
+        axis.set_xticks(sizes)
+        axis.invert_xaxis()
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"{assign.COLUMNS} columns of {assign.CELLS} cells, array seed "
+                    f"{assign.ARRAY_SEED}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
 
 
 def run(args):
@@ -233,16 +355,22 @@ def run(args):
     capacitance = development.column_capacitance()
     check_rows = check_summary(args.check)
     timing = timing_record(args.timing)
+    result = assign.study(loaded)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     plot = out / "study_population.png"
-    sense = loaded.sense_time()
-    least, _ = least_supplies(loaded, sense)
-    histograms(loaded, least, sense, plot,
+    least, _ = least_supplies(loaded, result.sense_ps)
+    histograms(loaded, least, result.sense_ps, plot,
                f"{len(loaded.instance)} instances of thoram_bitcell at tt, {command}")
-    (out / "study.md").write_text(text(loaded, source, capacitance, command, plot.name,
-                                       check_rows, timing, args.check, args.timing))
-    print(f"wrote {out / 'study.md'} and {plot}")
+    energy = out / "study_energy.png"
+    energy_plot(result, energy)
+    made = text(loaded, source, capacitance, command, plot.name, check_rows, timing, args.check,
+                args.timing)
+    (out / "study.md").write_text(made + "\n" + assignment_text(result, energy.name))
+    if getattr(args, "figures", None):
+        Path(args.figures).write_text(f"# written by `thoram study assign --population {source}`\n"
+                                      + assign.figures(result))
+    print(f"wrote {out / 'study.md'}, {plot} and {energy}")
     return 0
 
 
@@ -254,6 +382,21 @@ def register(commands):
                          help=f"csv of `thoram study check` (default {CHECK})")
     command.add_argument("--timing", default=str(TIMING),
                          help=f"record of the timing run (default {TIMING})")
+    command.add_argument("--out", default=str(OUT), help=f"folder of the report (default {OUT})")
+    command.set_defaults(run=run)
+    return command
+
+
+def register_assign(commands):
+    command = commands.add_parser("assign", help="the supply assignment and its energy on an "
+                                                 "array drawn from the population, written with "
+                                                 "the rest of doc/study.md")
+    command.add_argument("--population", default=str(population.OUT / "population.csv"))
+    command.add_argument("--check", default=str(CHECK),
+                         help=f"csv of `thoram study check` (default {CHECK})")
+    command.add_argument("--timing", default=str(TIMING),
+                         help=f"record of the timing run (default {TIMING})")
+    command.add_argument("--figures", help="file for the study's figures as name = value lines")
     command.add_argument("--out", default=str(OUT), help=f"folder of the report (default {OUT})")
     command.set_defaults(run=run)
     return command

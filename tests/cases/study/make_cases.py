@@ -66,3 +66,18 @@ write("split_without_current.csv", head + [rows[0], ",".join(no_split), rows[2]]
 flipped = rows[1].split(",")
 flipped[4:4 + len(grid) + len(edges)] = [""] * (len(grid) + len(edges))
 write("flipped.csv", head + [rows[0], ",".join(flipped), rows[2]])
+
+# a population for the assignment: A passes everywhere, B reaches the split at the top level
+# only (it sets the sense time), C fails the write at 1.944 V only and D never reads
+assign_rows = []
+for instance, (split, snm, trip) in enumerate([
+        ((50, 49, 48, 47, 45, 44), (170, 200, 240, 280, 340), (830, 800, 770, 740, 680)),
+        ((80, 78, 76, 74, 70, 69), (170, 200, 240, 280, 340), (830, 800, 770, 740, 680)),
+        ((55, 54, 53, 52, 50, 49), (170, 200, 240, 280, 340), (300, 250, 150, 60, -10)),
+        ((52, 51, 50, 49, 47, 46), (-30, -20, -10, -5, -1), (830, 800, 770, 740, 680))]):
+    current = [f"{100.0 + 0.1 * k:.4f}" for k in range(len(grid))]
+    assign_rows.append(",".join(map(str, [0, 7, instance, f"{60.0 + instance:.6f}"] + current
+                                    + [f"{value:.3f}" for value in split]
+                                    + [f"{value:.2f}" for value in snm + trip])))
+write("assign.csv", [title.replace("three instances", "four instances for the assignment"),
+                     development, ",".join(fields)] + assign_rows)
