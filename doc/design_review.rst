@@ -8,7 +8,7 @@ cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
 C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-5
-cases of the search over the corners, and P-1 to P-7 cases of the study's population. Every case needs a test or
+cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
 and names the row of ``signoff/pending`` that holds it, if there is one.
@@ -55,7 +55,14 @@ Cases
      - Current is recorded over the supply grid. The sense time lets the
        weakest instance just reach 100 mV at 1.944 V, and the misses are
        reported at 1.8 V.
-     - None yet. Open, ``thoram:study``.
+     - ``thoram study assign`` takes the sense time as the slowest time to
+       100 mV of the population at 1.944 V and runs the fixed design there.
+       ``tests/test_assign.py`` holds the sense time with the slow instance
+       first and last, and the weakest instance passing exactly at 1.944 V
+       and failing one grid point under it. On the CI population (500
+       instances of seed 20261224) the sense time is 72.65 ps and 1 instance
+       misses 100 mV at 1.8 V (``tests/cases/study/ci_assign.txt``). The
+       10,000-instance figures are in the study report. Fixed.
    * - DR-4. C read off the extracted capacitors misses the pass-gate
        junctions, so development came out up to 2x fast and every energy
        about 2x low.
@@ -72,7 +79,10 @@ Cases
        match printed as 1 - E_config / E_fixed would read as a shortfall.
      - low
      - Both bases are printed beside the paper's values.
-     - None yet. Open, ``thoram:study``.
+     - ``tests/test_assign.py::test_savings_on_both_bases`` holds 1758 and
+       1480 fJ to 18.78 and 15.81 percent, and the reversed pair to the
+       negative figures. The study report prints both bases beside the
+       paper's. Fixed.
    * - DR-6. Levels were assigned on bitline development alone, so a cell
        that loses its read margin at VDDC 1.656 V or its write margin at
        1.944 V counted as a pass.
@@ -82,8 +92,13 @@ Cases
        development, read stability and writability.
      - Rows ``read_snm_levels``, ``write_trip_levels`` and
        ``pattern_errors_levels`` are measured after extraction at all five
-       corners by ``signoff run signoff/bitcell.toml``. Rows covered, the
-       algorithm tests open in ``thoram:study``.
+       corners by ``signoff run signoff/bitcell.toml``. A group passes a
+       level in ``thoram study assign`` only when every cell reaches 100 mV
+       at the sense time and has a positive read SNM and write trip there.
+       ``tests/test_assign.py`` holds a group that fails the write at
+       1.944 V only (failed by the paper's algorithm, 1.656 V in the
+       lowest-passing variant), one that passes at the top only and one that
+       fails the read everywhere, and counts the failures by kind. Fixed.
    * - DR-7. With one nodeset per deck the BLB write started with nothing to
        pull down, a cell settled in the other state passed, and a cell that
        never flips voided the run.
@@ -187,8 +202,11 @@ Cases
      - Each instance is swept in both stored states on the same netlist
        instance with its mismatch unchanged, and the lower read current and
        the lower trip are kept.
-     - None, the study is not built. The rule stands in the pending row.
-       Open, ``thoram:study``.
+     - ``thoram study population`` runs every deck in both stored states
+       on the same instances and keeps the weaker read current, the slower
+       time to the split and the lower trip.
+       ``tests/test_population.py::test_weaker_state_is_kept_in_both_orders``
+       holds both orders. Fixed.
    * - DR-14. The search simulated only the limits file's rows at 27 C, so
        the smallest feasible cell could sit where a row of the config with
        its own ``at`` (sf at -40 C, say) fails, and sign-off then failed.
@@ -231,22 +249,22 @@ Cases
        holds the bitline's slope after WL passes 90 % (split under 600 mV)
        to read_ua / C at tt within 25 percent (7.08 against 7.87 V/ns, 10
        percent low), with the wordline driven through inverters (C-1).
-       ``thoram study check`` fits t0 on the nominal instance (32.33 ps of
-       57.32 ps to 100 mV at tt and 1.8 V) and runs transients of the same
-       mismatched instances, read through the column bench's wordline
-       driver onto 32 cells' bitline capacitance. ``thoram study check
-       --instances 100 --supplies 1.656,1.8,1.944`` on the first 100
-       instances of seed 20261224 (2026-12-24, 82 s on 2 cores) found the
-       single t0 23, 31 and 32 instances more than 5 percent off, the
-       worst -14.4 percent at 1.8 V, because more than half of the time is
-       the edge and each instance turns on at its own point of it. The
-       check therefore predicts each instance from its own DC current
-       along the nominal wordline waveform (a wordline sweep in 10 mV
-       steps of the same instances) plus one offset fitted on the nominal
-       instance (+2.95 ps): worst +1.11, -0.81 and -0.99 percent, none
-       outside 5 percent. The population does not carry that sweep yet,
-       so the study's development still has the single t0. Open in
-       ``thoram:study``.
+       ``thoram study check`` fits one t0 on the nominal instance (32.33 ps
+       of 57.32 ps to 100 mV at tt and 1.8 V) and runs transients of the
+       same mismatched instances, read through the column bench's wordline
+       driver onto 32 cells' bitline capacitance. One t0 misses by up to 14
+       percent, because more than half of the time is the edge and each
+       instance turns on at its own point of it. The population therefore
+       carries each instance's time to the split from its own DC current
+       along the nominal wordline waveform (wordline sweeps in 10 mV steps at
+       1.6 V, the levels and 2.0 V), plus one offset at each of these
+       supplies fitted on the nominal instance (+2.61 to +3.10 ps), linear
+       in VDDC between them. ``make study-check`` on the first 100 instances
+       of seed 20261224 (2026-12-24, 56 s on 4 cores): worst -0.83, -0.85,
+       -0.81 and -0.81 percent at 1.656, 1.7, 1.8 and 1.944 V, none outside
+       5 percent, where one t0 left 23, 26, 31 and 32 outside (worst -14.6
+       percent). 1.7 V lies between measured supplies. CI runs the check on
+       5 instances at 1.8 V. Fixed.
    * - DR-18. ``make range``, a short Optuna study and the study chain were
        added to CI with no budget.
      - medium
@@ -643,6 +661,34 @@ Cases
      - The timings above, ``thoram study population --instances N
        --per-deck N --jobs 1`` on one pinned core, 2026-12-24. The
        10,000-instance budget is in Budgets.
+
+   * - P-8. The wordline sweeps and the margins at the grid's low end made a
+       deck of 5 instances about half again as slow (q0 run 5.7 s against
+       2.2 s), which put ``make study`` past its 2 hours on 2 cores.
+     - medium
+     - The write ramp falls fast to 1.2 V in 10 ns and then at 1 mV a ns,
+       and a trip read within 50 mV of the fast part is refused. The
+       margins are taken at 1.6 V and the levels and not at 2.0 V, because
+       the sense time lets every instance develop by 1.944 V, so no
+       assignment goes above it, and a margin past 1.944 V is an error.
+     - ``tests/test_population.py::test_trip_near_the_fast_part_of_the_ramp_is_refused``
+       (1149.9 mV kept, 1150.1 mV refused),
+       ``test_margins_between_measured_supplies_are_the_lesser_and_past_them_an_error``
+       and ``test_nominal_instance_matches_the_benches`` (the ramped trip
+       within 2 mV under the write bench's). The q0 run of a deck took 0.70
+       times as long as before (median of 5 pairs on one pinned core,
+       2026-12-24). Fixed.
+   * - P-9. The least supply of an instance at the sense time sits at the
+       grid's floor of 1.6 V for all but a few instances, because the read
+       current rises only about 7.6 percent from 1.656 to 1.944 V.
+     - low
+     - The histogram of least supplies is drawn on a log scale, and the
+       report gives the count at the floor and between each pair of levels.
+       The unbounded design's groups at the floor are counted on their own.
+     - ``tests/test_population.py::test_least_supply_at_a_fixed_time`` and
+       ``test_sense_time_is_the_slowest_instance_at_the_top_level``. Not a
+       fault of the population; the study report explains what it does to
+       the savings.
 
 Budgets
 -------

@@ -160,8 +160,9 @@ def text(loaded, source, capacitance, command, plot_name, check_rows=None, timin
     lines += ["## Bitline development", "",
               f"C = 32 x {capacitance.per_cell_ff:.4f} fF + {capacitance.periphery_ff:.4f} fF = "
               f"{capacitance.total_ff:.3f} fF on {capacitance.side.upper()}, the larger bitline, "
-              f"from `{electrical.OUT}` at {development.CORNER} (written by `make electrical` on the "
-              "extracted cell and column). The population was written with "
+              f"from `{electrical.OUT}` at {development.CORNER}, written by `make electrical` from "
+              "runs of benches/capacitance_cell.sp and benches/capacitance_column.sp on the "
+              "extracted cell and column. The population was written with "
               f"{loaded.capacitance_ff:.3f} fF"
               + ("." if abs(loaded.capacitance_ff - capacitance.total_ff) < 5e-4 else
                  ", which differs, so the population must be run again."), "",

@@ -1,6 +1,6 @@
 # thoram
 
-thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V core devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under the ordinary logic rules, together with the Python tool that sizes, draws and signs it off. The cell has a column supply VDDC, so every column can run at its own level. The tool will also repeat the per-column supply study of "Adaptive SRAM Memory for Low Power and High Yield" (Sections III and IV) on a SKY130 population of the cell, with the columns placed at 1.656, 1.728, 1.800 or 1.944 V while the wordline and precharge stay at 1.8 V.
+thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V core devices (sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8) under the ordinary logic rules, together with the Python tool that sizes, draws and signs it off. The cell has a column supply VDDC, so every column can run at its own level. The tool also repeats the per-column supply study of "Adaptive SRAM Memory for Low Power and High Yield" (Sections III and IV) on a SKY130 population of the cell, with the columns placed at 1.656, 1.728, 1.800 or 1.944 V while the wordline and precharge stay at 1.8 V.
 
 | port | direction | use |
 |---|---|---|
@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, and its read SNM and write trip at the four levels, in both stored states, and `thoram study report` summarises a population in `doc/study.md`.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -50,8 +50,8 @@ The smaller targets can also be run on their own:
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
-| `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study report`, which writes `doc/study.md` and its histograms (not part of `make test`) |
-| `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.8 and 1.944 V, against each instance's own DC current along the nominal wordline edge plus one offset fitted on the nominal instance, within 5 percent, and prints beside it the error of a single t0 (not part of `make test`) |
+| `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
+| `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.7, 1.8 and 1.944 V, against the population's own time to the split, within 5 percent, with the error of a single t0 printed beside it, and copies the rows to `doc/study_check.csv` for the report (not part of `make test`) |
 | `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
