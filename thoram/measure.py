@@ -16,8 +16,9 @@ NOT_A_NUMBER = {"nan", "-nan", "+nan", "inf", "-inf", "+inf", "infinity", "-infi
 Lobes = namedtuple("Lobes", "q_low q_high")
 
 
-def read_wrdata(path):
-    """Rows of a wrdata file as a float array, x y pairs for each vector written."""
+def read_wrdata(path, note=None):
+    """Rows of a wrdata file as a float array, x y pairs for each vector written. Leading
+    lines that start with note are skipped, so that a hand-made case can say how it was made."""
     path = Path(path)
     if not path.is_file():
         raise ThoramError(f"curve file {path} not found")
@@ -34,7 +35,13 @@ def read_wrdata(path):
 
     rows = []
     width = None
-    for number, line in enumerate(text.rstrip().split("\n"), 1):
+    lines = text.rstrip().split("\n")
+    skipped = 0
+    while note and skipped < len(lines) and lines[skipped].startswith(note):
+        skipped += 1
+    if skipped == len(lines):
+        raise ThoramError(f"{path}: no rows after the note")
+    for number, line in enumerate(lines[skipped:], skipped + 1):
         tokens = line.split()
         if not tokens:
             raise ThoramError(f"{path}:{number}: blank line inside the table")
