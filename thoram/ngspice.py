@@ -75,8 +75,9 @@ def run_deck(deck, netlist, corner, params, kit="sky130A", temp=27, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, netlist, corner, params, kit="sky130A", temp=27, seed=1, runs=RUNS):
-    """Runs the deck in a new folder under runs and returns the folder."""
+def run(deck, netlist, corner, params, kit="sky130A", temp=27, seed=1, runs=RUNS, timeout=None):
+    """Runs the deck in a new folder under runs and returns the folder. A run that takes
+    longer than timeout seconds is stopped and fails."""
     text = run_deck(deck, netlist, corner, params, kit, temp, seed)
     spinit = kit_dir(kit) / "libs.tech" / "ngspice" / "spinit"
     if not spinit.is_file():
@@ -96,9 +97,11 @@ def run(deck, netlist, corner, params, kit="sky130A", temp=27, seed=1, runs=RUNS
     with open(log, "w") as output:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                    stdout=output, stderr=subprocess.STDOUT)
+                                    stdout=output, stderr=subprocess.STDOUT, timeout=timeout)
         except FileNotFoundError:
             raise ThoramError("ngspice not found on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise ThoramError(f"ngspice on {path} ran past its time-out of {timeout:g} s") from None
 
     text = log.read_text(errors="replace")
     if result.returncode != 0 or ERROR.search(text):
