@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thoram import ThoramError, column
+from thoram import ThoramError, column, electrical
 from thoram.measure import read_wrdata
 from thoram.ngspice import run
 
@@ -29,7 +29,11 @@ VDD = 1.8
 VDDC = 1.8
 CORNER = "tt"
 TEMP = 27
+# Until `thoram study` picks its sense time, the check runs at this one, where the 16-cell
+# column develops a little over 100 mV.
 SENSE_PS = 65
+# a hung run fails the check, in s
+TIMEOUT = 300
 CELLS = column.CELLS
 FAR = column.FAR
 
@@ -75,8 +79,13 @@ WORDLINE_DOWN = 0.02
 # BL counts as restored within this fraction of its development
 RESTORED = 0.01
 
-# capacitance ramp of BL, in V about the supply, and its times in ps. It reaches well over
-# the supply, because the precharge's turn-off lifts both bitlines some 70 mV.
+# C is charge over voltage on a step of electrical.STEP centred on the supply, as the
+# datasheet takes it, so it does not follow this read's own swing
+CAPACITANCE_STEP = electrical.STEP
+
+# Capacitance ramp of BL, in V about the supply, and its times in ps. It reaches well over
+# the supply, because the precharge's turn-off lifts both bitlines some 70 mV and the C over
+# the read's own swing is reported beside the datasheet's.
 RAMP_LOW = -0.4
 RAMP_HIGH = 0.15
 RAMP_FROM = 1000
@@ -233,22 +242,21 @@ def wordline_starts():
 
 
 def wordline_deck():
-    wordlines = " ".join(["0"] * FAR + [f"wl{FAR}"])
     points = ["0n 0"]
     for start, width in zip(wordline_starts(), STIMULUS_WIDTHS):
         points += [f"{_seconds(start)} 0", f"{_seconds(start + READ_EDGE)} {{vdd}}",
                    f"{_seconds(start + width)} {{vdd}}",
                    f"{_seconds(start + width + READ_EDGE)} 0"]
     lines = [
-        f"* thoram_column16 WL{FAR} pulses through the column bench's driver, one for each "
-        f"input width of the energy check",
+        f"* thoram_column16 energy check: WL{FAR} pulses through the column bench's driver, one "
+        f"for each input width of the read",
         "* written by `python3 -m thoram.study.energy` from thoram/study/energy.py; do not edit",
-        f"Xcol bl blb vddc {wordlines} vss thoram_column16",
         "",
-        *_bench_supplies("{vdd}"),
-        "",
+        "* The column's own cell is lumped with the other 31 of the row, which takes this run",
+        "* from 24 s to 8 s. The read holds the width it gives on the drawn column.",
+        "Vvdd vdd 0 {vdd}",
         *column._driver(f"wl{FAR}", column.WORDLINE_DRIVER),
-        f"CWL{FAR} wl{FAR} 0 {(column.ROW - 1) * column.WORDLINE_CELL_FF:g}f",
+        f"CWL{FAR} wl{FAR} 0 {column.ROW * column.WORDLINE_CELL_FF:g}f",
         "",
         f"* input widths {', '.join(str(width) for width in STIMULUS_WIDTHS)} ps",
         *_source(f"Vwl{FAR}_in", f"wl{FAR}_in", points),
@@ -452,7 +460,11 @@ def read_figures(path, vdd=VDD):
 
     leakage = charge(time, vectors["vpre"], (QUIET_START + PRECHARGE_ON) * 1e-12,
                      (QUIET_START + READ_PERIOD) * 1e-12, f"{path}: quiet cycle")
-    return Read(vbl=vbl, blb=blb, charge=read.charge - dummy.charge,
+    refill = read.charge - dummy.charge
+    if not refill > 0:
+        raise ThoramError(f"{name}: vpre delivers {refill * 1e15:+.4f} fC more than in the dummy "
+                          f"cycle, so the precharge does not refill BL")
+    return Read(vbl=vbl, blb=blb, charge=refill,
                 dummy_charge=dummy.charge, whole=read.whole - dummy.whole, leakage=leakage,
                 wordline_ps=width * 1e12, low_v=read.end_v, high_v=read.start_v)
 
@@ -490,10 +502,11 @@ class EnergyCheck:
     cycle_fc: float
     leakage_fc: float
     capacitance_ff: float
+    swing_capacitance_ff: float
     vdd: float = VDD
 
     @property
-    def simulated_fj(self):
+    def measured_fj(self):
         return self.charge_fc * self.vdd
 
     @property
@@ -501,25 +514,42 @@ class EnergyCheck:
         return self.capacitance_ff * self.vbl_mv * 1e-3 * self.vdd
 
     @property
-    def ratio(self):
-        return self.simulated_fj / self.formula_fj
+    def error(self):
+        """E_measured / E_formula - 1."""
+        return self.measured_fj / self.formula_fj - 1
 
     @property
-    def agrees(self):
-        return abs(self.ratio - 1) <= TOLERANCE
+    def passed(self):
+        return abs(self.error) <= TOLERANCE
 
     def lines(self):
         return [f"sense time {self.sense_ps:g} ps, WL{FAR} {self.wordline_ps:.1f} ps wide at "
                 f"half the supply",
                 f"Vbl {self.vbl_mv:.2f} mV, BLB {self.blb_mv:+.2f} mV",
-                f"C {self.capacitance_ff:.3f} fF",
+                f"C {self.capacitance_ff:.3f} fF over {CAPACITANCE_STEP * 1e3:g} mV about "
+                f"{self.vdd:g} V, {self.swing_capacitance_ff:.3f} fF over the read's own swing",
                 f"Q {self.charge_fc:.4f} fC from vpre over the precharge window, less "
-                f"{self.dummy_fc:.4f} fC of the dummy cycle, of which leakage "
+                f"{self.dummy_fc:.4f} fC of the dummy cycle; leakage over the window "
                 f"{self.leakage_fc * 1e3:.3f} aC",
                 f"Q over the whole cycle, less the dummy cycle's, {self.cycle_fc:.4f} fC",
-                f"E_sim {self.simulated_fj:.4f} fJ, E_formula {self.formula_fj:.4f} fJ, "
-                f"ratio {self.ratio:.4f}, {'within' if self.agrees else 'outside'} "
-                f"{TOLERANCE:.0%}"]
+                f"E_measured {self.measured_fj:.4f} fJ, E_formula C Vbl Vdd "
+                f"{self.formula_fj:.4f} fJ, error {self.error:+.2%}, "
+                f"{'within' if self.passed else 'outside'} {TOLERANCE:.0%}"]
+
+
+def figures(read_path, ramp_path, sense_ps, vdd=VDD):
+    """The check's figures from the read run's and the capacitance run's data files."""
+    read = read_figures(read_path, vdd)
+    if abs(read.wordline_ps - sense_ps) > WORDLINE_MATCH:
+        raise ThoramError(f"{read_path}: WL{FAR} is {read.wordline_ps:.1f} ps wide at half the "
+                          f"supply where the sense time is {sense_ps:g} ps")
+    farad = capacitance(ramp_path, vdd - CAPACITANCE_STEP / 2, vdd + CAPACITANCE_STEP / 2)
+    swing = capacitance(ramp_path, read.low_v, read.high_v)
+    return EnergyCheck(sense_ps=sense_ps, wordline_ps=read.wordline_ps, vbl_mv=read.vbl * 1e3,
+                       blb_mv=read.blb * 1e3, charge_fc=read.charge * 1e15,
+                       dummy_fc=read.dummy_charge * 1e15, cycle_fc=read.whole * 1e15,
+                       leakage_fc=read.leakage * 1e15, capacitance_ff=farad * 1e15,
+                       swing_capacitance_ff=swing * 1e15, vdd=vdd)
 
 
 def _check_sense(sense_ps):
@@ -536,11 +566,11 @@ def _check_decks():
                               f"`python3 -m thoram.study.energy`")
 
 
-def check(netlist, sense_ps, folder, vdd=VDD, vddc=VDDC):
+def check(extracted_column, sense_ps, folder, vdd=VDD, vddc=VDDC):
     """Runs the energy check on a column netlist, each ngspice run in its own folder under
     folder and two at a time: the wordline and capacitance runs, then the read."""
     _check_sense(sense_ps)
-    netlist = Path(netlist)
+    netlist = Path(extracted_column)
     if not netlist.is_file():
         raise ThoramError(f"column netlist {netlist} not found")
     _check_decks()
@@ -548,26 +578,16 @@ def check(netlist, sense_ps, folder, vdd=VDD, vddc=VDDC):
     folder = Path(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         pulses = pool.submit(run, WORDLINE_DECK, netlist, CORNER, params, temp=TEMP,
-                             runs=folder / "wordline")
+                             runs=folder / "wordline", timeout=TIMEOUT)
         ramp = pool.submit(run, CAPACITANCE_DECK, netlist, CORNER, params, temp=TEMP,
-                           runs=folder / "capacitance")
+                           runs=folder / "capacitance", timeout=TIMEOUT)
         widths = wordline_widths(pulses.result() / WORDLINE_DATA, vdd)
         ramp_folder = ramp.result()
     skew = input_width(widths, sense_ps) - sense_ps
     read_folder = run(READ_DECK, netlist, CORNER,
                       {**params, "sense_ps": sense_ps, "skew_ps": round(skew, 3)},
-                      temp=TEMP, runs=folder / "read")
-
-    read = read_figures(read_folder / READ_DATA, vdd)
-    if abs(read.wordline_ps - sense_ps) > WORDLINE_MATCH:
-        raise ThoramError(f"{read_folder}: WL{FAR} is {read.wordline_ps:.1f} ps wide at half the "
-                          f"supply where the sense time is {sense_ps:g} ps")
-    farad = capacitance(ramp_folder / CAPACITANCE_DATA, read.low_v, read.high_v)
-    return EnergyCheck(sense_ps=sense_ps, wordline_ps=read.wordline_ps, vbl_mv=read.vbl * 1e3,
-                       blb_mv=read.blb * 1e3, charge_fc=read.charge * 1e15,
-                       dummy_fc=read.dummy_charge * 1e15, cycle_fc=read.whole * 1e15,
-                       leakage_fc=read.leakage * 1e15,
-                       capacitance_ff=farad * 1e15, vdd=vdd)
+                      temp=TEMP, runs=folder / "read", timeout=TIMEOUT)
+    return figures(read_folder / READ_DATA, ramp_folder / CAPACITANCE_DATA, sense_ps, vdd)
 
 
 # command line
@@ -590,7 +610,7 @@ def _main(argv=None):
         if args.run:
             result = check(args.run, args.sense_ps, args.out)
             print("\n".join(result.lines()))
-            return 0 if result.agrees else 1
+            return 0 if result.passed else 1
 
         status = 0
         for deck, text in DECKS.items():
