@@ -13,6 +13,8 @@ from thoram.study import energy
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "energy"
 READ = CASES / "read.txt"
+OVER = CASES / "read_over.txt"
+UNDER = CASES / "read_under.txt"
 RAMP = CASES / "capacitance.txt"
 EXTRACTED = ROOT / "build" / "extracted"
 
@@ -138,6 +140,12 @@ def test_wordline_still_up_at_the_precharge_is_an_error(tmp_path):
         energy.read_figures(path)
 
 
+def test_precharge_that_returns_charge_is_an_error(tmp_path):
+    path = _edited(tmp_path, "vpre", lambda time, current: -current)
+    with pytest.raises(ThoramError, match="does not refill"):
+        energy.read_figures(path)
+
+
 def test_bitline_not_restored_is_an_error(tmp_path):
     path = _edited(tmp_path, "bl", lambda time, bl: np.where(time == 15e-9, 1.79, bl))
     with pytest.raises(ThoramError, match="not restored"):
@@ -189,24 +197,49 @@ def test_wordline_lost_after_a_wider_pulse_is_an_error(tmp_path):
 
 # the result
 
+def test_energies_of_the_hand_case():
+    result = energy.figures(READ, RAMP, 85)
+    assert result.capacitance_ff == pytest.approx(18.0, rel=1e-9)
+    assert result.swing_capacitance_ff == pytest.approx(18.0, rel=1e-9)
+    assert result.vbl_mv == pytest.approx(100.0, rel=1e-9)
+    assert result.charge_fc == pytest.approx(1.8, rel=1e-9)
+    assert result.measured_fj == pytest.approx(3.24, rel=1e-9)
+    assert result.formula_fj == pytest.approx(3.24, rel=1e-9)
+    assert result.error == pytest.approx(0.0, abs=1e-9)
+    assert result.passed
+
+
+@pytest.mark.parametrize("path, error", [(OVER, 0.151), (UNDER, -0.151)])
+def test_hand_cases_just_past_the_tolerance_fail(path, error):
+    result = energy.figures(path, RAMP, 85)
+    assert result.error == pytest.approx(error, abs=1e-6)
+    assert not result.passed
+
+
+def test_read_whose_wordline_misses_the_sense_time_is_an_error():
+    with pytest.raises(ThoramError, match="85.0 ps wide"):
+        energy.figures(READ, RAMP, 80)
+
+
+def check_result(charge_fc):
+    return energy.EnergyCheck(sense_ps=65, wordline_ps=65, vbl_mv=100, blb_mv=0,
+                              charge_fc=charge_fc, dummy_fc=0, cycle_fc=charge_fc, leakage_fc=0,
+                              capacitance_ff=16, swing_capacitance_ff=16)
+
+
 def test_energies_by_hand():
-    result = energy.EnergyCheck(sense_ps=65, wordline_ps=65, vbl_mv=100, blb_mv=0,
-                                charge_fc=1.8, dummy_fc=1.2, cycle_fc=1.8, leakage_fc=0,
-                                capacitance_ff=16)
-    assert result.simulated_fj == pytest.approx(3.24)
+    result = check_result(1.8)
+    assert result.measured_fj == pytest.approx(3.24)
     assert result.formula_fj == pytest.approx(2.88)
-    assert result.ratio == pytest.approx(1.125)
-    assert result.agrees
+    assert result.error == pytest.approx(0.125)
+    assert result.passed
 
 
-@pytest.mark.parametrize("charge_fc, agrees", [(1.6 * 1.149, True), (1.6 * 1.151, False),
+@pytest.mark.parametrize("charge_fc, passed", [(1.6 * 1.149, True), (1.6 * 1.151, False),
                                                (1.6 * 0.851, True), (1.6 * 0.849, False),
                                                (3.2, False), (-1.6, False)])
-def test_agreement_is_within_the_tolerance(charge_fc, agrees):
-    result = energy.EnergyCheck(sense_ps=65, wordline_ps=65, vbl_mv=100, blb_mv=0,
-                                charge_fc=charge_fc, dummy_fc=0, cycle_fc=charge_fc,
-                                leakage_fc=0, capacitance_ff=16)
-    assert result.agrees is agrees
+def test_agreement_is_within_the_tolerance(charge_fc, passed):
+    assert check_result(charge_fc).passed is passed
 
 
 @pytest.mark.parametrize("sense", [0, 39, 301, float("nan"), "65", True])
@@ -218,6 +251,14 @@ def test_sense_time_outside_the_cycle_is_an_error(tmp_path, sense):
 def test_missing_netlist_is_an_error(tmp_path):
     with pytest.raises(ThoramError, match="not found"):
         energy.check(tmp_path / "column.spice", 65, tmp_path)
+
+
+def test_run_past_its_time_out_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(energy, "TIMEOUT", 0.01)
+    netlist = tmp_path / "column.spice"
+    netlist.write_text("* empty\n")
+    with pytest.raises(ThoramError, match="time-out"):
+        energy.check(netlist, 65, tmp_path)
 
 
 # decks
@@ -300,4 +341,4 @@ def test_read_energy_matches_the_formula(extracted, tmp_path):
     # refill, counted two ways
     assert result.cycle_fc == pytest.approx(result.charge_fc, rel=0.01)
     assert abs(result.leakage_fc) < 0.01 * result.charge_fc
-    assert result.agrees, f"E_sim / E_formula = {result.ratio:.4f}"
+    assert result.passed, f"E_measured / E_formula - 1 = {result.error:+.2%}"
