@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -342,3 +343,10 @@ def test_read_energy_matches_the_formula(extracted, tmp_path):
     assert result.cycle_fc == pytest.approx(result.charge_fc, rel=0.01)
     assert abs(result.leakage_fc) < 0.01 * result.charge_fc
     assert result.passed, f"E_measured / E_formula - 1 = {result.error:+.2%}"
+
+    # C summed from the extracted capacitors on BL misses the junctions, so it must fail
+    extracted_ff = sum(float(fields[3]) for fields in (
+        line.split() for line in extracted.read_text().splitlines())
+        if fields and fields[0][0] in "Cc" and "bl" in (fields[1].lower(), fields[2].lower()))
+    print(f"C from the extracted capacitors on BL {extracted_ff * 1e15:.3f} fF")
+    assert not dataclasses.replace(result, capacitance_ff=extracted_ff * 1e15).passed
