@@ -157,3 +157,34 @@ def test_ci_assignment_equals_the_committed_figures(tmp_path):
                  if not line.startswith("#")]
     assert body == committed
     assert "## Supply assignment and bitline energy" in (tmp_path / "study.md").read_text()
+
+
+def test_scaled_split_by_hand():
+    # 57.32 ps on 28.079 fF scaled to 14.05 fF: 57.32 x 14.05 / 28.079 = 28.681 ps
+    assert assign.scaled_split_ps(57.32, 28.079, 14.05) == pytest.approx(28.681, abs=1e-3)
+    with pytest.raises(ThoramError, match="must be positive"):
+        assign.scaled_split_ps(57.32, 0.0, 14.05)
+
+
+def test_column_time_to_split_matches_the_scaled_nominal_time(tmp_path):
+    # the nominal instance's transient time to 100 mV on the 32-cell bitline, scaled by the
+    # 16-cell and 32-cell capacitances of the datasheet, against the column bench at tt
+    import concurrent.futures
+    from thoram import sizes
+    from thoram.study import check, development
+    cell = sizes.load()
+    netlist = ROOT / "netlist" / "thoram_bitcell.spice"
+    big = development.column_capacitance()
+    small = development.column_capacitance(cells=16)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        _, nominal_ps, _ = check.nominal_t0(netlist, cell, big.total_ff, tmp_path / "nominal", pool)
+    bench = subprocess.run(["signoff", "sim", "signoff/bitcell.toml", "column", "--corner", "tt",
+                            "--samples", "0", "--out", str(tmp_path / "bench")], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert bench.returncode == 0, bench.stdout[-2000:] + bench.stderr[-2000:]
+    log = (tmp_path / "bench" / "spec" / "column" / "tt" / "post.log").read_text()
+    column_ps = float(log.split("t_split_ps =")[1].split()[0])
+    scaled = assign.scaled_split_ps(nominal_ps, big.total_ff, small.total_ff)
+    print(f"nominal {nominal_ps:.2f} ps on {big.total_ff:.3f} fF, scaled to {small.total_ff:.3f} fF "
+          f"{scaled:.2f} ps, column bench {column_ps:.1f} ps")
+    assert abs(scaled / column_ps - 1) <= check.TOLERANCE

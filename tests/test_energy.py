@@ -332,10 +332,20 @@ def extracted():
     return path
 
 
+def study_sense_ps():
+    """The sense time of the CI population's assignment, from its committed figures."""
+    path = Path(__file__).resolve().parent / "cases" / "study" / "ci_assign.txt"
+    found = [line.split("=")[1] for line in path.read_text().splitlines()
+             if line.startswith("sense_ps =")]
+    assert len(found) == 1, f"{path}: no single sense_ps line"
+    return float(found[0])
+
+
 def test_read_energy_matches_the_formula(extracted, tmp_path):
-    result = energy.check(extracted, energy.SENSE_PS, tmp_path)
+    sense = study_sense_ps()
+    result = energy.check(extracted, sense, tmp_path)
     print("\n".join(result.lines()))
-    assert abs(result.wordline_ps - energy.SENSE_PS) <= energy.WORDLINE_MATCH
+    assert abs(result.wordline_ps - sense) <= energy.WORDLINE_MATCH
     assert 0 < result.vbl_mv < 600
     assert result.charge_fc > 0 and result.capacitance_ff > 0
     # the window less the dummy cycle and the whole cycle less the dummy cycle are the same

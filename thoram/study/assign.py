@@ -240,3 +240,14 @@ def figures(result):
         for (level, kind), count in table.items():
             lines.append(f"failing.{size}.{level:.3f}.{kind} = {count}")
     return "\n".join(lines) + "\n"
+
+
+# the column bench's time to the split
+
+def scaled_split_ps(nominal_ps, capacitance_ff, column_capacitance_ff):
+    """The nominal instance's time to the split on one bitline, scaled to another bitline by
+    the ratio of the capacitances. It scales the wordline edge too, which does not scale."""
+    if capacitance_ff <= 0 or column_capacitance_ff <= 0:
+        raise ThoramError(f"capacitances {capacitance_ff} and {column_capacitance_ff} fF must be "
+                          f"positive")
+    return nominal_ps * column_capacitance_ff / capacitance_ff

@@ -31,7 +31,6 @@ CORNER = "tt"
 TEMP = 27
 # Until `thoram study` picks its sense time, the check runs at this one, where the 16-cell
 # column develops a little over 100 mV.
-SENSE_PS = 65
 # a hung run fails the check, in s
 TIMEOUT = 300
 CELLS = column.CELLS
@@ -600,14 +599,17 @@ def _main(argv=None):
                         help="write nothing; exit 1 with a diff if a committed deck is out of date")
     parser.add_argument("--run", metavar="NETLIST", type=Path,
                         help=f"run the check on a column netlist (for example {EXTRACTED})")
-    parser.add_argument("--sense-ps", type=float, default=SENSE_PS,
-                        help=f"sense time after the wordline's 50 %% rise (default {SENSE_PS})")
+    parser.add_argument("--sense-ps", type=float,
+                        help="sense time after the wordline's 50 %% rise, as `thoram study "
+                             "assign` gives it (sense_ps of its figures)")
     parser.add_argument("--out", type=Path, default=RUNS,
                         help=f"folder for the runs (default {RUNS})")
     args = parser.parse_args(argv)
 
     try:
         if args.run:
+            if args.sense_ps is None:
+                raise ThoramError("--run needs --sense-ps")
             result = check(args.run, args.sense_ps, args.out)
             print("\n".join(result.lines()))
             return 0 if result.passed else 1
