@@ -73,8 +73,17 @@ Cases
      - ``tests/test_column.py::test_bitline_slope_matches_read_current``
        measures C by charge over voltage on the extracted column with the
        bench's periphery (15.98 fF), and ``make electrical`` gives it per
-       cell at every corner (C-5). The energy check waits for the study.
-       Open, ``thoram:study``.
+       cell at every corner (C-5).
+       ``tests/test_energy.py::test_read_energy_matches_the_formula`` reads
+       the far cell of the extracted ``thoram_column16`` at tt and 1.8 V
+       with a wordline pulse as wide as the CI study's sense time (72.6 ps),
+       integrates the charge of the precharge supply less that of a cycle
+       without a wordline, and holds its energy to C Vbl Vdd with the
+       column's own C (charge over 100 mV about 1.8 V with the bench's
+       periphery, 15.839 fF) within 15 percent: 4.5438 against 4.5403 fJ,
+       +0.08 percent (2026-12-24). C summed from the extracted capacitors
+       (9.726 fF) fails it by about 39 percent. Hand cases 15.1 percent
+       over and under fail. Fixed.
    * - DR-5. The paper's savings are E_fixed / E_config - 1, so an exact
        match printed as 1 - E_config / E_fixed would read as a shortfall.
      - low
@@ -234,9 +243,17 @@ Cases
      - The nominal time to 100 mV, scaled by capacitance, is held against
        ``column.t_split_ps``. The energy check's wordline pulse ends at the
        sense time.
-     - None yet. The column bench prints ``split_mv``, ``pattern_errors``
-       and ``pattern_checks``, but no ``t_split_ps``. Open,
-       ``thoram:study``.
+     - The energy check's wordline pulse is as wide as the sense time (see
+       DR-4). ``tests/test_assign.py::test_column_time_to_split_matches_the_scaled_nominal_time``
+       scales the nominal instance's 57.32 ps on 28.079 fF by the 16-cell
+       and 32-cell capacitances (14.05 / 28.079 fF) to 28.68 ps and finds
+       the column bench's ``t_split_ps`` 36.1 ps at tt, 20.6 percent off
+       against 5. The scaling also scales the wordline edge, which does not
+       scale. A transient of the nominal instance on 14.05 fF gives 38.7 ps
+       (+7 percent), and on the bench's 15.84 fF 41.3 ps (+14 percent), so
+       the column also reads faster than a lumped bitline, for a reason not
+       found yet. Listed miss, open in ``signoff/pending`` as
+       ``thoram:split_scaling``.
    * - DR-17. With the wordline driven through an inverter into a 32-cell
        row, the edge takes tens of ps while 100 mV of split takes about
        20 ps, so a time to 100 mV against C x 0.1 V / I fails by 2 to 3
