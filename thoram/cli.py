@@ -169,7 +169,6 @@ def _parser():
     study_commands = study.add_subparsers(dest="study_command", required=True)
     population.register(study_commands)
     report.register(study_commands)
-    report.register_assign(study_commands)
     study_check.register(study_commands)
 
     return parser

@@ -1,4 +1,4 @@
-"""thoram study report: doc/study.md and its histograms from a population file."""
+"""thoram study assign: doc/study.md, its histograms and the energy plot from a population file."""
 import datetime
 from pathlib import Path
 
@@ -128,7 +128,7 @@ def text(loaded, source, capacitance, command, plot_name, check_rows=None, timin
     sense = loaded.sense_time()
     least, bands = least_supplies(loaded, sense)
     lines = ["# Per-column supply study", "",
-             f"Written by `thoram study report --population {source}` on "
+             f"Written by `thoram study assign --population {source}` on "
              f"{datetime.date.today().isoformat()}. Do not edit, run it again.", "",
              "## The population", "",
              f"{count} mismatched instances of thoram_bitcell at tt and 27 C, in {decks} decks of "
@@ -376,19 +376,6 @@ def run(args):
 
 
 def register(commands):
-    command = commands.add_parser("report", help="doc/study.md and its histograms from a "
-                                                 "population file")
-    command.add_argument("--population", default=str(population.OUT / "population.csv"))
-    command.add_argument("--check", default=str(CHECK),
-                         help=f"csv of `thoram study check` (default {CHECK})")
-    command.add_argument("--timing", default=str(TIMING),
-                         help=f"record of the timing run (default {TIMING})")
-    command.add_argument("--out", default=str(OUT), help=f"folder of the report (default {OUT})")
-    command.set_defaults(run=run)
-    return command
-
-
-def register_assign(commands):
     command = commands.add_parser("assign", help="the supply assignment and its energy on an "
                                                  "array drawn from the population, written with "
                                                  "the rest of doc/study.md")
