@@ -484,7 +484,7 @@ def test_report_without_check_or_timing_says_so(tmp_path):
                        report.check_summary(CASES / "check_rows.csv"),
                        report.timing_record(CASES / "timing.toml"))
     assert "| 1.944 V | 2 | +5.20% | 1 | -5.46% | 1 |" in made
-    assert "4500 CPU seconds, 150 times as long" in made and "1.50 times the batched" in made
+    assert "4500 CPU seconds, 150 times as long" in made and "20.0 for the batched sweeps, 1.50 times" in made
 
 
 def test_bad_timing_record_stops():
@@ -502,3 +502,16 @@ def test_sense_time_is_the_slowest_instance_at_the_top_level():
     assert population.load(CASES / "flipped.csv").sense_time() == pytest.approx(51.0)
     least, bands = report.least_supplies(loaded, 58.0)
     assert [band[2] for band in bands] == [1, 0, 1, 0, 1, 0]
+
+
+# the timing commands
+
+@pytest.mark.parametrize("arguments, code", [(["batched", "--instances", "2", "--per-deck", "1"], 0),
+                                             (["transient", "--instances", "2", "--supplies", "1.8"], 0),
+                                             (["batched", "--instances", "0"], 2),
+                                             (["transient", "--instances", "2", "--supplies", "1.7x"], 2),
+                                             (["transient", "--instances", "2", "--supplies", "2.004"], 2)])
+def test_timing_commands(tmp_path, arguments, code):
+    done = subprocess.run([sys.executable, "-m", "thoram.study.timing", *arguments, "--out",
+                           str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == code, done.stdout + done.stderr

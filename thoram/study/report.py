@@ -112,10 +112,12 @@ def timing_record(path):
     try:
         record = tomllib.loads(path.read_text())
         figures = {key: record[key] for key in ("instances", "supplies", "run", "batched_cpu_s",
-                                                "transient_cpu_s", "one_supply_transient_cpu_s")}
+                                                "transient_cpu_s", "one_supply_batched_cpu_s",
+                                                "one_supply_transient_cpu_s")}
     except (tomllib.TOMLDecodeError, KeyError) as error:
         raise ThoramError(f"{path}: not a timing record ({error})") from None
-    for key in ("batched_cpu_s", "transient_cpu_s", "one_supply_transient_cpu_s"):
+    for key in ("batched_cpu_s", "transient_cpu_s", "one_supply_batched_cpu_s",
+                "one_supply_transient_cpu_s"):
         if not (isinstance(figures[key], (int, float)) and figures[key] > 0):
             raise ThoramError(f"{path}: {key} must be a positive number of seconds")
     return figures
@@ -199,14 +201,16 @@ def text(loaded, source, capacitance, command, plot_name, check_rows=None, timin
                   "been measured for this report.", ""]
     else:
         ratio = timing["transient_cpu_s"] / timing["batched_cpu_s"]
-        one = timing["one_supply_transient_cpu_s"] / timing["batched_cpu_s"]
+        one = timing["one_supply_transient_cpu_s"] / timing["one_supply_batched_cpu_s"]
         lines += [f"The batched DC sweeps of {timing['instances']} instances (read current at "
                   f"{timing['supplies']} grid points and the six wordline sweeps, both states) "
                   f"took {timing['batched_cpu_s']:.1f} CPU seconds, and column-read transients "
                   f"of the same instances at every grid point, both states, "
                   f"{timing['transient_cpu_s']:.0f} CPU seconds, {ratio:.0f} times as long. "
-                  f"Transients at one supply only took {timing['one_supply_transient_cpu_s']:.1f} "
-                  f"CPU seconds, {one:.2f} times the batched sweeps ({timing['run']}).", ""]
+                  f"In a second pairing, transients at one supply only took "
+                  f"{timing['one_supply_transient_cpu_s']:.1f} CPU seconds against "
+                  f"{timing['one_supply_batched_cpu_s']:.1f} for the batched sweeps, {one:.2f} "
+                  f"times as long ({timing['run']}).", ""]
 
     lines += ["## The least supply", "",
               f"The sense time is {sense:.2f} ps after the wordline's 50 % point, when the "

@@ -37,7 +37,10 @@ def batched(args, model_path):
 
 def transient(args, model_path):
     capacitance = development.column_capacitance().total_ff
-    supplies = [float(value) for value in args.supplies.split(",")]
+    try:
+        supplies = [float(value) for value in args.supplies.split(",")]
+    except ValueError:
+        raise ThoramError(f"--supplies {args.supplies!r} is not a list of voltages") from None
     for vddc in supplies:
         population.grid_index(vddc)
     for vddc in supplies:

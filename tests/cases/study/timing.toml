@@ -4,4 +4,5 @@ supplies = 101
 run = "a hand-made case"
 batched_cpu_s = 30.0
 transient_cpu_s = 4500.0
-one_supply_transient_cpu_s = 45.0
+one_supply_batched_cpu_s = 20.0
+one_supply_transient_cpu_s = 30.0
