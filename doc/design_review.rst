@@ -171,18 +171,21 @@ Cases
      - One DC sweep of VDDC per deck in 4 mV steps, with development as
        I t / C.
      - The read current is one DC sweep of VDDC in 4 mV steps a deck, as
-       planned. The margins of a deck are batched too, but the write is a
-       ramp (P-3) and a deck holds 5 instances, not 500 (P-6). Timed side
-       by side on one pinned core, two runs each after a warm-up
-       (2026-12-24): the read current of 200 instances at all 101 supply
-       points, both states, in 40 decks of 5 took 5.0 s wall (median),
-       and one column-read transient per instance at one supply, both
-       states, 48.1 s, 9.6 times as long. That is short of the 50 times
-       asked for a single supply; it passes 50 from six supplies on, and
-       the study needs 101. The transients of a single cell on a lumped
-       bitline are far cheaper than the 3,000-device column runs this
-       case assumed. The development itself is open (DR-17), and so is
-       the ``make study`` budget (Budgets). Open, ``thoram:study``.
+       planned, and each instance's time to the split comes from six DC
+       sweeps of the wordline (DR-17). The margins are batched too, but the
+       write is a ramp (P-3) and a deck holds 5 instances, not 500 (P-6).
+       On equal output, the time to 100 mV of 200 instances at all 101
+       grid points in both states, the batched sweeps took 27.6 CPU
+       seconds and column-read transients 3588 CPU seconds, 130 times as
+       long (``python -m thoram.study.timing``, the two commands once each
+       in turn, the transients in four processes, pinned to four cores
+       while the 10,000-instance population ran on two others,
+       2026-12-24). At a single supply the transients take 32.5 CPU seconds
+       against 18.1 for the batched sweeps (1.8 times, median of three
+       pairs on one pinned core), because the wordline sweeps cost more
+       than the transients of a single cell on a lumped bitline. Both
+       figures are in the study report (``doc/study_timing.toml``). The
+       ``make study`` budget is in Budgets. Fixed.
    * - DR-13. A cell-by-cell pattern on the 16x16 array takes about 2 hours a
        run, past CI's 60 minutes.
      - medium
