@@ -254,9 +254,14 @@ Cases
        against 5. The scaling also scales the wordline edge, which does not
        scale. A transient of the nominal instance on 14.05 fF gives 38.7 ps
        (+7 percent), and on the bench's 15.84 fF 41.3 ps (+14 percent), so
-       the column also reads faster than a lumped bitline, for a reason not
-       found yet. Listed miss, open in ``signoff/pending`` as
-       ``thoram:split_scaling``.
+       the column also reads faster than a lumped bitline. In the extracted
+       column run at tt (``signoff sim signoff/bitcell.toml column --corner
+       tt``, 2026-12-24) the bitlines sit 71 to 97 mV above VDD when WL15
+       is half way up, lifted by the precharge devices as they turn off,
+       and the split there is already -4.7 mV (read of a 1) and +25.0 mV
+       (read of a 0) in the direction of the read. The lumped bitline of the
+       study starts at 1.8 V with no split. Listed miss, open in
+       ``signoff/pending`` as ``thoram:split_scaling``.
    * - DR-17. With the wordline driven through an inverter into a 32-cell
        row, the edge takes tens of ps while 100 mV of split takes about
        20 ps, so a time to 100 mV against C x 0.1 V / I fails by 2 to 3
