@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check study-energy mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -102,7 +102,15 @@ INSTANCES ?= 10000
 STUDY_JOBS ?= $(shell nproc)
 study: netlist
 	$(PYTHON) -m thoram.cli study population --instances $(INSTANCES) --jobs $(STUDY_JOBS)
-	$(PYTHON) -m thoram.cli study assign
+	$(PYTHON) -m thoram.cli study assign --figures build/study/figures.txt
+
+# the energy check on the extracted column at the study's sense time, recorded for the report;
+# then writes doc/study.md again with it
+study-energy: views
+	signoff extract signoff/bitcell.toml thoram_column16
+	$(PYTHON) -m thoram.study.energy --run build/extracted/thoram_column16.spice \
+		--sense-ps $$(sed -n 's/^sense_ps = //p' build/study/figures.txt) --record doc/study_energy.txt
+	$(PYTHON) -m thoram.cli study assign --figures build/study/figures.txt
 
 # the development of the study against transients of 100 instances at four supplies;
 # the check's rows go to doc/study_check.csv for the study report; 1.7 V lies between two

@@ -342,11 +342,13 @@ def test_report_of_a_hand_made_population(tmp_path):
     assert report.run(type("Args", (), {"population": str(CASES / "population.csv"),
                                         "check": str(CASES / "check_rows.csv"),
                                         "timing": str(tmp_path / "absent.toml"),
+                                        "energy": str(CASES / "energy_record.txt"),
                                         "out": str(tmp_path)})()) == 0
     text = (tmp_path / "study.md").read_text()
     assert "3 mismatched instances" in text and "seeds 20261224 to 20261225" in text
     # SNM at 1.656 V: 200, -5 and 260 mV, so one instance has no read SNM there
     assert "| 1.656 V | 1 | 0 |" in text
+    assert "    E_measured 4.5438 fJ" in text and "## Supply assignment and bitline energy" in text
     assert "| read SNM | 1.656 V | 151.67 mV |" in text
     assert (tmp_path / "study_population.png").read_bytes()[:4] == b"\x89PNG"
 
@@ -357,7 +359,7 @@ def test_report_of_a_file_that_names_no_command_stops(tmp_path):
     path.write_text("\n".join(["# population without its command"] + lines[1:]) + "\n")
     with pytest.raises(ThoramError, match="does not name the command"):
         report.run(type("Args", (), {"population": str(path), "check": "", "timing": "",
-                                     "out": str(tmp_path)})())
+                                     "energy": "", "out": str(tmp_path)})())
 
 
 def test_run_that_needed_gmin_stepping_stops(tmp_path, monkeypatch):
@@ -515,3 +517,14 @@ def test_timing_commands(tmp_path, arguments, code):
     done = subprocess.run([sys.executable, "-m", "thoram.study.timing", *arguments, "--out",
                            str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == code, done.stdout + done.stderr
+
+
+def test_energy_record_is_read_and_a_bad_one_stops():
+    header, figures = report.energy_record(CASES / "energy_record.txt")
+    assert header.startswith("written by `python3 -m thoram.study.energy")
+    assert figures[-1].startswith("E_measured 4.5438 fJ")
+    assert report.energy_record(CASES / "absent.txt") is None
+    with pytest.raises(ThoramError, match="not a record of the energy check"):
+        report.energy_record(CASES / "energy_not_a_record.txt")
+    with pytest.raises(ThoramError, match="no E_measured line"):
+        report.energy_record(CASES / "energy_no_figure.txt")

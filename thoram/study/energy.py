@@ -1,6 +1,7 @@
 """Check of the study's read energy C Vbl Vdd against a read and precharge of the extracted
 column in ngspice."""
 import argparse
+import datetime
 import concurrent.futures
 import difflib
 import math
@@ -604,6 +605,8 @@ def _main(argv=None):
                              "assign` gives it (sense_ps of its figures)")
     parser.add_argument("--out", type=Path, default=RUNS,
                         help=f"folder for the runs (default {RUNS})")
+    parser.add_argument("--record", type=Path,
+                        help="file for the run's figures, for the study report")
     args = parser.parse_args(argv)
 
     try:
@@ -612,6 +615,11 @@ def _main(argv=None):
                 raise ThoramError("--run needs --sense-ps")
             result = check(args.run, args.sense_ps, args.out)
             print("\n".join(result.lines()))
+            if args.record:
+                args.record.write_text(
+                    f"# written by `python3 -m thoram.study.energy --run {args.run} --sense-ps "
+                    f"{args.sense_ps:g}` on {datetime.date.today().isoformat()}, at "
+                    f"{CORNER}, {TEMP} C and VDDC {VDDC} V\n" + "\n".join(result.lines()) + "\n")
             return 0 if result.passed else 1
 
         status = 0

@@ -10,6 +10,7 @@ from thoram.study import assign, development, population
 OUT = Path("doc")
 CHECK = OUT / "study_check.csv"
 TIMING = OUT / "study_timing.toml"
+ENERGY = OUT / "study_energy.txt"
 
 
 def _command(path):
@@ -123,6 +124,19 @@ def timing_record(path):
     return figures
 
 
+def energy_record(path):
+    """(header, figure lines) of the energy check's record, or None when it was not run."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if len(lines) < 2 or not lines[0].startswith("# written by `python3 -m thoram.study.energy"):
+        raise ThoramError(f"{path}: not a record of the energy check")
+    if not any(line.startswith("E_measured") for line in lines[1:]):
+        raise ThoramError(f"{path}: the record has no E_measured line")
+    return lines[0][2:], lines[1:]
+
+
 def text(loaded, source, capacitance, command, plot_name, check_rows=None, timing=None,
          check_path=CHECK, timing_path=TIMING):
     count, decks = len(loaded.instance), len(set(loaded.deck.tolist()))
@@ -233,7 +247,7 @@ def _percent(value):
     return f"{100 * value:.1f} %"
 
 
-def assignment_text(result, energy_plot):
+def assignment_text(result, energy_plot, energy=None, energy_path=ENERGY):
     """The sense time, the Table I layout, the savings and the yield."""
     paper_misses, paper_count = assign.PAPER_MISSES
     top = assign.TOP
@@ -321,6 +335,18 @@ def assignment_text(result, energy_plot):
         f"{name} {'/'.join(str(result.designs[name, size].failed) for size in assign.GROUPS)}"
         for name in assign.DESIGNS) + f" (groups of {'/'.join(map(str, assign.GROUPS))} cells).",
         ""]
+    lines += ["## The energy check", ""]
+    if energy is None:
+        lines += [f"The energy check on the extracted column (`make study-energy`, "
+                  f"`{energy_path}`) has not been run for this report."]
+    else:
+        header, figures = energy
+        lines += ["The extracted thoram_column16 reads its far cell with a wordline pulse as wide "
+                  "as the sense time, then precharges. The energy drawn from the precharge "
+                  "supply, less that of a cycle without a wordline, is held to C Vbl Vdd with "
+                  "the column's own C and Vbl within 15 %. The record, " + header + ":", ""]
+        lines += [f"    {line}" for line in figures]
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -371,7 +397,8 @@ def run(args):
     energy_plot(result, energy)
     made = text(loaded, source, capacitance, command, plot.name, check_rows, timing, args.check,
                 args.timing)
-    (out / "study.md").write_text(made + "\n" + assignment_text(result, energy.name))
+    (out / "study.md").write_text(made + "\n" + assignment_text(
+        result, energy.name, energy_record(args.energy), args.energy))
     if getattr(args, "figures", None):
         Path(args.figures).write_text(f"# written by `thoram study assign --population {source}`\n"
                                       + assign.figures(result))
@@ -388,6 +415,8 @@ def register(commands):
                          help=f"csv of `thoram study check` (default {CHECK})")
     command.add_argument("--timing", default=str(TIMING),
                          help=f"record of the timing run (default {TIMING})")
+    command.add_argument("--energy", default=str(ENERGY),
+                         help=f"record of the energy check (default {ENERGY})")
     command.add_argument("--figures", help="file for the study's figures as name = value lines")
     command.add_argument("--out", default=str(OUT), help=f"folder of the report (default {OUT})")
     command.set_defaults(run=run)
