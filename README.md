@@ -51,6 +51,7 @@ The smaller targets can also be run on their own:
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
 | `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
+| `study-energy` | extracts `thoram_column16`, runs the energy check on it at the sense time of `make study` (`python3 -m thoram.study.energy`), which holds the energy drawn from the precharge supply to C Vbl Vdd within 15 percent, records it in `doc/study_energy.txt` and writes `doc/study.md` again (not part of `make test`; `tests/test_energy.py` runs the same check at the CI study's sense time) |
 | `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.7, 1.8 and 1.944 V, against the population's own time to the split, within 5 percent, with the error of a single t0 printed beside it, and copies the rows to `doc/study_check.csv` for the report (not part of `make test`) |
 | `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
