@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-5
+C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-5
 cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -539,6 +539,19 @@ Cases
        against 0.8746 fF at tt), the retention voltage against the hold
        bench 3 mV either side (217 mV at fs), unequal corners in both
        orders, garbled and missing files. Fixed.
+   * - C-6. In the extracted column at tt the bitlines start a read 71 to
+       97 mV above VDD, lifted by the precharge and equaliser devices as
+       they turn off, with up to 25 mV of split between them before the
+       wordline is half way up. The read SNM and read current benches hold
+       the bitlines at VDD, and the study's bitline starts at 1.8 V.
+     - medium
+     - None yet. The column bench, which reads through the real precharge,
+       holds every pattern read and the split at every corner and level,
+       so the cell reads correctly with it. What the lift does to the read
+       margin and to the study's development is not measured.
+     - ``signoff sim signoff/bitcell.toml column --corner tt`` on
+       2026-12-24, the bitlines read at WL15's 50 % point of both split
+       reads (DR-16). Open, named with ``thoram:split_scaling``.
    * - S-1. A model extract that kept every parameter of the kit's corner
        section ran a read deck about twice as slow as one with the
        parameters the two devices use, because ``ngbehavior=hsa`` makes
