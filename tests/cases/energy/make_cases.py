@@ -39,10 +39,10 @@ def read_vectors(refill_fc):
 
 
 READ_HEAD = [
-    "# Made by hand as the output of benches/energy.sp for tests/test_energy.py, written by",
+    "# A case in the form of the output of benches/energy.sp for tests/test_energy.py, written by",
     "# `python3 make_cases.py` in tests/cases/energy: time, v(bl), v(blb), v(wl15) and",
     "# i(vvpre) as wrdata writes them, each vector linear between the corners below (ns, then",
-    "# V or A), so every figure can be worked out by hand.",
+    "# V or A), so every figure can be worked out on paper.",
 ]
 
 write("read.txt", READ_HEAD, read_vectors(1.8), [
@@ -58,7 +58,7 @@ for name, ratio in (("read_over.txt", 1.151), ("read_under.txt", 0.849)):
         f"{ratio - 1:+.1%} from C Vbl Vdd."])
 
 write("capacitance.txt", [
-    "# Made by hand as the output of benches/energy_capacitance.sp for tests/test_energy.py,",
+    "# A case in the form of the output of benches/energy_capacitance.sp for tests/test_energy.py,",
     "# written by `python3 make_cases.py` in tests/cases/energy: time, v(bl) and i(vbl) as",
     "# wrdata writes them. BL ramps 0.55 V/ns from 1 to 2 ns while the source delivers",
     "# 8.8 uA up to 1.5 ns and 9.9 uA from 1.6 ns.",
