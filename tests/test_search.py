@@ -1,0 +1,173 @@
+import threading
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from thoram import search, size
+
+CASE = Path(__file__).resolve().parent / "cases" / "search"
+
+
+# the made-up cell of tests/cases/search
+
+class Model:
+    def __init__(self, name, reverse=False, errors=(), **overrides):
+        data = tomllib.loads((CASE / name).read_text())
+        if "base" in data:
+            base = tomllib.loads((CASE / data.pop("base")).read_text())
+            base.update(data)
+            data = base
+        self.grid = {name: sorted(values, reverse=reverse) for name, values in data["grid"].items()}
+        self.figures = data["figure"]
+        self.rows = {row["name"]: row for row in data["row"]}
+        self.errors = set(errors)
+        self.overrides = overrides
+        self.checks = []
+        self.lock = threading.Lock()
+
+    def area(self, candidate):
+        pd_w, pd_l, pg_w, pg_l, pu_w, pu_l = candidate
+        return round((1000 + max(pd_w, pg_w) + pu_w) * (500 + max(pd_l, pg_l) + pu_l) / 1e6, 6)
+
+    def members(self):
+        return list(__import__("itertools").product(*(self.grid[name] for name in search.PARAMS)))
+
+    def footprints(self):
+        by_area = {}
+        for candidate in self.members():
+            by_area.setdefault(self.area(candidate), []).append(candidate)
+        for area in sorted(by_area):
+            yield search.Footprint(area, f"{area:.4f}", by_area[area])
+
+    def figure(self, name, candidate):
+        if (name, candidate) in self.overrides:
+            return self.overrides[name, candidate]
+        table = self.figures[name]
+        return table["constant"] + sum(table.get(param, 0.0) * value
+                                       for param, value in zip(search.PARAMS, candidate))
+
+    def simulate(self, candidate, rows=()):
+        with self.lock:
+            self.checks.append((candidate, tuple(rows)))
+        return self.words(candidate, rows)
+
+    def words(self, candidate, rows=()):
+        asked = list(rows) or list(self.rows)
+        if candidate in self.errors:
+            return {row: "error" for row in asked}
+        return {row: "pass" if self.figure(self.rows[row]["figure"], candidate) >=
+                self.rows[row]["min"] else "fail" for row in asked}
+
+    def feasible(self, candidate):
+        return all(word == "pass" for word in self.words(candidate).values())
+
+    def groups(self):
+        figures = {"read": "read.snm_mv", "write": "write.trip_mv", "hold": "hold.snm_mv"}
+        return search.groups_of([(name, figures[row["figure"]], True)
+                                 for name, row in self.rows.items()])[0]
+
+
+def drive(model, sample=None):
+    """The search run straight on the model; sample(candidate) answers a finalist."""
+    engine = search.search(model, model.groups(), sampled=sample is not None)
+    try:
+        item = next(engine)
+        while True:
+            if isinstance(item, tuple):
+                item = engine.send(sample(item[1]))
+            else:
+                item = engine.send([model.simulate(check.candidate, check.rows) for check in item])
+    except StopIteration as stop:
+        return stop.value
+
+
+def least_feasible(model):
+    return min((model.area(item) for item in model.members() if model.feasible(item)),
+               default=None)
+
+
+def test_directions_are_one_way_and_read_and_write_oppose():
+    for figure, directions in search.DIRECTIONS.items():
+        assert set(directions) == set(search.PARAMS), figure
+    read, write = search.DIRECTIONS["read.snm_mv"], search.DIRECTIONS["write.trip_mv"]
+    assert all(read[param] == -write[param] != 0 for param in search.PARAMS)
+
+
+def test_least_feasible_footprint_past_infeasible_smaller_ones():
+    model = Model("cell.toml")
+    verdicts = drive(model)
+    picked = verdicts[-1]
+    assert picked.result == "picked"
+    assert picked.area == least_feasible(model)
+    assert model.feasible(picked.candidate)
+    left = verdicts[:-1]
+    assert left and all(verdict.result == "left" and verdict.area < picked.area for verdict in left)
+    assert all(verdict.row for verdict in left if verdict.note.startswith("every strongest"))
+    # fewer checks than members below the pick
+    below = sum(1 for item in model.members() if model.area(item) <= picked.area)
+    assert len(model.checks) < below
+
+
+def test_two_feasible_members_of_one_footprint_in_both_orders():
+    picks = []
+    for reverse in (False, True):
+        model = Model("cell.toml", reverse=reverse)
+        verdicts = drive(model)
+        area = verdicts[-1].area
+        both = [item for item in model.members() if model.area(item) == area and model.feasible(item)]
+        assert len(both) >= 2
+        picks.append(verdicts[-1].candidate)
+    assert picks[0] == picks[1]
+
+
+def test_footprint_where_each_row_alone_holds_but_no_point_holds_both():
+    model = Model("split.toml")
+    verdicts = drive(model)
+    assert least_feasible(model) is None
+    assert all(verdict.result == "left" for verdict in verdicts)
+    lines = [verdict for verdict in verdicts if verdict.note.startswith("no point of a line")]
+    assert lines
+    # each row's strongest member of such a footprint holds that row on its own
+    footprint = next(item for item in model.footprints() if item.key == lines[0].key)
+    for group in model.groups()[:2]:
+        assert any(model.words(member, group.rows)[group.rows[0]] == "pass"
+                   for member in footprint.strongest(group.sign))
+
+
+def test_five_finalists_fail_their_samples_before_a_sixth_holds():
+    model = Model("cell.toml")
+    sampled = []
+
+    def sample(candidate):
+        sampled.append(candidate)
+        return len(sampled) == 6
+
+    verdicts = drive(model, sample)
+    assert len(sampled) == 6 and len(set(sampled)) == 6
+    assert all(model.feasible(item) for item in sampled)
+    areas = [model.area(item) for item in sampled]
+    assert areas == sorted(areas)
+    assert verdicts[-1].result == "picked" and verdicts[-1].candidate == sampled[-1]
+    assert [verdict.candidate for verdict in verdicts if verdict.result == "finalist fails"] == \
+        sampled[:5]
+
+
+def test_search_ends_with_no_cell_only_when_none_is_feasible():
+    model = Model("cell.toml")
+    verdicts = drive(model, lambda candidate: False)
+    assert all(verdict.result != "picked" for verdict in verdicts)
+    assert verdicts[-1].area == max(model.area(item) for item in model.members())
+
+
+def test_trial_whose_simulation_fails_fails_its_rows_and_the_search_goes_on():
+    clean = Model("cell.toml")
+    first = drive(clean)[-1]
+    # the first check the search makes errors; it is taken as failing, never as holding
+    broken = Model("cell.toml", errors={clean.checks[0][0]})
+    verdicts = drive(broken)
+    assert broken.checks[0][0] == clean.checks[0][0]
+    assert verdicts[-1].result == "picked"
+    assert verdicts[-1].area >= first.area
+    assert broken.feasible(verdicts[-1].candidate)
