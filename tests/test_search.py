@@ -171,3 +171,79 @@ def test_trial_whose_simulation_fails_fails_its_rows_and_the_search_goes_on():
     assert verdicts[-1].result == "picked"
     assert verdicts[-1].area >= first.area
     assert broken.feasible(verdicts[-1].candidate)
+
+
+# the search on an Optuna study, with the model in place of the trials' runs
+
+class ModelStudy(size.Study):
+    def __init__(self, study, model, trials, folder):
+        plan = SimpleNamespace(constraints=tuple(SimpleNamespace(name=name, runs=("x",))
+                                                 for name in model.rows))
+        space = {f"{name}_nm": (min(values), max(values)) for name, values in model.grid.items()}
+        super().__init__(study, plan, space, "sky130A", None, trials, folder)
+        self.model = model
+
+    def evaluate(self, ticket, cell, area, best, twin, first):
+        candidate = search.candidate_of(ticket.params)
+        rows = ticket.user_attrs.get("rows") or ()
+        words = self.model.simulate(candidate, rows)
+        feasible = not rows and all(word == "pass" for word in words.values())
+        attrs = {"words": words, "feasible": feasible, "result": "model"}
+        if "error" in words.values():
+            attrs["error"] = "model run failed"
+        return attrs, "complete"
+
+
+@pytest.fixture
+def no_area(monkeypatch):
+    # the model's candidates are not cells of the generator
+    monkeypatch.setattr(size, "area_of", lambda cell: 0.0)
+    monkeypatch.setattr(size, "cell_of", lambda params, kit: None)
+
+
+def study_pick(path, model, jobs, trials=10000, sample=None):
+    optuna = pytest.importorskip("optuna")
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    storage = optuna.storages.RDBStorage(f"sqlite:///{path}")
+    study = optuna.create_study(storage=storage, study_name="model", load_if_exists=True,
+                                direction="minimize")
+    worker = ModelStudy(study, model, trials, path.parent / "trials")
+    driver = size.Footprints(worker, jobs, sample=sample, out=open("/dev/null", "w"))
+    verdicts, done = driver.run(model, model.groups(), (), sample is not None)
+    return verdicts, done, study
+
+
+def test_same_pick_with_one_and_two_jobs(tmp_path, no_area):
+    picks = []
+    for jobs in (1, 2):
+        model = Model("cell.toml")
+        verdicts, done, study = study_pick(tmp_path / f"jobs{jobs}.db", model, jobs,
+                                           sample=lambda frozen: {"holds": frozen.number % 3 == 2})
+        assert done and verdicts[-1].result == "picked"
+        picks.append((verdicts[-1].candidate, len(study.trials),
+                      [frozen.params for frozen in study.trials]))
+    assert picks[0] == picks[1]
+
+
+def test_resumed_study_picks_what_an_uninterrupted_one_picks(tmp_path, no_area):
+    whole, done, _ = study_pick(tmp_path / "whole.db", Model("cell.toml"), 2)
+    assert done
+    path = tmp_path / "resumed.db"
+    for trials in (5, 9, 10000):
+        model = Model("cell.toml")
+        verdicts, done, study = study_pick(path, model, 2, trials=trials)
+        assert done == (trials == 10000)
+    assert verdicts[-1].candidate == whole[-1].candidate
+    # the resumed run made only the trials the first two left undone
+    assert len(model.checks) == len(study.trials) - 9
+
+
+def test_trial_whose_run_fails_is_kept_with_its_error(tmp_path, no_area):
+    clean = Model("cell.toml")
+    study_pick(tmp_path / "clean.db", clean, 1)
+    broken = Model("cell.toml", errors={clean.checks[0][0]})
+    verdicts, done, study = study_pick(tmp_path / "broken.db", broken, 2)
+    assert done and verdicts[-1].result == "picked"
+    first = study.trials[0]
+    assert first.user_attrs["error"] == "model run failed"
+    assert set(first.user_attrs["words"].values()) == {"error"}

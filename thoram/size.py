@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from thoram import ThoramError, bands, check, netlist, sizes, trial
+from thoram import ThoramError, bands, check, netlist, search, sizes, trial
 from thoram.layout.bitcell import footprint
 
 STUDY_FOLDER = Path("build/size")
@@ -251,6 +251,8 @@ class Study:
         self.first_runs = first_runs
         self.lock = threading.Lock()
         self.stop = False
+        self.queued_only = False
+        self.order = ()
 
     def _counts(self):
         states = self.optuna.trial.TrialState
@@ -273,6 +275,9 @@ class Study:
             done, running = self._counts()
             if self.stop or done + running >= self.trials:
                 return None
+            if self.queued_only and not self.study.get_trials(
+                    deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)):
+                return None
             ticket = self.study.ask()
             params = {name: ticket.suggest_int(name, low, high, step=sizes.GRID_NM)
                       for name, (low, high) in self.space.items()}
@@ -281,12 +286,14 @@ class Study:
             area = area_of(cell)
             best = best_feasible(self.study)
             twin = self._twin(params)
-            return ticket, cell, area, best, twin, self._first()
+            first = self.order if "check" in ticket.user_attrs else self._first()
+            return ticket, cell, area, best, twin, first
 
     def _twin(self, params):
         states = self.optuna.trial.TrialState
         for frozen in self.study.get_trials(deepcopy=False, states=(states.COMPLETE,)):
-            if frozen.params == params and "feasible" in frozen.user_attrs:
+            if frozen.params == params and "feasible" in frozen.user_attrs and \
+                    not frozen.user_attrs.get("rows"):
                 return frozen
         return None
 
@@ -308,6 +315,8 @@ class Study:
         return f"trial {number:>4}  {area:7.3f} um2  {attrs['result']}; {shown}"
 
     def evaluate(self, ticket, cell, area, best, twin, first):
+        if "check" in ticket.user_attrs:
+            return self.check(ticket, cell, area, first)
         attrs = {"sizes": params_of(cell), "area_um2": area}
         if prune(area, best and best[0]):
             attrs["result"] = f"pruned, not under {best[0]:.3f} um2"
@@ -338,6 +347,29 @@ class Study:
             shutil.rmtree(folder, ignore_errors=True)
         return attrs, "complete"
 
+    def check(self, ticket, cell, area, first):
+        """A check of the footprint search: the rows it names, or every row, never pruned."""
+        rows = ticket.user_attrs.get("rows") or None
+        attrs = {"sizes": params_of(cell), "area_um2": area}
+        outcome, folder = self.simulate(ticket.number, cell, rows, first)
+        attrs.update(outcome_attrs(outcome, self.plan))
+        if rows is not None:
+            attrs["feasible"] = False
+            attrs["result"] = "partial, " + attrs.get("result", "")
+        if outcome.error:
+            asked = rows or [constraint.name for constraint in self.plan.constraints]
+            attrs["words"] = dict({row: "error" for row in asked}, **{
+                row: word for row, word in attrs["words"].items() if word == "fail"})
+            attrs["folder"] = str(folder)
+        else:
+            shutil.rmtree(folder, ignore_errors=True)
+        return attrs, "complete"
+
+    def simulate(self, number, cell, rows, first):
+        folder = self.folder / str(number)
+        shutil.rmtree(folder, ignore_errors=True)
+        return trial.evaluate(self.plan, cell, folder, first=first, rows=rows), folder
+
     def worker(self):
         while True:
             asked = self._ask()
@@ -365,6 +397,125 @@ class Study:
                 raise
 
 
+# the footprint search on the study
+
+class Footprints:
+    """Hands the search's checks to the study as enqueued trials, in the search's order, and
+    reads their words back once every trial of a batch has finished. The search sees results
+    in its own order only, so the pick is the same for any number of jobs."""
+
+    def __init__(self, worker, jobs, sample=None, out=sys.stdout):
+        self.worker, self.jobs, self.sample_one, self.out = worker, jobs, sample, out
+        self.optuna = worker.optuna
+        self.study = worker.study
+        self.rows = [constraint.name for constraint in worker.plan.constraints]
+        self.margins = {}
+        self.finalists = []
+
+    def _finished(self, candidate):
+        params = search.params_of(candidate)
+        return [frozen for frozen in self.study.get_trials(
+                    deepcopy=False, states=(self.optuna.trial.TrialState.COMPLETE,))
+                if frozen.params == params and "words" in frozen.user_attrs]
+
+    def lookup(self, check):
+        """{row: word} of a finished trial that answers the check, or None."""
+        wanted = list(check.rows) or self.rows
+        for frozen in self._finished(check.candidate):
+            words = frozen.user_attrs["words"]
+            full = not frozen.user_attrs.get("rows")
+            if not check.rows and not full:
+                continue
+            if all(row in words for row in wanted) or \
+                    any(words.get(row) in ("fail", "error") for row in wanted):
+                return {row: words.get(row) for row in wanted}
+        return None
+
+    def _waiting(self, check):
+        params = search.params_of(check.candidate)
+        return any(frozen.params == params and frozen.user_attrs.get("rows") == list(check.rows)
+                   for frozen in self.study.get_trials(
+                       deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)))
+
+    def answer(self, checks):
+        """Words of every check, or None when the trial count is reached first."""
+        missing = [check for check in checks if self.lookup(check) is None]
+        states = self.optuna.trial.TrialState
+        for check in missing:
+            if self._waiting(check):
+                continue
+            held = len(self.study.get_trials(deepcopy=False, states=(
+                states.COMPLETE, states.PRUNED, states.WAITING, states.RUNNING)))
+            if held >= self.worker.trials:
+                return None
+            self.study.enqueue_trial(search.params_of(check.candidate),
+                                     user_attrs={"check": check.purpose,
+                                                 "rows": list(check.rows)})
+        if missing:
+            self.worker.run(self.jobs)
+        results = []
+        for check in checks:
+            words = self.lookup(check)
+            if words is None:
+                return None
+            results.append(words)
+        self._learn_order(checks)
+        return results
+
+    def _learn_order(self, checks):
+        # runs closest to their limits go first in the next checks; taken in the search's
+        # order so that it does not depend on which trial finished first
+        for check in checks:
+            for frozen in self._finished(check.candidate):
+                for key, margin in frozen.user_attrs.get("run_margins", {}).items():
+                    self.margins[key] = min(margin, self.margins.get(key, margin))
+        self.worker.order = tuple(sorted(self.margins, key=lambda key: (self.margins[key], key)))
+
+    def sample(self, candidate):
+        full = [frozen for frozen in self._finished(candidate)
+                if not frozen.user_attrs.get("rows") and frozen.user_attrs.get("feasible")]
+        frozen = min(full, key=lambda item: item.number)
+        key = f"samples {frozen.number}"
+        held = self.study.user_attrs.get(key)
+        if held is None:
+            print(f"finalist trial {frozen.number} ({frozen.value:.3f} um2, "
+                  f"{search.text(candidate)}): sampling", file=self.out, flush=True)
+            held = self.sample_one(frozen)
+            self.study.set_user_attr(key, held)
+        self.finalists.append((frozen, held))
+        return held["holds"]
+
+    def run(self, space, groups, drawn, sampled):
+        """(verdicts, done): done is False when the trial count ended the search."""
+        self.worker.queued_only = True
+        engine = search.search(space, groups, drawn, sampled)
+        verdicts = []
+        try:
+            item = next(engine)
+            while True:
+                if isinstance(item, tuple):
+                    value = self.sample(item[1])
+                else:
+                    value = self.answer(item)
+                    if value is None:
+                        engine.close()
+                        return verdicts, False
+                item = engine.send(value)
+        except StopIteration as stop:
+            verdicts = stop.value
+        return verdicts, True
+
+
+def search_rows(plan):
+    """(groups, drawn rows) of the plan's constraints."""
+    triples = [(constraint.name, constraint.row.figure.split(".", 1)[1] if not constraint.runs
+                else constraint.row.figure, constraint.row.low is not None)
+               for constraint in plan.constraints if constraint.runs]
+    groups, _ = search.groups_of(triples)
+    drawn = tuple(constraint.name for constraint in plan.constraints if not constraint.runs)
+    return groups, drawn
+
+
 def outcome_attrs(outcome, plan):
     attrs = {"feasible": outcome.feasible,
              "figures": outcome.figures,
@@ -379,6 +530,8 @@ def outcome_attrs(outcome, plan):
                 margin = constraint.margin(outcome.figures[key][constraint.figure]) / scales[constraint.name]
                 run_margins[key] = min(margin, run_margins.get(key, margin))
     attrs["run_margins"] = run_margins
+    attrs["words"] = {row: "pass" if margin >= 0 else "fail"
+                      for row, (margin, _) in outcome.margins.items()}
     worst = outcome.worst(plan)
     if outcome.error:
         attrs.update(error=outcome.error, reason="a run or its measurement failed",

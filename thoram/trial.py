@@ -1,4 +1,5 @@
 """One candidate of `thoram size`: the bench decks run as sign-off runs them, judged by the rows."""
+import dataclasses
 import importlib.util
 import itertools
 import math
@@ -368,9 +369,18 @@ def _record(outcome, constraint, value, where):
         outcome.recorded[constraint.name] = (value, where)
 
 
-def evaluate(plan, cell, folder, source="extract", first=(), stop_early=True, cache=None):
-    """Runs the candidate's benches in folder and judges every constraint. With stop_early,
-    the trial ends at the first row that fails. Runs named in first go ahead of the rest."""
+def evaluate(plan, cell, folder, source="extract", first=(), stop_early=True, cache=None,
+             rows=None):
+    """Runs the candidate's benches in folder and judges every constraint, or the drawn rows
+    and those named in rows. With stop_early, the trial ends at the first row that fails. Runs
+    named in first go ahead of the rest."""
+    if rows is not None:
+        plan = dataclasses.replace(
+            plan, constraints=tuple(constraint for constraint in plan.constraints
+                                    if constraint.name in rows or not constraint.runs),
+            recorded=())
+        wanted = {key for constraint in plan.constraints for key in constraint.runs}
+        plan = dataclasses.replace(plan, runs=tuple(run for run in plan.runs if run.key in wanted))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     width, height = footprint(cell)
