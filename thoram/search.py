@@ -65,11 +65,12 @@ def ideal(members, sign):
                  for index, s in enumerate(sign))
 
 
-def chain(members, start, end, sign, order=LINE_ORDER):
+def chain(members, start, end, sign, positions=None):
     """A path through members from start to end, each point weaker than the last in sign and
     at least as strong as end. Each step is to a member next below the current one, the one
-    that moves the earliest size of order; a point with no such member jumps to end."""
-    positions = [PARAMS.index(name) for name in order]
+    that moves the earliest size of LINE_ORDER; a point with no such member jumps to end."""
+    if positions is None:
+        positions = [PARAMS.index(name) for name in LINE_ORDER]
     between = [item for item in set(members)
                if stronger_or_equal(start, item, sign) and stronger_or_equal(item, end, sign)]
     path, current = [start], start
@@ -129,6 +130,11 @@ class Footprint:
 
     def line(self, start, end, sign):
         return chain(self.members, start, end, sign)
+
+
+# positions in (PD, PG, PU) of the lengths and of the widths, in LINE_ORDER
+LENGTH_ORDER = (1, 2, 0)
+WIDTH_ORDER = (1, 0, 2)
 
 
 # the generator's footprint: width from max(PD W, PG W) + PU W, height from the lengths and
@@ -251,14 +257,15 @@ class CellFootprint:
         low = [item for item in lengths if stronger_or_equal(item, end_length, length_sign)]
         target = min(front(low, tuple(-s for s in length_sign)) or [(start[1], start[3], start[5])],
                      key=lambda item: (sum(abs(a - b) for a, b in zip(item, end_length)), item))
-        for length in chain(lengths, (start[1], start[3], start[5]), target, length_sign):
+        for length in chain(lengths, (start[1], start[3], start[5]), target, length_sign,
+                            LENGTH_ORDER):
             path.append(self._join(start_width, length))
         end_width = (end[0], end[2], end[4])
         candidates = [width for width in _width_lines(widths)
                       if stronger_or_equal(width, end_width, width_sign)]
         if end_width in widths and target == end_length:
             for width in chain(candidates + [start_width, end_width], start_width, end_width,
-                               width_sign)[1:]:
+                               width_sign, WIDTH_ORDER)[1:]:
                 path.append(self._join(width, target))
         if path[-1] != end:
             path.append(end)

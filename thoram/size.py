@@ -673,7 +673,7 @@ def worst_figures(frozen, plan):
 
 
 TRIAL_FIELDS = ["trial", "state", "pd_w", "pd_l", "pg_w", "pg_l", "pu_w", "pu_l", "area_um2",
-                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result"]
+                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result", "check"]
 
 
 def trials_csv(study, plan):
@@ -693,7 +693,7 @@ def trials_csv(study, plan):
                          f"{area_of(cell):.4f}", int(bool(frozen.user_attrs.get("feasible"))),
                          *[f"{worst[figure]:.2f}" if figure in worst else ""
                            for figure in ("read.snm_mv", "write.trip_mv", "hold.snm_mv")],
-                         frozen.user_attrs.get("result", "")])
+                         frozen.user_attrs.get("result", ""), frozen.user_attrs.get("check", "")])
     return handle.getvalue()
 
 
@@ -827,11 +827,89 @@ def run(args):
               f"are queued again", flush=True)
 
     folder = Path(args.study).parent / "trials"
+    if args.sampler == "footprint":
+        return _footprints(study, plan, space, kit, limits, folder, args)
     Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
     status = _summary(study, args)
     if status:
         return status
     return _finish(study, plan, kit, args)
+
+
+def _footprints(study, plan, space, kit, limits, folder, args):
+    worker = Study(study, plan, space, kit, limits, args.trials, folder)
+    worker.queued_only = True
+    worker.run(args.jobs)
+
+    def sample(frozen):
+        candidate = sample_finalist(plan, frozen, kit,
+                                    Path(args.study).parent / "finalists" / str(frozen.number),
+                                    args.jobs)
+        return {"holds": not candidate.failing(plan.sampled),
+                "samples": {name: [list(item) for item in found]
+                            for name, found in candidate.samples.items()}}
+
+    sampled = bool(args.finalists and plan.sampled)
+    groups, drawn = search_rows(plan)
+    driver = Footprints(worker, args.jobs, sample if sampled else None)
+    verdicts, done = driver.run(search.CellSpace(space, kit), groups, drawn, sampled)
+    status = _summary(study, args)
+    report = Path(args.report) if args.report else Path(args.study).parent
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "size_trials.csv").write_text(trials_csv(study, plan))
+    (report / "size_footprints.csv").write_text(footprints_csv(verdicts, study))
+    candidates = [Finalist(frozen.number, frozen.value, cell_of(frozen.params, kit),
+                           {name: tuple(tuple(item) for item in found)
+                            for name, found in held["samples"].items()})
+                  for frozen, held in driver.finalists if "samples" in held]
+    picked = verdicts[-1] if verdicts and verdicts[-1].result == "picked" else None
+    winner = next((candidate for candidate in candidates if picked and
+                   search.params_of(picked.candidate) == candidate_params(candidate)), None)
+    if candidates:
+        (report / "size_finalists.csv").write_text(finalists_csv(candidates, winner))
+    left = sum(1 for verdict in verdicts if verdict.result == "left")
+    print(f"{left} footprints left, {len(driver.finalists)} finalists sampled, "
+          f"{len(study.get_trials(deepcopy=False))} trials in the study")
+    if not done:
+        # a capped study still reports its best trial, but it picks nothing
+        print(f"thoram size: the study reached {args.trials} trials before the search ended",
+              file=sys.stderr)
+        return 1 if args.pick else status
+    if picked is None:
+        print("thoram size: no footprint holds a cell", file=sys.stderr)
+        return 1
+    print(f"picked {search.text(picked.candidate)}, {picked.area:.3f} um2 "
+          f"(footprint {len(verdicts)} of the search)")
+    if args.pick:
+        cell = search.cell_of(picked.candidate, kit)
+        comment = (f"Sizes of thoram_bitcell in um, written by thoram size: the least footprint "
+                   f"of the footprint search\nthat holds every row"
+                   f"{' and every mismatch sample' if sampled else ''}, made by\n"
+                   f"  {_command(args)}\ndoc/sizing.md explains the search.")
+        Path(args.pick).write_text(sizes.text(cell, comment))
+        print(f"written to {args.pick}")
+    return 0
+
+
+def candidate_params(candidate):
+    return params_of(candidate.cell)
+
+
+def footprints_csv(verdicts, study):
+    import csv
+    import io
+    numbers = {}
+    for frozen in study.get_trials(deepcopy=False):
+        numbers.setdefault(tuple(sorted(frozen.params.items())), frozen.number)
+    handle = io.StringIO()
+    writer = csv.writer(handle, lineterminator="\n")
+    writer.writerow(["area_um2", "result", "row", "trial", "sizes", "note"])
+    for verdict in verdicts:
+        key = tuple(sorted(search.params_of(verdict.candidate).items())) if verdict.candidate else ()
+        writer.writerow([f"{verdict.area:.4f}", verdict.result, verdict.row,
+                         numbers.get(key, ""), search.text(verdict.candidate) if verdict.candidate
+                         else "", verdict.note])
+    return handle.getvalue()
 
 
 def _finish(study, plan, kit, args):
@@ -904,6 +982,8 @@ def _arguments(parser):
     cores = len(os.sched_getaffinity(0))
     parser.add_argument("--jobs", type=int, default=cores,
                         help=f"trials at once, one a core (default {cores}, the cores given)")
+    parser.add_argument("--sampler", choices=("footprint", "tpe"), default="footprint",
+                        help="footprints in rising order (default), or the former TPE study")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
                         help=f"seed of the TPE sampler (default {DEFAULT_SEED})")
     parser.add_argument("--config", default=str(trial.CONFIG),
@@ -922,8 +1002,9 @@ def _arguments(parser):
                                          f"KEY from the study's settings, so that other settings "
                                          f"start another file and the same ones resume it)")
     parser.add_argument("--finalists", type=int, default=FINALISTS,
-                        help=f"smallest feasible trials given the Monte Carlo of the mismatch rows "
-                             f"(default {FINALISTS}, 0 for none)")
+                        help=f"0 for no Monte Carlo of the mismatch rows; with the TPE study, the "
+                             f"smallest feasible trials sampled (default {FINALISTS}); the footprint "
+                             f"search samples each feasible candidate in turn until one holds")
     parser.add_argument("--pick", metavar="SIZES",
                         help="write the smallest finalist that holds every sample to this file")
     parser.add_argument("--report", help="folder of size_trials.csv, size_finalists.csv and "
