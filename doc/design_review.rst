@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-5
+C-1 to C-5 the column's read timing and the datasheet's electrical figures, S-1 to S-7
 cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -562,11 +562,15 @@ Cases
        in which trials finish, so a study on 2 cores is not repeated trial
        by trial from its seed.
      - low
-     - None. With one job the seed fixes every draw, and a resumed study
-       keeps its trials whatever the job count.
-     - ``tests/test_size.py::test_one_job_draws_the_same_candidates_from_the_same_seed``
-       (same seed, same draws; another seed, other draws). Covered for one
-       job only.
+     - The footprint search hands its checks to the study as enqueued
+       trials and reads each batch back in its own order once every trial
+       of it has finished, so the same trials are made with any number of
+       jobs. The former TPE study (``--sampler tpe``) keeps the fault.
+     - ``tests/test_search.py::test_same_pick_with_one_and_two_jobs`` (the
+       same trials and pick with one and two jobs) and
+       ``test_resumed_study_picks_what_an_uninterrupted_one_picks``, on a
+       made-up cell. ``tests/test_size.py::test_one_job_draws_the_same_candidates_from_the_same_seed``
+       holds the TPE study. Fixed for the default search.
 
    * - S-4. Trials run the schematic at the nominal corners, so a cell
        sized to the bare limits fails after extraction or under mismatch,
@@ -611,6 +615,32 @@ Cases
        that place, while the first-pass cell's extracted samples held, so
        40 samples can't settle it (sizing note, The picked cell's own
        bands). Open, ``thoram:bands``.
+
+   * - S-6. The TPE study of 2000 trials picked 9.483 um2, while a cell
+       0.02 um2 smaller (PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21) holds
+       every row with the committed bands and was never drawn.
+     - high
+     - ``thoram size`` visits footprints in rising order and leaves one only
+       when every strongest member for a row fails it, or when no point of
+       a line from its read member to its write member holds every row
+       (sizing note, The footprint search).
+     - ``tests/test_search.py`` on a made-up cell: the least feasible
+       footprint past smaller infeasible ones, two feasible members in both
+       orders, a footprint where each row alone holds and no point holds
+       both, a run that fails. The line of the 9.462 um2 footprint passes
+       through the known cell. Open until a full run at the default
+       settings is measured and the listed miss
+       ``test_no_known_cell_smaller_than_the_pick_holds_every_row`` passes.
+
+   * - S-7. A finalist that failed its mismatch samples was passed over only
+       for another of the five smallest, so the study could end with no cell
+       while a feasible one was left.
+     - medium
+     - Each feasible candidate of the footprint search is sampled in turn,
+       and past one that fails the search goes on in footprint order.
+     - ``tests/test_search.py::test_five_finalists_fail_their_samples_before_a_sixth_holds``
+       and ``test_search_ends_with_no_cell_only_when_none_is_feasible``.
+       Fixed.
 
    * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
        a DC point grows with the square of the cells in a deck: 39 s

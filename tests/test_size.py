@@ -257,8 +257,8 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
 def _draws(tmp_path, name, seed):
     # with the area band every candidate fails on its footprint or on the bounds, so nothing
     # is simulated
-    status = cli.main(["size", "--study", str(tmp_path / f"{name}.db"), "--trials", "6",
-                       "--jobs", "1", "--seed", str(seed), "--band", "area=11.9",
+    status = cli.main(["size", "--sampler", "tpe", "--study", str(tmp_path / f"{name}.db"),
+                       "--trials", "6", "--jobs", "1", "--seed", str(seed), "--band", "area=11.9",
                        "--finalists", "0"])
     assert status == 1
     storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / f'{name}.db'}")

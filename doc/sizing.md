@@ -205,6 +205,43 @@ trial   36    9.421 um2  feasible, read_snm_levels +19.51 mV (read sf vddc=1.656
 
 At the end the command prints the counts of feasible, pruned, out-of-bounds, failed-run and failing trials and writes the best feasible sizes to `build/size/best.toml`. `thoram trial --sizes FILE` runs one candidate's whole trial with no early stop and prints every figure and row margin, which is the quickest way to see how a sizes file stands against the specification.
 
+### The footprint search
+
+By default `thoram size` no longer draws candidates at random. It visits the footprints of the search box in rising order and leaves a footprint only on evidence from simulation, so the first footprint that holds a cell is the least one on the 5 nm grid. The footprint comes from the generator without drawing. Its width depends on max(PD W, PG W) + PU W and its height on the three lengths and on how PD W and PG W compare, so the box of the generator has 8,366 footprints, of which 514 lie at or under 9.462 um2.
+
+Read SNM and write trip each move one way with each W and L, and in opposite ways. `thoram.search.DIRECTIONS` holds the directions once, as data:
+
+| size grows | read SNM | write trip | read current |
+|---|---|---|---|
+| PD W | up | down | up |
+| PD L | down | up | down |
+| PG W | down | up | up |
+| PG L | up | down | down |
+| PU W | up | down | none |
+| PU L | down | up | none |
+
+The PD and PG directions follow the cell ratio and pull-up ratio of the bounds. The PU directions follow the table of first-pass sizes above, where a longer pull-up lowers the read SNM and raises the write trip. Rows of one figure (read_snm and read_snm_levels, say) are judged together as a group. Read current is judged on the column by sign-off and takes no part in a trial.
+
+A footprint usually has no single strongest member for a row. For the read, a wider pull-down and a wider pull-up both help, and they share the width. The search therefore takes the strongest members of the footprint for each group (those that no other member beats in every size) and simulates the point that takes every size at its strongest over them. That point lies outside the footprint, but if it fails the row, every member fails it too. If it holds, the members are split in two and each half is tried in the same way, down to single members. A footprint is left when every strongest member for a group fails, and the record names the row and the candidate.
+
+When each group has a member that holds it, the search walks a line from the read member to the write member. The line moves the lengths first, pass gate first, with the widths of the read member, and then the widths. Each step goes to the next member below in read strength, so the read holds on a first part of the line and the write on a last part. Both parts are found by bisection. The points where both hold are then given the whole trial, including hold SNM and the held leakage, which are not monotone, in order along the line. The first that holds every row is a finalist. In the footprint of the known 9.462 um2 cell the line passes through that cell (PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21).
+
+A finalist's schematic is run through the mismatch samples as described in The finalists and the pick. If a sample fails, the search goes on along the line and then to the next footprints, and it ends without a cell only when no footprint is left. `--finalists 0` turns the samples off and picks the first feasible candidate.
+
+Every simulated point is an Optuna trial. The search hands its checks to the study as enqueued trials and waits until all trials of a batch have finished before it reads them back in its own order, so the same checks are made and the same cell is picked with any `--jobs`. A resumed study replays the search and finds its finished trials by their sizes and rows, so it makes only the trials that are missing. A trial of a group check runs only that group's runs (the record marks it partial), and the runs that came closest to their limits in earlier checks go first, so a failing point usually stops after one run. A run that fails in ngspice fails the rows it was asked for and keeps its error, and the search goes on. `--trials` still caps the study. A capped search reports its best trial but picks nothing. The record of the footprints goes to `size_footprints.csv` beside `size_trials.csv`, and the latter names the check of each trial. `--sampler tpe` runs the former TPE study for comparison.
+
+`tests/test_search.py` holds the search on a made-up cell in `tests/cases/search/` with no ngspice:
+
+| case | test |
+|---|---|
+| least feasible footprint past smaller infeasible ones | `test_least_feasible_footprint_past_infeasible_smaller_ones` |
+| two feasible members of one footprint, listed in both orders | `test_two_feasible_members_of_one_footprint_in_both_orders` |
+| each row's strongest member holds, no point holds both | `test_footprint_where_each_row_alone_holds_but_no_point_holds_both` |
+| five finalists fail their samples before a sixth holds | `test_five_finalists_fail_their_samples_before_a_sixth_holds` |
+| a trial whose run fails | `test_trial_whose_simulation_fails_fails_its_rows_and_the_search_goes_on`, `test_trial_whose_run_fails_is_kept_with_its_error` |
+| the same pick with one and two jobs | `test_same_pick_with_one_and_two_jobs` |
+| a resumed study picks what an uninterrupted one picks | `test_resumed_study_picks_what_an_uninterrupted_one_picks` |
+
 ### Guard bands
 
 A trial simulates the schematic at the nominal process corners, but the cell is signed off after extraction, and a real array holds cells with mismatch. Each binding row is therefore raised by a guard band, which `thoram bands` (`make bands`) derives from runs of the committed cell and writes to `design/guard_bands.toml` together with the run that made it. A band is the sum of two parts, each the worst over the row's runs.
