@@ -315,7 +315,7 @@ class Study:
         return f"trial {number:>4}  {area:7.3f} um2  {attrs['result']}; {shown}"
 
     def evaluate(self, ticket, cell, area, best, twin, first):
-        if "check" in ticket.user_attrs:
+        if "check" in getattr(ticket, "user_attrs", {}):
             return self.check(ticket, cell, area, first)
         attrs = {"sizes": params_of(cell), "area_um2": area}
         if prune(area, best and best[0]):
