@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from thoram import ThoramError, bands, check, netlist, sizes, trial
+from thoram import ThoramError, bands, check, netlist, search, sizes, trial
 from thoram.layout.bitcell import footprint
 
 STUDY_FOLDER = Path("build/size")
@@ -251,6 +251,8 @@ class Study:
         self.first_runs = first_runs
         self.lock = threading.Lock()
         self.stop = False
+        self.queued_only = False
+        self.order = ()
 
     def _counts(self):
         states = self.optuna.trial.TrialState
@@ -273,6 +275,9 @@ class Study:
             done, running = self._counts()
             if self.stop or done + running >= self.trials:
                 return None
+            if self.queued_only and not self.study.get_trials(
+                    deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)):
+                return None
             ticket = self.study.ask()
             params = {name: ticket.suggest_int(name, low, high, step=sizes.GRID_NM)
                       for name, (low, high) in self.space.items()}
@@ -281,12 +286,14 @@ class Study:
             area = area_of(cell)
             best = best_feasible(self.study)
             twin = self._twin(params)
-            return ticket, cell, area, best, twin, self._first()
+            first = self.order if "check" in ticket.user_attrs else self._first()
+            return ticket, cell, area, best, twin, first
 
     def _twin(self, params):
         states = self.optuna.trial.TrialState
         for frozen in self.study.get_trials(deepcopy=False, states=(states.COMPLETE,)):
-            if frozen.params == params and "feasible" in frozen.user_attrs:
+            if frozen.params == params and "feasible" in frozen.user_attrs and \
+                    not frozen.user_attrs.get("rows"):
                 return frozen
         return None
 
@@ -308,6 +315,8 @@ class Study:
         return f"trial {number:>4}  {area:7.3f} um2  {attrs['result']}; {shown}"
 
     def evaluate(self, ticket, cell, area, best, twin, first):
+        if "check" in getattr(ticket, "user_attrs", {}):
+            return self.check(ticket, cell, area, first)
         attrs = {"sizes": params_of(cell), "area_um2": area}
         if prune(area, best and best[0]):
             attrs["result"] = f"pruned, not under {best[0]:.3f} um2"
@@ -338,6 +347,29 @@ class Study:
             shutil.rmtree(folder, ignore_errors=True)
         return attrs, "complete"
 
+    def check(self, ticket, cell, area, first):
+        """A check of the footprint search: the rows it names, or every row, never pruned."""
+        rows = ticket.user_attrs.get("rows") or None
+        attrs = {"sizes": params_of(cell), "area_um2": area}
+        outcome, folder = self.simulate(ticket.number, cell, rows, first)
+        attrs.update(outcome_attrs(outcome, self.plan))
+        if rows is not None:
+            attrs["feasible"] = False
+            attrs["result"] = "partial, " + attrs.get("result", "")
+        if outcome.error:
+            asked = rows or [constraint.name for constraint in self.plan.constraints]
+            attrs["words"] = dict({row: "error" for row in asked}, **{
+                row: word for row, word in attrs["words"].items() if word == "fail"})
+            attrs["folder"] = str(folder)
+        else:
+            shutil.rmtree(folder, ignore_errors=True)
+        return attrs, "complete"
+
+    def simulate(self, number, cell, rows, first):
+        folder = self.folder / str(number)
+        shutil.rmtree(folder, ignore_errors=True)
+        return trial.evaluate(self.plan, cell, folder, first=first, rows=rows), folder
+
     def worker(self):
         while True:
             asked = self._ask()
@@ -365,6 +397,125 @@ class Study:
                 raise
 
 
+# the footprint search on the study
+
+class Footprints:
+    """Hands the search's checks to the study as enqueued trials, in the search's order, and
+    reads their words back once every trial of a batch has finished. The search sees results
+    in its own order only, so the pick is the same for any number of jobs."""
+
+    def __init__(self, worker, jobs, sample=None, out=sys.stdout):
+        self.worker, self.jobs, self.sample_one, self.out = worker, jobs, sample, out
+        self.optuna = worker.optuna
+        self.study = worker.study
+        self.rows = [constraint.name for constraint in worker.plan.constraints]
+        self.margins = {}
+        self.finalists = []
+
+    def _finished(self, candidate):
+        params = search.params_of(candidate)
+        return [frozen for frozen in self.study.get_trials(
+                    deepcopy=False, states=(self.optuna.trial.TrialState.COMPLETE,))
+                if frozen.params == params and "words" in frozen.user_attrs]
+
+    def lookup(self, check):
+        """{row: word} of a finished trial that answers the check, or None."""
+        wanted = list(check.rows) or self.rows
+        for frozen in self._finished(check.candidate):
+            words = frozen.user_attrs["words"]
+            full = not frozen.user_attrs.get("rows")
+            if not check.rows and not full:
+                continue
+            if all(row in words for row in wanted) or \
+                    any(words.get(row) in ("fail", "error") for row in wanted):
+                return {row: words.get(row) for row in wanted}
+        return None
+
+    def _waiting(self, check):
+        params = search.params_of(check.candidate)
+        return any(frozen.params == params and frozen.user_attrs.get("rows") == list(check.rows)
+                   for frozen in self.study.get_trials(
+                       deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)))
+
+    def answer(self, checks):
+        """Words of every check, or None when the trial count is reached first."""
+        missing = [check for check in checks if self.lookup(check) is None]
+        states = self.optuna.trial.TrialState
+        for check in missing:
+            if self._waiting(check):
+                continue
+            held = len(self.study.get_trials(deepcopy=False, states=(
+                states.COMPLETE, states.PRUNED, states.WAITING, states.RUNNING)))
+            if held >= self.worker.trials:
+                return None
+            self.study.enqueue_trial(search.params_of(check.candidate),
+                                     user_attrs={"check": check.purpose,
+                                                 "rows": list(check.rows)})
+        if missing:
+            self.worker.run(self.jobs)
+        results = []
+        for check in checks:
+            words = self.lookup(check)
+            if words is None:
+                return None
+            results.append(words)
+        self._learn_order(checks)
+        return results
+
+    def _learn_order(self, checks):
+        # runs closest to their limits go first in the next checks; taken in the search's
+        # order so that it does not depend on which trial finished first
+        for check in checks:
+            for frozen in self._finished(check.candidate):
+                for key, margin in frozen.user_attrs.get("run_margins", {}).items():
+                    self.margins[key] = min(margin, self.margins.get(key, margin))
+        self.worker.order = tuple(sorted(self.margins, key=lambda key: (self.margins[key], key)))
+
+    def sample(self, candidate):
+        full = [frozen for frozen in self._finished(candidate)
+                if not frozen.user_attrs.get("rows") and frozen.user_attrs.get("feasible")]
+        frozen = min(full, key=lambda item: item.number)
+        key = f"samples {frozen.number}"
+        held = self.study.user_attrs.get(key)
+        if held is None:
+            print(f"finalist trial {frozen.number} ({frozen.value:.3f} um2, "
+                  f"{search.text(candidate)}): sampling", file=self.out, flush=True)
+            held = self.sample_one(frozen)
+            self.study.set_user_attr(key, held)
+        self.finalists.append((frozen, held))
+        return held["holds"]
+
+    def run(self, space, groups, drawn, sampled):
+        """(verdicts, done): done is False when the trial count ended the search."""
+        self.worker.queued_only = True
+        engine = search.search(space, groups, drawn, sampled)
+        verdicts = []
+        try:
+            item = next(engine)
+            while True:
+                if isinstance(item, tuple):
+                    value = self.sample(item[1])
+                else:
+                    value = self.answer(item)
+                    if value is None:
+                        engine.close()
+                        return verdicts, False
+                item = engine.send(value)
+        except StopIteration as stop:
+            verdicts = stop.value
+        return verdicts, True
+
+
+def search_rows(plan):
+    """(groups, drawn rows) of the plan's constraints."""
+    triples = [(constraint.name, constraint.row.figure.split(".", 1)[1] if not constraint.runs
+                else constraint.row.figure, constraint.row.low is not None)
+               for constraint in plan.constraints if constraint.runs]
+    groups, _ = search.groups_of(triples)
+    drawn = tuple(constraint.name for constraint in plan.constraints if not constraint.runs)
+    return groups, drawn
+
+
 def outcome_attrs(outcome, plan):
     attrs = {"feasible": outcome.feasible,
              "figures": outcome.figures,
@@ -379,6 +530,8 @@ def outcome_attrs(outcome, plan):
                 margin = constraint.margin(outcome.figures[key][constraint.figure]) / scales[constraint.name]
                 run_margins[key] = min(margin, run_margins.get(key, margin))
     attrs["run_margins"] = run_margins
+    attrs["words"] = {row: "pass" if margin >= 0 else "fail"
+                      for row, (margin, _) in outcome.margins.items()}
     worst = outcome.worst(plan)
     if outcome.error:
         attrs.update(error=outcome.error, reason="a run or its measurement failed",
@@ -520,7 +673,7 @@ def worst_figures(frozen, plan):
 
 
 TRIAL_FIELDS = ["trial", "state", "pd_w", "pd_l", "pg_w", "pg_l", "pu_w", "pu_l", "area_um2",
-                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result"]
+                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result", "check"]
 
 
 def trials_csv(study, plan):
@@ -540,7 +693,7 @@ def trials_csv(study, plan):
                          f"{area_of(cell):.4f}", int(bool(frozen.user_attrs.get("feasible"))),
                          *[f"{worst[figure]:.2f}" if figure in worst else ""
                            for figure in ("read.snm_mv", "write.trip_mv", "hold.snm_mv")],
-                         frozen.user_attrs.get("result", "")])
+                         frozen.user_attrs.get("result", ""), frozen.user_attrs.get("check", "")])
     return handle.getvalue()
 
 
@@ -674,11 +827,89 @@ def run(args):
               f"are queued again", flush=True)
 
     folder = Path(args.study).parent / "trials"
+    if args.sampler == "footprint":
+        return _footprints(study, plan, space, kit, limits, folder, args)
     Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
     status = _summary(study, args)
     if status:
         return status
     return _finish(study, plan, kit, args)
+
+
+def _footprints(study, plan, space, kit, limits, folder, args):
+    worker = Study(study, plan, space, kit, limits, args.trials, folder)
+    worker.queued_only = True
+    worker.run(args.jobs)
+
+    def sample(frozen):
+        candidate = sample_finalist(plan, frozen, kit,
+                                    Path(args.study).parent / "finalists" / str(frozen.number),
+                                    args.jobs)
+        return {"holds": not candidate.failing(plan.sampled),
+                "samples": {name: [list(item) for item in found]
+                            for name, found in candidate.samples.items()}}
+
+    sampled = bool(args.finalists and plan.sampled)
+    groups, drawn = search_rows(plan)
+    driver = Footprints(worker, args.jobs, sample if sampled else None)
+    verdicts, done = driver.run(search.CellSpace(space, kit), groups, drawn, sampled)
+    status = _summary(study, args)
+    report = Path(args.report) if args.report else Path(args.study).parent
+    report.mkdir(parents=True, exist_ok=True)
+    (report / "size_trials.csv").write_text(trials_csv(study, plan))
+    (report / "size_footprints.csv").write_text(footprints_csv(verdicts, study))
+    candidates = [Finalist(frozen.number, frozen.value, cell_of(frozen.params, kit),
+                           {name: tuple(tuple(item) for item in found)
+                            for name, found in held["samples"].items()})
+                  for frozen, held in driver.finalists if "samples" in held]
+    picked = verdicts[-1] if verdicts and verdicts[-1].result == "picked" else None
+    winner = next((candidate for candidate in candidates if picked and
+                   search.params_of(picked.candidate) == candidate_params(candidate)), None)
+    if candidates:
+        (report / "size_finalists.csv").write_text(finalists_csv(candidates, winner))
+    left = sum(1 for verdict in verdicts if verdict.result == "left")
+    print(f"{left} footprints left, {len(driver.finalists)} finalists sampled, "
+          f"{len(study.get_trials(deepcopy=False))} trials in the study")
+    if not done:
+        # a capped study still reports its best trial, but it picks nothing
+        print(f"thoram size: the study reached {args.trials} trials before the search ended",
+              file=sys.stderr)
+        return 1 if args.pick else status
+    if picked is None:
+        print("thoram size: no footprint holds a cell", file=sys.stderr)
+        return 1
+    print(f"picked {search.text(picked.candidate)}, {picked.area:.3f} um2 "
+          f"(footprint {len(verdicts)} of the search)")
+    if args.pick:
+        cell = search.cell_of(picked.candidate, kit)
+        comment = (f"Sizes of thoram_bitcell in um, written by thoram size: the least footprint "
+                   f"of the footprint search\nthat holds every row"
+                   f"{' and every mismatch sample' if sampled else ''}, made by\n"
+                   f"  {_command(args)}\ndoc/sizing.md explains the search.")
+        Path(args.pick).write_text(sizes.text(cell, comment))
+        print(f"written to {args.pick}")
+    return 0
+
+
+def candidate_params(candidate):
+    return params_of(candidate.cell)
+
+
+def footprints_csv(verdicts, study):
+    import csv
+    import io
+    numbers = {}
+    for frozen in study.get_trials(deepcopy=False):
+        numbers.setdefault(tuple(sorted(frozen.params.items())), frozen.number)
+    handle = io.StringIO()
+    writer = csv.writer(handle, lineterminator="\n")
+    writer.writerow(["area_um2", "result", "row", "trial", "sizes", "note"])
+    for verdict in verdicts:
+        key = tuple(sorted(search.params_of(verdict.candidate).items())) if verdict.candidate else ()
+        writer.writerow([f"{verdict.area:.4f}", verdict.result, verdict.row,
+                         numbers.get(key, ""), search.text(verdict.candidate) if verdict.candidate
+                         else "", verdict.note])
+    return handle.getvalue()
 
 
 def _finish(study, plan, kit, args):
@@ -751,6 +982,8 @@ def _arguments(parser):
     cores = len(os.sched_getaffinity(0))
     parser.add_argument("--jobs", type=int, default=cores,
                         help=f"trials at once, one a core (default {cores}, the cores given)")
+    parser.add_argument("--sampler", choices=("footprint", "tpe"), default="tpe",
+                        help="the TPE study (default), or footprints in rising order")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
                         help=f"seed of the TPE sampler (default {DEFAULT_SEED})")
     parser.add_argument("--config", default=str(trial.CONFIG),
@@ -769,8 +1002,9 @@ def _arguments(parser):
                                          f"KEY from the study's settings, so that other settings "
                                          f"start another file and the same ones resume it)")
     parser.add_argument("--finalists", type=int, default=FINALISTS,
-                        help=f"smallest feasible trials given the Monte Carlo of the mismatch rows "
-                             f"(default {FINALISTS}, 0 for none)")
+                        help=f"0 for no Monte Carlo of the mismatch rows; with the TPE study, the "
+                             f"smallest feasible trials sampled (default {FINALISTS}); the footprint "
+                             f"search samples each feasible candidate in turn until one holds")
     parser.add_argument("--pick", metavar="SIZES",
                         help="write the smallest finalist that holds every sample to this file")
     parser.add_argument("--report", help="folder of size_trials.csv, size_finalists.csv and "
