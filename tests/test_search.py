@@ -69,9 +69,9 @@ class Model:
                                  for name, row in self.rows.items()])[0]
 
 
-def drive(model, sample=None):
+def drive(model, sample=None, window=search.WINDOW):
     """The search run straight on the model; sample(candidate) answers a finalist."""
-    engine = search.search(model, model.groups(), sampled=sample is not None)
+    engine = search.search(model, model.groups(), sampled=sample is not None, window=window)
     try:
         item = next(engine)
         while True:
@@ -105,9 +105,30 @@ def test_least_feasible_footprint_past_infeasible_smaller_ones():
     left = verdicts[:-1]
     assert left and all(verdict.result == "left" and verdict.area < picked.area for verdict in left)
     assert all(verdict.row for verdict in left if verdict.note.startswith("every strongest"))
-    # fewer checks than members below the pick
+    # one footprint at a time makes fewer checks than there are members below the pick
+    single = Model("cell.toml")
+    alone = drive(single, window=1)[-1]
+    assert alone.result == "picked" and alone.area == picked.area
     below = sum(1 for item in model.members() if model.area(item) <= picked.area)
-    assert len(model.checks) < below
+    assert len(single.checks) < below
+
+
+def test_footprint_of_the_pick_does_not_depend_on_how_many_footprints_are_open():
+    # the member picked in that footprint may differ, since what other footprints' checks
+    # showed decides which of its feasible members is met first; the window is fixed in the
+    # search and not taken from the jobs
+    picks = {}
+    for window in (1, 2, 3, search.WINDOW, 9):
+        model = Model("cell.toml")
+        picks[window] = drive(model, window=window)[-1]
+        assert model.feasible(picks[window].candidate)
+    assert {(verdict.area, verdict.result) for verdict in picks.values()} == \
+        {(least_feasible(Model("cell.toml")), "picked")}
+
+
+def test_window_of_no_footprint_stops():
+    with pytest.raises(search.ThoramError, match="window of 0"):
+        drive(Model("cell.toml"), window=0)
 
 
 def test_two_feasible_members_of_one_footprint_in_both_orders():
@@ -231,11 +252,15 @@ def test_resumed_study_picks_what_an_uninterrupted_one_picks(tmp_path, no_area):
     path = tmp_path / "resumed.db"
     for trials in (5, 9, 10000):
         model = Model("cell.toml")
+        if trials == 10000:
+            finished = sum(1 for frozen in study.trials if frozen.state.is_finished())
         verdicts, done, study = study_pick(path, model, 2, trials=trials)
         assert done == (trials == 10000)
     assert verdicts[-1].candidate == whole[-1].candidate
-    # the resumed run made only the trials the first two left undone
-    assert len(model.checks) == len(study.trials) - 9
+    # the resumed run made only the trials the first two left undone, those they had asked
+    # for but not run included
+    assert 0 < finished <= 9
+    assert len(model.checks) == len(study.trials) - finished
 
 
 def test_trial_whose_run_fails_is_kept_with_its_error(tmp_path, no_area):
@@ -247,3 +272,86 @@ def test_trial_whose_run_fails_is_kept_with_its_error(tmp_path, no_area):
     first = study.trials[0]
     assert first.user_attrs["error"] == "model run failed"
     assert set(first.user_attrs["words"].values()) == {"error"}
+
+
+def test_record_names_the_trial_and_row_that_left_each_footprint(tmp_path, no_area):
+    model = Model("cell.toml")
+    verdicts, done, study = study_pick(tmp_path / "record.db", model, 2)
+    assert done and verdicts[-1].result == "picked"
+    trials = study.get_trials(deepcopy=False)
+    left = [verdict for verdict in verdicts if verdict.result == "left"]
+    assert left
+    for verdict in left:
+        number, failing = size.leaving_trial(verdict, trials)
+        assert number is not None, verdict
+        if verdict.note.startswith("every strongest"):
+            # the trial's point is at least as strong as a member, so its failing row is
+            # one of the group's and the footprint's members fail it too
+            assert failing and set(failing) & set(model.rows), verdict
+            frozen = trials[number]
+            assert search.candidate_of(frozen.params) == verdict.candidate
+    lines = size.footprints_csv(verdicts, study).splitlines()
+    assert lines[0] == "area_um2,result,row,failing,trial,sizes,note"
+    assert len(lines) == len(verdicts) + 1
+    assert all(line.split(",")[4] for line in lines[1:] if ",left," in line)
+
+
+# the generator's footprints, on a small box of the range
+
+SMALL_BOX = {"pd_w_nm": (420, 470), "pd_l_nm": (150, 160), "pg_w_nm": (420, 445),
+             "pg_l_nm": (150, 165), "pu_w_nm": (420, 430), "pu_l_nm": (150, 160)}
+
+
+@pytest.fixture(scope="module")
+def cell_space():
+    space = search.CellSpace(SMALL_BOX)
+    return space, list(space.footprints())
+
+
+def members_of(footprint):
+    return {footprint._join(widths, lengths)
+            for widths_set, lengths_set in footprint.parts
+            for widths in widths_set for lengths in lengths_set}
+
+
+def test_footprints_rise_and_hold_every_point_of_the_box_once(cell_space):
+    space, footprints = cell_space
+    areas = [footprint.area for footprint in footprints]
+    assert areas == sorted(set(areas))
+    seen = set()
+    for footprint in footprints:
+        members = members_of(footprint)
+        assert members and not members & seen
+        seen |= members
+        assert {space.area(member) for member in members} == {footprint.area}
+    grid = set(__import__("itertools").product(*(space.values[name] for name in search.PARAMS)))
+    assert seen == grid
+
+
+def test_strongest_members_are_the_front_of_the_footprint(cell_space):
+    _, footprints = cell_space
+    signs = [tuple(search.DIRECTIONS[figure][param] for param in search.PARAMS)
+             for figure in ("read.snm_mv", "write.trip_mv")]
+    for footprint in footprints:
+        members = list(members_of(footprint))
+        for sign in signs:
+            assert sorted(footprint.strongest(sign)) == sorted(search.front(members, sign))
+
+
+def test_line_runs_from_read_member_to_write_member_weakening_the_read(cell_space):
+    _, footprints = cell_space
+    read = tuple(search.DIRECTIONS["read.snm_mv"][param] for param in search.PARAMS)
+    write = tuple(-value for value in read)
+    walked = 0
+    for footprint in footprints:
+        members = members_of(footprint)
+        for start in footprint.strongest(read):
+            for end in footprint.strongest(write):
+                if not search.stronger_or_equal(start, end, read):
+                    continue
+                path = footprint.line(start, end, read)
+                assert path[0] == start and path[-1] == end
+                assert set(path) <= members
+                assert all(search.stronger_or_equal(a, b, read) for a, b in zip(path, path[1:]))
+                walked += 1
+    assert walked

@@ -189,7 +189,8 @@ def test_default_study_file_is_named_by_its_settings(tmp_path, monkeypatch, caps
 # the short study: pruning, infeasible trials and a resume, on two cores
 
 def _thoram(tmp_path, trials, *starts):
-    arguments = [sys.executable, "-m", "thoram.cli", "size", "--study", str(tmp_path / "study.db"),
+    arguments = [sys.executable, "-m", "thoram.cli", "size", "--sampler", "tpe",
+                 "--study", str(tmp_path / "study.db"),
                  "--trials", str(trials), "--jobs", "2", "--seed", "7",
                  "--band", "read_snm_levels=60", "--finalists", "0"]
     for start in starts:
@@ -397,3 +398,35 @@ def test_no_known_cell_smaller_than_the_pick_holds_every_row(tmp_path, capsys):
     smaller = size.area_of(sizes.load(CASE / "smaller.toml"))
     assert smaller < size.area_of(COMMITTED)
     assert not last.startswith("feasible"), f"{last}: a smaller cell than the pick holds every row"
+
+
+# the footprint search on the real cell, in a small box
+
+def test_short_footprint_search_leaves_the_smaller_footprints_and_resumes(tmp_path):
+    import csv
+    arguments = [sys.executable, "-m", "thoram.cli", "size", "--study", str(tmp_path / "s.db"),
+                 "--range", str(CASE / "range_pick.toml"), "--finalists", "0", "--jobs", "2",
+                 "--report", str(tmp_path)]
+    done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "picked PD 0.535/0.15, PG 0.42/0.175, PU 0.42/0.2, 9.400 um2" in done.stdout
+    with open(tmp_path / "size_footprints.csv") as handle:
+        records = list(csv.DictReader(handle))
+    assert [record["result"] for record in records] == ["left"] * (len(records) - 1) + ["picked"]
+    areas = [float(record["area_um2"]) for record in records]
+    assert areas == sorted(set(areas)) and len(records) >= 4
+    for record in records[:-1]:
+        # each footprint below the pick is left by a named trial on a named failing row
+        assert record["trial"] and record["failing"], record
+    with open(tmp_path / "size_trials.csv") as handle:
+        trials = {record["trial"]: record for record in csv.DictReader(handle)}
+    picked = trials[records[-1]["trial"]]
+    assert picked["feasible"] == "1" and picked["check"].startswith("every row")
+    assert all(f"footprint {record['area_um2']} um2 on" in trials[record["trial"]]["leaves"]
+               for record in records[:-1])
+
+    # the same settings again find every check in the study and make no trial
+    again = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+    assert again.returncode == 0, again.stdout + again.stderr
+    assert not [line for line in again.stdout.splitlines() if line.startswith("trial ")]
+    assert "picked PD 0.535/0.15, PG 0.42/0.175, PU 0.42/0.2, 9.400 um2" in again.stdout

@@ -328,9 +328,13 @@ class Knowledge:
     passes: dict = field(default_factory=dict)     # group name -> [candidate]
     fails: dict = field(default_factory=dict)
 
+    def witness(self, group, candidate):
+        """A failed point at least as strong as candidate for the group, or None."""
+        return next((known for known in self.fails.get(group.name, ())
+                     if stronger_or_equal(known, candidate, group.sign)), None)
+
     def state(self, group, candidate):
-        if any(stronger_or_equal(known, candidate, group.sign)
-               for known in self.fails.get(group.name, ())):
+        if self.witness(group, candidate) is not None:
             return "fail"
         if any(stronger_or_equal(candidate, known, group.sign)
                for known in self.passes.get(group.name, ())):
@@ -354,16 +358,29 @@ def group_word(result, group):
     return None
 
 
-def search(space, groups, drawn=(), sampled=False):
+# Footprints visited side by side. Their checks go to the study together, so that every job has
+# work; the number is fixed here and not taken from --jobs, so that the same checks are made,
+# and the same cell picked, on any number of cores.
+WINDOW = 4
+
+
+def search(space, groups, drawn=(), sampled=False, window=WINDOW):
     """A generator of the search: it yields lists of Check and is sent back a list of
     {row: pass, fail or error} in the same order, one for each. It returns the verdicts of the
-    footprints it visited; the last is the pick when its result is picked.
+    footprints it visited, in rising footprint order; the last is the pick when its result is
+    picked.
+
+    The next window footprints are visited side by side: their pending checks go out as one
+    list, and what any check shows is known to all of them from then on. A footprint's verdict
+    counts only once every smaller footprint has one, so a larger footprint that holds a cell
+    waits, and only the smallest open footprint samples a finalist.
 
     With sampled, a feasible candidate is a finalist: the generator yields ("sample",
     candidate) and is sent True when every mismatch sample holds. Drawn rows depend on the
     footprint alone, so one that fails leaves the footprint."""
+    if window < 1:
+        raise ThoramError(f"a window of {window} footprints visits none")
     knowledge = Knowledge()
-    verdicts = []
     if not groups:
         raise ThoramError("no row that moves one way with the sizes, so no footprint can be left")
     reference = groups[0].sign
@@ -373,20 +390,22 @@ def search(space, groups, drawn=(), sampled=False):
                               f"{', '.join(groups[0].rows)} in every size")
 
     def ask(checks):
-        results = yield list(checks)
-        for check, result in zip(checks, results):
-            for group in groups:
-                if not check.rows or set(group.rows) <= set(check.rows):
-                    knowledge.learn(group, check.candidate, group_word(result, group))
-        return results
+        return (yield list(checks))
 
     def find(footprint, group, members):
         """A member that holds the group, or (None, candidates that failed it)."""
         failed = []
         pending = [members]
         while pending:
-            part = pending.pop(0)
-            part = [item for item in part if knowledge.state(group, item) != "fail"]
+            kept = []
+            for item in pending.pop(0):
+                witness = knowledge.witness(group, item)
+                if witness is None:
+                    kept.append(item)
+                elif witness not in failed:
+                    # a point already failed that is at least as strong leaves this one
+                    failed.append(witness)
+            part = kept
             if not part:
                 continue
             holding = [item for item in part if knowledge.state(group, item) == "pass"]
@@ -410,7 +429,7 @@ def search(space, groups, drawn=(), sampled=False):
             pending[:0] = [part[:middle], part[middle:]]
         return None, failed
 
-    def boundary(path, group, prefix):
+    def boundary(footprint, path, group, prefix):
         """Index of the last point of path that holds the group when its holders are a prefix,
         or of the first when they are a suffix; -1 or len(path) when none holds."""
         low, high = 0, len(path) - 1
@@ -420,7 +439,8 @@ def search(space, groups, drawn=(), sampled=False):
             state = knowledge.state(group, path[middle])
             if state is None:
                 result = (yield from ask([Check(path[middle], group.rows,
-                                                f"{group.name} on the line")]))[0]
+                                                f"{group.name} on the line of "
+                                                f"{footprint.key} um2")]))[0]
                 state = group_word(result, group)
             if state == "pass":
                 found = middle
@@ -429,7 +449,8 @@ def search(space, groups, drawn=(), sampled=False):
                 low, high = (low, middle - 1) if prefix else (middle + 1, high)
         return found
 
-    for footprint in space.footprints():
+    def visit_footprint(footprint):
+        """The verdicts of one footprint: the last is picked, or it is left."""
         verdict = Verdict(footprint.area, footprint.key, "left")
         holders = {}
         for group in groups:
@@ -438,35 +459,32 @@ def search(space, groups, drawn=(), sampled=False):
             if member is None and failed and failed[0][0] == "drawn":
                 verdict.row, verdict.candidate = failed[0][1], failed[0][2]
                 verdict.note = "a drawn row, which every member of the footprint fails alike"
-                break
+                return [verdict]
             if member is None:
                 verdict.row = group.name
                 verdict.candidate = failed[0] if failed else members[0]
                 verdict.note = (f"every strongest member for {', '.join(group.rows)} fails "
-                                f"({len(members)} strongest, {len(failed)} checks)")
-                break
+                                f"({len(members)} strongest, {len(failed)} failed points at "
+                                f"least as strong)")
+                return [verdict]
             holders[group.name] = member
-        if verdict.row:
-            verdicts.append(verdict)
-            continue
 
         first, last = groups[0], groups[-1]
         path = footprint.line(holders[first.name], holders[last.name], first.sign)
         low, high = 0, len(path) - 1
         for group in groups:
             prefix = group.sign == first.sign
-            index = yield from boundary(path, group, prefix)
+            index = yield from boundary(footprint, path, group, prefix)
             if prefix:
                 high = min(high, index)
             else:
                 low = max(low, index)
         if low > high:
-            verdicts.append(Verdict(footprint.area, footprint.key, "left", first.name,
-                                    path[0], f"no point of a line of {len(path)} holds "
-                                             f"every row that moves with the sizes"))
-            continue
+            return [Verdict(footprint.area, footprint.key, "left", first.name, path[0],
+                            f"no point of a line of {len(path)} holds every row that moves "
+                            f"with the sizes")]
 
-        note = ""
+        note, found = "", []
         for candidate in path[low:high + 1]:
             result = (yield from ask([Check(candidate, (), f"every row, line of "
                                                           f"{footprint.key} um2")]))[0]
@@ -477,17 +495,62 @@ def search(space, groups, drawn=(), sampled=False):
                 note = f"{', '.join(sorted(failing))} fails on the line"
                 continue
             if not sampled:
-                verdicts.append(Verdict(footprint.area, footprint.key, "picked",
-                                        candidate=candidate))
-                return verdicts
+                return found + [Verdict(footprint.area, footprint.key, "picked",
+                                        candidate=candidate)]
             holds = yield ("sample", candidate)
             if holds:
-                verdicts.append(Verdict(footprint.area, footprint.key, "picked",
-                                        candidate=candidate, note="every sample holds"))
-                return verdicts
-            verdicts.append(Verdict(footprint.area, footprint.key, "finalist fails",
-                                    candidate=candidate, note="a mismatch sample fails"))
+                return found + [Verdict(footprint.area, footprint.key, "picked",
+                                        candidate=candidate, note="every sample holds")]
+            found.append(Verdict(footprint.area, footprint.key, "finalist fails",
+                                 candidate=candidate, note="a mismatch sample fails"))
             note = "its finalists fail their samples"
-        verdicts.append(Verdict(footprint.area, footprint.key, "left", "", path[high],
-                                note or "no point of the line holds every row"))
-    return verdicts
+        return found + [Verdict(footprint.area, footprint.key, "left", "", path[high],
+                                note or "no point of the line holds every row")]
+
+    class Visit:
+        def __init__(self, footprint):
+            self.engine = visit_footprint(footprint)
+            self.item, self.verdicts = None, None
+            self.advance(None, first=True)
+
+        def advance(self, value, first=False):
+            try:
+                self.item = next(self.engine) if first else self.engine.send(value)
+            except StopIteration as stop:
+                self.item, self.verdicts = None, stop.value
+
+    footprints = iter(space.footprints())
+    open_visits, verdicts = [], []
+    while True:
+        while len(open_visits) < window:
+            footprint = next(footprints, None)
+            if footprint is None:
+                break
+            open_visits.append(Visit(footprint))
+        if not open_visits:
+            return verdicts
+        head = open_visits[0]
+        if head.verdicts is not None:
+            open_visits.pop(0)
+            verdicts.extend(head.verdicts)
+            if head.verdicts[-1].result == "picked":
+                return verdicts
+            continue
+        if isinstance(head.item, tuple):
+            head.advance((yield head.item))
+            continue
+        asking = [visit for visit in open_visits if isinstance(visit.item, list)]
+        checks = [check for visit in asking for check in visit.item]
+        results = yield checks
+        if results is None or len(results) != len(checks):
+            raise ThoramError(f"the search asked {len(checks)} checks and was sent "
+                              f"{0 if results is None else len(results)} results")
+        for check, result in zip(checks, results):
+            for group in groups:
+                if not check.rows or set(group.rows) <= set(check.rows):
+                    knowledge.learn(group, check.candidate, group_word(result, group))
+        position = 0
+        for visit in asking:
+            count = len(visit.item)
+            visit.advance(results[position:position + count])
+            position += count

@@ -150,6 +150,7 @@ class Settings:
     seed: int
     kit: str
     bounds_sha: str            # fits and calibrated targets of the bound check
+    sampler: str = "footprint"
 
     def as_attrs(self):
         return {"settings": json.dumps(self.__dict__, sort_keys=True)}
@@ -441,18 +442,23 @@ class Footprints:
         """Words of every check, or None when the trial count is reached first."""
         missing = [check for check in checks if self.lookup(check) is None]
         states = self.optuna.trial.TrialState
+        capped = False
         for check in missing:
             if self._waiting(check):
                 continue
             held = len(self.study.get_trials(deepcopy=False, states=(
                 states.COMPLETE, states.PRUNED, states.WAITING, states.RUNNING)))
             if held >= self.worker.trials:
-                return None
+                capped = True
+                break
             self.study.enqueue_trial(search.params_of(check.candidate),
                                      user_attrs={"check": check.purpose,
                                                  "rows": list(check.rows)})
         if missing:
+            # the trials asked for so far are run even when the cap leaves the rest out
             self.worker.run(self.jobs)
+        if capped:
+            return None
         results = []
         for check in checks:
             words = self.lookup(check)
@@ -673,16 +679,47 @@ def worst_figures(frozen, plan):
 
 
 TRIAL_FIELDS = ["trial", "state", "pd_w", "pd_l", "pg_w", "pg_l", "pu_w", "pu_l", "area_um2",
-                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result", "check"]
+                "feasible", "read_snm_mv", "write_trip_mv", "hold_snm_mv", "result", "check",
+                "leaves"]
 
 
-def trials_csv(study, plan):
+def leaving_trial(verdict, trials):
+    """(trial number, failing rows) of the trial that left a footprint: the first with the
+    verdict's sizes whose words fail a row, else the first with those sizes; of a picked or
+    sampled candidate, its trial of every row; (None, ()) when no trial has them."""
+    if not verdict.candidate:
+        return None, ()
+    params = search.params_of(verdict.candidate)
+    same = [frozen for frozen in trials if frozen.params == params]
+    if verdict.result != "left":
+        # a picked or sampled candidate: the trial of every row
+        whole = [frozen for frozen in same if "words" in frozen.user_attrs and
+                 not frozen.user_attrs.get("rows")]
+        return (whole[0].number, ()) if whole else (None, ())
+    for frozen in same:
+        failing = tuple(row for row, word in frozen.user_attrs.get("words", {}).items()
+                        if word in ("fail", "error"))
+        if failing:
+            return frozen.number, failing
+    return (same[0].number, ()) if same else (None, ())
+
+
+def trials_csv(study, plan, verdicts=()):
     import csv
     import io
+    leaves = {}
+    trials = study.get_trials(deepcopy=False)
+    for verdict in verdicts:
+        if verdict.result != "left":
+            continue
+        number, failing = leaving_trial(verdict, trials)
+        if number is not None:
+            rows = ", ".join(failing) or verdict.row or "no row"
+            leaves.setdefault(number, []).append(f"footprint {verdict.key} um2 on {rows}")
     handle = io.StringIO()
     writer = csv.writer(handle, lineterminator="\n")
     writer.writerow(TRIAL_FIELDS)
-    for frozen in study.get_trials(deepcopy=False):
+    for frozen in trials:
         if frozen.state.name not in FINISHED:
             continue
         cell = cell_of(frozen.params, "sky130A")
@@ -693,7 +730,8 @@ def trials_csv(study, plan):
                          f"{area_of(cell):.4f}", int(bool(frozen.user_attrs.get("feasible"))),
                          *[f"{worst[figure]:.2f}" if figure in worst else ""
                            for figure in ("read.snm_mv", "write.trip_mv", "hold.snm_mv")],
-                         frozen.user_attrs.get("result", ""), frozen.user_attrs.get("check", "")])
+                         frozen.user_attrs.get("result", ""), frozen.user_attrs.get("check", ""),
+                         "; ".join(leaves.get(frozen.number, ()))])
     return handle.getvalue()
 
 
@@ -744,6 +782,43 @@ def pareto_plot(study, plan, path, title, winner=None):
         axis.grid(True, alpha=0.3)
     axes[0].legend(loc="lower right", fontsize=8)
     figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def footprints_plot(verdicts, study, path, title):
+    """Each footprint visited, at the least margin of the trial that left it or picked it."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trials = study.get_trials(deepcopy=False)
+    points = {}
+    for verdict in verdicts:
+        number, _ = leaving_trial(verdict, trials)
+        worst = trials[number].user_attrs.get("worst", {}) if number is not None else {}
+        if "margin" not in worst:
+            continue
+        kind = verdict.result if verdict.result != "left" else worst["row"]
+        points.setdefault(kind, []).append((verdict.area, worst["margin"]))
+    if not points:
+        raise ThoramError("no footprint with a simulated margin to plot")
+    figure, axis = plt.subplots(figsize=(9, 4.2))
+    styles = {"picked": dict(marker="*", s=160, color="tab:red", zorder=3),
+              "finalist fails": dict(marker="x", s=60, color="black", zorder=3)}
+    for kind in sorted(points, key=lambda name: (name in styles, name)):
+        shown = points[kind]
+        label = {"picked": "picked", "finalist fails": "finalist failing a sample"}.get(
+            kind, f"left on {kind}")
+        axis.scatter([item[0] for item in shown], [item[1] for item in shown], label=label,
+                     **styles.get(kind, dict(s=10)))
+    axis.axhline(0.0, color="grey", linewidth=0.8)
+    axis.set_xlabel("footprint (um2)")
+    axis.set_ylabel("least margin over the band (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower right", fontsize=8)
+    axis.set_title(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
@@ -810,7 +885,7 @@ def run(args):
                         {constraint.name: constraint.band for constraint in plan.constraints},
                         space, args.seed, kit,
                         hashlib.sha256(Path(args.fits).read_bytes() +
-                                       Path(args.targets).read_bytes()).hexdigest())
+                                       Path(args.targets).read_bytes()).hexdigest(), args.sampler)
     if args.study is None:
         args.study = str(STUDY_FOLDER / f"study-{settings.key()}.db")
     study = open_study(args.study, settings)
@@ -856,7 +931,7 @@ def _footprints(study, plan, space, kit, limits, folder, args):
     status = _summary(study, args)
     report = Path(args.report) if args.report else Path(args.study).parent
     report.mkdir(parents=True, exist_ok=True)
-    (report / "size_trials.csv").write_text(trials_csv(study, plan))
+    (report / "size_trials.csv").write_text(trials_csv(study, plan, verdicts))
     (report / "size_footprints.csv").write_text(footprints_csv(verdicts, study))
     candidates = [Finalist(frozen.number, frozen.value, cell_of(frozen.params, kit),
                            {name: tuple(tuple(item) for item in found)
@@ -867,6 +942,11 @@ def _footprints(study, plan, space, kit, limits, folder, args):
                    search.params_of(picked.candidate) == candidate_params(candidate)), None)
     if candidates:
         (report / "size_finalists.csv").write_text(finalists_csv(candidates, winner))
+    if any(verdict.candidate for verdict in verdicts):
+        footprints_plot(verdicts, study, report / "size_footprints.png",
+                        f"footprints of thoram size in rising order, {len(verdicts)} visited, "
+                        f"{len(study.get_trials(deepcopy=False))} trials, "
+                        f"{datetime.date.today().isoformat()}")
     left = sum(1 for verdict in verdicts if verdict.result == "left")
     print(f"{left} footprints left, {len(driver.finalists)} finalists sampled, "
           f"{len(study.get_trials(deepcopy=False))} trials in the study")
@@ -882,9 +962,12 @@ def _footprints(study, plan, space, kit, limits, folder, args):
           f"(footprint {len(verdicts)} of the search)")
     if args.pick:
         cell = search.cell_of(picked.candidate, kit)
-        comment = (f"Sizes of thoram_bitcell in um, written by thoram size: the least footprint "
-                   f"of the footprint search\nthat holds every row"
-                   f"{' and every mismatch sample' if sampled else ''}, made by\n"
+        number, _ = leaving_trial(picked, study.get_trials(deepcopy=False))
+        mismatch = " and every\nmismatch sample" if sampled else ""
+        comment = (f"Sizes of thoram_bitcell in um, written by thoram size. They are trial "
+                   f"{number} of a study of\n{len(study.get_trials(deepcopy=False))} trials, "
+                   f"the least footprint of the footprint search that holds every row"
+                   f"{mismatch}, made by\n"
                    f"  {_command(args)}\ndoc/sizing.md explains the search.")
         Path(args.pick).write_text(sizes.text(cell, comment))
         print(f"written to {args.pick}")
@@ -898,17 +981,15 @@ def candidate_params(candidate):
 def footprints_csv(verdicts, study):
     import csv
     import io
-    numbers = {}
-    for frozen in study.get_trials(deepcopy=False):
-        numbers.setdefault(tuple(sorted(frozen.params.items())), frozen.number)
     handle = io.StringIO()
     writer = csv.writer(handle, lineterminator="\n")
-    writer.writerow(["area_um2", "result", "row", "trial", "sizes", "note"])
+    writer.writerow(["area_um2", "result", "row", "failing", "trial", "sizes", "note"])
+    trials = study.get_trials(deepcopy=False)
     for verdict in verdicts:
-        key = tuple(sorted(search.params_of(verdict.candidate).items())) if verdict.candidate else ()
-        writer.writerow([f"{verdict.area:.4f}", verdict.result, verdict.row,
-                         numbers.get(key, ""), search.text(verdict.candidate) if verdict.candidate
-                         else "", verdict.note])
+        number, failing = leaving_trial(verdict, trials)
+        writer.writerow([f"{verdict.area:.4f}", verdict.result, verdict.row, " ".join(failing),
+                         "" if number is None else number,
+                         search.text(verdict.candidate) if verdict.candidate else "", verdict.note])
     return handle.getvalue()
 
 
@@ -982,10 +1063,12 @@ def _arguments(parser):
     cores = len(os.sched_getaffinity(0))
     parser.add_argument("--jobs", type=int, default=cores,
                         help=f"trials at once, one a core (default {cores}, the cores given)")
-    parser.add_argument("--sampler", choices=("footprint", "tpe"), default="tpe",
-                        help="the TPE study (default), or footprints in rising order")
+    parser.add_argument("--sampler", choices=("footprint", "tpe"), default="footprint",
+                        help="footprints in rising order (default), or the TPE study of "
+                             "earlier releases")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED,
-                        help=f"seed of the TPE sampler (default {DEFAULT_SEED})")
+                        help=f"seed of the TPE sampler (default {DEFAULT_SEED}); the footprint "
+                             f"search draws nothing")
     parser.add_argument("--config", default=str(trial.CONFIG),
                         help=f"sign-off configuration (default {trial.CONFIG})")
     parser.add_argument("--limits", help="another limits file in place of the configuration's")
