@@ -583,16 +583,19 @@ Cases
        in which trials finish, so a study on 2 cores is not repeated trial
        by trial from its seed.
      - low
-     - The footprint search hands its checks to the study as enqueued
-       trials and reads each batch back in its own order once every trial
-       of it has finished, so the same trials are made with any number of
-       jobs. The TPE study, still the default, keeps the fault.
+     - The footprint search, now the default, hands its checks to the
+       study as enqueued trials, four footprints' checks at a time, a
+       number fixed in the code and not taken from ``--jobs``, and reads
+       each batch back in its own order once every trial of it has
+       finished, so the same trials are made with any number of jobs. The
+       TPE study (``--sampler tpe``) keeps the fault.
      - ``tests/test_search.py::test_same_pick_with_one_and_two_jobs`` (the
        same trials and pick with one and two jobs) and
        ``test_resumed_study_picks_what_an_uninterrupted_one_picks``, on a
-       made-up cell. ``tests/test_size.py::test_one_job_draws_the_same_candidates_from_the_same_seed``
-       holds the TPE study. Fixed for the footprint search
-       (``--sampler footprint``), which is not the default yet (S-6).
+       made-up cell; ``tests/test_size.py::test_short_footprint_search_leaves_the_smaller_footprints_and_resumes``
+       on the real cell. The default run on 2 cores and the first step of
+       ``make cell`` made the same 608 trials and the same pick (S-6).
+       Fixed for the default search.
 
    * - S-4. Trials run the schematic at the nominal corners, so a cell
        sized to the bare limits fails after extraction or under mismatch,
@@ -642,20 +645,26 @@ Cases
        0.02 um2 smaller (PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21) holds
        every row with the committed bands and was never drawn.
      - high
-     - ``thoram size`` visits footprints in rising order and leaves one only
-       when every strongest member for a row fails it, or when no point of
-       a line from its read member to its write member holds every row
-       (sizing note, The footprint search).
+     - ``thoram size`` visits footprints in rising order by default and
+       leaves one only when every strongest member for a row fails it, or
+       when no point of a line from its read member to its write member
+       holds every row (sizing note, The footprint search). Four footprints
+       are open at once so that both cores have work.
      - ``tests/test_search.py`` on a made-up cell: the least feasible
        footprint past smaller infeasible ones, two feasible members in both
        orders, a footprint where each row alone holds and no point holds
-       both, a run that fails. The line of the 9.462 um2 footprint passes
-       through the known cell. A run of it on 2 cores stopped after 406
-       trials and about 25 CPU minutes at 9.26 um2 without a feasible cell
-       (2026-12-24). It stays opt-in, and the case stays open, until a full
-       run within the 40 minutes of ``thoram size`` is measured and the
-       listed miss
-       ``test_no_known_cell_smaller_than_the_pick_holds_every_row`` passes.
+       both, five finalists that fail their samples before a sixth, a run
+       that fails, and the generator's footprints of a small box.
+       ``thoram size --hold leakage --start design/thoram_bitcell.toml
+       --pick ...`` on 2 cores on 2026-12-25 (16 min 21 s, and 15 min 23 s
+       as the first step of ``make cell``) made 608 trials, left 376
+       footprints and picked PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175,
+       9.317 um2, whose 200 schematic samples held (least read 136.93 mV
+       at sf, least write 498.64 mV at fs). Every footprint under it is
+       left in ``doc/size_footprints.csv`` with its trial and row
+       (``test_record_leaves_every_footprint_under_the_pick``), and the
+       listed miss ``test_no_known_cell_smaller_than_the_pick_holds_every_row``
+       passes. Fixed.
 
    * - S-7. A finalist that failed its mismatch samples was passed over only
        for another of the five smallest, so the study could end with no cell

@@ -78,11 +78,11 @@ def test_linear_fit_counts_only_its_own_range(tmp_path):
     # a square law inside each role's range and twice the current outside it
     def bent(gate, drain, w, l):
         current = square_law(gate, drain, w, l)
-        return np.where((drain >= 0.42 - 1e-9) & (drain <= 0.58 + 1e-9), current, 2 * current)
+        return np.where((drain >= 0.45 - 1e-9) & (drain <= 0.62 + 1e-9), current, 2 * current)
 
     fits = fit.fit_folder(synthetic_folder(tmp_path, bent), CELL)
-    assert fit.LINEAR_RANGES["pd"][1:] == (0.42, 0.58)
-    assert (fits["pd"].vds_low, fits["pd"].vds_high) == (0.42, 0.58)
+    assert fit.LINEAR_RANGES["pd"][1:] == (0.45, 0.62)
+    assert (fits["pd"].vds_low, fits["pd"].vds_high) == (0.45, 0.62)
     assert fits["pd"].klin == pytest.approx(KLIN, rel=1e-6) and fits["pd"].error_lin < 1e-6
     # the pass gate's range (0.35 to 0.65 V) reaches outside the square-law band
     assert fits["pg"].error_lin > 0.3

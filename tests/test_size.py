@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from thoram import ThoramError, check, cli, size, sizes, trial
+from thoram import ThoramError, check, cli, search, size, sizes, trial
 
 optuna = pytest.importorskip("optuna")
 
@@ -388,16 +388,47 @@ def test_committed_cell_is_the_pick_and_holds_every_sample(sampled_rows):
 
 
 def test_no_known_cell_smaller_than_the_pick_holds_every_row(tmp_path, capsys):
-    # tests/cases/size/smaller.toml is 0.02 um2 under the committed pick; with the committed
-    # bands it should fail a row, or the study missed a smaller feasible cell
-    status = cli.main(["trial", "--sizes", str(CASE / "smaller.toml"),
-                       "--bands", str(ROOT / "design" / "guard_bands.toml"),
-                       "--dir", str(tmp_path / "trial")])
-    assert status in (0, 1)
-    last = capsys.readouterr().out.strip().splitlines()[-1]
-    smaller = size.area_of(sizes.load(CASE / "smaller.toml"))
-    assert smaller < size.area_of(COMMITTED)
-    assert not last.startswith("feasible"), f"{last}: a smaller cell than the pick holds every row"
+    # every sizes file of tests/cases/size under the committed pick, with the committed bands,
+    # fails a row, or the study missed a smaller feasible cell; smaller.toml is the cell that
+    # the TPE study of an earlier release missed
+    known = []
+    for path in sorted(CASE.glob("*.toml")):
+        try:
+            cell = sizes.load(path)
+        except ThoramError:
+            continue
+        if size.area_of(cell) < size.area_of(COMMITTED):
+            known.append(path)
+    assert known, "no known cell under the pick to hold against it"
+    for path in known:
+        status = cli.main(["trial", "--sizes", str(path),
+                           "--bands", str(ROOT / "design" / "guard_bands.toml"),
+                           "--dir", str(tmp_path / path.stem)])
+        assert status in (0, 1)
+        last = capsys.readouterr().out.strip().splitlines()[-1]
+        assert not last.startswith("feasible"), \
+            f"{path.name}: {last}: a smaller cell than the pick holds every row"
+
+
+def test_record_leaves_every_footprint_under_the_pick():
+    # the committed study's record names, for every footprint of the generator's box under the
+    # pick, the trial and row that left it
+    import csv
+    with open(ROOT / "doc" / "size_footprints.csv") as handle:
+        records = list(csv.DictReader(handle))
+    picked = [record for record in records if record["result"] == "picked"]
+    assert len(picked) == 1 and records[-1] is picked[0]
+    area = float(picked[0]["area_um2"])
+    assert abs(area - size.area_of(COMMITTED)) < 1e-3
+    below = [footprint.key for footprint in search.CellSpace(size.grid(sizes.RANGE)).footprints()
+             if footprint.area < area - 1e-9]
+    left = [record for record in records if record["result"] == "left"]
+    assert [record["area_um2"] for record in left] == below
+    assert all(record["trial"] and (record["failing"] or record["note"]) for record in left)
+    with open(ROOT / "doc" / "size_trials.csv") as handle:
+        trials = {record["trial"]: record for record in csv.DictReader(handle)}
+    assert all(f"footprint {record['area_um2']} um2 on" in trials[record["trial"]]["leaves"]
+               for record in left)
 
 
 # the footprint search on the real cell, in a small box

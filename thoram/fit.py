@@ -31,9 +31,12 @@ SATURATION_MARGIN = 0.15
 # percent. Each role is therefore fitted only where the bounds use it: the pull-down at
 # Vgs = VDDC with Vds around the read target, the pass gate at Vgs = WL - bitline with
 # Vds = Vm - bitline in the write. The pull-up's linear form is not used by the bounds.
+# The pull-down's range reaches 0.62 V so that the read target can be calibrated for the
+# cell of the footprint search, whose bound needs a read node near 0.6 V at fs (a range
+# that ended at 0.58 V left its cell at the bound 3 mV over the read window).
 # (gate levels, least Vds, greatest Vds)
 LINEAR_RANGES = {
-    "pd": ((1.656, 1.8, 1.944), 0.42, 0.58),
+    "pd": ((1.656, 1.8, 1.944), 0.45, 0.62),
     "pg": ((1.5,), 0.35, 0.65),
     "pu": (LINEAR_GATES, 0.0, 0.5),
 }

@@ -175,9 +175,9 @@ So the views are compared by mean and sigma, never sample by sample, and the dat
 
 ## The search over the corners
 
-`thoram size` searches the six sizes for the least footprint that holds every binding row of the specification at every corner. It is an Optuna study with the TPE sampler at a fixed seed (20261224 unless `--seed` is given) and a fixed trial count (`--trials`, 2000 by default), never a time limit. Each W and L is an integer number of nanometres on the 5 nm grid inside the generator's size range, or inside a narrower box given with `--range` (a TOML file with `w = [least, greatest]` in um for any device). The objective is the cell footprint that `thoram.layout.bitcell.footprint` works out from the sizes without drawing.
+`thoram size` searches the six sizes for the least footprint that holds every binding row of the specification at every corner. By default it visits the footprints in rising order (The footprint search, below), which finds the least footprint on the grid. `--sampler tpe` runs the Optuna study with the TPE sampler that picked the cells of earlier releases, at a fixed seed (20261224 unless `--seed` is given). Both stop at a fixed trial count (`--trials`, 2000 by default), never at a time limit. Each W and L is an integer number of nanometres on the 5 nm grid inside the generator's size range, or inside a narrower box given with `--range` (a TOML file with `w = [least, greatest]` in um for any device). The objective is the cell footprint that `thoram.layout.bitcell.footprint` works out from the sizes without drawing.
 
-Every candidate goes through the same steps, cheapest first.
+A TPE candidate goes through the same steps, cheapest first.
 
 1. A candidate whose footprint is no smaller than the best feasible one so far is pruned.
 2. A candidate whose cell ratio is under the least CR, or whose pull-up ratio is over the greatest PR, of `thoram bounds` (calibrated targets, worst over the corners and supplies) is recorded as infeasible with the reason and is not simulated.
@@ -207,7 +207,7 @@ At the end the command prints the counts of feasible, pruned, out-of-bounds, fai
 
 ### The footprint search
 
-`thoram size --sampler footprint` does not draw candidates at random. It is not the default yet: a run of it on 2 cores (`--trials 400` resumed with `--trials 1500`, `--finalists 0`, stopped after 406 trials and about 25 CPU minutes on 2026-12-24) had reached footprints of 9.26 um2 without a feasible cell, so it has not shown the pick within the 40 minutes of `thoram size`, and the committed cell still comes from the TPE study. It visits the footprints of the search box in rising order and leaves a footprint only on evidence from simulation, so the first footprint that holds a cell is the least one on the 5 nm grid. The footprint comes from the generator without drawing. Its width depends on max(PD W, PG W) + PU W and its height on the three lengths and on how PD W and PG W compare, so the box of the generator has 8,366 footprints, of which 514 lie at or under 9.462 um2.
+`thoram size` does not draw candidates at random. It visits the footprints of the search box in rising order and leaves a footprint only on evidence from simulation, so the first footprint that holds a cell is the least one on the 5 nm grid. The footprint comes from the generator without drawing. Its width depends on max(PD W, PG W) + PU W and its height on the three lengths and on how PD W and PG W compare, so the box of the generator has 8,366 footprints, of which 514 lie at or under 9.462 um2.
 
 Read SNM and write trip each move one way with each W and L, and in opposite ways. `thoram.search.DIRECTIONS` holds the directions once, as data:
 
@@ -228,7 +228,9 @@ When each group has a member that holds it, the search walks a line from the rea
 
 A finalist's schematic is run through the mismatch samples as described in The finalists and the pick. If a sample fails, the search goes on along the line and then to the next footprints, and it ends without a cell only when no footprint is left. `--finalists 0` turns the samples off and picks the first feasible candidate.
 
-Every simulated point is an Optuna trial. The search hands its checks to the study as enqueued trials and waits until all trials of a batch have finished before it reads them back in its own order, so the same checks are made and the same cell is picked with any `--jobs`. A resumed study replays the search and finds its finished trials by their sizes and rows, so it makes only the trials that are missing. A trial of a group check runs only that group's runs (the record marks it partial), and the runs that came closest to their limits in earlier checks go first, so a failing point usually stops after one run. A run that fails in ngspice fails the rows it was asked for and keeps its error, and the search goes on. `--trials` still caps the study. A capped search reports its best trial but picks nothing. The record of the footprints goes to `size_footprints.csv` beside `size_trials.csv`, and the latter names the check of each trial. `--sampler tpe`, the default until then, runs the TPE study.
+Every simulated point is an Optuna trial. The search keeps four footprints open at once (`thoram.search.WINDOW`), and the pending checks of all four go to the study together as enqueued trials, so that both cores of a 2-core run have work; before, one check at a time left one job idle. The search waits until every trial of a batch has finished and reads the batch back in its own order, and what any check shows is known to all open footprints from then on. The window is fixed in the code and not taken from `--jobs`, so the same checks are made, and the same cell picked, with any number of jobs. A footprint's verdict counts only once every smaller footprint has one: a larger footprint that already holds a cell waits, and only the smallest open footprint samples a finalist. Which feasible member of the least feasible footprint is met first can depend on what the other open footprints' checks showed, so the window belongs to the search's definition; the least footprint does not depend on it (`test_footprint_of_the_pick_does_not_depend_on_how_many_footprints_are_open`, windows of 1 to 9 on the made-up cell).
+
+A resumed study replays the search and finds its finished trials by their sizes and rows, so it makes only the trials that are missing, those that were asked for and not run included. A trial of a group check runs only that group's runs (the record marks it partial), and the runs that came closest to their limits in earlier checks go first, so a failing point usually stops after one run. A run that fails in ngspice fails the rows it was asked for and keeps its error, and the search goes on. `--trials` still caps the study: the trials asked for up to the cap are run, and a capped search reports its best trial but picks nothing. The record of the footprints goes to `size_footprints.csv` beside `size_trials.csv`: every footprint visited, with its result, the trial and its failing rows that left it (for a footprint left on what an earlier check showed, the trial of that stronger point) and the sizes. `size_trials.csv` names the check of each trial and, in its `leaves` column, the footprints that the trial left and on which rows. `size_footprints.png` plots every footprint at the least margin of the trial that left or picked it.
 
 `tests/test_search.py` holds the search on a made-up cell in `tests/cases/search/` with no ngspice:
 
@@ -241,6 +243,10 @@ Every simulated point is an Optuna trial. The search hands its checks to the stu
 | a trial whose run fails | `test_trial_whose_simulation_fails_fails_its_rows_and_the_search_goes_on`, `test_trial_whose_run_fails_is_kept_with_its_error` |
 | the same pick with one and two jobs | `test_same_pick_with_one_and_two_jobs` |
 | a resumed study picks what an uninterrupted one picks | `test_resumed_study_picks_what_an_uninterrupted_one_picks` |
+| the least footprint with any window of open footprints | `test_footprint_of_the_pick_does_not_depend_on_how_many_footprints_are_open` |
+| the record names the trial and row that left each footprint | `test_record_names_the_trial_and_row_that_left_each_footprint` |
+
+On the generator itself, `tests/test_search.py` holds the footprints of a small box (7,128 grid points): they rise, each grid point lies in exactly one of them at the generator's own footprint, the strongest members of each equal the front of its listed members, and every line runs through members from its read member to its write member with the read weakening at each step. `tests/test_size.py::test_short_footprint_search_leaves_the_smaller_footprints_and_resumes` runs `thoram size` with ngspice on the box of `tests/cases/size/range_pick.toml` (PD W 0.53 to 0.54 um, PG L 0.17 and 0.175 um): it leaves the four smaller footprints on the read at sf and 1.656 V, each with its trial and row in the record, picks PD 0.535/0.15, PG 0.42/0.175, PU 0.42/0.2 (9.400 um2), and a second call with the same settings makes no trial.
 
 ### Guard bands
 
