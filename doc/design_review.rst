@@ -61,8 +61,10 @@ Cases
        first and last, and the weakest instance passing exactly at 1.944 V
        and failing one grid point under it. On the CI population (500
        instances of seed 20261224) the sense time is 72.65 ps and 1 instance
-       misses 100 mV at 1.8 V (``tests/cases/study/ci_assign.txt``). The
-       10,000-instance figures are in the study report. Fixed.
+       misses 100 mV at 1.8 V (``tests/cases/study/ci_assign.txt``). On
+       the 10,000 instances of ``make study`` (2026-12-25, the cell of
+       9.483 um2) the sense time is 75.33 ps and 1 instance misses 100 mV
+       at 1.8 V, against the paper's 13 (study report). Fixed.
    * - DR-4. C read off the extracted capacitors misses the pass-gate
        junctions, so development came out up to 2x fast and every energy
        about 2x low.
@@ -293,11 +295,17 @@ Cases
    * - DR-18. ``make range``, a short Optuna study and the study chain were
        added to CI with no budget.
      - medium
-     - Budgets of 10, 5 and 8 minutes inside CI's 55 minutes on 2 cores.
-     - ``make range`` took 55 s wall and the short study 51 s wall, both on
-       2 cores (Budgets). The CI study chain, so far one 500-instance
-       population of 100 decks, is in Budgets. The transient and energy
-       checks are not built. Open for those.
+     - The plan's CI parts: installs, views and the netlist check 3
+       minutes; pytest with the short size studies and the 500-instance
+       study chain 15; ``make range`` 2; the bit cell's sign-off 10; the
+       column switch's 5 and the array's 20, 55 minutes in all on 2 cores.
+     - Each part measured on the last clean-clone CI run (Budgets). The
+       chain in pytest is the CI population and its assignment
+       (``test_ci_population_equals_the_committed_one``), the energy check
+       on the extracted column at its sense time (``tests/test_energy.py``)
+       and the transient check on 5 instances at 1.8 V. Fixed for the
+       parts built; the column switch's and the array's sign-off are not
+       built (``colswitch:*``, ``array:*``).
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -562,7 +570,7 @@ Cases
        1,560).
      - ``tests/test_models.py`` holds the figures of four benches equal to
        the whole section's at three sizes in different model bins, and a
-       hand-made set of cards for the closure. Fixed.
+       made-up set of cards for the closure. Fixed.
    * - S-2. The smallest cell of the range (all devices 0.42/0.15, 8.536
        um2) meets every binding row on the schematic with no guard band,
        but leaks 385 pA at fs against the 100 pA of the stretch row, which
@@ -806,11 +814,13 @@ Budgets
        ``thoram/ngspice.py`` under ``taskset -c 5``, 2026-12-24
    * - ``make study``, 10,000 instances
      - 2 hours on 2 cores (60 minutes aimed at)
-     - 5239 s wall (87 minutes), within the plan's 2 hours but over the
-       60 minutes aimed at; its first 500 instances equal the CI study's
-       table bit for bit
-     - ``taskset -c 4,5 thoram study population --instances 10000 --jobs 2``
-       on 2026-12-24, 2000 decks of 5, while other runs used other cores
+     - 1 h 4 min 3 s wall, within the plan's 2 hours and 4 minutes over
+       the 60 minutes aimed at; its first 500 instances equal the CI
+       study's table line for line
+     - ``taskset -c 0,1 make study STUDY_JOBS=2`` on a clean clone on
+       2026-12-25 (2000 decks of 5, the cell of 9.483 um2), while other
+       runs used other cores; then ``make study-check`` (27 s) and
+       ``make study-energy`` (15 s) on the same cores
    * - the CI study's population of 500 instances
      - 8 minutes on 2 cores for the study chain
      - 280.6 s wall on its own; 251 s as

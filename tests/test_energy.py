@@ -20,7 +20,7 @@ RAMP = CASES / "capacitance.txt"
 EXTRACTED = ROOT / "build" / "extracted"
 
 
-# hand-made read
+# a made-up read
 
 def test_read_case_by_hand():
     read = energy.read_figures(READ)

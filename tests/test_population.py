@@ -168,6 +168,8 @@ def test_flipped_instance_has_no_current_and_no_split():
                                            ("bad_development.csv", "must be positive"),
                                            ("current_at_some_points.csv", "at some supplies"),
                                            ("split_without_current.csv", "at some supplies"),
+                                           ("two_cells.csv", "more than one '# cell:'"),
+                                           ("empty_cell.csv", "names no sizes"),
                                            ("absent.csv", "not found")])
 def test_bad_population_file_stops(name, message):
     with pytest.raises(ThoramError, match=message):
@@ -338,7 +340,7 @@ def test_missing_capacitance_file_stops(tmp_path):
 from thoram.study import report  # noqa: E402
 
 
-def test_report_of_a_hand_made_population(tmp_path):
+def test_report_of_a_made_up_population(tmp_path):
     assert report.run(type("Args", (), {"population": str(CASES / "population.csv"),
                                         "check": str(CASES / "check_rows.csv"),
                                         "timing": str(tmp_path / "absent.toml"),
@@ -379,6 +381,10 @@ def test_ci_population_equals_the_committed_one(tmp_path):
     made = _population(tmp_path, "ci", population.SEED, instances=500, per_deck=population.PER_DECK)
     committed = CASES / "ci_population.csv"
     assert "--instances 500 --seed 20261224" in committed.read_text().splitlines()[0]
+    # of the committed cell, named in both files
+    cell = population.cell_text(sizes.load(ROOT / "design" / "thoram_bitcell.toml"))
+    assert f"{population.CELL} {cell}" in committed.read_text().splitlines()
+    assert f"{population.CELL} {cell}" in made.read_text().splitlines()
     assert _table(made) == _table(committed)
     # and the assignment that follows it in the chain, held to the committed figures
     figures = tmp_path / "figures.txt"
@@ -528,3 +534,20 @@ def test_energy_record_is_read_and_a_bad_one_stops():
         report.energy_record(CASES / "energy_not_a_record.txt")
     with pytest.raises(ThoramError, match="no E_measured line"):
         report.energy_record(CASES / "energy_no_figure.txt")
+
+
+def test_population_file_names_its_cell_and_the_report_says_so(tmp_path):
+    named = population.load(CASES / "named_cell.csv")
+    assert named.cell == "PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um"
+    assert population.load(CASES / "population.csv").cell is None
+    cell = sizes.Sizes("sky130A", pd=sizes.Device(0.515, 0.15), pg=sizes.Device(0.42, 0.175),
+                       pu=sizes.Device(0.42, 0.175))
+    assert population.cell_text(cell) == named.cell
+    for name, words in (("named_cell.csv", "thoram_bitcell (PD 0.515/0.15, PG 0.42/0.175, PU "
+                                          "0.42/0.175 um) at tt"),
+                        ("population.csv", "the population file does not name the cell's sizes")):
+        done = subprocess.run([sys.executable, "-m", "thoram.cli", "study", "assign",
+                               "--population", str(CASES / name), "--out", str(tmp_path / name)],
+                              cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert words in (tmp_path / name / "study.md").read_text()

@@ -18,7 +18,7 @@ Lobes = namedtuple("Lobes", "q_low q_high")
 
 def read_wrdata(path, note=None):
     """Rows of a wrdata file as a float array, x y pairs for each vector written. Leading
-    lines that start with note are skipped, so that a hand-made case can say how it was made."""
+    lines that start with note are skipped, so that a made-up case can say how it was made."""
     path = Path(path)
     if not path.is_file():
         raise ThoramError(f"curve file {path} not found")

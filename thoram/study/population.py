@@ -536,9 +536,16 @@ def fields():
 
 
 DEVELOPMENT = "# development:"
+CELL = "# cell:"
 
 
-def text(decks, command, edge):
+def cell_text(cell):
+    """The sizes of cell as the population file and the study report name them."""
+    return ", ".join(f"{device.upper()} {getattr(cell, device).w:g}/{getattr(cell, device).l:g}"
+                     for device in sizes.DEVICES) + " um"
+
+
+def text(decks, command, edge, cell=None):
     offsets = " ".join(f"offset_ps_{level:.3f}={edge.offsets_ps[level]:.4f}" for level in SUPPLIES)
     lines = [f"# Mismatched instances of thoram_bitcell at tt and 27 C, written by `{command}`",
              f"# on {datetime.date.today().isoformat()}. Read current is the weaker stored state "
@@ -546,8 +553,10 @@ def text(decks, command, edge):
              "split is the slower state's, from its current along the nominal wordline edge; "
              "read SNM and write trip are the lower side.",
              f"{DEVELOPMENT} capacitance_ff={edge.capacitance_ff:.4f} split_mv={edge.split_mv:g} "
-             + offsets,
-             ",".join(fields())]
+             + offsets]
+    if cell is not None:
+        lines.append(f"{CELL} {cell_text(cell)}")
+    lines.append(",".join(fields()))
     for deck in decks:
         for index in range(len(deck.reference)):
             values = [deck.number, deck.seed, index, f"{deck.reference[index]:.6f}"]
@@ -592,6 +601,7 @@ class Population:
     capacitance_ff: float
     split_mv: float
     offsets_ps: dict | None = None     # the nominal instance's edge offset at each supply
+    cell: str | None = None            # the sizes the file names, None in a file without them
 
     def current_at(self, vddc):
         return self.current[:, grid_index(vddc)]
@@ -702,9 +712,12 @@ def load(path):
             or not np.all(np.isnan(split[flipped])):
         raise ThoramError(f"{path}: an instance has read current at some supplies and not at "
                           f"others, or a time to the split without a current")
+    named = [line[len(CELL):].strip() for line in lines if line.startswith(CELL)]
+    if len(named) > 1 or (named and not named[0]):
+        raise ThoramError(f"{path}: more than one '{CELL}' line, or one that names no sizes")
     return Population(table[:, 0].astype(int), table[:, 1].astype(int), table[:, 2].astype(int),
                       table[:, 3], current, split, margins[:, :measured], margins[:, measured:],
-                      capacitance, split_mv, offsets)
+                      capacitance, split_mv, offsets, named[0] if named else None)
 
 
 # the command
@@ -755,7 +768,7 @@ def run(args):
              for number in range(len(counts))]
     check_distinct(decks)
     path = out / "population.csv"
-    path.write_text(text(decks, command, edge))
+    path.write_text(text(decks, command, edge, cell))
     print(f"wrote {path}: {sum(counts)} instances in {len(counts)} decks, seeds {args.seed} to "
           f"{args.seed + len(counts) - 1}")
     return 0

@@ -143,11 +143,12 @@ def text(loaded, source, capacitance, command, plot_name, check_rows=None, timin
     flipped = int(np.sum(np.isnan(loaded.current_at(1.8))))
     sense = loaded.sense_time()
     least, bands = least_supplies(loaded, sense)
+    cell = loaded.cell or "the population file does not name the cell's sizes"
     lines = ["# Per-column supply study", "",
              f"Written by `thoram study assign --population {source}` on "
              f"{datetime.date.today().isoformat()}. Do not edit, run it again.", "",
              "## The population", "",
-             f"{count} mismatched instances of thoram_bitcell at tt and 27 C, in {decks} decks of "
+             f"{count} mismatched instances of thoram_bitcell ({cell}) at tt and 27 C, in {decks} decks of "
              f"seeds {loaded.seed.min()} to {loaded.seed.max()}, made by `{command}`. Each deck is "
              "run twice, once in each stored state, and the reference current of every instance "
              "(PD1 with Q forced to 0.1 V, QB to 1.8 V and the wordline low) must agree between "

@@ -1,4 +1,4 @@
-"""Writes the hand-made data files of tests/test_energy.py.
+"""Writes the made-up data files of tests/test_energy.py.
 Run from this folder: python3 make_cases.py"""
 import numpy as np
 

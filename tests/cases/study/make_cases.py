@@ -1,9 +1,9 @@
-"""Writes the hand-made population and raw-file cases of tests/test_population.py.
+"""Writes the made-up population and raw-file cases of tests/test_population.py.
 Run from this folder: python3 make_cases.py"""
 import numpy as np
 
 # raw files: a two-point DC run of three vectors, as ngspice writes it in binary
-header = ("Title: * hand-written raw file for the population reader\n"
+header = ("Title: * made-up raw file for the population reader\n"
           "Date: Thu Dec 24 12:00:00  2026\n"
           "Plotname: DC transfer characteristic\n"
           "Flags: real\n"
@@ -38,7 +38,7 @@ for deck, instance, reference, base, split, snm, trip in [
     rows.append(",".join(map(str, [deck, 20261224 + deck, instance, f"{reference:.6f}"] + current
                              + [f"{value:.3f}" for value in split]
                              + [f"{value:.2f}" for value in snm + trip])))
-title = "# hand-made population of three instances, written by `python3 make_cases.py` in tests/cases/study"
+title = "# made-up population of three instances, written by `python3 make_cases.py` in tests/cases/study"
 development = ("# development: capacitance_ff=28.0000 split_mv=100 "
                + " ".join(f"offset_ps_{v:.3f}=3.0000" for v in edges))
 head = [title, development, ",".join(fields)]
@@ -81,3 +81,10 @@ for instance, (split, snm, trip) in enumerate([
                                     + [f"{value:.2f}" for value in snm + trip])))
 write("assign.csv", [title.replace("three instances", "four instances for the assignment"),
                      development, ",".join(fields)] + assign_rows)
+
+# the sizes of the cell, named once, twice or with nothing after the key
+cell = "# cell: PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um"
+write("named_cell.csv", [title, development, cell, ",".join(fields)] + rows)
+write("two_cells.csv", [title, development, cell, cell.replace("0.515", "0.545"),
+                        ",".join(fields)] + rows)
+write("empty_cell.csv", [title, development, "# cell:", ",".join(fields)] + rows)
