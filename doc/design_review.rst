@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-7
+C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-8
 cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -60,8 +60,9 @@ Cases
        ``tests/test_assign.py`` holds the sense time with the slow instance
        first and last, and the weakest instance passing exactly at 1.944 V
        and failing one grid point under it. On the CI population (500
-       instances of seed 20261224) the sense time is 72.65 ps and 1 instance
-       misses 100 mV at 1.8 V (``tests/cases/study/ci_assign.txt``). On
+       instances of seed 20261224, the committed cell) the sense time is
+       73.23 ps and 2 instances miss 100 mV at 1.8 V
+       (``tests/cases/study/ci_assign.txt``). On
        the 10,000 instances of ``make study`` (2026-12-25, the cell of
        9.483 um2) the sense time is 75.33 ps and 1 instance misses 100 mV
        at 1.8 V, against the paper's 13 (study report). Fixed.
@@ -236,10 +237,11 @@ Cases
      - medium
      - ``thoram size`` with the Monte Carlo of the five smallest within 40
        minutes, ``make cell`` within 70, both on 2 cores.
-     - ``taskset -c 0,1 make cell`` on 2026-12-24: 32 min 8 s in all (1928 s),
-       against 70 minutes, with the study, the refit, the views, the
-       crossings, the write pulse, the electrical figures, sign-off and the
-       datasheet (Budgets). Fixed.
+     - ``taskset -c 2,3 make cell`` on 2026-12-25: 23 min 21 s in all
+       (1401 s), against 70 minutes, with the footprint search, the refit,
+       the calibration, the views, the crossings, the write pulse, the
+       electrical figures, sign-off and the datasheet (Budgets; on
+       2026-12-24 the TPE study's ``make cell`` took 32 min 8 s). Fixed.
    * - DR-16. The study's development was held against
        ``column.split_mv``, which sits near the rail at 2 ns, and the energy
        check read to the rail, where the junction charge is about a quarter
@@ -583,8 +585,10 @@ Cases
        in sign-off.
      - ``thoram trial --sizes tests/cases/size/small_fails.toml`` on
        2026-12-24 (sizing note, The search over the corners). In the study
-       of ``make cell`` the held leakage failed one trial and the picked
-       cell leaks 22.6 pA at fs on the schematic.
+       of ``make cell`` of 2026-12-24 the held leakage failed one trial and
+       that pick leaked 22.6 pA at fs on the schematic; in the footprint
+       search of 2026-12-25 it left 2 footprints, and the committed cell
+       leaks 81.392 pA at fs after extraction (sign-off's stretch row).
        ``tests/test_trial.py::test_stretch_row_can_be_held`` holds
        the option. Fixed.
    * - S-3. With more than one job, the sampler's draws depend on the order
@@ -658,13 +662,20 @@ Cases
        when no point of a line from its read member to its write member
        holds every row (sizing note, The footprint search). Four footprints
        are open at once so that both cores have work.
-     - ``tests/test_search.py`` on a made-up cell: the least feasible
-       footprint past smaller infeasible ones, two feasible members in both
-       orders, a footprint where each row alone holds and no point holds
-       both, five finalists that fail their samples before a sixth, a run
-       that fails, and the generator's footprints of a small box.
+     - ``tests/test_search.py`` on a made-up cell:
+       ``test_least_feasible_footprint_past_infeasible_smaller_ones``,
+       ``test_two_feasible_members_of_one_footprint_in_both_orders``,
+       ``test_footprint_where_each_row_alone_holds_but_no_point_holds_both``,
+       ``test_five_finalists_fail_their_samples_before_a_sixth_holds``,
+       ``test_trial_whose_simulation_fails_fails_its_rows_and_the_search_goes_on``,
+       ``test_footprint_of_the_pick_does_not_depend_on_how_many_footprints_are_open``
+       and ``test_record_names_the_trial_and_row_that_left_each_footprint``;
+       on the generator's footprints of a small box,
+       ``test_footprints_rise_and_hold_every_point_of_the_box_once``,
+       ``test_strongest_members_are_the_front_of_the_footprint`` and
+       ``test_line_runs_from_read_member_to_write_member_weakening_the_read``.
        ``thoram size --hold leakage --start design/thoram_bitcell.toml
-       --pick ...`` on 2 cores on 2026-12-25 (16 min 21 s, and 15 min 23 s
+       --pick ...`` on 2 cores on 2026-12-25 (16 min 21 s, and 14 min 49 s
        as the first step of ``make cell``) made 608 trials, left 376
        footprints and picked PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175,
        9.317 um2, whose 200 schematic samples held (least read 136.93 mV
@@ -683,6 +694,23 @@ Cases
      - ``tests/test_search.py::test_five_finalists_fail_their_samples_before_a_sixth_holds``
        and ``test_search_ends_with_no_cell_only_when_none_is_feasible``.
        Fixed.
+
+   * - S-8. For the cell of the footprint search (PU 0.42/0.175), ``thoram
+       calibrate`` found no read target that put the cell at the bound
+       inside the 90 to 150 mV window: the pull-down's linear fit ended at
+       Vds 0.58 V, which capped the target at 0.671, where the cell at the
+       bound read 153.14 mV, so ``make cell`` stopped.
+     - medium
+     - The pull-down's linear fit runs over Vds 0.45 to 0.62 V, still
+       inside the 10 percent tolerance (9.1 to 9.4 percent on the picked
+       cell). The target then reaches 0.718, and 0.714 gives 147.51 mV at
+       sf and VDDC 1.656 V.
+     - ``make cell`` on 2026-12-25 (``design/bound_targets.toml``);
+       ``tests/test_bounds.py::test_least_cell_ratio_reads_inside_its_window``
+       and ``test_half_least_cell_ratio_fails_the_read`` on the new
+       targets; ``tests/test_fit.py::test_linear_fit_counts_only_its_own_range``
+       on the new range. Fixed. The window's top is 2.5 mV away, so a
+       later cell may need the range moved again.
 
    * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
        a DC point grows with the square of the cells in a deck: 39 s
@@ -829,19 +857,24 @@ Budgets
      - ``taskset -c 2,3 thoram study population --instances 500 --jobs 2``
        on 2026-12-24, 100 decks of 5, while another run used two other
        cores
-   * - ``thoram size`` with the Monte Carlo of the five smallest
+   * - ``thoram size``, the footprint search with the finalist's Monte
+       Carlo
      - 40 minutes on 2 cores
-     - 17 min 6 s wall: 2000 trials in 428 s, the finalists' 1000 samples
-       in 594 s
-     - ``thoram size --trials 2000 --hold leakage --start
-       design/thoram_bitcell.toml --pick design/thoram_bitcell.toml
-       --report doc`` as the first step of ``taskset -c 0,1 make cell`` on
-       2026-12-24, timed from the run's log
+     - 14 min 49 s wall as the first step of ``make cell`` (608 trials, one
+       finalist of 200 samples in about 70 s); 16 min 21 s for the same command
+       with ``--pick`` and ``--report`` outside the repository, the same
+       608 trials and pick; at its bare defaults (no held row, no start)
+       12 min 24 s, 529 trials
+     - ``taskset -c 2,3 make cell`` on 2026-12-25, timed from the study
+       and the sizes file; the other run under ``taskset -c 2,3
+       /usr/bin/time -v`` the same day; the bare defaults as ``taskset -c
+       0,1 /usr/bin/time -v thoram size --study ... --report ...``. All
+       shared the machine with other runs on other cores
    * - ``make cell``
      - 70 minutes on 2 cores
-     - 1928 s wall (32 min 8 s), SIGNOFF PASS
-     - ``taskset -c 0,1 make cell`` on 2026-12-24, from a build folder
-       without a study, with the crossings, write-pulse and electrical runs
+     - 1401 s wall (23 min 21 s), SIGNOFF PASS
+     - ``taskset -c 2,3 /usr/bin/time -v make cell`` on a clean clone on
+       2026-12-25, with the crossings, write-pulse and electrical runs
        three at a time
    * - ``make range`` in CI
      - 10 minutes on 2 cores

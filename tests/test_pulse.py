@@ -8,10 +8,9 @@ from thoram import ThoramError, pulse
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pulse"
 RESULT = ROOT / pulse.OUT
-# Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`.
-# Every 25th row is kept, and every row from 30 ps before the wordline rises to 30 ps after
-# it falls.
-RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (56, 57, 58, 59)}
+# Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`
+# (its runs of the zero side, each of which holds both cells), copied whole.
+RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (54, 55, 56, 57)}
 
 
 def threshold_writes(least):
@@ -76,7 +75,7 @@ def test_recorded_runs_change_at_the_least_pulse(side):
     assert outcome == {least - 1: False, least: True, least + 1: True}
 
 
-def edited(tmp_path, change, width=58):
+def edited(tmp_path, change, width=56):
     lines = RECORDED[width].read_text().splitlines(keepends=True)
     path = tmp_path / "write_pulse.txt"
     path.write_text("".join(change(lines)))
@@ -99,7 +98,7 @@ def undecided(lines):
 ], ids=["truncated", "nan", "vectors", "undecided", "empty"])
 def test_garbled_run_is_refused(tmp_path, change, message):
     with pytest.raises(ThoramError, match=message):
-        pulse.writes(edited(tmp_path, change), pulse.SIDES["zero"], 58)
+        pulse.writes(edited(tmp_path, change), pulse.SIDES["zero"], 56)
 
 
 def test_missing_run_is_refused(tmp_path):
@@ -114,7 +113,7 @@ def test_pulse_of_another_width_is_refused():
 
 def test_cell_that_never_flips_has_no_write_time():
     with pytest.raises(ThoramError, match="never cross"):
-        pulse.write_time(RECORDED[56], pulse.SIDES["one"])
+        pulse.write_time(RECORDED[54], pulse.SIDES["one"])
 
 
 # result file
@@ -149,8 +148,8 @@ def edit_result(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("least_pulse_ps = 58\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 58 ps"),
-    ("least_pulse_ps = 58\nwidths", "least_pulse_ps = 59\nwidths", "do not show 58 ps not writing"),
+    ("least_pulse_ps = 56\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 56 ps"),
+    ("least_pulse_ps = 56\nwidths", "least_pulse_ps = 57\nwidths", "do not show 56 ps not writing"),
     ("corner = \"ss\"", "corner = \"tt\"", "taken at 'ss'"),
     ("generator = \"thoram pulse\"", "generator = \"thoram other\"", "generator is"),
     ("# Written", "# Copied", "not the title"),

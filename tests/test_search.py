@@ -355,3 +355,16 @@ def test_line_runs_from_read_member_to_write_member_weakening_the_read(cell_spac
                 assert all(search.stronger_or_equal(a, b, read) for a, b in zip(path, path[1:]))
                 walked += 1
     assert walked
+
+
+def test_record_names_a_failing_trial_for_a_footprint_left_by_its_line(tmp_path, no_area):
+    model = Model("split.toml")
+    verdicts, done, study = study_pick(tmp_path / "split.db", model, 2)
+    assert done and all(verdict.result == "left" for verdict in verdicts)
+    lines = [verdict for verdict in verdicts if verdict.note.startswith("no point of a line")]
+    assert lines
+    trials = study.get_trials(deepcopy=False)
+    group = {group.name: group for group in model.groups()}
+    for verdict in lines:
+        number, failing = size.leaving_trial(verdict, trials)
+        assert number is not None and set(failing) & set(group[verdict.row].rows), verdict

@@ -212,7 +212,7 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
     before = {frozen.number: frozen.datetime_complete for frozen in _states(tmp_path)}
 
     # a cell under the bounds, a larger one and a smaller one, stopped while the last one runs
-    process = subprocess.Popen(_thoram(tmp_path, 5, "low_cell_ratio", "large", "smaller"), cwd=ROOT,
+    process = subprocess.Popen(_thoram(tmp_path, 5, "low_cell_ratio", "large", "under_pick"), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                start_new_session=True)
     running = tmp_path / "trials" / "4"
@@ -249,7 +249,7 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
     # the resumed run made the one trial that was lost and nothing else
     assert [line.split()[1] for line in done.stdout.splitlines() if line.startswith("trial ")] == ["5"]
     best = sizes.load(tmp_path / "best.toml", check_kit=False)
-    assert best == sizes.load(CASE / "smaller.toml")
+    assert best == sizes.load(CASE / "under_pick.toml")
     assert "best: trial 5" in done.stdout
 
 
@@ -418,10 +418,10 @@ def test_record_leaves_every_footprint_under_the_pick():
         records = list(csv.DictReader(handle))
     picked = [record for record in records if record["result"] == "picked"]
     assert len(picked) == 1 and records[-1] is picked[0]
-    area = float(picked[0]["area_um2"])
-    assert abs(area - size.area_of(COMMITTED)) < 1e-3
+    area = size.area_of(COMMITTED)
+    assert abs(float(picked[0]["area_um2"]) - area) < 1e-3
     below = [footprint.key for footprint in search.CellSpace(size.grid(sizes.RANGE)).footprints()
-             if footprint.area < area - 1e-9]
+             if footprint.area < area - 1e-6]
     left = [record for record in records if record["result"] == "left"]
     assert [record["area_um2"] for record in left] == below
     assert all(record["trial"] and (record["failing"] or record["note"]) for record in left)

@@ -480,9 +480,17 @@ def search(space, groups, drawn=(), sampled=False, window=WINDOW):
             else:
                 low = max(low, index)
         if low > high:
-            return [Verdict(footprint.area, footprint.key, "left", first.name, path[0],
+            # the read holds up to high and the write from low: the first point past high fails
+            # the read, or the last point before low fails the write, and a point already
+            # failed that is at least as strong shows it
+            if high + 1 < len(path):
+                group, index, where = first, high + 1, f"from point {high + 2} on"
+            else:
+                group, index, where = last, low - 1, f"up to point {low}"
+            shown = knowledge.witness(group, path[index]) or path[index]
+            return [Verdict(footprint.area, footprint.key, "left", group.name, shown,
                             f"no point of a line of {len(path)} holds every row that moves "
-                            f"with the sizes")]
+                            f"with the sizes: {', '.join(group.rows)} fails {where}")]
 
         note, found = "", []
         for candidate in path[low:high + 1]:

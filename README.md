@@ -10,7 +10,7 @@ thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V 
 | VDDC | supply | column cell supply for the pull-ups and the n-well |
 | VSS | ground | pull-down sources and the p-substrate taps |
 
-The cell (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21 um, picked by `thoram size`) is drawn as a thin cell of 4.57 um by 2.075 um (9.48275 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing and the study that picked the cell.
+The cell (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um, picked by `thoram size`) is drawn as a thin cell of 4.49 um by 2.075 um (9.31675 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing and the study that picked the cell.
 
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 
@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv` and runs `thoram size`, which searches the size range for the least footprint that holds every binding row at every corner with its guard band, samples the five smallest feasible candidates with the specification's 40 mismatch samples, and writes the smallest whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` (`make size TRIALS=N`, resumed by a second call with the same settings), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which visits the footprints of the size range in rising order until one holds a cell that meets every binding row at every corner with its guard band, samples that cell with the specification's 40 mismatch samples (going on in footprint order past one that fails), and writes the first whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` whose trials are the search's checks, handed to it in footprint order (`make size TRIALS=N` caps them; a second call with the same settings resumes it; `--sampler tpe` runs the TPE study of earlier releases instead), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -49,7 +49,7 @@ The smaller targets can also be run on their own:
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
 | `signoff` | runs `signoff run signoff/bitcell.toml` |
-| `size` | runs `thoram size` from the committed cell with `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of the five smallest feasible ones, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
+| `size` | runs `thoram size` from the committed cell with at most `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of each feasible candidate in footprint order until one holds, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
 | `study-energy` | extracts `thoram_column16`, runs the energy check on it at the sense time of `make study` (`python3 -m thoram.study.energy`), which holds the energy drawn from the precharge supply to C Vbl Vdd within 15 percent, records it in `doc/study_energy.txt` and writes `doc/study.md` again (not part of `make test`; `tests/test_energy.py` runs the same check at the CI study's sense time) |
 | `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.7, 1.8 and 1.944 V, against the population's own time to the split, within 5 percent, with the error of a single t0 printed beside it, and copies the rows to `doc/study_check.csv` for the report (not part of `make test`) |

@@ -3,33 +3,33 @@
 
 thoram_bitcell is a six-transistor SRAM bit cell on SKY130 (sky130A), built from the 1.8 V core devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. It is a thin cell, with the n-well and both pull-ups in the middle and one pull-down and one pass gate in each half to the left and right. The bitlines and the cell supply run vertically, the wordline horizontally, and the cell is mirrored in x and y when tiled.
 
-The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.12 µm inside both side edges, so the wells of neighbouring columns never merge.
+The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.09 µm inside both side edges, so the wells of neighbouring columns never merge.
 
 ## Pins
 
 | Pin | Direction | Use | Layers | Track across the cell (µm) | Function |
 |---|---|---|---|---|---|
 | BL | inout | signal | li1, met1, met2 | met2, x 0.315 to 0.575 | true bitline, shared by the column |
-| BLB | inout | signal | li1, met1, met2 | met2, x 3.995 to 4.255 | complement bitline, shared by the column |
+| BLB | inout | signal | li1, met1, met2 | met2, x 3.915 to 4.175 | complement bitline, shared by the column |
 | WL | input | signal | li1, met1 | met1, y 0.695 to 0.865 | wordline, shared by the row |
-| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.155 to 2.415 | column supply of the pull-ups and the n-well |
+| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.115 to 2.375 | column supply of the pull-ups and the n-well |
 | VSS | inout | ground | pwell, li1, met1, met2 | met1, y 1.555 to 2.075<br>met2, x 0.715 to 0.975 | ground of the pull-downs and the p-taps |
 
 ## Devices
 
 | Devices | Role | Model | W (µm) | L (µm) | W/L |
 |---|---|---|---|---|---|
-| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.545 | 0.15 | 3.633 |
+| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.515 | 0.15 | 3.433 |
 | PG1, PG2 | pass gate | sky130_fd_pr__nfet_01v8 | 0.42 | 0.175 | 2.400 |
-| PU1, PU2 | pull-up | sky130_fd_pr__pfet_01v8 | 0.43 | 0.21 | 2.048 |
+| PU1, PU2 | pull-up | sky130_fd_pr__pfet_01v8 | 0.42 | 0.175 | 2.400 |
 
-The cell ratio (pull-down W/L over pass-gate W/L) is 1.514 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 0.853. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
+The cell ratio (pull-down W/L over pass-gate W/L) is 1.431 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 1.000. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
 
 ## Footprint
 
 | Width (µm) | Height (µm) | Area (µm²) |
 |---|---|---|
-| 4.57 | 2.075 | 9.48275 |
+| 4.49 | 2.075 | 9.31675 |
 
 Width and height are the SIZE of the LEF, and the area is the figure thoram_bitcell.area_um2 of the run.
 
@@ -41,21 +41,21 @@ The corners are tt, ss, ff, sf and fs at VDD 1.8 V and 27 C. Every value of a bi
 
 | Row | What | Condition | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|---|---|
-| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 276.16 mV | sf | 276.16 to 407.3 (5 values) | met |
-| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 584.63 mV | fs | 584.63 to 838.6 (5 values) | met |
-| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 355.67 mV | sf, VDDC 1 V | 355.67 to 442.31 (5 values) | met |
-| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.8 mV | ss | 1883.8 to 1891.63 (5 values) | met |
+| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 274.28 mV | sf | 274.28 to 409.02 (5 values) | met |
+| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 554.64 mV | fs | 554.64 to 820.61 (5 values) | met |
+| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 364.76 mV | sf, VDDC 1 V | 364.76 to 442.78 (5 values) | met |
+| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.78 mV | ss | 1883.78 to 1891.62 (5 values) | met |
 | `pattern_errors` | cells of the 16-cell column that read back wrong after each is written with 0 and with 1 at transistor level | VDDC 1.8 V, on thoram_column16 | at most 0 | 0 | tt | 0 (5 values) | met |
 | `pattern_checks` | read-back comparisons made by the pattern test: every cell of the column, both values | VDDC 1.8 V, on thoram_column16 | at least 32 | 32 | tt | 32 (5 values) | met |
-| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.48275 µm² | the bounding box of thoram_bitcell | 9.48275 (1 value) | met |
-| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 213.33 mV | sf, VDDC 1.656 V | 213.33 to 474.9 (10 values) | met |
-| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 516.64 mV | fs, VDDC 1.944 V | 516.64 to 899.58 (10 values) | met |
+| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.31675 µm² | the bounding box of thoram_bitcell | 9.31675 (1 value) | met |
+| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 210.93 mV | sf, VDDC 1.656 V | 210.93 to 476.71 (10 values) | met |
+| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 480.65 mV | fs, VDDC 1.944 V | 480.65 to 885.58 (10 values) | met |
 | `pattern_errors_levels` | the column's write-and-read pattern at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V, on thoram_column16 | at most 0 | 0 | tt, VDDC 1.656 V | 0 (10 values) | met |
-| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 22.603 pA | fs | 12.276 to 22.603 (5 values) | met (stretch) |
-| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 142.1 mV | sf, sample 18 | 142.1 to 358.46 (80 values) | met (stretch) |
-| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 455.63 mV | fs, sample 15 | 455.63 to 831.54 (80 values) | met (stretch) |
-| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 152.1628422 mV | sf, mean less 3 sigma | 152.1628422 to 220.8905509 (2 values) | met (stretch) |
-| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 455.7057885 mV | fs, mean less 3 sigma | 455.7057885 to 606.900191 (2 values) | met (stretch) |
+| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 81.392 pA | fs | 12.673 to 81.392 (5 values) | met (stretch) |
+| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 180.7 mV | sf, sample 4 | 180.7 to 359.97 (80 values) | met (stretch) |
+| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 401.64 mV | fs, sample 15 | 401.64 to 796.53 (80 values) | met (stretch) |
+| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 160.8581862 mV | sf, mean less 3 sigma | 160.8581862 to 230.7507983 (2 values) | met (stretch) |
+| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 447.8197065 mV | fs, mean less 3 sigma | 447.8197065 to 568.5047806 (2 values) | met (stretch) |
 
 Rows marked (own) are added by the sign-off configuration to the locked specification. They are judged in the same run.
 
@@ -65,10 +65,10 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 
 | Row | Figure | Corner | Samples | Mean | Sigma | Least | Mean - 3 sigma | Limit |
 |---|---|---|---|---|---|---|---|---|
-| `read_snm_mc` | Read SNM | tt | 40 | 311.35 mV | 30.15 mV | 215.23 mV (sample 18) | 220.89 mV | at least 120 mV |
-| `read_snm_mc` | Read SNM | sf | 40 | 241.56 mV | 29.8 mV | 142.1 mV (sample 18) | 152.16 mV | at least 120 mV |
-| `write_trip_mc` | Write trip | tt | 40 | 732.67 mV | 41.92 mV | 661.58 mV (sample 24) | 606.9 mV | at least 300 mV |
-| `write_trip_mc` | Write trip | fs | 40 | 594.81 mV | 46.37 mV | 455.63 mV (sample 15) | 455.71 mV | at least 300 mV |
+| `read_snm_mc` | Read SNM | tt | 40 | 315.99 mV | 28.41 mV | 253.23 mV (sample 4) | 230.75 mV | at least 120 mV |
+| `read_snm_mc` | Read SNM | sf | 40 | 243.17 mV | 27.44 mV | 180.7 mV (sample 4) | 160.86 mV | at least 120 mV |
+| `write_trip_mc` | Write trip | tt | 40 | 694.85 mV | 42.12 mV | 601.61 mV (sample 24) | 568.5 mV | at least 300 mV |
+| `write_trip_mc` | Write trip | fs | 40 | 575.79 mV | 42.66 mV | 401.64 mV (sample 15) | 447.82 mV | at least 300 mV |
 
 ## Figures per corner
 
@@ -76,36 +76,36 @@ Each figure is the worse of the two sides of the cell (both butterfly lobes, a w
 
 | Corner | Read SNM, VDDC 1.656 V (mV) | Read SNM, VDDC 1.8 V (mV) | Read SNM, VDDC 1.944 V (mV) | Write trip, VDDC 1.656 V (mV) | Write trip, VDDC 1.8 V (mV) | Write trip, VDDC 1.944 V (mV) | Hold SNM, VDDC 1 V (mV) | Leakage, VDDC 1.8 V (pA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 278.3 | 347.55 | 408.16 | 772.6 | 709.61 | 646.63 | 435.41 | 12.276 |
-| ss | 309.9 | 383.18 | 447.29 | 706.59 | 641.62 | 577.63 | 442.31 | 12.768 |
-| ff | 232.22 | 296.02 | 351.78 | 836.6 | 774.62 | 712.64 | 426.53 | 13.934 |
-| sf | 213.33 | 276.16 | 330.75 | 899.58 | 838.6 | 780.62 | 355.67 | 12.768 |
-| fs | 332.57 | 407.3 | 474.9 | 652.61 | 584.63 | 516.64 | 395.61 | 22.603 |
+| tt | 278.62 | 348.09 | 409.71 | 752.61 | 684.62 | 615.64 | 436.83 | 14.164 |
+| ss | 308.23 | 382.53 | 448.46 | 691.6 | 621.62 | 551.63 | 442.78 | 13.461 |
+| ff | 235.27 | 299.05 | 355.58 | 810.61 | 743.63 | 676.65 | 427.28 | 33.955 |
+| sf | 210.93 | 274.28 | 329.79 | 885.58 | 820.61 | 757.63 | 364.76 | 12.673 |
+| fs | 335.04 | 409.02 | 476.71 | 627.62 | 554.64 | 480.65 | 368.6 | 81.392 |
 
-The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (213.33 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
+The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (210.93 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
 
 ![Read butterfly curves](datasheet_butterfly.png)
 
 ## Read timing
 
-The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 86.96 µA (ss) and the longest time to split is 48.4 ps (ss).
+The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 84.99 µA (ss) and the longest time to split is 49 ps (ss).
 
 | Corner | Read current (µA) | Time to 100 mV split (ps) | Split at 2 ns (mV) |
 |---|---|---|---|
-| tt | 109.31 | 36.1 | 1887.87 |
-| ss | 86.96 | 48.4 | 1883.8 |
-| ff | 133.65 | 26.5 | 1891.63 |
-| sf | 125.3 | 28.2 | 1885.59 |
-| fs | 93.06 | 44.5 | 1889.5 |
+| tt | 107.32 | 36.4 | 1887.86 |
+| ss | 84.99 | 49 | 1883.78 |
+| ff | 131.75 | 26.7 | 1891.62 |
+| sf | 123.38 | 28.4 | 1885.57 |
+| fs | 91.09 | 45 | 1889.48 |
 
 ## Write pulse
 
-A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 58 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
+A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 56 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
 
 | Write | Least pulse | Write time, 500 ps pulse |
 |---|---|---|
-| Q from 1 to 0, BL pulled low | 58 ps | 51.6 ps |
-| Q from 0 to 1, BLB pulled low | 57 ps | 51.4 ps |
+| Q from 1 to 0, BL pulled low | 56 ps | 49.7 ps |
+| Q from 0 to 1, BLB pulled low | 55 ps | 49.5 ps |
 
 ## Run
 
@@ -131,69 +131,69 @@ The worst crossing of each figure:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| sf | 125 C | 1.656 V | Read SNM | 197.12 mV | at least 120 mV (`read_snm_levels`) | 77.12 mV | met |
-| fs | 125 C | 1.944 V | Write trip | 487.67 mV | at least 300 mV (`write_trip_levels`) | 187.67 mV | met |
-| sf | -40 C | 1 V | Hold SNM | 341.9 mV | at least 150 mV (`hold_snm`) | 191.9 mV | met |
-| fs | 125 C | 1.8 V | Leakage | 2196.2 pA | at most 100 pA (`leakage`) | -2096.2 pA | missed (stretch, not gated) |
+| sf | 125 C | 1.656 V | Read SNM | 196.59 mV | at least 120 mV (`read_snm_levels`) | 76.59 mV | met |
+| fs | 125 C | 1.944 V | Write trip | 450.67 mV | at least 300 mV (`write_trip_levels`) | 150.67 mV | met |
+| fs | 125 C | 1 V | Hold SNM | 330.2 mV | at least 150 mV (`hold_snm`) | 180.2 mV | met |
+| fs | 125 C | 1.8 V | Leakage | 6785.7 pA | at most 100 pA (`leakage`) | -6685.7 pA | missed (stretch, not gated) |
 
-At 125 C the leakage reaches 2196.2 pA (fs), against 22.603 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
+At 125 C the leakage reaches 6785.7 pA (fs), against 81.392 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
 
 Every crossing, with the worst of each figure in bold:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin |
 |---|---|---|---|---|---|---|
-| ss | -40 C | 1.656 V | Read SNM | 307.67 mV | at least 120 mV (`read_snm_levels`) | 187.67 mV |
-| ss | -40 C | 1.8 V | Read SNM | 390.55 mV | at least 120 mV (`read_snm`) | 270.55 mV |
-| ss | -40 C | 1.944 V | Read SNM | 462.56 mV | at least 120 mV (`read_snm_levels`) | 342.56 mV |
-| sf | -40 C | 1.656 V | Read SNM | 222.19 mV | at least 120 mV (`read_snm_levels`) | 102.19 mV |
-| sf | -40 C | 1.8 V | Read SNM | 294.46 mV | at least 120 mV (`read_snm`) | 174.46 mV |
-| sf | -40 C | 1.944 V | Read SNM | 355.24 mV | at least 120 mV (`read_snm_levels`) | 235.24 mV |
-| fs | -40 C | 1.656 V | Read SNM | 338.52 mV | at least 120 mV (`read_snm_levels`) | 218.52 mV |
-| fs | -40 C | 1.8 V | Read SNM | 419.62 mV | at least 120 mV (`read_snm`) | 299.62 mV |
-| fs | -40 C | 1.944 V | Read SNM | 493 mV | at least 120 mV (`read_snm_levels`) | 373 mV |
-| ff | 125 C | 1.656 V | Read SNM | 206.64 mV | at least 120 mV (`read_snm_levels`) | 86.64 mV |
-| ff | 125 C | 1.8 V | Read SNM | 265.04 mV | at least 120 mV (`read_snm`) | 145.04 mV |
-| ff | 125 C | 1.944 V | Read SNM | 317.17 mV | at least 120 mV (`read_snm_levels`) | 197.17 mV |
-| **sf** | **125 C** | **1.656 V** | **Read SNM** | **197.12 mV** | **at least 120 mV (`read_snm_levels`)** | **77.12 mV** |
-| sf | 125 C | 1.8 V | Read SNM | 254.29 mV | at least 120 mV (`read_snm`) | 134.29 mV |
-| sf | 125 C | 1.944 V | Read SNM | 305.9 mV | at least 120 mV (`read_snm_levels`) | 185.9 mV |
-| fs | 125 C | 1.656 V | Read SNM | 320.96 mV | at least 120 mV (`read_snm_levels`) | 200.96 mV |
-| fs | 125 C | 1.8 V | Read SNM | 389.65 mV | at least 120 mV (`read_snm`) | 269.65 mV |
-| fs | 125 C | 1.944 V | Read SNM | 450.62 mV | at least 120 mV (`read_snm_levels`) | 330.62 mV |
-| ss | -40 C | 1.656 V | Write trip | 720.57 mV | at least 300 mV (`write_trip_levels`) | 420.57 mV |
-| ss | -40 C | 1.8 V | Write trip | 662.59 mV | at least 300 mV (`write_trip`) | 362.59 mV |
-| ss | -40 C | 1.944 V | Write trip | 603.62 mV | at least 300 mV (`write_trip_levels`) | 303.62 mV |
-| sf | -40 C | 1.656 V | Write trip | 904.56 mV | at least 300 mV (`write_trip_levels`) | 604.56 mV |
-| sf | -40 C | 1.8 V | Write trip | 848.58 mV | at least 300 mV (`write_trip`) | 548.58 mV |
-| sf | -40 C | 1.944 V | Write trip | 795.6 mV | at least 300 mV (`write_trip_levels`) | 495.6 mV |
-| fs | -40 C | 1.656 V | Write trip | 659.59 mV | at least 300 mV (`write_trip_levels`) | 359.59 mV |
-| fs | -40 C | 1.8 V | Write trip | 598.6 mV | at least 300 mV (`write_trip`) | 298.6 mV |
-| fs | -40 C | 1.944 V | Write trip | 536.62 mV | at least 300 mV (`write_trip_levels`) | 236.62 mV |
-| ff | 125 C | 1.656 V | Write trip | 828.63 mV | at least 300 mV (`write_trip_levels`) | 528.63 mV |
-| ff | 125 C | 1.8 V | Write trip | 760.65 mV | at least 300 mV (`write_trip`) | 460.65 mV |
-| ff | 125 C | 1.944 V | Write trip | 693.66 mV | at least 300 mV (`write_trip_levels`) | 393.66 mV |
-| sf | 125 C | 1.656 V | Write trip | 884.61 mV | at least 300 mV (`write_trip_levels`) | 584.61 mV |
-| sf | 125 C | 1.8 V | Write trip | 817.63 mV | at least 300 mV (`write_trip`) | 517.63 mV |
-| sf | 125 C | 1.944 V | Write trip | 752.65 mV | at least 300 mV (`write_trip_levels`) | 452.65 mV |
-| fs | 125 C | 1.656 V | Write trip | 636.65 mV | at least 300 mV (`write_trip_levels`) | 336.65 mV |
-| fs | 125 C | 1.8 V | Write trip | 562.65 mV | at least 300 mV (`write_trip`) | 262.65 mV |
-| **fs** | **125 C** | **1.944 V** | **Write trip** | **487.67 mV** | **at least 300 mV (`write_trip_levels`)** | **187.67 mV** |
-| ss | -40 C | 1 V | Hold SNM | 442.56 mV | at least 150 mV (`hold_snm`) | 292.56 mV |
-| **sf** | **-40 C** | **1 V** | **Hold SNM** | **341.9 mV** | **at least 150 mV (`hold_snm`)** | **191.9 mV** |
-| fs | -40 C | 1 V | Hold SNM | 413.6 mV | at least 150 mV (`hold_snm`) | 263.6 mV |
-| ff | 125 C | 1 V | Hold SNM | 407.81 mV | at least 150 mV (`hold_snm`) | 257.81 mV |
-| sf | 125 C | 1 V | Hold SNM | 381.09 mV | at least 150 mV (`hold_snm`) | 231.09 mV |
-| fs | 125 C | 1 V | Hold SNM | 359.63 mV | at least 150 mV (`hold_snm`) | 209.63 mV |
-| ss | -40 C | 1.8 V | Leakage | 12.665 pA | at most 100 pA (`leakage`) | 87.335 pA |
-| sf | -40 C | 1.8 V | Leakage | 11.715 pA | at most 100 pA (`leakage`) | 88.285 pA |
-| fs | -40 C | 1.8 V | Leakage | 11.724 pA | at most 100 pA (`leakage`) | 88.276 pA |
-| ff | 125 C | 1.8 V | Leakage | 1115.8 pA | at most 100 pA (`leakage`) | -1015.8 pA |
-| sf | 125 C | 1.8 V | Leakage | 206.77 pA | at most 100 pA (`leakage`) | -106.77 pA |
-| **fs** | **125 C** | **1.8 V** | **Leakage** | **2196.2 pA** | **at most 100 pA (`leakage`)** | **-2096.2 pA** |
+| ss | -40 C | 1.656 V | Read SNM | 305.96 mV | at least 120 mV (`read_snm_levels`) | 185.96 mV |
+| ss | -40 C | 1.8 V | Read SNM | 389.37 mV | at least 120 mV (`read_snm`) | 269.37 mV |
+| ss | -40 C | 1.944 V | Read SNM | 462.76 mV | at least 120 mV (`read_snm_levels`) | 342.76 mV |
+| sf | -40 C | 1.656 V | Read SNM | 218.85 mV | at least 120 mV (`read_snm_levels`) | 98.85 mV |
+| sf | -40 C | 1.8 V | Read SNM | 291.26 mV | at least 120 mV (`read_snm`) | 171.26 mV |
+| sf | -40 C | 1.944 V | Read SNM | 352.59 mV | at least 120 mV (`read_snm_levels`) | 232.59 mV |
+| fs | -40 C | 1.656 V | Read SNM | 342.15 mV | at least 120 mV (`read_snm_levels`) | 222.15 mV |
+| fs | -40 C | 1.8 V | Read SNM | 421.41 mV | at least 120 mV (`read_snm`) | 301.41 mV |
+| fs | -40 C | 1.944 V | Read SNM | 494.16 mV | at least 120 mV (`read_snm_levels`) | 374.16 mV |
+| ff | 125 C | 1.656 V | Read SNM | 212.01 mV | at least 120 mV (`read_snm_levels`) | 92.01 mV |
+| ff | 125 C | 1.8 V | Read SNM | 270.95 mV | at least 120 mV (`read_snm`) | 150.95 mV |
+| ff | 125 C | 1.944 V | Read SNM | 323.54 mV | at least 120 mV (`read_snm_levels`) | 203.54 mV |
+| **sf** | **125 C** | **1.656 V** | **Read SNM** | **196.59 mV** | **at least 120 mV (`read_snm_levels`)** | **76.59 mV** |
+| sf | 125 C | 1.8 V | Read SNM | 254.59 mV | at least 120 mV (`read_snm`) | 134.59 mV |
+| sf | 125 C | 1.944 V | Read SNM | 307.3 mV | at least 120 mV (`read_snm_levels`) | 187.3 mV |
+| fs | 125 C | 1.656 V | Read SNM | 322.75 mV | at least 120 mV (`read_snm_levels`) | 202.75 mV |
+| fs | 125 C | 1.8 V | Read SNM | 390.67 mV | at least 120 mV (`read_snm`) | 270.67 mV |
+| fs | 125 C | 1.944 V | Read SNM | 451.18 mV | at least 120 mV (`read_snm_levels`) | 331.18 mV |
+| ss | -40 C | 1.656 V | Write trip | 708.57 mV | at least 300 mV (`write_trip_levels`) | 408.57 mV |
+| ss | -40 C | 1.8 V | Write trip | 644.6 mV | at least 300 mV (`write_trip`) | 344.6 mV |
+| ss | -40 C | 1.944 V | Write trip | 580.61 mV | at least 300 mV (`write_trip_levels`) | 280.61 mV |
+| sf | -40 C | 1.656 V | Write trip | 893.56 mV | at least 300 mV (`write_trip_levels`) | 593.56 mV |
+| sf | -40 C | 1.8 V | Write trip | 834.58 mV | at least 300 mV (`write_trip`) | 534.58 mV |
+| sf | -40 C | 1.944 V | Write trip | 776.61 mV | at least 300 mV (`write_trip_levels`) | 476.61 mV |
+| fs | -40 C | 1.656 V | Write trip | 638.6 mV | at least 300 mV (`write_trip_levels`) | 338.6 mV |
+| fs | -40 C | 1.8 V | Write trip | 571.62 mV | at least 300 mV (`write_trip`) | 271.62 mV |
+| fs | -40 C | 1.944 V | Write trip | 503.63 mV | at least 300 mV (`write_trip_levels`) | 203.63 mV |
+| ff | 125 C | 1.656 V | Write trip | 798.65 mV | at least 300 mV (`write_trip_levels`) | 498.65 mV |
+| ff | 125 C | 1.8 V | Write trip | 725.66 mV | at least 300 mV (`write_trip`) | 425.66 mV |
+| ff | 125 C | 1.944 V | Write trip | 653.67 mV | at least 300 mV (`write_trip_levels`) | 353.67 mV |
+| sf | 125 C | 1.656 V | Write trip | 867.61 mV | at least 300 mV (`write_trip_levels`) | 567.61 mV |
+| sf | 125 C | 1.8 V | Write trip | 795.64 mV | at least 300 mV (`write_trip`) | 495.64 mV |
+| sf | 125 C | 1.944 V | Write trip | 725.65 mV | at least 300 mV (`write_trip_levels`) | 425.65 mV |
+| fs | 125 C | 1.656 V | Write trip | 608.66 mV | at least 300 mV (`write_trip_levels`) | 308.66 mV |
+| fs | 125 C | 1.8 V | Write trip | 529.67 mV | at least 300 mV (`write_trip`) | 229.67 mV |
+| **fs** | **125 C** | **1.944 V** | **Write trip** | **450.67 mV** | **at least 300 mV (`write_trip_levels`)** | **150.67 mV** |
+| ss | -40 C | 1 V | Hold SNM | 449.31 mV | at least 150 mV (`hold_snm`) | 299.31 mV |
+| sf | -40 C | 1 V | Hold SNM | 351.02 mV | at least 150 mV (`hold_snm`) | 201.02 mV |
+| fs | -40 C | 1 V | Hold SNM | 387.67 mV | at least 150 mV (`hold_snm`) | 237.67 mV |
+| ff | 125 C | 1 V | Hold SNM | 395.33 mV | at least 150 mV (`hold_snm`) | 245.33 mV |
+| sf | 125 C | 1 V | Hold SNM | 388.71 mV | at least 150 mV (`hold_snm`) | 238.71 mV |
+| **fs** | **125 C** | **1 V** | **Hold SNM** | **330.2 mV** | **at least 150 mV (`hold_snm`)** | **180.2 mV** |
+| ss | -40 C | 1.8 V | Leakage | 13.243 pA | at most 100 pA (`leakage`) | 86.757 pA |
+| sf | -40 C | 1.8 V | Leakage | 11.594 pA | at most 100 pA (`leakage`) | 88.406 pA |
+| fs | -40 C | 1.8 V | Leakage | 11.795 pA | at most 100 pA (`leakage`) | 88.205 pA |
+| ff | 125 C | 1.8 V | Leakage | 3963.8 pA | at most 100 pA (`leakage`) | -3863.8 pA |
+| sf | 125 C | 1.8 V | Leakage | 253.81 pA | at most 100 pA (`leakage`) | -153.81 pA |
+| **fs** | **125 C** | **1.8 V** | **Leakage** | **6785.7 pA** | **at most 100 pA (`leakage`)** | **-6685.7 pA** |
 
 ## Electrical figures
 
-These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 b8d7fc53b463...) and column (sha256 bf9b5273d69c...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
+These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 a5c140ac1387...) and column (sha256 4e5042306967...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
 
 A bitline's capacitance is the charge that its source delivers while it ramps the bitline by 100 mV around 1.8 V, divided by that ramp. Every wordline is low and the other bitline stays at VDD. The figure includes the junctions and gate overlaps of the pass gates, which a sum of the extracted capacitors would leave out. We take it on the column of 16 cells and on the single cell, and the straight line through the two gives the part per cell and the part that does not grow with the number of cells (periphery in the table). The column is bare, so that second part is only the fringe at the two ends of the bitline, and the precharge, write driver, column multiplexer, sense amplifier and the wiring to them must be added to it. For example, BL of a column of 32 cells at tt is 32 × 0.8770 fF + 0.0157 fF = 28.08 fF before those circuits. BL and BLB are given apart because their wires differ in the layout.
 
@@ -205,9 +205,9 @@ The worst of each figure is its largest value.
 
 | Corner | BL per cell (fF) | BLB per cell (fF) | BL periphery (fF) | BLB periphery (fF) | WL per cell (fF) | Retention voltage (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.8770 | 0.6840 | 0.0157 | 0.0405 | 2.3550 | 108 |
-| ss | 0.8980 | 0.7051 | 0.0157 | 0.0404 | 2.3535 | 137 |
-| ff | 0.8536 | 0.6607 | 0.0157 | 0.0405 | 2.3617 | 128 |
-| sf | 0.8387 | 0.6458 | 0.0157 | 0.0405 | 2.3588 | 163 |
-| fs | 0.9128 | 0.7198 | 0.0157 | 0.0404 | 2.3523 | 290 |
-| worst | **0.9128** (fs) | **0.7198** (fs) | **0.0157** (every corner) | **0.0405** (tt, ff and sf) | **2.3617** (ff) | **290** (fs) |
+| tt | 0.8770 | 0.6848 | 0.0157 | 0.0405 | 2.3435 | 139 |
+| ss | 0.8980 | 0.7058 | 0.0157 | 0.0405 | 2.3415 | 126 |
+| ff | 0.8536 | 0.6614 | 0.0157 | 0.0405 | 2.3507 | 178 |
+| sf | 0.8387 | 0.6465 | 0.0157 | 0.0405 | 2.3474 | 140 |
+| fs | 0.9128 | 0.7206 | 0.0157 | 0.0405 | 2.3408 | 357 |
+| worst | **0.9128** (fs) | **0.7206** (fs) | **0.0157** (every corner) | **0.0405** (every corner) | **2.3507** (ff) | **357** (fs) |

@@ -35,33 +35,33 @@ Every device of the cell is swept at its own W/L from the sizes file, at each co
 | law | sweep | fitted over |
 |---|---|---|
 | saturation, Id = (Ksat/2)(W/L)(Vgs - Vt)^alpha | Vgs 0 to 1.944 V in 4 mV steps at Vds = 1.8 V | Vgs from Vt + 0.15 V up (Ksat, alpha, Vt) |
-| linear, Id = Klin (W/L)(Vgs - Vt - Vds/2) Vds, pull-down | Vds 0 to 0.65 V in 5 mV steps at Vgs = 1.5, 1.656, 1.8 and 1.944 V | Vgs = 1.656, 1.8 and 1.944 V, Vds 0.42 to 0.58 V (Klin, Vt held) |
+| linear, Id = Klin (W/L)(Vgs - Vt - Vds/2) Vds, pull-down | Vds 0 to 0.65 V in 5 mV steps at Vgs = 1.5, 1.656, 1.8 and 1.944 V | Vgs = 1.656, 1.8 and 1.944 V, Vds 0.45 to 0.62 V (Klin, Vt held) |
 | the same, pass gate | as above | Vgs = 1.5 V, Vds 0.35 to 0.65 V |
 | the same, pull-up | as above | every Vgs, Vds 0 to 0.5 V (not used by the bounds) |
 
-The square law has neither velocity saturation nor mobility reduction, and over Vds 0 to 0.5 V at all four gate levels it missed the nfet sweeps by up to 17.9 percent. We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target (0.46 to 0.58 V at the calibrated target), and the pass gate in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit (0.39 to 0.62 V). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws now have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
+The square law has neither velocity saturation nor mobility reduction, and over Vds 0 to 0.5 V at all four gate levels it missed the nfet sweeps by up to 17.9 percent. We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target (0.49 to 0.62 V at the calibrated target; the range ran from 0.42 to 0.58 V until the cell of the footprint search needed a higher target, review case S-8), and the pass gate in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit (0.39 to 0.62 V). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws now have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
 
-The fits below are `design/device_fits.toml` as written by `thoram fit` from the committed sizes, the cell picked by the study (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21 um), when `make cell` ran on 2026-12-24 (about 20 s wall). Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
+The fits below are `design/device_fits.toml` as written by `thoram fit` from the committed sizes, the cell picked by the footprint search (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um), when `make cell` ran on 2026-12-25 (about 10 s wall). Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
 
 | corner | role | W/L um | Vt V | alpha | Ksat | Klin | sat error | lin error |
 |---|---|---|---|---|---|---|---|---|
-| tt | pd | 0.545/0.15 | 0.774 | 1.134 | 128.39 | 129.83 | 2.5% | 8.9% |
+| tt | pd | 0.515/0.15 | 0.774 | 1.127 | 128.81 | 128.00 | 2.5% | 9.3% |
 | tt | pg | 0.42/0.175 | 0.754 | 1.227 | 132.51 | 153.35 | 3.1% | 5.8% |
-| tt | pu | 0.43/0.21 | 0.752 | 1.744 | 47.75 | 41.27 | 6.2% | 6.3% |
-| ss | pd | 0.545/0.15 | 0.804 | 1.189 | 111.48 | 115.68 | 2.7% | 8.8% |
+| tt | pu | 0.42/0.175 | 0.701 | 1.721 | 46.36 | 38.26 | 6.6% | 6.2% |
+| ss | pd | 0.515/0.15 | 0.809 | 1.186 | 110.57 | 112.99 | 2.7% | 9.2% |
 | ss | pg | 0.42/0.175 | 0.801 | 1.263 | 111.42 | 125.57 | 2.3% | 4.8% |
-| ss | pu | 0.43/0.21 | 0.794 | 1.752 | 42.77 | 37.82 | 5.9% | 6.1% |
-| ff | pd | 0.545/0.15 | 0.745 | 1.008 | 153.65 | 141.69 | 1.5% | 8.6% |
+| ss | pu | 0.42/0.175 | 0.756 | 1.740 | 41.34 | 35.49 | 5.8% | 5.8% |
+| ff | pd | 0.515/0.15 | 0.741 | 1.012 | 153.90 | 140.90 | 1.6% | 9.1% |
 | ff | pg | 0.42/0.175 | 0.705 | 1.175 | 156.73 | 178.01 | 3.1% | 6.4% |
-| ff | pu | 0.43/0.21 | 0.702 | 1.748 | 52.63 | 44.55 | 6.8% | 6.3% |
-| sf | pd | 0.545/0.15 | 0.688 | 1.120 | 132.14 | 131.49 | 2.6% | 8.8% |
+| ff | pu | 0.42/0.175 | 0.630 | 1.727 | 51.02 | 40.96 | 7.3% | 6.1% |
+| sf | pd | 0.515/0.15 | 0.684 | 1.112 | 132.83 | 129.70 | 2.6% | 9.3% |
 | sf | pg | 0.42/0.175 | 0.661 | 1.211 | 136.59 | 152.70 | 3.3% | 6.9% |
-| sf | pu | 0.43/0.21 | 0.885 | 1.656 | 46.69 | 41.33 | 5.1% | 7.8% |
-| fs | pd | 0.545/0.15 | 0.860 | 1.149 | 124.57 | 128.07 | 2.3% | 9.0% |
-| fs | pg | 0.42/0.175 | 0.848 | 1.244 | 128.31 | 154.88 | 2.7% | 3.8% |
-| fs | pu | 0.43/0.21 | 0.612 | 1.863 | 46.51 | 40.53 | 7.3% | 4.6% |
+| sf | pu | 0.42/0.175 | 0.857 | 1.613 | 45.93 | 38.63 | 5.3% | 7.9% |
+| fs | pd | 0.515/0.15 | 0.864 | 1.143 | 124.70 | 126.26 | 2.2% | 9.4% |
+| fs | pg | 0.42/0.175 | 0.848 | 1.244 | 128.30 | 154.88 | 2.7% | 3.8% |
+| fs | pu | 0.42/0.175 | 0.537 | 1.860 | 43.99 | 37.18 | 7.8% | 4.3% |
 
-`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. At the time of writing the deck gave 186.29 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.519 V, fit 187.77 uA), 90.30 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.503 V, fit 91.52 uA) and 67.82 uA for the pass gate in saturation at the read (Vgs = Vds = 1.281 V, fit 72.49 uA). The last one is 6.9 percent high, because the saturation fit is taken at Vds = 1.8 V.
+`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. With the former cell's fits (2026-12-24) the deck gave 186.29 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.519 V, fit 187.77 uA), 90.30 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.503 V, fit 91.52 uA) and 67.82 uA for the pass gate in saturation at the read (Vgs = Vds = 1.281 V, fit 72.49 uA). The last one is 6.9 percent high, because the saturation fit is taken at Vds = 1.8 V.
 
 Note that the fitted Vt is an extrapolated threshold of the strong-inversion curve, which at L = 0.15 um is nearly straight. It lies well above a constant-current threshold. In the tt saturation sweep the pull-down reaches 100 nA per square at Vgs = 0.604 V against a fitted Vt of 0.774 V.
 
@@ -71,44 +71,44 @@ The plain inequalities missed the simulated cell in both directions. With r = 1 
 
 The read form is lenient because its target is too high for our devices. The fitted Vt of the pull-down is an extrapolated strong-inversion threshold, 0.69 to 0.86 V, which lies within 15 mV of the switching point Vm of the inverter at VDDC 1.656 V. A "0" node that rises that far has already flipped the cell, and real read stability needs the node well under Vm. The write form is conservative because it charges the pull-up with its full gate drive at the moment Q reaches Vm. In the cell QB has risen by then, so the pull-up is much weaker than the inequality assumes.
 
-`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner (0.611 to 0.674 Vt). The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run on 2026-12-24 with the fits above, in about 2 min wall, and gave:
+`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner (0.658 to 0.717 Vt with the range of 0.45 to 0.62 V). The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run by `make cell` on 2026-12-25 with the fits above, in about 1 min wall, and gave:
 
 | target | value | bound | cell at the bound | bench at | figure | at half or twice the ratio |
 |---|---|---|---|---|---|---|
-| read, r | 0.671 | least CR 0.953 | PD 0.42/0.185 um (CR 0.946) | sf, VDDC 1.656 V | read SNM 145.62 mV | 71.34 mV at half the least CR |
-| write, g | 0.55 | greatest PR 2.019 | PU 1.02/0.21 um (PR 2.024) | fs, VDDC 1.944 V | write trip 299.64 mV | 0 mV (never flips) at twice the greatest PR |
+| read, r | 0.714 | least CR 0.880 | PD 0.42/0.2 um (CR 0.875) | sf, VDDC 1.656 V | read SNM 147.51 mV | 68.98 mV at half the least CR |
+| write, g | 0.584 | greatest PR 2.007 | PU 0.845/0.175 um (PR 2.012) | fs, VDDC 1.944 V | write trip 299.64 mV | 0 mV (never flips) at twice the greatest PR |
 
-The read figure is well above the middle of its window (120 mV). The search raised the target at every step and stopped at 0.673, next to the top of its span. That top is set at fs, where a higher target would put the read node above 0.58 V, the end of the pull-down's linear fit. The pull-down at the bound is also under 0.42 um wide and is made longer on the 5 nm grid, so neighbouring targets give the same cell (0.671 and 0.673 both build PD 0.42/0.185 um). The figure is still 4.4 mV inside the window.
+The read figure is well above the middle of its window (120 mV). The search raised the target at every step and stopped near the top of its span, which is set at fs, where a higher target would put the read node above 0.62 V, the end of the pull-down's linear fit. The pull-down at the bound is under 0.42 um wide and is made longer on the 5 nm grid, so neighbouring targets give the same cell (0.714 and 0.716 both build PD 0.42/0.2 um). The figure is 2.5 mV inside the window. With the former range, which ended at 0.58 V, the span ended at 0.671, and the cell at the bound read 153.14 mV, outside the window, so `thoram calibrate` stopped `make cell` (review case S-8). The former cell's targets, on the former range, were r = 0.671 (145.62 mV) and g = 0.55 (299.64 mV).
 
-So the read node may rise to about two thirds of Vt (0.46 V at sf), and the pull-up behaves as if its gate had risen to a little over half of Vm when Q is pulled to Vm. A factor of 2 on either ratio fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.86 against the range's 4.67), and with PG as committed (W/L 2.4) the greatest PR the range can reach is 1.94, under the bound. So within the range the write is limited by the read and area rather than by (3).
+So the read node may rise to about 0.71 of Vt (0.49 V at sf), and the pull-up behaves as if its gate had risen to a little over half of Vm when Q is pulled to Vm. A factor of 2 on either ratio fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.83 against the range's 4.67), and with PG as committed (W/L 2.4) the greatest PR the range can reach is 1.94, under the bound. So within the range the write is limited by the read and area rather than by (3).
 
 ## Bounds
 
-From `python3 -m thoram.cli bounds`, run on 2026-12-24 with the fits and targets above and `design/thoram_bitcell.toml`:
+From `python3 -m thoram.cli bounds`, run on 2026-12-25 after `make cell` with the fits and targets above and `design/thoram_bitcell.toml`:
 
 | corner | VDDC V | Vt n V | abs Vt p V | Vm V | least CR | greatest PR |
 |---|---|---|---|---|---|---|
-| tt | 1.656 | 0.774 | 0.752 | 0.783 | 0.719 | 5.777 |
-| tt | 1.800 | 0.774 | 0.752 | 0.803 | 0.584 | 3.821 |
-| tt | 1.944 | 0.774 | 0.752 | 0.827 | 0.492 | 2.781 |
-| ss | 1.656 | 0.804 | 0.794 | 0.808 | 0.575 | 6.126 |
-| ss | 1.800 | 0.804 | 0.794 | 0.826 | 0.461 | 3.819 |
-| ss | 1.944 | 0.804 | 0.794 | 0.851 | 0.384 | 2.679 |
-| ff | 1.656 | 0.745 | 0.702 | 0.756 | 0.910 | 5.171 |
-| ff | 1.800 | 0.745 | 0.702 | 0.773 | 0.747 | 3.567 |
-| ff | 1.944 | 0.745 | 0.702 | 0.793 | 0.634 | 2.670 |
-| sf | 1.656 | 0.688 | 0.885 | 0.693 | 0.953 | 7.870 |
-| sf | 1.800 | 0.688 | 0.885 | 0.711 | 0.797 | 4.960 |
-| sf | 1.944 | 0.688 | 0.885 | 0.733 | 0.685 | 3.546 |
-| fs | 1.656 | 0.860 | 0.612 | 0.875 | 0.505 | 4.070 |
-| fs | 1.800 | 0.860 | 0.612 | 0.895 | 0.393 | 2.762 |
-| fs | 1.944 | 0.860 | 0.612 | 0.921 | 0.322 | 2.019 |
+| tt | 1.656 | 0.774 | 0.701 | 0.792 | 0.650 | 5.508 |
+| tt | 1.800 | 0.774 | 0.701 | 0.816 | 0.526 | 3.771 |
+| tt | 1.944 | 0.774 | 0.701 | 0.846 | 0.441 | 2.808 |
+| ss | 1.656 | 0.809 | 0.756 | 0.818 | 0.514 | 6.204 |
+| ss | 1.800 | 0.809 | 0.756 | 0.840 | 0.408 | 3.948 |
+| ss | 1.944 | 0.809 | 0.756 | 0.869 | 0.339 | 2.805 |
+| ff | 1.656 | 0.741 | 0.630 | 0.765 | 0.828 | 4.681 |
+| ff | 1.800 | 0.741 | 0.630 | 0.787 | 0.678 | 3.380 |
+| ff | 1.944 | 0.741 | 0.630 | 0.814 | 0.574 | 2.610 |
+| sf | 1.656 | 0.684 | 0.857 | 0.695 | 0.880 | 7.597 |
+| sf | 1.800 | 0.684 | 0.857 | 0.717 | 0.735 | 4.952 |
+| sf | 1.944 | 0.684 | 0.857 | 0.743 | 0.631 | 3.624 |
+| fs | 1.656 | 0.864 | 0.537 | 0.891 | 0.437 | 3.847 |
+| fs | 1.800 | 0.864 | 0.537 | 0.916 | 0.337 | 2.693 |
+| fs | 1.944 | 0.864 | 0.537 | 0.947 | 0.274 | 2.007 |
 
-The worst least CR is 0.953 (sf, VDDC 1.656 V) and the worst greatest PR is 2.019 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
+The worst least CR is 0.880 (sf, VDDC 1.656 V) and the worst greatest PR is 2.007 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
 
 ## Where the committed cell sits
 
-The committed cell (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21) has CR 1.514 and PR 0.853. Its CR is 1.59 times the worst least CR, and its PR is 0.42 of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-24, exits 0 and reports a pass, with a cell ratio of 1.5139 against 0.9526 (sf, VDDC 1.656 V) and a pull-up ratio of 0.8532 against 2.0191 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (PD 0.42/0.3 um, CR 0.58) is caught by the same command, which exits 1 with a cell ratio of 0.5833 against 0.9526 on both sides. It also reports on both sides that the greatest PR can't be worked out, because the weaker pull-down raises Vm at fs and VDDC 1.944 V until the pass gate's Vds (0.673 V) leaves its linear fit.
+The committed cell (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175) has CR 1.431 and PR 1.000. Its CR is 1.63 times the worst least CR, and its PR is 0.50 of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-25, exits 0 and reports a pass, with a cell ratio of 1.4306 against 0.8804 (sf, VDDC 1.656 V) and a pull-up ratio of 1.0000 against 2.0068 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (PD 0.42/0.3 um, CR 0.58) is caught by the same command on a schematic of the patched sizes, which exits 1 with a cell ratio of 0.5833 against 0.8804 on both sides. It also reports on both sides that the greatest PR can't be worked out, because the weaker pull-down raises Vm at fs and VDDC 1.8 V until the pass gate's Vds (0.658 V) leaves its linear fit.
 
 ## Where the first-pass cell sat
 
@@ -269,55 +269,51 @@ The extraction parts are zero because these benches are DC sweeps and the extrac
 
 ### The finalists and the pick
 
-A trial judges the nominal corners only. The mismatch rows of the specification (`read_snm_mc` and `write_trip_mc`, every one of 40 fixed-seed samples at their own corners) are judged on the finalists, the five smallest feasible trials with distinct sizes (`--finalists`). Each finalist's schematic is run with `signoff sim signoff/bitcell.toml read write --schematic --samples 40` at the rows' corners (read at tt and sf, write at tt, sf and fs), and the winner is the smallest finalist whose every sample holds each row's bare limit. A finalist with one failing sample is passed over for the next one. `--pick FILE` writes the winner to the sizes file with a header that names the trial, the trial count, the seed and the command, and `--report DIR` writes the record of the study there: every trial with its sizes, footprint and worst figures (`size_trials.csv`), every sample of every finalist (`size_finalists.csv`) and a Pareto plot (`size_pareto.png`). With no finalist that holds, the sizes file is left as it was and the command fails.
+A trial judges the nominal corners only. The mismatch rows of the specification (`read_snm_mc` and `write_trip_mc`, every one of 40 fixed-seed samples at their own corners) are judged on the finalists. The footprint search samples each feasible candidate in footprint order until one holds (The footprint search). The TPE study samples the five smallest feasible trials with distinct sizes (`--finalists`), as below. Each finalist's schematic is run with `signoff sim signoff/bitcell.toml read write --schematic --samples 40` at the rows' corners (read at tt and sf, write at tt, sf and fs), and the winner is the smallest finalist whose every sample holds each row's bare limit. A finalist with one failing sample is passed over for the next one. `--pick FILE` writes the winner to the sizes file with a header that names the trial, the trial count, the seed and the command, and `--report DIR` writes the record of the study there: every trial with its sizes, footprint and worst figures (`size_trials.csv`), every sample of every finalist (`size_finalists.csv`) and, for the TPE study, a Pareto plot (`size_pareto.png`; the footprint search writes `size_footprints.csv` and `size_footprints.png` instead). With no finalist that holds, the sizes file is left as it was and the command fails.
 
 `--hold ROW` holds a stretch row like a binding one. `make cell` holds the leakage row (100 pA at every corner), because a first study without it picked a pull-up of 0.42/0.155 um that leaks 275 pA at fs, and a cell that several chips reuse should not leak that much where the stretch row asks for 100 pA.
 
-### The study behind the committed cell
+### The search behind the committed cell
 
-`make cell` ran on 2026-12-24 under `taskset -c 0,1` (2 cores), with the bands of the table above:
+`make cell` ran on 2026-12-25 under `taskset -c 2,3` (2 cores, on a clean clone, while the 10,000-instance study ran on two other cores for its first minutes), with the bands of the table above. It took 23 min 21 s in all and ended with SIGNOFF PASS. Its search step was
 
 ```
 thoram size --trials 2000 --hold leakage --start design/thoram_bitcell.toml --pick design/thoram_bitcell.toml --report doc
 ```
 
-The study started from the first-pass cell (trial 0) and made 2000 trials in 428 s: 12 feasible, 1893 pruned as no smaller than the best feasible one, 3 outside the bounds, 92 failing a row and none with a failed run. Of the 92, 83 failed the read at sf and VDDC 1.656 V, 1 the read at tt and 1.656 V, 1 the write at fs and 1.944 V, 1 the held leakage at fs and 6 the drawn area. The finalists' Monte Carlo took 594 s more, so `thoram size` took 17 min 6 s in all (14:49:34 to 15:06:40 in the run's log). The finalists, from `doc/size_trials.csv` and `doc/size_finalists.csv`:
+The start trial was the former cell (trial 0, 9.483 um2, feasible). The footprint search then made 607 checks as trials and stopped at the 377th footprint: 601 were group checks and 6 were whole trials on lines, of which trial 606 held every row. By kind, 372 were bounds of several strongest read members, 107 single strongest read members, 64 and 54 read and write points on lines, and 3 and 1 write bounds and strongest members. Of the 376 footprints left, 363 were left because every strongest member fails read_snm_levels (the first run that failed was the read at sf and VDDC 1.656 V for 335 of them and the read at ff and 1.656 V for 28; a check stops at its first failing run, so this is not always the worst corner), 11 because no point of the line between the read and write members holds both, and 2 because the held leakage fails on the line. The finalist's 200 schematic samples held, so it was picked. The search took 14 min 49 s (01:30:41 to 01:45:30, from the study and the sizes file), the sampling about 70 s of it. A separate run of the same command on another pair of cores with `--report` and `--pick` outside the repository took 16 min 21 s and made the same 608 trials and the same pick. The TPE study that picked the former cell made 2000 trials in 428 s and sampled five finalists in 594 s more (17 min 6 s), and missed smaller cells. At its bare defaults, without `--hold leakage` and without a start, `thoram size` took 12 min 24 s on 2 cores (`taskset -c 0,1`, 2026-12-25) for 529 trials and picked PD 0.51/0.15, PG 0.42/0.175, PU 0.42/0.165 (9.296 um2), whose shorter pull-up is not held to the 100 pA of the leakage stretch row; `make cell` holds that row.
 
 | trial | PD | PG | PU | footprint | read SNM, worst corner (sf, 1.656 V) | least of 40 read samples (tt, sf) | least of 40 write samples (tt, sf, fs) | result |
 |---|---|---|---|---|---|---|---|---|
-| 1668 | 0.545/0.15 | 0.42/0.175 | 0.43/0.21 | 9.483 um2 | 213.33 mV | 145.93 mV (sf, sample 18) | 468.63 mV (fs, sample 15) | picked |
-| 331 | 0.585/0.15 | 0.43/0.16 | 0.43/0.18 | 9.509 um2 | 212.67 mV | 148.47 mV (sf, sample 18) | 491.64 mV (fs, sample 11) | holds |
-| 344 | 0.625/0.15 | 0.43/0.15 | 0.425/0.185 | 9.605 um2 | 214.23 mV | 151.78 mV (sf, sample 18) | 492.63 mV (fs, sample 18) | holds |
-| 253 | 0.605/0.155 | 0.425/0.16 | 0.435/0.195 | 9.612 um2 | 216.03 mV | 157.27 mV (sf, sample 18) | 495.64 mV (fs, sample 18) | holds |
-| 328 | 0.575/0.16 | 0.435/0.18 | 0.42/0.215 | 9.612 um2 | 214.47 mV | 161.31 mV (sf, sample 18) | 561.63 mV (fs, sample 14) | holds |
+| 606 | 0.515/0.15 | 0.42/0.175 | 0.42/0.175 | 9.317 um2 | 210.93 mV | 136.93 mV (sf, sample 18) | 498.64 mV (fs, sample 2) | picked |
 
-All five hold the bare limits (120 mV read, 300 mV write) in every sample, so the smallest was picked. The schematic samples are not the draws that sign-off makes on the extracted netlist (see Mismatch samples of the two views); the sign-off run of the picked cell is in the datasheet.
+`doc/size_footprints.csv` lists every footprint visited with its result, the trial that left it and that trial's failing rows, and `doc/size_trials.csv` every trial with its check and the footprints it left. For a footprint left by its line, the record names the first point past the read's part of the line (or the last before the write's part), or a failed point at least as strong, with its trial and failing row. That naming came after the run, so `doc/size_trials.csv`, `doc/size_footprints.csv` and the plot were written again from the same study by the same command with `--study` on a copy of its file, which found every check in the study, made no trial and picked the same cell; `doc/size_finalists.csv` came out the same.
 
-![Footprint against the worst read SNM and the worst write trip of the feasible trials](size_pareto.png)
+![Footprints visited by the search, at the least margin of the trial that left or picked each](size_footprints.png)
 
-The plot (`doc/size_pareto.png`, written by the same run) shows every feasible trial with its worst read SNM and worst write trip over the corners and levels, the Pareto front and the picked cell. Every feasible trial has its least margin on the read at sf and 1.656 V, 1.8 to 12.3 mV over the limit with its band (210.9 mV), so that row is the one active at the edge of the search. The next closest is the write at fs and 1.944 V, 33.3 to 96.2 mV over its raised limit (461.4 mV), and 55.2 mV for the picked cell; the held leakage comes third, 34.6 to 86.0 pA under 100 pA at fs.
+The plot (`doc/size_footprints.png`, written by the same run) shows each footprint at the least margin, over its band, of the trial that left or picked it. Most footprints under 9.3 um2 miss the read at sf and 1.656 V by 1 to 50 mV; the picked cell holds it by 0.03 mV, so the read at the lowest level is the row that sizes the cell.
 
-The picked cell against the first-pass cell, both on the schematic from the same study (trial 0 was the first-pass cell):
+The picked cell against the first-pass cell and the former cell, all on the schematic (trial 0 of this search was the former cell; the first-pass cell is trial 0 of the former study):
 
-| | first-pass cell | picked cell, trial 1668 |
-|---|---|---|
-| PD, PG, PU | 0.65/0.15, 0.42/0.15, 0.42/0.25 | 0.545/0.15, 0.42/0.175, 0.43/0.21 |
-| cell ratio, pull-up ratio | 1.548, 0.600 | 1.514, 0.853 |
-| footprint | 4.76 by 2.075 um, 9.877 um2 | 4.57 by 2.075 um, 9.483 um2 (4.0 percent less) |
-| worst read SNM (sf, 1.656 V) | 216.61 mV, 5.71 mV over 210.9 | 213.33 mV, 2.43 mV over 210.9 |
-| worst write trip | 550.64 mV | 516.64 mV |
-| worst hold SNM | 344.92 mV | 355.67 mV |
+| | first-pass cell | former cell (TPE study) | picked cell, trial 606 |
+|---|---|---|---|
+| PD, PG, PU | 0.65/0.15, 0.42/0.15, 0.42/0.25 | 0.545/0.15, 0.42/0.175, 0.43/0.21 | 0.515/0.15, 0.42/0.175, 0.42/0.175 |
+| cell ratio, pull-up ratio | 1.548, 0.600 | 1.514, 0.853 | 1.431, 1.000 |
+| footprint | 4.76 by 2.075 um, 9.877 um2 | 4.57 by 2.075 um, 9.483 um2 | 4.49 by 2.075 um, 9.317 um2 (5.7 percent under the first-pass cell) |
+| worst read SNM (sf, 1.656 V) | 216.61 mV, 5.71 mV over 210.9 | 213.33 mV, 2.43 mV over 210.9 | 210.93 mV, 0.03 mV over 210.9 |
+| worst write trip | 550.64 mV | 516.64 mV | 480.65 mV |
+| worst hold SNM | 344.92 mV | 355.67 mV | 364.76 mV |
 
-The pull-down is narrower, and the read margin it loses is bought back by a longer pass gate (0.175 um), which keeps the cell ratio near 1.5. The longer pass gate and the shorter pull-up cost no height. The footprint splits as follows (`thoram.layout.bitcell.breakdown`, which `tests/test_layout.py` holds to the footprint and to the drawn diffusion):
+The pull-down is narrower again, and the read margin it loses is bought back by a shorter, stronger pull-up (0.42/0.175), which lifts the read SNM at the cost of write trip. The write still has 19 mV over its raised limit at fs and 1.944 V. The footprint splits as follows (`thoram.layout.bitcell.breakdown`, which `tests/test_layout.py` holds to the footprint and to the drawn diffusion):
 
 | width part | first-pass cell | picked cell |
 |---|---|---|
 | column edges, half a poly spacing and a poly end cap each side | 0.47 um | 0.47 um |
-| n-diffusion strips of PD and PG, the wider, both halves | 1.30 um | 1.09 um |
+| n-diffusion strips of PD and PG, the wider, both halves | 1.30 um | 1.03 um |
 | n-well isolation: n-diffusion to n-well (0.34 um) and n-well around the p-diffusion (0.18 um), both sides | 1.04 um | 1.04 um |
-| pull-ups, both | 0.84 um | 0.86 um |
+| pull-ups, both | 0.84 um | 0.84 um |
 | cross-coupling poly contacts between the pull-ups | 1.11 um | 1.11 um |
-| width | 4.76 um | 4.57 um |
+| width | 4.76 um | 4.49 um |
 
 | height part | both cells |
 |---|---|
@@ -327,13 +323,13 @@ The pull-down is narrower, and the read margin it loses is bought back by a long
 | upper edge, half a diffusion spacing | 0.135 um |
 | height | 2.075 um |
 
-As area, the devices with their contacts and cross-coupling take 4.64 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.56 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 1.09 / 2 + 0.34) = 2.24 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
+As area, the devices with their contacts and cross-coupling take 4.51 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.51 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 1.03 / 2 + 0.34) = 2.18 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
 
-### The picked cell's own bands
+### The former cell's own bands
 
-The bands that the study used came from the first-pass cell. `thoram bands --out ... --build ...` was run again on the picked cell on 2026-12-24 (same method, 40 extracted samples at tt, sf and fs, outside the repository), and its mismatch is clearly wider. The sigma of the read SNM is about 30 mV at every corner and level, against 19 to 23 mV for the first-pass cell, although the pull-down lost only 16 percent of its area.
+The bands that the study used came from the first-pass cell. `thoram bands --out ... --build ...` was run again on the former cell (the TPE study's pick, 9.483 um2) on 2026-12-24 (same method, 40 extracted samples at tt, sf and fs, outside the repository), and its mismatch is clearly wider. The sigma of the read SNM is about 30 mV at every corner and level, against 19 to 23 mV for the first-pass cell, although the pull-down lost only 16 percent of its area.
 
-| row | band of the first-pass cell | band of the picked cell | where the picked cell's part is largest |
+| row | band of the first-pass cell | band of the former cell | where the former cell's part is largest |
 |---|---|---|---|
 | read_snm | 87.7 mV | 128.1 mV | fs, mean 370.28, sigma 30.34 mV |
 | read_snm_levels | 90.9 mV | 129.4 mV | fs at 1.944 V, mean 437.74, sigma 30.74 mV |
@@ -341,11 +337,11 @@ The bands that the study used came from the first-pass cell. `thoram bands --out
 | write_trip_levels | 161.4 mV | 102.2 mV | fs at 1.944 V, mean 542.81, sigma 42.77 mV |
 | hold_snm | 67.1 mV | 88.6 mV | sf at 1.0 V, mean 337.46, sigma 23.44 mV |
 
-Where the read binds, at sf and VDDC 1.656 V, the picked cell's 40 extracted samples have a mean of 178.90 mV, a sigma of 29.14 mV, a mean less three sigma of 91.49 mV and a least sample of 84.40 mV, under the 120 mV of the read_snm_levels row. The specification judges mismatch at VDDC 1.8 V only (`read_snm_mc` and the 3-sigma rows, at tt and sf), where the picked cell holds with 142.1 mV least and 152.16 mV for the mean less three sigma at sf, so sign-off passes. A cell that several chips reuse should still hold its guard band at every level, so the band and the pick are not yet consistent, and `thoram:bands` in `signoff/pending` holds the item. The study with the picked cell's bands in place of the committed ones (`thoram size --trials 2000 --jobs 4 --hold leakage --start design/thoram_bitcell.toml`, run on a copy on 2026-12-24) found 36 feasible trials and its best at 10.313 um2 (PD 0.605/0.15, PG 0.42/0.18, PU 0.57/0.195), larger than the first-pass cell. A stronger pull-up is its way to a wider read margin at sf. Those bands are conservative, because each is the worst corner's mismatch applied at every corner.
+Where the read binds, at sf and VDDC 1.656 V, the former cell's 40 extracted samples have a mean of 178.90 mV, a sigma of 29.14 mV, a mean less three sigma of 91.49 mV and a least sample of 84.40 mV, under the 120 mV of the read_snm_levels row. The specification judges mismatch at VDDC 1.8 V only (`read_snm_mc` and the 3-sigma rows, at tt and sf), where the former cell held with 142.1 mV least and 152.16 mV for the mean less three sigma at sf, so sign-off passes. A cell that several chips reuse should still hold its guard band at every level, so the band and the pick are not yet consistent, and `thoram:bands` in `signoff/pending` holds the item. The picked cell of the footprint search is smaller still and sits 0.03 mV over the same bands, so its own bands are likely wider again; they are not measured here. The TPE study with the former cell's bands in place of the committed ones (`thoram size --trials 2000 --jobs 4 --hold leakage --start design/thoram_bitcell.toml`, run on a copy on 2026-12-24) found 36 feasible trials and its best at 10.313 um2 (PD 0.605/0.15, PG 0.42/0.18, PU 0.57/0.195), larger than the first-pass cell. A stronger pull-up is its way to a wider read margin at sf. Those bands are conservative, because each is the worst corner's mismatch applied at every corner.
 
-Forty samples are also a thin base for three sigma. A check of each finalist's own spread was tried on 2026-12-24 and kept out of the tool: 40 schematic samples at the run where each binding row came closest to its limit, with the mean less three sigma held to the bare limit. On the schematic both the picked cell (94.19 mV) and the first-pass cell (103.72 mV) fell short at sf and VDDC 1.656 V. The first-pass cell's extracted samples had given at least 125.7 mV there (its band run above), and its schematic sigma at sf and 1.8 V was 27.28 mV against 18.78 mV extracted, while 200 samples of both views agree at about 23 mV (Mismatch samples of the two views). A pick made on such a check would turn on which devices the 40 draws hit. The next step is a band per row and condition, from more samples than the specification's 40, taken again on the cell that the study then picks until band and pick agree.
+Forty samples are also a thin base for three sigma. A check of each finalist's own spread was tried on 2026-12-24 and kept out of the tool: 40 schematic samples at the run where each binding row came closest to its limit, with the mean less three sigma held to the bare limit. On the schematic both the former cell (94.19 mV) and the first-pass cell (103.72 mV) fell short at sf and VDDC 1.656 V. The first-pass cell's extracted samples had given at least 125.7 mV there (its band run above), and its schematic sigma at sf and 1.8 V was 27.28 mV against 18.78 mV extracted, while 200 samples of both views agree at about 23 mV (Mismatch samples of the two views). A pick made on such a check would turn on which devices the 40 draws hit. The next step is a band per row and condition, from more samples than the specification's 40, taken again on the cell that the study then picks until band and pick agree.
 
-The study is not exhaustive either. PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21 (`tests/cases/size/smaller.toml`, 9.462 um2) is 0.02 um2 smaller than the pick and holds every row with the committed bands, 3.4 mV over on the read at sf and 1.656 V (`thoram trial`), but none of the 2000 trials drew it. `tests/test_size.py::test_no_known_cell_smaller_than_the_pick_holds_every_row` is a listed miss for it.
+The TPE study was not exhaustive either. PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21 (`tests/cases/size/smaller.toml`, 9.462 um2) was 0.02 um2 smaller than its pick and holds every row with the committed bands, 3.4 mV over on the read at sf and 1.656 V (`thoram trial`), but none of its 2000 trials drew it. The footprint search left it behind as larger than its pick, and `tests/test_size.py::test_no_known_cell_smaller_than_the_pick_holds_every_row` holds every sizes file of `tests/cases/size` under the pick to a failing row.
 
 ### Models of a trial
 
@@ -353,7 +349,7 @@ Loading the kit's models is most of the cost of a plain run. `thoram.models` the
 
 `tests/test_models.py` runs the read at sf and 1.656 V, the write at fs and 1.944 V, the hold at sf and 1.0 V and the leakage at fs on the extract and on the kit's whole section, for the least cell of the range, the committed cell and the greatest cell of the range, whose devices fall in different model bins, and holds every figure equal. `tests/test_trial.py` runs the committed cell's trial at tt and sf and `signoff sim signoff/bitcell.toml BENCH --schematic --corner tt,sf --samples 0` for the read, hold, write and leakage benches, and holds all 16 figures within 1 mV (1 fA for the leakage). They agree to the printed digit.
 
-One trial of the committed cell (`thoram trial --models M`, all 40 runs, one core) was timed as a whole process on 2026-12-24, three runs of each model source in turn after a warm-up, on one pinned core:
+One trial of the cell committed then (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21; `thoram trial --models M`, all 40 runs, one core) was timed as a whole process on 2026-12-24, three runs of each model source in turn after a warm-up, on one pinned core:
 
 | models | wall time, median (min to max) | against the extract |
 |---|---|---|
@@ -363,7 +359,7 @@ One trial of the committed cell (`thoram trial --models M`, all 40 runs, one cor
 
 The plain library call is the naive flow. It makes ngspice read the files of every corner of the library, not just the one asked for, which costs about 4.3 s a run. Sign-off already names the section's files one by one, and against that the extract saves only the model load of about 0.2 s a run, because the DC sweeps themselves (about 0.3 s for a read, 0.5 s for a write) are most of what is left. All three sources printed the same figures.
 
-A first study of 40 trials with no guard bands, on 2 cores, started from the committed cell (`thoram size --trials 40 --jobs 2 --start design/thoram_bitcell.toml`, 2026-12-24) took about a minute, because 33 trials were pruned before any run. It ended with 6 feasible trials and the best at 9.421 um2, 19.51 mV over the read limit at sf and VDDC 1.656 V. The smallest cell of the range (every device at 0.42/0.15, 8.536 um2) also meets every binding row on the schematic, 27.89 mV over the read limit at the same place, but its short pull-up leaks 385 pA at fs against the 100 pA of the stretch row, which the study records and does not hold. Without guard bands for extraction and mismatch, these are not cells to ship. The study with the bands, which picked the committed cell, is described in The finalists and the pick above.
+A first study of 40 trials with no guard bands, on 2 cores, started from the cell committed then (the first-pass cell; `thoram size --trials 40 --jobs 2 --start design/thoram_bitcell.toml`, 2026-12-24) took about a minute, because 33 trials were pruned before any run. It ended with 6 feasible trials and the best at 9.421 um2, 19.51 mV over the read limit at sf and VDDC 1.656 V. The smallest cell of the range (every device at 0.42/0.15, 8.536 um2) also meets every binding row on the schematic, 27.89 mV over the read limit at the same place, but its short pull-up leaks 385 pA at fs against the 100 pA of the stretch row, which the study records and does not hold. Without guard bands for extraction and mismatch, these are not cells to ship. The study with the bands, which picked the committed cell, is described in The finalists and the pick above.
 
 ## Column bench
 
