@@ -7,7 +7,7 @@ a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-8
+C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-9
 cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -711,6 +711,25 @@ Cases
        targets; ``tests/test_fit.py::test_linear_fit_counts_only_its_own_range``
        on the new range. Fixed. The window's top is 2.5 mV away, so a
        later cell may need the range moved again.
+
+   * - S-9. A trial left running by another host was marked stale,
+       because the check of a running trial looked only at this host's
+       processes.
+     - medium
+     - Each running trial writes Optuna's heartbeat to the study's
+       database, and a run fails only a trial whose heartbeat has stopped
+       for longer than any trial takes. Optuna's retry callback queues it
+       again with its sizes and attributes. No host or process is
+       checked. ``--storage URL`` puts the study on a database
+       that several machines share (sizing note, The search over the
+       corners).
+     - ``tests/test_size.py::test_trial_of_a_killed_run_is_retried_once_and_live_trials_are_left_alone``:
+       two runs on one SQLite URL, the first killed in a trial and a
+       third joining while the second's trials run. The killed trial is
+       failed and run again once with its sizes, and no trial of a live
+       run is failed. ``test_short_study_prunes_rejects_and_resumes``
+       resumes right after the kill and runs the retry once the heartbeat
+       has gone stale. Both run on one machine. Fixed.
 
    * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
        a DC point grows with the square of the cells in a deck: 39 s

@@ -138,6 +138,30 @@ def test_study_file_of_something_else_stops(tmp_path, capsys):
     (tmp_path / "study.db").write_text("trial,area\n0,9.877\n")
     assert cli.main(command(tmp_path, "--trials", "1")) == 2
     assert "is not an SQLite study database" in capsys.readouterr().err
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    assert cli.main(["size", "--storage", url, "--trials", "1"]) == 2
+    assert "is not an SQLite study database" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("url", ["not a url", "postgresql://host:port/thoram", "nodriver://host/db"])
+def test_garbled_storage_url_stops(url, capsys):
+    assert cli.main(["size", "--storage", url, "--trials", "1"]) == 2
+    assert capsys.readouterr().err.startswith("thoram: ")
+
+
+def test_storage_that_cannot_be_opened_stops(tmp_path, capsys):
+    # the database's folder would have to be made inside a plain file
+    (tmp_path / "plain").write_text("")
+    url = f"sqlite:///{tmp_path / 'plain' / 'study.db'}"
+    assert cli.main(["size", "--storage", url, "--trials", "1"]) == 2
+    assert "cannot be opened" in capsys.readouterr().err
+
+
+def test_study_and_storage_together_stop(tmp_path, capsys):
+    status = cli.main(command(tmp_path, "--storage", f"sqlite:///{tmp_path / 'other.db'}"))
+    assert status == 2
+    assert "thoram: give --study FILE or --storage URL, not both" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
 
 
 def test_limits_without_a_binding_row_stop(tmp_path, capsys):
@@ -188,10 +212,10 @@ def test_default_study_file_is_named_by_its_settings(tmp_path, monkeypatch, caps
 
 # the short study: pruning, infeasible trials and a resume, on two cores
 
-def _thoram(tmp_path, trials, *starts):
-    arguments = [sys.executable, "-m", "thoram.cli", "size", "--sampler", "tpe",
-                 "--study", str(tmp_path / "study.db"),
-                 "--trials", str(trials), "--jobs", "2", "--seed", "7",
+def _thoram(tmp_path, trials, *starts, jobs=2, storage=None):
+    where = ["--storage", storage] if storage else ["--study", str(tmp_path / "study.db")]
+    arguments = [sys.executable, "-m", "thoram.cli", "size", "--sampler", "tpe", *where,
+                 "--trials", str(trials), "--jobs", str(jobs), "--seed", "7",
                  "--band", "read_snm_levels=60", "--finalists", "0"]
     for start in starts:
         path = ROOT / "design" / "thoram_bitcell.toml" if start == "committed" else CASE / f"{start}.toml"
@@ -202,6 +226,15 @@ def _thoram(tmp_path, trials, *starts):
 def _states(tmp_path):
     storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / 'study.db'}")
     return optuna.load_study(study_name=size.NAME, storage=storage).get_trials(deepcopy=False)
+
+
+def _wait_for_runs(process, running):
+    for _ in range(1200):
+        if running.is_dir() and len([path for path in running.iterdir() if path.is_dir()]) >= 2:
+            return
+        assert process.poll() is None, process.stdout.read()
+        time.sleep(0.1)
+    pytest.fail(f"trial {running.name} never started its runs")
 
 
 def test_short_study_prunes_rejects_and_resumes(tmp_path):
@@ -215,17 +248,11 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
     process = subprocess.Popen(_thoram(tmp_path, 5, "low_cell_ratio", "large", "under_pick"), cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                start_new_session=True)
-    running = tmp_path / "trials" / "4"
-    for _ in range(1200):
-        if running.is_dir() and len([path for path in running.iterdir() if path.is_dir()]) >= 2:
-            break
-        assert process.poll() is None, process.stdout.read()
-        time.sleep(0.1)
-    else:
-        pytest.fail("trial 4 never started its runs")
+    _wait_for_runs(process, tmp_path / "trials" / "4")
     os.killpg(process.pid, signal.SIGKILL)
     process.wait()
 
+    # the resumed run waits for the heartbeat of trial 4 to go stale, then runs its retry
     done = subprocess.run(_thoram(tmp_path, 5), cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "trials 4 were left running by a stopped run and are queued again" in done.stdout
@@ -242,7 +269,7 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
     assert by_number[2].user_attrs["result"].startswith("bound, cell ratio")
     assert "figures" not in by_number[2].user_attrs
     assert by_number[3].user_attrs["area_um2"] > by_number[0].user_attrs["area_um2"]
-    assert by_number[5].user_attrs["retry_of"] == 4
+    assert by_number[5].system_attrs["retry_history"] == [4]
     assert by_number[5].params == by_number[4].params
     assert by_number[5].user_attrs["feasible"]
 
@@ -251,6 +278,79 @@ def test_short_study_prunes_rejects_and_resumes(tmp_path):
     best = sizes.load(tmp_path / "best.toml", check_kit=False)
     assert best == sizes.load(CASE / "under_pick.toml")
     assert "best: trial 5" in done.stdout
+
+
+def test_stale_check_of_the_footprint_search_comes_back_with_its_rows(tmp_path, monkeypatch):
+    # a short heartbeat, and a run that dies right after it has asked for the check
+    monkeypatch.setattr(size, "HEARTBEAT_SECONDS", 1)
+    monkeypatch.setattr(size, "GRACE_SECONDS", 1)
+    monkeypatch.setattr(size, "RETRIES", 1)
+    storage = size._storage(size._optuna(), f"sqlite:///{tmp_path / 'study.db'}", "study.db")
+    study = optuna.create_study(storage=storage, study_name=size.NAME)
+    params = size.params_of(COMMITTED)
+    attrs = {"check": "read member of 9.317", "rows": ["read_snm", "read_snm_levels"]}
+    study.enqueue_trial(params, user_attrs=attrs)
+    for number in (0, 1):
+        left = study.ask()
+        storage.record_heartbeat(left._trial_id)
+        for name, (low, high) in size.grid(sizes.RANGE).items():
+            left.suggest_int(name, low, high, step=sizes.GRID_NM)
+        assert left.number == number and size.recover(study) == ([], [])
+        time.sleep(3)
+        if number == 0:
+            assert size.recover(study) == ([0], [])
+        else:
+            assert size.recover(study) == ([], [1])
+
+    trials = study.get_trials(deepcopy=False)
+    states = optuna.trial.TrialState
+    assert [frozen.state for frozen in trials] == [states.FAIL, states.FAIL]
+    assert trials[1].params == params and trials[1].user_attrs == attrs
+    assert trials[1].system_attrs["retry_history"] == [0]
+    assert size.stale_lines([], [1]) == [
+        "  trials 1 were left running by a stopped run 2 times and are not queued again"]
+
+
+def test_trial_of_a_killed_run_is_retried_once_and_live_trials_are_left_alone(tmp_path):
+    # the first run is killed in its trial of under_pick while the second runs the committed
+    # cell and small_fails, and a third run joins the study while those are running
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    pipes = dict(cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                 start_new_session=True)
+    first = subprocess.Popen(_thoram(tmp_path, 3, "under_pick", jobs=1, storage=url), **pipes)
+    _wait_for_runs(first, tmp_path / "trials" / "0")
+    second = subprocess.Popen(_thoram(tmp_path, 3, "committed", "small_fails", storage=url),
+                              **pipes)
+    lines = []
+    for _ in range(100):
+        lines.append(second.stdout.readline())
+        if lines[-1].startswith("thoram size: study") or not lines[-1]:
+            break
+    assert lines[-1].startswith("thoram size: study"), "".join(lines)
+    os.killpg(first.pid, signal.SIGKILL)
+    first.wait()
+
+    third = subprocess.run(_thoram(tmp_path, 3, jobs=1, storage=url), cwd=ROOT,
+                           capture_output=True, text=True)
+    rest, _ = second.communicate()
+    output = "".join(lines) + rest + third.stdout
+    assert second.returncode == 0, "".join(lines) + rest
+    assert third.returncode == 0, third.stdout + third.stderr
+
+    trials = _states(tmp_path)
+    states = optuna.trial.TrialState
+    assert [frozen.state for frozen in trials] == [states.FAIL, states.COMPLETE, states.COMPLETE,
+                                                   states.COMPLETE]
+    killed, retry = trials[0], trials[3]
+    assert killed.user_attrs["owner"]["pid"] == first.pid
+    assert all(frozen.user_attrs["owner"]["pid"] == second.pid for frozen in trials[1:3])
+    assert retry.system_attrs["retry_history"] == [0]
+    assert retry.params == killed.params
+    assert retry.user_attrs["start"] == killed.user_attrs["start"]
+    assert retry.user_attrs["feasible"]
+    assert output.count("trials 0 were left running by a stopped run and are queued again") == 1
+    made = [line.split()[1] for line in output.splitlines() if line.startswith("trial ")]
+    assert sorted(made) == ["1", "2", "3"]
 
 
 # the seed

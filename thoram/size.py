@@ -8,6 +8,7 @@ import shutil
 import socket
 import sys
 import threading
+import time
 import tomllib
 import warnings
 from concurrent.futures import ThreadPoolExecutor
@@ -31,6 +32,11 @@ FINALIST_CORNERS = ("tt", "sf")
 FINISHED = ("COMPLETE", "PRUNED")
 # constraint value of a trial whose run or measurement failed
 FAILED_RUN = 1.0
+# beats every 5 s from a thread of the run; stale after 30 s without one, six lost beats
+HEARTBEAT_SECONDS = 5
+GRACE_SECONDS = 30
+# a candidate whose run died this often is more likely the cause than the victim
+RETRIES = 3
 
 
 def _optuna():
@@ -40,6 +46,8 @@ def _optuna():
         raise ThoramError("thoram size needs the optuna package (pip install optuna)") from None
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
+    # Study.ask warns that the heartbeat needs optimize(). Our workers beat for themselves.
+    warnings.filterwarnings("ignore", message="Heartbeat of storage is supposed")
     return optuna
 
 
@@ -164,33 +172,91 @@ def _sha(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def _storage(optuna, path):
-    path = Path(path)
-    if path.exists():
-        with open(path, "rb") as handle:
-            if handle.read(16) != b"SQLite format 3\x00":
-                raise ThoramError(f"{path} is not an SQLite study database")
-    path.parent.mkdir(parents=True, exist_ok=True)
+class Stale:
+    """Optuna's retry of a trial whose heartbeat stopped, which keeps the numbers it failed."""
+
+    def __init__(self, optuna):
+        self.retry = optuna.storages.RetryHeartbeatStaleTrialCallback(max_retry=RETRIES)
+        self.queued, self.dropped = [], []
+
+    def __call__(self, study, frozen):
+        # the retry keeps the parameters and every user attribute, check and rows among them
+        tries = len(frozen.system_attrs.get("retry_history", ()))
+        (self.queued if tries < RETRIES else self.dropped).append(frozen.number)
+        self.retry(study, frozen)
+
+    def take(self):
+        taken = self.queued, self.dropped
+        self.queued, self.dropped = [], []
+        return taken
+
+
+def location(study, storage, key):
+    """(storage URL, name shown, folder of the trials and records) of --study FILE,
+    --storage URL or the default file of the settings' key."""
+    if study and storage:
+        raise ThoramError("give --study FILE or --storage URL, not both")
+    if storage is None:
+        path = Path(study or STUDY_FOLDER / f"study-{key}.db")
+        return f"sqlite:///{path.resolve()}", str(path), path.parent
+    url = _url(storage)
+    path = _sqlite_file(url)
+    return storage, url.render_as_string(hide_password=True), \
+        path.parent if path else STUDY_FOLDER
+
+
+def _url(text):
+    import sqlalchemy
     try:
-        return optuna.storages.RDBStorage(f"sqlite:///{path.resolve()}")
+        return sqlalchemy.engine.make_url(text)
+    except (sqlalchemy.exc.ArgumentError, ValueError):
+        raise ThoramError(f"{text} is not a database URL (sqlite:///FILE, postgresql://..., "
+                          f"mysql://...)") from None
+
+
+def _sqlite_file(url):
+    if url.get_backend_name() != "sqlite" or url.database in (None, "", ":memory:"):
+        return None
+    return Path(url.database)
+
+
+def _storage(optuna, url, shown):
+    path = _sqlite_file(_url(url))
+    try:
+        if path is not None and path.exists():
+            with open(path, "rb") as handle:
+                if handle.read(16) != b"SQLite format 3\x00":
+                    raise ThoramError(f"{shown} is not an SQLite study database")
+        if path is not None:
+            path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise ThoramError(f"{shown} cannot be opened ({error.strerror or error})") from None
+    try:
+        return optuna.storages.RDBStorage(url, heartbeat_interval=HEARTBEAT_SECONDS,
+                                          grace_period=GRACE_SECONDS,
+                                          heartbeat_stale_trial_callback=Stale(optuna))
+    except ImportError as error:
+        raise ThoramError(f"{shown} needs a database driver that is not installed "
+                          f"({error.__cause__ or error})") from None
     except Exception as error:          # SQLAlchemy and Optuna raise many kinds here
-        raise ThoramError(f"{path} cannot be opened as a study database ({error})") from None
+        raise ThoramError(f"{shown} cannot be opened as a study database ({error})") from None
 
 
-def open_study(path, settings):
-    """The study in path, made with settings, or a new one; settings that differ are an error."""
+def open_study(url, settings, shown=None):
+    """The study at url, made with settings, or a new one; settings that differ are an error."""
     optuna = _optuna()
-    storage = _storage(optuna, path)
+    shown = shown or url
+    storage = _storage(optuna, url, shown)
     sampler = optuna.samplers.TPESampler(seed=settings.seed)
     try:
         study = optuna.create_study(storage=storage, sampler=sampler, study_name=NAME,
                                     direction="minimize", load_if_exists=True)
     except Exception as error:
-        raise ThoramError(f"{path} holds no readable study ({error})") from None
+        raise ThoramError(f"{shown} holds no readable study ({error})") from None
     held = study.user_attrs.get("settings")
     if held is None:
         if study.get_trials(deepcopy=False):
-            raise ThoramError(f"{path} holds trials but no settings; it was not made by thoram size")
+            raise ThoramError(f"{shown} holds trials but no settings; it was not made by thoram size")
         for key, value in settings.as_attrs().items():
             study.set_user_attr(key, value)
         return study
@@ -198,38 +264,37 @@ def open_study(path, settings):
     differ = sorted(key for key, value in json.loads(settings.as_attrs()["settings"]).items()
                     if held.get(key) != value)
     if differ:
-        raise ThoramError(f"{path} was made with other settings ({', '.join(differ)}); "
-                          f"remove it or give --study another file")
+        raise ThoramError(f"{shown} was made with other settings ({', '.join(differ)}); "
+                          f"remove it or give another --study file or --storage URL")
+
+    # A trial left running by a release without the heartbeat has none and would never go
+    # stale, so every running trial gets a beat now. A live one beats on by itself.
+    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        storage.record_heartbeat(frozen._trial_id)
     return study
 
 
-def _alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
 def recover(study):
-    """Trials left running by a run that was stopped are failed and queued again with their
-    parameters, so no candidate is lost and none counts twice. Returns their numbers."""
+    """Trials whose heartbeat stopped, left by a run that died on any host, are failed and
+    queued again by Optuna with their parameters and attributes, so no candidate is lost and
+    none counts twice. Returns (numbers queued again, numbers failed too often to queue)."""
     optuna = _optuna()
-    host = socket.gethostname()
-    stale = []
-    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        owner = frozen.user_attrs.get("owner", {})
-        if owner.get("host") == host and owner.get("pid") != os.getpid() and \
-                _alive(owner.get("pid", -1)):
-            raise ThoramError(f"trial {frozen.number} is being run by process {owner['pid']}; "
-                              f"the study is in use")
-        stale.append(frozen)
-    for frozen in stale:
-        study.tell(frozen.number, state=optuna.trial.TrialState.FAIL)
-        study.enqueue_trial(frozen.params, user_attrs={"retry_of": frozen.number})
-    return [frozen.number for frozen in stale]
+    stale = getattr(study._storage, "get_heartbeat_stale_trial_callback", lambda: None)()
+    if not isinstance(stale, Stale):
+        return [], []
+    optuna.storages.fail_stale_trials(study)
+    return stale.take()
+
+
+def stale_lines(queued, dropped):
+    lines = []
+    if queued:
+        lines.append(f"  trials {', '.join(map(str, queued))} were left running by a stopped run "
+                     f"and are queued again")
+    if dropped:
+        lines.append(f"  trials {', '.join(map(str, dropped))} were left running by a stopped run "
+                     f"{RETRIES + 1} times and are not queued again")
+    return lines
 
 
 def best_feasible(study):
@@ -254,6 +319,7 @@ class Study:
         self.stop = False
         self.queued_only = False
         self.order = ()
+        self.held = {}
 
     def _counts(self):
         states = self.optuna.trial.TrialState
@@ -272,23 +338,56 @@ class Study:
         return tuple(sorted(margins, key=lambda key: margins[key]))
 
     def _ask(self):
-        with self.lock:
-            done, running = self._counts()
-            if self.stop or done + running >= self.trials:
-                return None
-            if self.queued_only and not self.study.get_trials(
-                    deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)):
-                return None
-            ticket = self.study.ask()
-            params = {name: ticket.suggest_int(name, low, high, step=sizes.GRID_NM)
-                      for name, (low, high) in self.space.items()}
-            ticket.set_user_attr("owner", {"host": socket.gethostname(), "pid": os.getpid()})
-            cell = cell_of(params, self.kit)
-            area = area_of(cell)
-            best = best_feasible(self.study)
-            twin = self._twin(params)
-            first = self.order if "check" in ticket.user_attrs else self._first()
-            return ticket, cell, area, best, twin, first
+        while True:
+            with self.lock:
+                for line in stale_lines(*recover(self.study)):
+                    print(line, file=self.out, flush=True)
+                done, running = self._counts()
+                if self.stop:
+                    return None
+                if done + running < self.trials:
+                    return self._take()
+                if self.queued_only or running <= len(self.held):
+                    return None
+            # The rest are another run's trials. Each ends, or its heartbeat stops and its
+            # retry is ours to run, so we wait for them.
+            time.sleep(HEARTBEAT_SECONDS)
+
+    def _take(self):
+        if self.queued_only and not self.study.get_trials(
+                deepcopy=False, states=(self.optuna.trial.TrialState.WAITING,)):
+            return None
+        ticket = self.study.ask()
+        self.held[ticket.number] = ticket._trial_id
+        self._beat([ticket._trial_id])
+        params = {name: ticket.suggest_int(name, low, high, step=sizes.GRID_NM)
+                  for name, (low, high) in self.space.items()}
+        # a record only, never a test of whether the trial is alive
+        ticket.set_user_attr("owner", {"host": socket.gethostname(), "pid": os.getpid()})
+        cell = cell_of(params, self.kit)
+        area = area_of(cell)
+        best = best_feasible(self.study)
+        twin = self._twin(params)
+        first = self.order if "check" in ticket.user_attrs else self._first()
+        return ticket, cell, area, best, twin, first
+
+    def _beat(self, trial_ids):
+        storage = self.study._storage
+        if not getattr(storage, "get_heartbeat_interval", lambda: None)():
+            return
+        for trial_id in trial_ids:
+            try:
+                storage.record_heartbeat(trial_id)
+            except Exception:
+                # A locked or unreachable database loses this beat only. The grace period
+                # covers several, and Optuna's own beat thread would stop for good here.
+                pass
+
+    def _beats(self, finished):
+        while not finished.wait(HEARTBEAT_SECONDS):
+            with self.lock:
+                trial_ids = list(self.held.values())
+            self._beat(trial_ids)
 
     def _twin(self, params):
         states = self.optuna.trial.TrialState
@@ -300,8 +399,14 @@ class Study:
 
     def _tell(self, ticket, area, attrs, state):
         with self.lock:
-            for key, value in attrs.items():
-                ticket.set_user_attr(key, value)
+            self.held.pop(ticket.number, None)
+            try:
+                for key, value in attrs.items():
+                    ticket.set_user_attr(key, value)
+            except self.optuna.exceptions.UpdateFinishedTrialError:
+                print(f"  trial {ticket.number} was failed by another run when its heartbeat "
+                      f"stopped; its retry runs it again", file=self.out, flush=True)
+                return
             if "shortfall" in attrs:
                 ticket.set_constraint("shortfall", attrs["shortfall"])
             if state == "pruned":
@@ -382,20 +487,29 @@ class Study:
             except BaseException:
                 with self.lock:
                     self.stop = True
-                    self.study.tell(ticket, state=self.optuna.trial.TrialState.FAIL)
+                    self.held.pop(ticket.number, None)
+                    self.study.tell(ticket, state=self.optuna.trial.TrialState.FAIL,
+                                    skip_if_finished=True)
                 raise
             self._tell(ticket, area, attrs, state)
 
     def run(self, jobs):
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(self.worker) for _ in range(jobs)]
-            try:
-                for future in futures:
-                    future.result()
-            except BaseException:
-                # an interrupt lets the trials in hand finish and starts no new one
-                self.stop = True
-                raise
+        finished = threading.Event()
+        beats = threading.Thread(target=self._beats, args=(finished,), daemon=True)
+        beats.start()
+        try:
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                futures = [pool.submit(self.worker) for _ in range(jobs)]
+                try:
+                    for future in futures:
+                        future.result()
+                except BaseException:
+                    # an interrupt lets the trials in hand finish and starts no new one
+                    self.stop = True
+                    raise
+        finally:
+            finished.set()
+            beats.join()
 
 
 # the footprint search on the study
@@ -886,10 +1000,9 @@ def run(args):
                         space, args.seed, kit,
                         hashlib.sha256(Path(args.fits).read_bytes() +
                                        Path(args.targets).read_bytes()).hexdigest(), args.sampler)
-    if args.study is None:
-        args.study = str(STUDY_FOLDER / f"study-{settings.key()}.db")
-    study = open_study(args.study, settings)
-    retried = recover(study)
+    url, args.study, args.folder = location(args.study, args.storage, settings.key())
+    study = open_study(url, settings, args.study)
+    stale = recover(study)
     _starts(study, args.start, box)
 
     optuna = _optuna()
@@ -897,11 +1010,10 @@ def run(args):
                                                          optuna.trial.TrialState.PRUNED)))
     for line in _header(args, plan, bands, band_path, done):
         print(line, flush=True)
-    if retried:
-        print(f"  trials {', '.join(map(str, retried))} were left running by a stopped run and "
-              f"are queued again", flush=True)
+    for line in stale_lines(*stale):
+        print(line, flush=True)
 
-    folder = Path(args.study).parent / "trials"
+    folder = args.folder / "trials"
     if args.sampler == "footprint":
         return _footprints(study, plan, space, kit, limits, folder, args)
     Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
@@ -918,7 +1030,7 @@ def _footprints(study, plan, space, kit, limits, folder, args):
 
     def sample(frozen):
         candidate = sample_finalist(plan, frozen, kit,
-                                    Path(args.study).parent / "finalists" / str(frozen.number),
+                                    args.folder / "finalists" / str(frozen.number),
                                     args.jobs)
         return {"holds": not candidate.failing(plan.sampled),
                 "samples": {name: [list(item) for item in found]
@@ -929,7 +1041,7 @@ def _footprints(study, plan, space, kit, limits, folder, args):
     driver = Footprints(worker, args.jobs, sample if sampled else None)
     verdicts, done = driver.run(search.CellSpace(space, kit), groups, drawn, sampled)
     status = _summary(study, args)
-    report = Path(args.report) if args.report else Path(args.study).parent
+    report = Path(args.report) if args.report else args.folder
     report.mkdir(parents=True, exist_ok=True)
     (report / "size_trials.csv").write_text(trials_csv(study, plan, verdicts))
     (report / "size_footprints.csv").write_text(footprints_csv(verdicts, study))
@@ -994,7 +1106,7 @@ def footprints_csv(verdicts, study):
 
 
 def _finish(study, plan, kit, args):
-    report = Path(args.report) if args.report else Path(args.study).parent
+    report = Path(args.report) if args.report else args.folder
     report.mkdir(parents=True, exist_ok=True)
     (report / "size_trials.csv").write_text(trials_csv(study, plan))
     winner = None
@@ -1005,7 +1117,7 @@ def _finish(study, plan, kit, args):
         print(f"sampling the {len(chosen)} smallest feasible trials: "
               f"{', '.join(str(frozen.number) for frozen in chosen)}", flush=True)
         candidates = [sample_finalist(plan, frozen, kit,
-                                      Path(args.study).parent / "finalists" / str(frozen.number),
+                                      args.folder / "finalists" / str(frozen.number),
                                       args.jobs)
                       for frozen in chosen]
         winner = pick(candidates, plan.sampled)
@@ -1046,7 +1158,7 @@ def _summary(study, args):
         return 1
     frozen = trials[best[1]]
     cell = cell_of(frozen.params, study.user_attrs and json.loads(study.user_attrs["settings"])["kit"])
-    path = Path(args.study).parent / BEST
+    path = args.folder / BEST
     comment = (f"trial {frozen.number} of the study in {args.study} (seed {args.seed}, "
                f"{args.trials} trials), written by thoram size")
     path.write_text(sizes.text(cell, comment))
@@ -1081,9 +1193,13 @@ def _arguments(parser):
                         help="a stretch row to hold like a binding one (may repeat)")
     parser.add_argument("--start", action="append", default=[], metavar="SIZES",
                         help="a sizes file to try first (may repeat)")
-    parser.add_argument("--study", help=f"study database (default {STUDY_FOLDER}/study-KEY.db, "
-                                         f"KEY from the study's settings, so that other settings "
-                                         f"start another file and the same ones resume it)")
+    parser.add_argument("--study", metavar="FILE",
+                        help=f"SQLite file of the study (default {STUDY_FOLDER}/study-KEY.db, "
+                             f"KEY from the study's settings, so that other settings start "
+                             f"another file and the same ones resume it)")
+    parser.add_argument("--storage", metavar="URL",
+                        help="database of the study in place of the file, for example "
+                             "postgresql://HOST/DB, so that several machines share one study")
     parser.add_argument("--finalists", type=int, default=FINALISTS,
                         help=f"0 for no Monte Carlo of the mismatch rows; with the TPE study, the "
                              f"smallest feasible trials sampled (default {FINALISTS}); the footprint "

@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv` and runs `thoram size`, which visits the footprints of the size range in rising order until one holds a cell that meets every binding row at every corner with its guard band, samples that cell with the specification's 40 mismatch samples (going on in footprint order past one that fails), and writes the first whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` whose trials are the search's checks, handed to it in footprint order (`make size TRIALS=N` caps them; a second call with the same settings resumes it; `--sampler tpe` runs the TPE study of earlier releases instead), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which visits the footprints of the size range in rising order until one holds a cell that meets every binding row at every corner with its guard band, samples that cell with the specification's 40 mismatch samples (going on in footprint order past one that fails), and writes the first whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` whose trials are the search's checks, handed to it in footprint order (`make size TRIALS=N` caps them; a second call with the same settings resumes it, and `--storage URL` puts it on a database that several machines share; `--sampler tpe` runs the TPE study of earlier releases instead), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 

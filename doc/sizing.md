@@ -197,7 +197,11 @@ The rows come from the files, never from the code. They are the binding rows of 
 
 After a feasible trial, the next candidates run first the runs where the best feasible cell came closest to its limit (read at sf and 1.656 V in practice), so an infeasible candidate usually fails in its first run or two. The constraint that the sampler sees is the worst shortfall as a fraction of the row's limit, at most 0 when the candidate is feasible. A run that fails in ngspice or in its post script keeps the candidate as infeasible with the error and its run folder in the trial's attributes. The folders of other trials are removed once their figures are stored, because a trial leaves about 6 MB of sweep data.
 
-Trials run in parallel, one a core (`--jobs`, by default the cores the command was given). The study lives in SQLite under `build/size/` with the settings it was made with (configuration, limits file and their contents, bands, search box, seed, kit, and the fits and targets of the bound check). The file is named by those settings (`study-KEY.db`, KEY the first 12 hex digits of their SHA-256), so a second call with the same settings resumes it until it holds the asked number of finished trials, and a call with other settings, such as `make cell` after it has refitted the devices to a new cell, starts a file of its own and leaves the old one as it was. A file given with `--study` that was made with other settings stops the command with an error instead of mixing two studies. A trial left running by a run that was stopped is marked failed and queued again with the same sizes, so no candidate is lost and none is counted twice. `--start SIZES` queues a sizes file as the next trial, and `make size` starts from the committed cell so that pruning works from the first trial on. Each finished trial prints a line, for example:
+Trials run in parallel, one a core (`--jobs`, by default the cores the command was given). The study is kept in a database with the settings it was made with (configuration, limits file and their contents, bands, search box, seed, kit, and the fits and targets of the bound check). By default the database is an SQLite file under `build/size/` named by those settings (`study-KEY.db`, KEY the first 12 hex digits of their SHA-256), so a second call with the same settings resumes it until it holds the asked number of finished trials, and a call with other settings, such as `make cell` after it has refitted the devices to a new cell, starts a file of its own and leaves the old one as it was. `--study FILE` names another SQLite file. `--storage URL` takes any database URL that Optuna takes (`sqlite:///FILE`, `postgresql://HOST/DB` or `mysql://HOST/DB`), so that several machines can run one study on an existing database, and the database's Python driver must then be installed next to thoram. Only one of the two can be given. A database that cannot be opened, or one that was made with other settings, stops the command with an error instead of mixing two studies. A server database holds one study, so other settings need a database of their own. The trial folders, `best.toml` and the record are written next to an SQLite file, and under `build/size/` of each machine for a server database. `--start SIZES` queues a sizes file as the next trial, and `make size` starts from the committed cell so that pruning works from the first trial on.
+
+Each running trial writes Optuna's heartbeat to the database every 5 s. A trial whose last beat is more than 30 s old was left by a run that stopped, on whichever machine it ran, and every run looks for such trials before it starts a trial of its own. It marks them failed, and Optuna queues each again with the same sizes and attributes (a check of the footprint search keeps its rows), so no candidate is lost and none is counted twice. A run beats from a thread of its own all through its trials, and the grace period covers six lost beats, so a trial is not failed while its run is alive and reaches the database. A run that finds its trial failed all the same, after it lost the database for longer, drops the result and leaves the candidate to the retry. A run that has reached the asked number of trials waits for the trials of other runs to finish or go stale before it ends, and a trial that went stale four times is not queued again. Note that SQLite stamps each beat with the clock of the machine that writes it, and its locking is not safe on a network file system, so several machines should share a PostgreSQL or MySQL database.
+
+Each finished trial prints a line, for example:
 
 ```
 trial   36    9.421 um2  feasible, read_snm_levels +19.51 mV (read sf vddc=1.656); best 9.421 um2 (trial 36)
