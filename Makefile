@@ -84,7 +84,8 @@ signoff:
 	signoff run $(CONFIG)
 
 # guard bands of the binding rows from schematic, extracted and mismatch runs of the
-# committed cell; writes design/guard_bands.toml, run outside CI
+# committed cell, and the spread at the supply levels; writes design/guard_bands.toml,
+# run by make cell and outside CI
 bands: views
 	$(PYTHON) -m thoram.cli bands
 
@@ -191,6 +192,7 @@ cell: setup
 	@$(MAKE) --no-print-directory crossings
 	@$(MAKE) --no-print-directory write-pulse
 	@$(MAKE) --no-print-directory electrical
+	@$(MAKE) --no-print-directory bands
 	@$(MAKE) --no-print-directory signoff
 	@$(MAKE) --no-print-directory datasheet
 

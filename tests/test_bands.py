@@ -100,8 +100,113 @@ def test_band_rounds_up_to_a_tenth():
 
 def test_band_file_reads_back(tmp_path):
     parts = [bands.Part("read_snm", 0.0, "none", 62.43, "read sf"),
-             bands.Part("write_trip", 1.0, "write fs", 100.0, "write fs")]
+             bands.Part("write_trip", 1.0, "write fs", 100.0, "write fs"),
+             bands.Part("read_snm_levels", 0.26, "read sf vddc=1.656", 90.0, "read fs", banded=False)]
     cell = sizes.load(ROOT / "design" / "thoram_bitcell.toml")
     path = tmp_path / "bands.toml"
-    path.write_text(bands.text(parts, cell, "design/thoram_bitcell.toml", "thoram bands"))
-    assert trial.read_bands(path) == {"read_snm": 62.5, "write_trip": 101.0}
+    spread = [("read_snm_levels", ("read sf vddc=1.656", 250.0, 240.0, 20.0, 190.0, 70.0))]
+    path.write_text(bands.text(parts, cell, "design/thoram_bitcell.toml", "thoram bands", spread))
+    # the spread at the levels stays out of the band and is kept on record
+    assert trial.read_bands(path) == {"read_snm": 62.5, "write_trip": 101.0,
+                                      "read_snm_levels": 0.3}
+    assert bands.read_parts(path) == {"read_snm": 0.0, "write_trip": 1.0, "read_snm_levels": 0.26}
+    written = path.read_text()
+    assert 'mismatch_rows = ["read_snm", "write_trip"]' in written
+    assert "spread = 90.00" in written and "mean_less_3_sigma = 180.00" in written
+
+
+def test_garbled_extraction_part_stops(tmp_path):
+    path = tmp_path / "bands.toml"
+    path.write_text('[band]\nread_snm = 10.0\n\n[run.read_snm]\nextraction = "none"\n')
+    with pytest.raises(ThoramError, match="extraction = 'none' is not a number"):
+        bands.read_parts(path)
+
+
+# which rows keep a mismatch part, and from which samples
+
+def test_only_the_sampled_rows_at_the_specification_supply_keep_a_mismatch_part(plan):
+    # the rows at 1.656 and 1.944 V and the hold row keep extraction alone
+    assert bands.mismatch_rows(plan) == ("read_snm", "write_trip")
+    assert bands.spread_rows(plan) == ("read_snm_levels", "write_trip_levels")
+
+
+def test_band_corners_are_the_mismatch_rows_and_the_finalists(plan):
+    assert bands.band_corners(plan, "read_snm") == ("tt", "sf")
+    assert bands.band_corners(plan, "write_trip") == ("tt", "sf", "fs")
+
+
+def test_spread_of_a_max_row_is_upwards(plan):
+    area = next(item for item in plan.constraints if item.name == "area")
+    loss, mean, sigma = bands.spread(area, 10.0, [10.0, 12.0])
+    assert (mean, sigma) == (11.0, pytest.approx(math.sqrt(2)))
+    assert loss == pytest.approx(11.0 + 3 * math.sqrt(2) - 10.0)
+    with pytest.raises(ThoramError, match="1 samples give no spread"):
+        bands.spread(area, 10.0, [10.0])
+
+
+def test_derive_bands_the_sampled_rows_and_keeps_the_levels_on_record(plan, sampled):
+    # read_snm: samples at sf only in the case, so its band corners are narrowed to sf
+    small = dataclasses.replace(plan, constraints=tuple(
+        dataclasses.replace(item, runs=("read sf",)) if item.name == "read_snm" else
+        dataclasses.replace(item, runs=("read sf vddc=1.656",)) if item.name == "read_snm_levels"
+        else item for item in plan.constraints if item.name in ("read_snm", "read_snm_levels")))
+    table = {"read": {key: value for key, value in sampled["read"].items()}}
+    nominal = {"read": {("sf", (), 0): {"snm_mv": 278.7},
+                        ("sf", (("vddc", 1.656),), 0): {"snm_mv": 216.61}}}
+    parts = bands.derive(dataclasses.replace(small, sampled=plan.sampled), nominal, nominal,
+                         table, table, count=4)
+    by_row = {part.row: part for part in parts}
+    assert by_row["read_snm"].banded and by_row["read_snm"].band == 62.5
+    assert not by_row["read_snm_levels"].banded and by_row["read_snm_levels"].band == 0.0
+    assert by_row["read_snm_levels"].mismatch == pytest.approx(60.34, abs=0.01)
+
+
+# the band iteration
+
+def _model(margins, own, start, rounds=bands.ROUNDS, searched=None):
+    """A made-up cell model: the pick is the least size whose margin holds the band, and each
+    size has an own band."""
+    searched = [] if searched is None else searched
+
+    def search(used):
+        searched.append(used["read_snm"])
+        return next((size for size in sorted(margins) if margins[size] >= used["read_snm"]), None)
+
+    done = bands.iterate({"read_snm": start, "hold_snm": 5.0}, ("read_snm",), search,
+                         lambda size: {"read_snm": own[size]}, rounds)
+    return done, searched
+
+
+def test_band_that_grows_moves_the_pick_up_until_they_agree():
+    # size 1 searched with 20 has an own band of 30, which size 2 holds and has as its own
+    done, searched = _model({1: 20.0, 2: 40.0, 3: 60.0}, {1: 30.0, 2: 29.96, 3: 20.0}, 20.0)
+    assert searched == [20.0, 30.0]
+    assert [item.pick for item in done] == [1, 2]
+    assert done[-1].agrees and done[-1].own == {"read_snm": 30.0}
+    assert done[-1].used == {"read_snm": 30.0, "hold_snm": 5.0}
+
+
+def test_band_that_shrinks_moves_the_pick_down_until_they_agree():
+    done, searched = _model({1: 20.0, 2: 40.0, 3: 60.0, 5: 100.0},
+                            {1: 70.0, 2: 30.0, 3: 30.0, 5: 30.0}, 100.0)
+    assert searched == [100.0, 30.0]
+    assert [item.pick for item in done] == [5, 2] and done[-1].agrees
+
+
+def test_round_limit_names_the_band_searched_with_and_the_picks_own():
+    # the picks go 1, 4, 2, 3 and never settle
+    margins = {1: 20.0, 2: 40.0, 3: 60.0, 4: 80.0}
+    own = {1: 70.0, 2: 50.0, 3: 40.0, 4: 35.0}
+    searched = []
+    with pytest.raises(ThoramError, match=r"band and pick do not agree after 4 rounds "
+                                          r"\(read_snm searched with a band of 50.0, the pick's "
+                                          r"own is 40.0\)"):
+        _model(margins, own, 20.0, searched=searched)
+    assert searched == [20.0, 70.0, 35.0, 50.0]
+
+
+def test_rounds_end_without_a_pick_and_zero_rounds_stop():
+    done, _ = _model({1: 20.0}, {1: 50.0}, 20.0)
+    assert [item.pick for item in done] == [1, None] and not done[-1].agrees
+    with pytest.raises(ThoramError, match="--rounds 0"):
+        _model({1: 20.0}, {1: 20.0}, 20.0, rounds=0)

@@ -19,6 +19,8 @@ WRITE_PULSE = CASE / "write_pulse.toml"
 # the largest retention voltage at sf and the periphery the same at every corner; its netlists
 # are the two of report/netlists
 ELECTRICAL = CASE / "electrical.csv"
+# made up in the layout of `thoram bands`, for the spread at the supply levels
+BANDS = CASE / "guard_bands.toml"
 
 
 def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_pulse=WRITE_PULSE,
@@ -26,14 +28,16 @@ def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_p
     return ["--report", str(report), "--limits", str(CASE / "limits.toml"),
             "--sizes", str(CASE / "sizes.toml"), "--lef", str(CASE / "thoram_bitcell.lef"),
             "--out", str(out), "--crossings", str(crossings), "--write-pulse", str(write_pulse),
-            "--config", str(CASE / "config.toml"), "--electrical", str(electrical)]
+            "--config", str(CASE / "config.toml"), "--electrical", str(electrical),
+            "--bands", str(BANDS)]
 
 
-def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECTRICAL):
+def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECTRICAL,
+          bands=BANDS):
     return datasheet.build(report, CASE / "limits.toml", CASE / "sizes.toml",
                            CASE / "thoram_bitcell.lef", EXPECTED, crossings,
                            write_pulse_path=write_pulse, config_path=CASE / "config.toml",
-                           electrical_path=electrical)
+                           electrical_path=electrical, bands_path=bands)
 
 
 @pytest.fixture
@@ -394,3 +398,35 @@ def test_missing_column_output_is_refused(timing_report):
 
 def test_no_split_row_leaves_the_section_out():
     assert "## Read timing" not in build(CASE / "report").text
+
+
+# the spread at the supply levels
+
+def test_spread_at_the_levels_is_shown_with_its_run(report):
+    text = build(report).text
+    assert "### Mismatch at the supply levels" in text
+    assert "from `thoram bands` on 2026-12-25, 40 mismatch samples on the extracted cell at " \
+           "tt, sf and fs" in text
+    assert "| `read_snm_levels` | Read SNM | sf | 1.656 V | 210.5 mV | 200.25 mV | 30.5 mV | " \
+           "110.75 mV | 108.75 mV | at least 120 mV |" in text
+    assert "At VDDC 1.656 V and 1.944 V they keep none" in text
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("PD 0.65/0.15", "PD 0.7/0.15"), "is of the cell 'PD 0.7/0.15"),
+    (lambda text: text.split("[[spread]]")[0], "has no \\[\\[spread\\]\\]"),
+    (lambda text: text.replace("least = 110.75\n", ""), "lacks least"),
+    (lambda text: text.replace("mean = 640.0", 'mean = "640"'), "not a number"),
+    (lambda text: text.replace('run = "read sf vddc=1.656"', 'run = "read sf"'), "names no corner and VDDC"),
+    (lambda text: text.replace("[run]", "[run"), "not a readable TOML"),
+])
+def test_band_file_of_another_cell_or_garbled_stops(report, tmp_path, edit, message):
+    path = tmp_path / "guard_bands.toml"
+    path.write_text(edit(BANDS.read_text()))
+    with pytest.raises(ThoramError, match=message):
+        build(report, bands=path)
+
+
+def test_missing_band_file_stops(report, tmp_path):
+    with pytest.raises(ThoramError, match="cannot be read"):
+        build(report, bands=tmp_path / "none.toml")

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 import os
 import signal
 import subprocess
@@ -224,8 +225,12 @@ def _thoram(tmp_path, trials, *starts, jobs=2, storage=None):
 
 
 def _states(tmp_path):
+    # a study given with --storage is named by its settings, so that one database holds a
+    # study for each round of the band iteration
     storage = optuna.storages.RDBStorage(f"sqlite:///{tmp_path / 'study.db'}")
-    return optuna.load_study(study_name=size.NAME, storage=storage).get_trials(deepcopy=False)
+    names = optuna.study.get_all_study_names(storage)
+    assert len(names) == 1 and names[0].startswith(size.NAME), names
+    return optuna.load_study(study_name=names[0], storage=storage).get_trials(deepcopy=False)
 
 
 def _wait_for_runs(process, running):
@@ -561,3 +566,62 @@ def test_short_footprint_search_leaves_the_smaller_footprints_and_resumes(tmp_pa
     assert again.returncode == 0, again.stdout + again.stderr
     assert not [line for line in again.stdout.splitlines() if line.startswith("trial ")]
     assert "picked PD 0.535/0.15, PG 0.42/0.175, PU 0.42/0.2, 9.400 um2" in again.stdout
+
+
+# the pick's own bands, from its finalist samples
+
+def _sampled(read, write):
+    """A finalist with read samples {corner: (nominal, values)} and write samples likewise."""
+    samples, nominal = {}, {}
+    for name, table in (("read_snm_mc", read), ("write_trip_mc", write)):
+        samples[name] = tuple((f"{corner} sample {index}", value)
+                              for corner, (_, values) in table.items()
+                              for index, value in enumerate(values, 1))
+        nominal[name] = {corner: value for corner, (value, _) in table.items()}
+    return size.Finalist(4, 9.0, COMMITTED, samples, nominal)
+
+
+def test_own_band_by_hand_takes_the_worse_corner_in_both_orders():
+    # read at sf: 280 - (255 - 3 sqrt(500/3)) = 63.73 mV; at tt: 300 - (300 - 3 sqrt(200/3))
+    # = 24.49 mV; write at fs: 500 - (500 - 3 sqrt(800/3)) = 48.99 mV, at tt and sf nothing lost
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml")
+    wide = (280.0, [250.0, 260.0, 240.0, 270.0])
+    narrow = (300.0, [300.0, 300.0, 290.0, 310.0])
+    write = {"tt": (600.0, [650.0, 650.0]), "sf": (600.0, [700.0, 700.0]),
+             "fs": (500.0, [480.0, 520.0, 500.0, 500.0])}
+    for read in ({"tt": narrow, "sf": wide}, {"tt": wide, "sf": narrow}):
+        own = size.own_bands(plan, _sampled(read, write), {"read_snm": 1.0})
+        assert own["read_snm"] == pytest.approx(1.0 + 280.0 - 255.0 + 3 * math.sqrt(500 / 3))
+        assert own["write_trip"] == pytest.approx(3 * math.sqrt(800 / 3))
+        assert set(own) == {"read_snm", "write_trip"}
+
+
+def test_own_band_without_the_samples_of_a_corner_stops():
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml")
+    read = {"tt": (300.0, [300.0, 290.0])}
+    write = {corner: (600.0, [600.0, 610.0]) for corner in ("tt", "sf", "fs")}
+    with pytest.raises(ThoramError, match="no samples of read_snm_mc at sf"):
+        size.own_bands(plan, _sampled(read, write), {})
+
+
+def test_rounds_record_has_a_line_a_row_and_round():
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml")
+    write = {corner: (600.0, [600.0, 610.0]) for corner in ("tt", "sf", "fs")}
+    first = _sampled({"tt": (300.0, [300.0, 290.0]), "sf": (280.0, [250.0, 260.0])}, write)
+    outcomes = {1: (0, first, "", {"read_snm": 20.0, "write_trip": 0.0}), 2: (1, None, "", {})}
+    lines = size.rounds_csv(outcomes, ("read_snm", "write_trip"), plan, {}).splitlines()
+    assert lines[0].split(",") == size.ROUND_FIELDS
+    # read at sf: 280 - (255 - 3 sqrt(50)) = 46.21 mV, rounded up to 46.3
+    assert lines[1].startswith("1,read_snm,20.0,46.3,0.00,4,")
+    assert lines[1].endswith(",9.0000,no")
+    # write at fs: 600 - (605 - 3 sqrt(50)) = 16.21 mV
+    assert lines[2].startswith("1,write_trip,0.0,16.3,0.00,4,") and lines[2].endswith(",no")
+    assert lines[3] == "2,read_snm,nan,,0.00,,,,"
+
+
+def test_band_file_without_an_extraction_part_stops(tmp_path, capsys):
+    path = tmp_path / "bands.toml"
+    path.write_text("[band]\nread_snm = 90.0\n")
+    assert cli.main(command(tmp_path, "--bands", str(path), "--trials", "1")) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("thoram: ") and "gives no extraction part of read_snm" in err

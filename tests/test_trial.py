@@ -268,3 +268,20 @@ def test_trial_command_prints_rows(tmp_path, capsys):
     assert status == 1
     assert "row read_snm_levels, missed with a band of 60: least margin" in out
     assert "infeasible, 8.536 um2" in out
+
+
+# figures of an earlier round of the band iteration
+
+def test_known_figures_are_judged_and_not_run_again(plan, tmp_path):
+    # every run given as known: nothing is simulated, and the figures are judged as if run,
+    # so a read figure just under the banded limit fails its row
+    known = {run.key: {"snm_mv": 400.0, "trip_mv": 600.0, "cell_pa": 5.0} for run in plan.runs}
+    banded = trial.load_plan(ROOT / "signoff" / "bitcell.toml", bands={"read_snm": 280.01})
+    outcome = trial.evaluate(banded, COMMITTED, tmp_path, known=known)
+    assert outcome.failed == "read_snm" and outcome.error is None
+    assert outcome.figures["read tt"] == {"snm_mv": 400.0, "trip_mv": 600.0, "cell_pa": 5.0}
+    assert not [path for path in tmp_path.iterdir() if path.is_dir()]
+    held = trial.evaluate(trial.load_plan(ROOT / "signoff" / "bitcell.toml",
+                                          bands={"read_snm": 280.0}),
+                          COMMITTED, tmp_path / "held", known=known)
+    assert held.feasible

@@ -36,6 +36,7 @@ DEFAULT_OUT = "doc/datasheet.md"
 DEFAULT_CROSSINGS = "doc/crossings.csv"
 DEFAULT_WRITE_PULSE = "doc/write_pulse.toml"
 DEFAULT_ELECTRICAL = "doc/electrical.csv"
+DEFAULT_BANDS = "design/guard_bands.toml"
 TEMPLATE = "datasheet_template.md"
 PART = re.compile(r"^<!-- part (\w+) -->\n", re.MULTILINE)
 
@@ -1081,6 +1082,57 @@ def _write_pulse(path):
             "write_pulse_toml": Path(path).name, "write_pulses": _table(header, rows)}
 
 
+def _levels_spread(path, cell_sizes, limits):
+    """The mismatch spread at the supply levels, which no guard band holds, from the
+    [[spread]] tables of the band file of this cell."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ThoramError(f"band file {path} cannot be read ({error.strerror or error})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ThoramError(f"{path}: not a readable TOML file ({error})") from None
+    run = data.get("run", {})
+    shown = (f"PD {cell_sizes.pd.w:g}/{cell_sizes.pd.l:g}, PG {cell_sizes.pg.w:g}/"
+             f"{cell_sizes.pg.l:g}, PU {cell_sizes.pu.w:g}/{cell_sizes.pu.l:g}")
+    if run.get("sizes") != shown:
+        raise ThoramError(f"{path} is of the cell {run.get('sizes')!r}, not of {shown}; "
+                          f"run `make bands` on this cell")
+    spreads = data.get("spread")
+    if not isinstance(spreads, list) or not spreads:
+        raise ThoramError(f"{path} has no [[spread]] of the rows at the supply levels")
+    keys = ("row", "run", "nominal", "mean", "sigma", "least", "mean_less_3_sigma")
+    rows, levels = [], set()
+    for entry in spreads:
+        missing = [key for key in keys if key not in entry]
+        if missing:
+            raise ThoramError(f"{path}: a [[spread]] lacks {', '.join(missing)}")
+        row = limits.rows.get(entry["row"])
+        if row is None:
+            raise ThoramError(f"{path}: [[spread]] of row {entry['row']}, which the limits "
+                              f"do not define")
+        words = entry["run"].split()
+        vddc = next((word.split("=", 1)[1] for word in words if word.startswith("vddc=")), None)
+        if len(words) < 2 or vddc is None:
+            raise ThoramError(f"{path}: [[spread]] run {entry['run']!r} names no corner and VDDC")
+        numbers = [entry[key] for key in keys[2:]]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in numbers):
+            raise ThoramError(f"{path}: [[spread]] of {entry['run']} holds a value that is not "
+                              f"a number")
+        levels.add(float(vddc))
+        rows.append([f"`{row.name}`", MAIN.get(row.figure, row.figure), words[1], f"{vddc} V",
+                     *[_with_unit(round(value, 2), row.unit) for value in numbers],
+                     row.limit])
+    table = _table(["Row", "Figure", "Corner", "VDDC", "Nominal", "Mean", "Sigma", "Least",
+                    "Mean - 3 sigma", "Limit"], rows)
+    corners = run.get("spread_corners", [])
+    return {"levels_spread": table,
+            "spread_levels": " and ".join(f"{_number(level)} V" for level in sorted(levels)),
+            "spread_command": run.get("command", "?"), "spread_date": run.get("date", "?"),
+            "spread_samples": run.get("samples", "?"),
+            "spread_corners": _spoken(corners) if corners else "?",
+            "bands_file": Path(path).name}
+
+
 def _electrical_value(value, unit):
     return str(value) if unit == "mV" else f"{value:.4f}"
 
@@ -1135,7 +1187,7 @@ def _electrical(path, report_dir):
 
 def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEFAULT_CROSSINGS,
           write_pulse_path=DEFAULT_WRITE_PULSE, config_path=None,
-          electrical_path=DEFAULT_ELECTRICAL):
+          electrical_path=DEFAULT_ELECTRICAL, bands_path=DEFAULT_BANDS):
     report_dir, out = Path(report_dir), Path(out)
     report = read_report(report_dir)
     limits = read_limits(limits_path, config_path)
@@ -1163,6 +1215,7 @@ def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEF
         fields |= section
     fields |= _write_pulse(write_pulse_path)
     fields |= _electrical(electrical_path, report_dir)
+    fields |= _levels_spread(bands_path, cell_sizes, limits)
     text = parts["sheet"].substitute(fields) + "\n"
     return Sheet(text, report, limits, values, abstract, cell_sizes.kit)
 
@@ -1395,7 +1448,7 @@ def _compare(path, text):
 def run(args):
     sheet = build(args.report, args.limits, args.sizes, args.lef, args.out, args.crossings,
                   write_pulse_path=args.write_pulse, config_path=args.config,
-                  electrical_path=args.electrical)
+                  electrical_path=args.electrical, bands_path=args.bands)
     if args.check:
         return _compare(args.out, sheet.text)
 
@@ -1437,6 +1490,9 @@ def _arguments(parser):
                         help=f"least write pulse of `thoram pulse` (default {DEFAULT_WRITE_PULSE})")
     parser.add_argument("--electrical", default=DEFAULT_ELECTRICAL,
                         help=f"figures of `thoram electrical` (default {DEFAULT_ELECTRICAL})")
+    parser.add_argument("--bands", default=DEFAULT_BANDS,
+                        help=f"band file of `thoram bands` with the spread at the supply levels "
+                             f"(default {DEFAULT_BANDS})")
     parser.add_argument("--check", action="store_true",
                         help="write nothing; exit 1 with a diff if the datasheet differs from the run")
 

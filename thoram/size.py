@@ -12,7 +12,7 @@ import time
 import tomllib
 import warnings
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from thoram import ThoramError, bands, check, netlist, search, sizes, trial
@@ -27,8 +27,9 @@ DEFAULT_FITS = "design/device_fits.toml"
 DEFAULT_TARGETS = "design/bound_targets.toml"
 BEST = "best.toml"
 FINALISTS = 5
-# corners of the finalists' mismatch samples besides each sampled row's own
-FINALIST_CORNERS = ("tt", "sf")
+# corners of the finalists' mismatch samples besides each sampled row's own, which also
+# give the mismatch rows' own bands
+FINALIST_CORNERS = bands.BAND_CORNERS
 FINISHED = ("COMPLETE", "PRUNED")
 # constraint value of a trial whose run or measurement failed
 FAILED_RUN = 1.0
@@ -242,14 +243,14 @@ def _storage(optuna, url, shown):
         raise ThoramError(f"{shown} cannot be opened as a study database ({error})") from None
 
 
-def open_study(url, settings, shown=None):
+def open_study(url, settings, shown=None, name=NAME):
     """The study at url, made with settings, or a new one; settings that differ are an error."""
     optuna = _optuna()
     shown = shown or url
     storage = _storage(optuna, url, shown)
     sampler = optuna.samplers.TPESampler(seed=settings.seed)
     try:
-        study = optuna.create_study(storage=storage, sampler=sampler, study_name=NAME,
+        study = optuna.create_study(storage=storage, sampler=sampler, study_name=name,
                                     direction="minimize", load_if_exists=True)
     except Exception as error:
         raise ThoramError(f"{shown} holds no readable study ({error})") from None
@@ -310,8 +311,11 @@ class Study:
     """Workers that ask, run and tell, one candidate each at a time."""
 
     def __init__(self, study, plan, space, kit, limits, trials, folder, first_runs=True,
-                 out=sys.stdout):
+                 out=sys.stdout, known=None):
         self.optuna = _optuna()
+        # {sizes: {run key: figures}} of earlier rounds of the band iteration, whose runs a
+        # candidate does not repeat; figures do not depend on the bands
+        self.known = {} if known is None else known
         self.study, self.plan, self.space, self.kit = study, plan, space, kit
         self.limits, self.trials, self.folder, self.out = limits, trials, Path(folder), out
         self.first_runs = first_runs
@@ -445,7 +449,8 @@ class Study:
 
         folder = self.folder / str(ticket.number)
         shutil.rmtree(folder, ignore_errors=True)
-        outcome = trial.evaluate(self.plan, cell, folder, first=first)
+        outcome = trial.evaluate(self.plan, cell, folder, first=first, known=self._known(cell))
+        self._learn(cell, outcome)
         attrs.update(outcome_attrs(outcome, self.plan))
         if outcome.error:
             attrs["folder"] = str(folder)
@@ -474,7 +479,21 @@ class Study:
     def simulate(self, number, cell, rows, first):
         folder = self.folder / str(number)
         shutil.rmtree(folder, ignore_errors=True)
-        return trial.evaluate(self.plan, cell, folder, first=first, rows=rows), folder
+        outcome = trial.evaluate(self.plan, cell, folder, first=first, rows=rows,
+                                 known=self._known(cell))
+        self._learn(cell, outcome)
+        return outcome, folder
+
+    def _known(self, cell):
+        with self.lock:
+            return dict(self.known.get(json.dumps(params_of(cell), sort_keys=True), {}))
+
+    def _learn(self, cell, outcome):
+        if outcome.error:
+            return
+        with self.lock:
+            self.known.setdefault(json.dumps(params_of(cell), sort_keys=True), {}).update(
+                outcome.figures)
 
     def worker(self):
         while True:
@@ -597,7 +616,7 @@ class Footprints:
         frozen = min(full, key=lambda item: item.number)
         key = f"samples {frozen.number}"
         held = self.study.user_attrs.get(key)
-        if held is None:
+        if held is None or "nominal" not in held:
             print(f"finalist trial {frozen.number} ({frozen.value:.3f} um2, "
                   f"{search.text(candidate)}): sampling", file=self.out, flush=True)
             held = self.sample_one(frozen)
@@ -690,6 +709,7 @@ class Finalist:
     area: float
     cell: sizes.Sizes
     samples: dict              # row name -> ((where, value), ...)
+    nominal: dict = field(default_factory=dict)   # row name -> {corner: nominal value}
 
     def failing(self, rows):
         """(row, where, value) of every sample that misses its row's limit."""
@@ -720,12 +740,17 @@ def sample_finalist(plan, frozen, kit, folder, jobs):
                               max(row.samples for row in mine), schematic=True, jobs=jobs,
                               defines=(("netlists", views.resolve()),))
         tables[bench] = bands.collect(spec, bench)
-    samples = {}
+    samples, nominal = {}, {}
     for row in rows:
         bench, figure = row.figure.split(".")
         table = tables[bench]
         found = []
+        nominal[row.name] = {}
         for corner in finalist_corners([row]):
+            if figure not in table.get((corner, (), 0), {}):
+                raise ThoramError(f"trial {frozen.number}: no nominal {row.figure} at {corner} "
+                                  f"among the samples in {spec}")
+            nominal[row.name][corner] = table[(corner, (), 0)][figure]
             for sample in range(1, row.samples + 1):
                 key = (corner, (), sample)
                 if key not in table or figure not in table[key]:
@@ -733,7 +758,32 @@ def sample_finalist(plan, frozen, kit, folder, jobs):
                                       f"at {corner} in {spec}")
                 found.append((f"{corner} sample {sample}", table[key][figure]))
         samples[row.name] = tuple(found)
-    return Finalist(frozen.number, frozen.value, cell, samples)
+    return Finalist(frozen.number, frozen.value, cell, samples, nominal)
+
+
+def own_bands(plan, finalist, extraction):
+    """{row: band} of the plan's mismatch rows that is the finalist's own: the row's extraction
+    part plus the worst distance from the nominal figure to the mean less three sigma of the
+    finalist's samples of that figure, over their corners."""
+    own = {}
+    for constraint in plan.constraints:
+        if constraint.name not in bands.mismatch_rows(plan):
+            continue
+        worst = 0.0
+        for row in plan.sampled:
+            if row.figure != constraint.row.figure:
+                continue
+            for corner in finalist_corners([row]):
+                values = [value for where, value in finalist.samples.get(row.name, ())
+                          if where.split()[0] == corner]
+                nominal = finalist.nominal.get(row.name, {}).get(corner)
+                if nominal is None or not values:
+                    raise ThoramError(f"finalist trial {finalist.number}: no samples of "
+                                      f"{row.name} at {corner} to take the band of "
+                                      f"{constraint.name} from")
+                worst = max(worst, bands.spread(constraint, nominal, values)[0])
+        own[constraint.name] = extraction.get(constraint.name, 0.0) + worst
+    return own
 
 
 def pick(candidates, rows):
@@ -987,10 +1037,110 @@ def run(args):
         raise ThoramError(f"--jobs {args.jobs}: give at least one job")
     if args.finalists < 0:
         raise ThoramError(f"--finalists {args.finalists}: give 0 or more")
+    if args.rounds < 1:
+        raise ThoramError(f"--rounds {args.rounds}: give at least one round")
     if args.pick and not args.finalists:
         raise ThoramError("--pick needs the finalists' Monte Carlo (--finalists 1 or more)")
-    bands, band_path = _bands(args)
-    plan = trial.load_plan(args.config, args.limits, bands, args.hold)
+    given, band_path = _bands(args)
+    plan = trial.load_plan(args.config, args.limits, given, args.hold)
+    fixed = {item.split("=", 1)[0].strip() for item in args.band}
+    rows = [name for name in bands.mismatch_rows(plan) if name not in fixed] \
+        if args.sampler == "footprint" and args.finalists else []
+    asked = (args.study, args.storage)
+    known, outcomes = {}, {}
+
+    def search_with(used):
+        # each round has settings of its own, so a file given with --study takes a file of
+        # its own from the second round on; the default file and a database URL are named by
+        # the settings anyway
+        args.study, args.storage = asked
+        if args.study and outcomes:
+            path = Path(args.study)
+            args.study = str(path.with_name(f"{path.stem}-round{len(outcomes) + 1}{path.suffix}"))
+        status, winner, comment = _round(args, used, band_path, known, len(outcomes) + 1)
+        outcomes[len(outcomes) + 1] = (status, winner, comment, dict(used))
+        return winner
+
+    if not rows:
+        if args.sampler == "footprint" and args.finalists and plan.sampled:
+            print("thoram size: every mismatch row's band is given with --band, so the bands "
+                  "are held as given and not the pick's own", flush=True)
+        status, winner, comment = _round(args, given, band_path, known, None)
+        if status == 0 and winner is not None and args.pick:
+            _write_pick(args, winner, comment)
+        return status
+
+    extraction = bands.read_parts(band_path) if band_path else {}
+    lacking = sorted(name for name in rows if name in given and name not in extraction)
+    if lacking:
+        raise ThoramError(f"{band_path} gives no extraction part of {', '.join(lacking)} "
+                          f"([run.ROW] extraction, which thoram bands writes), so the pick's own "
+                          f"band cannot be made from it")
+    start = dict(given)
+    for name in rows:
+        start.setdefault(name, extraction.get(name, 0.0))
+    try:
+        done = bands.iterate(start, rows, search_with,
+                             lambda winner: own_bands(plan, winner, extraction),
+                             args.rounds, sys.stdout)
+    finally:
+        if outcomes:
+            report = Path(args.report) if args.report else args.folder
+            report.mkdir(parents=True, exist_ok=True)
+            (report / "size_rounds.csv").write_text(rounds_csv(outcomes, rows, plan, extraction))
+    status, winner, comment, _ = outcomes[len(outcomes)]
+    if done[-1].pick is None:
+        return status or 1
+    print(f"band and pick agree in round {done[-1].number}: "
+          + ", ".join(f"{row} {done[-1].own[row]:.1f}" for row in rows))
+    if args.pick:
+        _write_pick(args, winner, comment + f"\nIts own bands ({', '.join(rows)}) are those it was "
+                                            f"searched with, in round {done[-1].number} of the "
+                                            f"band iteration (doc/size_rounds.csv).")
+    return status
+
+
+ROUND_FIELDS = ["round", "row", "band_searched_mv", "own_band_mv", "extraction_part",
+                "pick_trial", "pick_sizes", "pick_area_um2", "agree"]
+
+
+def rounds_csv(outcomes, rows, plan, extraction):
+    """The record of the band iteration, a line a row and round."""
+    import csv
+    import io
+    handle = io.StringIO()
+    writer = csv.writer(handle, lineterminator="\n")
+    writer.writerow(ROUND_FIELDS)
+    for number, (_, winner, _, used) in sorted(outcomes.items()):
+        own = {} if winner is None else \
+            {row: bands.round_up(value) for row, value in own_bands(plan, winner, extraction).items()}
+        for row in rows:
+            agree = "" if winner is None else \
+                ("yes" if round(own.get(row, math.nan), 1) == round(used.get(row, math.nan), 1)
+                 else "no")
+            writer.writerow([number, row, f"{used.get(row, math.nan):.1f}",
+                             "" if winner is None else f"{own.get(row, math.nan):.1f}",
+                             f"{extraction.get(row, 0.0):.2f}",
+                             "" if winner is None else winner.number,
+                             "" if winner is None else sizes_line(winner.cell),
+                             "" if winner is None else f"{winner.area:.4f}", agree])
+    return handle.getvalue()
+
+
+def sizes_line(cell):
+    return (f"PD {cell.pd.w:g}/{cell.pd.l:g}, PG {cell.pg.w:g}/{cell.pg.l:g}, "
+            f"PU {cell.pu.w:g}/{cell.pu.l:g}")
+
+
+def _write_pick(args, winner, comment):
+    Path(args.pick).write_text(sizes.text(winner.cell, comment))
+    print(f"written to {args.pick}")
+
+
+def _round(args, used, band_path, known, number):
+    """(status, winner, comment) of one search with the bands used; winner is the picked
+    Finalist, or None."""
+    plan = trial.load_plan(args.config, args.limits, used, args.hold)
     box = read_range(args.range)
     space = grid(box)
     kit = trial.KITS[plan.kit]
@@ -1001,30 +1151,43 @@ def run(args):
                         hashlib.sha256(Path(args.fits).read_bytes() +
                                        Path(args.targets).read_bytes()).hexdigest(), args.sampler)
     url, args.study, args.folder = location(args.study, args.storage, settings.key())
-    study = open_study(url, settings, args.study)
+    name = NAME if args.storage is None else f"{NAME}-{settings.key()}"
+    study = open_study(url, settings, args.study, name)
     stale = recover(study)
     _starts(study, args.start, box)
 
     optuna = _optuna()
     done = len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,
                                                          optuna.trial.TrialState.PRUNED)))
-    for line in _header(args, plan, bands, band_path, done):
+    if number is not None:
+        print(f"round {number} of the band iteration", flush=True)
+    for line in _header(args, plan, used, band_path, done):
         print(line, flush=True)
     for line in stale_lines(*stale):
         print(line, flush=True)
+    _seed_known(study, known)
 
     folder = args.folder / "trials"
     if args.sampler == "footprint":
-        return _footprints(study, plan, space, kit, limits, folder, args)
+        return _footprints(study, plan, space, kit, limits, folder, args, known)
     Study(study, plan, space, kit, limits, args.trials, folder).run(args.jobs)
     status = _summary(study, args)
     if status:
-        return status
-    return _finish(study, plan, kit, args)
+        return status, None, ""
+    return _finish(study, plan, kit, args), None, ""
 
 
-def _footprints(study, plan, space, kit, limits, folder, args):
-    worker = Study(study, plan, space, kit, limits, args.trials, folder)
+def _seed_known(study, known):
+    """Figures of every finished trial of a study, for the next round's candidates."""
+    optuna = _optuna()
+    for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        figures = frozen.user_attrs.get("figures")
+        if figures and "error" not in frozen.user_attrs:
+            known.setdefault(json.dumps(frozen.params, sort_keys=True), {}).update(figures)
+
+
+def _footprints(study, plan, space, kit, limits, folder, args, known=None):
+    worker = Study(study, plan, space, kit, limits, args.trials, folder, known=known)
     worker.queued_only = True
     worker.run(args.jobs)
 
@@ -1034,7 +1197,8 @@ def _footprints(study, plan, space, kit, limits, folder, args):
                                     args.jobs)
         return {"holds": not candidate.failing(plan.sampled),
                 "samples": {name: [list(item) for item in found]
-                            for name, found in candidate.samples.items()}}
+                            for name, found in candidate.samples.items()},
+                "nominal": candidate.nominal}
 
     sampled = bool(args.finalists and plan.sampled)
     groups, drawn = search_rows(plan)
@@ -1047,7 +1211,8 @@ def _footprints(study, plan, space, kit, limits, folder, args):
     (report / "size_footprints.csv").write_text(footprints_csv(verdicts, study))
     candidates = [Finalist(frozen.number, frozen.value, cell_of(frozen.params, kit),
                            {name: tuple(tuple(item) for item in found)
-                            for name, found in held["samples"].items()})
+                            for name, found in held["samples"].items()},
+                           held.get("nominal", {}))
                   for frozen, held in driver.finalists if "samples" in held]
     picked = verdicts[-1] if verdicts and verdicts[-1].result == "picked" else None
     winner = next((candidate for candidate in candidates if picked and
@@ -1066,24 +1231,24 @@ def _footprints(study, plan, space, kit, limits, folder, args):
         # a capped study still reports its best trial, but it picks nothing
         print(f"thoram size: the study reached {args.trials} trials before the search ended",
               file=sys.stderr)
-        return 1 if args.pick else status
+        return (1 if args.pick else status), None, ""
     if picked is None:
         print("thoram size: no footprint holds a cell", file=sys.stderr)
-        return 1
+        return 1, None, ""
     print(f"picked {search.text(picked.candidate)}, {picked.area:.3f} um2 "
           f"(footprint {len(verdicts)} of the search)")
-    if args.pick:
-        cell = search.cell_of(picked.candidate, kit)
-        number, _ = leaving_trial(picked, study.get_trials(deepcopy=False))
-        mismatch = " and every\nmismatch sample" if sampled else ""
-        comment = (f"Sizes of thoram_bitcell in um, written by thoram size. They are trial "
-                   f"{number} of a study of\n{len(study.get_trials(deepcopy=False))} trials, "
-                   f"the least footprint of the footprint search that holds every row"
-                   f"{mismatch}, made by\n"
-                   f"  {_command(args)}\ndoc/sizing.md explains the search.")
-        Path(args.pick).write_text(sizes.text(cell, comment))
-        print(f"written to {args.pick}")
-    return 0
+    cell = search.cell_of(picked.candidate, kit)
+    number, _ = leaving_trial(picked, study.get_trials(deepcopy=False))
+    mismatch = " and every\nmismatch sample" if sampled else ""
+    comment = (f"Sizes of thoram_bitcell in um, written by thoram size. They are trial "
+               f"{number} of a study of\n{len(study.get_trials(deepcopy=False))} trials, "
+               f"the least footprint of the footprint search that holds every row"
+               f"{mismatch}, made by\n"
+               f"  {_command(args)}\ndoc/sizing.md explains the search.")
+    if winner is None:
+        # no finalists sampled: the pick is the search's, with no samples of its own
+        winner = Finalist(number, picked.area, cell, {})
+    return 0, winner, comment
 
 
 def candidate_params(candidate):
@@ -1204,6 +1369,9 @@ def _arguments(parser):
                         help=f"0 for no Monte Carlo of the mismatch rows; with the TPE study, the "
                              f"smallest feasible trials sampled (default {FINALISTS}); the footprint "
                              f"search samples each feasible candidate in turn until one holds")
+    parser.add_argument("--rounds", type=int, default=bands.ROUNDS,
+                        help=f"searches at most, each with the last pick's own mismatch bands, "
+                             f"until band and pick agree (default {bands.ROUNDS})")
     parser.add_argument("--pick", metavar="SIZES",
                         help="write the smallest finalist that holds every sample to this file")
     parser.add_argument("--report", help="folder of size_trials.csv, size_finalists.csv and "

@@ -138,9 +138,9 @@ def read_bands(path):
         return {}
     data = _toml(path, "guard-band file")
     table = data.get("band")
-    if not isinstance(table, dict) or set(data) - {"band", "run"}:
+    if not isinstance(table, dict) or set(data) - {"band", "run", "spread"}:
         raise ThoramError(f"{path}: expected a table [band] of row = band and nothing else "
-                          f"but [run]")
+                          f"but [run] and [[spread]]")
     bands = {}
     for name, value in table.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or \
@@ -370,10 +370,12 @@ def _record(outcome, constraint, value, where):
 
 
 def evaluate(plan, cell, folder, source="extract", first=(), stop_early=True, cache=None,
-             rows=None):
+             rows=None, known=None):
     """Runs the candidate's benches in folder and judges every constraint, or the drawn rows
     and those named in rows. With stop_early, the trial ends at the first row that fails. Runs
-    named in first go ahead of the rest."""
+    named in first go ahead of the rest. A run whose figures known gives ({run key: figures}
+    of this cell, from an earlier run of the same decks) is not run again."""
+    known = known or {}
     if rows is not None:
         plan = dataclasses.replace(
             plan, constraints=tuple(constraint for constraint in plan.constraints
@@ -401,7 +403,8 @@ def evaluate(plan, cell, folder, source="extract", first=(), stop_early=True, ca
     order += [run for run in plan.runs if run.key not in ahead]
     for run in order:
         try:
-            figures = run_one(plan, run, netlist_path, folder / run.folder, source, cell.kit, cache)
+            figures = dict(known[run.key]) if run.key in known else \
+                run_one(plan, run, netlist_path, folder / run.folder, source, cell.kit, cache)
         except ThoramError as error:
             outcome.error = f"{run.key}: {error}"
             return outcome

@@ -35,7 +35,7 @@ make cell    # the main job
 make test    # what CI runs
 ```
 
-`make cell` installs the tool in `.venv` and runs `thoram size`, which visits the footprints of the size range in rising order until one holds a cell that meets every binding row at every corner with its guard band, samples that cell with the specification's 40 mismatch samples (going on in footprint order past one that fails), and writes the first whose every sample holds the read and write limits to `design/thoram_bitcell.toml`, with the study's record under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse and the electrical figures on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` whose trials are the search's checks, handed to it in footprint order (`make size TRIALS=N` caps them; a second call with the same settings resumes it, and `--storage URL` puts it on a database that several machines share; `--sampler tpe` runs the TPE study of earlier releases instead), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
+`make cell` installs the tool in `.venv` and runs `thoram size`, which visits the footprints of the size range in rising order until one holds a cell that meets every binding row at every corner with its guard band, samples that cell with the specification's 40 mismatch samples (going on in footprint order past one that fails), and takes the 1.8 V read and write bands from that cell's own samples. It searches again with them until the pick's own bands are those it was searched with (at most `--rounds`, 4, searches), and writes that pick to `design/thoram_bitcell.toml`, with the study's record and its rounds under `doc/`. It then refits the devices to that cell, rewrites the planted faults, builds the views (the schematic netlists, the GDS under `build/gds` and the LEF), runs the crossings, the write pulse, the electrical figures and the guard bands with the spread at the supply levels on the extracted cell, signs off and writes the datasheet. `thoram fit` fits the devices, `thoram calibrate` sets the targets of inequalities (2) and (3) once against the read and write benches, and `thoram bounds` and `thoram check NETLIST` give the first-pass bounds and hold a netlist to them. `thoram size` then searches the size range for the least footprint that holds every binding row at every corner, as an Optuna study kept under `build/size/` whose trials are the search's checks, handed to it in footprint order (`make size TRIALS=N` caps them; a second call with the same settings resumes it, and `--storage URL` puts it on a database that several machines share; `--sampler tpe` runs the TPE study of earlier releases instead), and `thoram trial --sizes FILE` prints how one sizes file stands against every row. A chip team can give its own limits file with `--limits FILE`. The sizing note, `doc/sizing.md`, explains all of these. The supply study starts with `thoram study population`, which gives every mismatched instance its read current over VDDC from 1.6 to 2.0 V, its time to 100 mV of split on a 32-cell bitline from its own current along the driven wordline edge, and its read SNM and write trip at 1.6 V and the four levels, in both stored states. `thoram study assign` then draws an array of 256 columns of 32 cells from the population, sets the sense time by the slowest instance at 1.944 V, gives groups of 32, 16 and 8 cells their levels by the paper's test-then-assign and two variants, and writes the energy C Vbl Vdd of each design, the yield and the population's histograms to `doc/study.md`. `thoram study check` holds the population's times to the split against transients of the same instances.
 
 `make test` installs the tool, builds the views, checks that the committed netlists match the sizes file, runs pytest and `make range`, signs off and checks that the committed datasheet matches the run. It prints the open items of `signoff/pending` at the end even when a step failed, and fails when any step failed. CI runs the same target through `.ci/run`, with an empty HOME.
 
@@ -53,7 +53,7 @@ The smaller targets can also be run on their own:
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
 | `study-energy` | extracts `thoram_column16`, runs the energy check on it at the sense time of `make study` (`python3 -m thoram.study.energy`), which holds the energy drawn from the precharge supply to C Vbl Vdd within 15 percent, records it in `doc/study_energy.txt` and writes `doc/study.md` again (not part of `make test`; `tests/test_energy.py` runs the same check at the CI study's sense time) |
 | `study-check` | runs `thoram study check`: transients of the first 100 instances of `build/study/population.csv`, each read through the column bench's wordline driver onto the 32-cell column's bitline capacitance at 1.656, 1.7, 1.8 and 1.944 V, against the population's own time to the split, within 5 percent, with the error of a single t0 printed beside it, and copies the rows to `doc/study_check.csv` for the report (not part of `make test`) |
-| `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted and 40 mismatch samples, and writes `design/guard_bands.toml` (not part of `make test`) |
+| `bands` | derives the guard bands of the binding rows from the committed cell, schematic against extracted, and for the 1.8 V read and write rows 40 mismatch samples of its schematic; records the spread at the supply levels from 40 extracted samples; writes `design/guard_bands.toml` (part of `make cell`, not of `make test`) |
 | `datasheet`, `check-datasheet` | writes `doc/datasheet.md` and its two plots from the last sign-off run, or compares the committed one with a fresh one |
 | `mc` | runs more mismatch samples of the read and write benches (`make mc SAMPLES=300`) |
 | `crossings` | runs the read, write, hold and leakage benches on the extracted cell at ss, sf and fs at -40 C and at ff, sf and fs at 125 C, three runs at a time, and writes `doc/crossings.csv` for the datasheet (not part of `make test`) |

@@ -35,6 +35,12 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 
 ${mismatch}
 
+### Mismatch at the supply levels
+
+The guard bands that the sizing search holds keep a mismatch part only at the specification's own supply, 1.8 V. At VDDC ${spread_levels} they keep none, because the supply assignment exists to absorb that spread: a column whose cells miss at one level is given another. The table gives the spread there, from `${spread_command}` on ${spread_date}, ${spread_samples} mismatch samples on the extracted cell at ${spread_corners} (${bands_file}). The least sample is the worst of 40; the supply study gives the spread of 10,000 instances at tt.
+
+${levels_spread}
+
 ## Figures per corner
 
 Each figure is the worse of the two sides of the cell (both butterfly lobes, a write through BL and through BLB, both stored values for leakage).

@@ -67,6 +67,15 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 |---|---|---|---|---|---|---|---|---|
 | `read_snm_mc` | Read SNM | sf | 2 | 257.53 mV | 2.36 mV | 255.86 mV (sample 1) | 250.44 mV | at least 120 mV |
 
+### Mismatch at the supply levels
+
+The guard bands that the sizing search holds keep a mismatch part only at the specification's own supply, 1.8 V. At VDDC 1.656 V and 1.944 V they keep none, because the supply assignment exists to absorb that spread: a column whose cells miss at one level is given another. The table gives the spread there, from `thoram bands` on 2026-12-25, 40 mismatch samples on the extracted cell at tt, sf and fs (guard_bands.toml). The least sample is the worst of 40; the supply study gives the spread of 10,000 instances at tt.
+
+| Row | Figure | Corner | VDDC | Nominal | Mean | Sigma | Least | Mean - 3 sigma | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| `read_snm_levels` | Read SNM | sf | 1.656 V | 210.5 mV | 200.25 mV | 30.5 mV | 110.75 mV | 108.75 mV | at least 120 mV |
+| `write_trip_levels` | Write trip | fs | 1.944 V | 650 mV | 640 mV | 50 mV | 520 mV | 490 mV | at least 300 mV |
+
 ## Figures per corner
 
 Each figure is the worse of the two sides of the cell (both butterfly lobes, a write through BL and through BLB, both stored values for leakage).
