@@ -1,14 +1,16 @@
 Design review
 =============
 
-The plan of thoram has been through three reviews: the design review of the
-architecture (DR-1 to DR-13), a second review of the plan (SR-1 and SR-2) and
-a review of the second turn's work items (DR-14 to DR-18). G-1 to G-4 are
+The plan of thoram has been through four reviews: the design review of the
+architecture (DR-1 to DR-13), a second review of the plan (SR-1 and SR-2), a
+review of the second turn's work items (DR-14 to DR-18) and a review of the
+third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch,
+which is not built yet, and are not in this table). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-9
-cases of the search over the corners, and P-1 to P-9 cases of the study's population. Every case needs a test or
+C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-13
+cases of the search over the corners and its guard bands, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
 and names the row of ``signoff/pending`` that holds it, if there is one.
@@ -308,6 +310,18 @@ Cases
        and the transient check on 5 instances at 1.8 V. Fixed for the
        parts built; the column switch's and the array's sign-off are not
        built (``colswitch:*``, ``array:*``).
+   * - DR-23. The CI parts as first budgeted (``make range`` 10, the short
+       study 5, the CI study 8, the bit cell's sign-off 20, the switch 5 and
+       the array 25 minutes) summed to 73 minutes against 55 for CI and the
+       hard 60, before the rest of pytest.
+     - medium
+     - The parts are budgeted as in DR-18 (installs 3, pytest with its
+       studies 15, ``make range`` 2, the bit cell's sign-off 10, the switch
+       5 and the array 20 minutes), and the Budgets table holds each part
+       of the last clean-clone CI run against them.
+     - The CI run of Budgets, timed part by part from its log. Fixed for
+       the parts built; the switch's and the array's parts are not built
+       (``colswitch:*``, ``array:*``).
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -717,8 +731,9 @@ Cases
        processes.
      - medium
      - Each running trial writes Optuna's heartbeat to the study's
-       database, and a run fails only a trial whose heartbeat has stopped
-       for longer than any trial takes. Optuna's retry callback queues it
+       database from a thread of its run every 5 s, and a run fails only
+       a trial whose heartbeat has stopped for 30 s (six lost beats).
+       Optuna's retry callback queues it
        again with its sizes and attributes. No host or process is
        checked. ``--storage URL`` puts the study on a database
        that several machines share (sizing note, The search over the
@@ -730,6 +745,47 @@ Cases
        run is failed. ``test_short_study_prunes_rejects_and_resumes``
        resumes right after the kill and runs the retry once the heartbeat
        has gone stale. Both run on one machine. Fixed.
+
+   * - S-10. A band that grows between rounds: the committed bands came
+       from one cell and the pick spreads wider, so the pick holds a band
+       that is not its own.
+     - high
+     - ``thoram size`` takes the pick's own 1.8 V read and write bands from
+       its finalist samples and searches again with them until they equal
+       the bands it was searched with (``thoram.bands.iterate``); the next
+       round's pick moves up.
+     - ``tests/test_bands.py::test_band_that_grows_moves_the_pick_up_until_they_agree``
+       on a made-up model of sizes, margins and own bands. Fixed.
+
+   * - S-11. A band that shrinks between rounds: bands taken from a larger
+       cell hold a smaller cell back that would hold its own band.
+     - medium
+     - The same iteration searches again with the smaller own band, and the
+       pick moves down until band and pick agree.
+     - ``tests/test_bands.py::test_band_that_shrinks_moves_the_pick_down_until_they_agree``.
+       Fixed.
+
+   * - S-12. Picks that never settle between two cells, each searched with
+       the other's band, would run for ever or end on a pick that does not
+       hold its own band.
+     - medium
+     - The rounds are counted (``--rounds``, 4 by default), never timed.
+       Past the last the command stops with a ``thoram:`` error that names,
+       for each row that differs, the band searched with and the pick's
+       own, and writes no pick.
+     - ``tests/test_bands.py::test_round_limit_names_the_band_searched_with_and_the_picks_own``
+       and ``test_rounds_end_without_a_pick_and_zero_rounds_stop``;
+       ``tests/test_size.py::test_zero_rounds_stop``. Fixed.
+
+   * - S-13. The datasheet could show a spread at the supply levels from
+       another cell's band file, or none at all.
+     - medium
+     - The datasheet reads the ``[[spread]]`` tables of the band file and
+       stops unless the file names the datasheet's own sizes; a file
+       without them, with a garbled entry or missing stops it too.
+     - ``tests/test_datasheet.py::test_spread_at_the_levels_is_shown_with_its_run``,
+       ``test_band_file_of_another_cell_or_garbled_stops`` and
+       ``test_missing_band_file_stops``. Fixed.
 
    * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
        a DC point grows with the square of the cells in a deck: 39 s

@@ -129,6 +129,11 @@ def test_zero_trials_stop(tmp_path, capsys):
     assert "thoram: --trials 0" in capsys.readouterr().err
 
 
+def test_zero_rounds_stop(tmp_path, capsys):
+    assert cli.main(command(tmp_path, "--rounds", "0")) == 2
+    assert "thoram: --rounds 0: give at least one round" in capsys.readouterr().err
+
+
 def test_garbled_study_file_stops(tmp_path, capsys):
     (tmp_path / "study.db").write_bytes(b"SQLite format 3\x00" + b"\x07" * 600)
     assert cli.main(command(tmp_path, "--trials", "1")) == 2
@@ -217,7 +222,7 @@ def _thoram(tmp_path, trials, *starts, jobs=2, storage=None):
     where = ["--storage", storage] if storage else ["--study", str(tmp_path / "study.db")]
     arguments = [sys.executable, "-m", "thoram.cli", "size", "--sampler", "tpe", *where,
                  "--trials", str(trials), "--jobs", str(jobs), "--seed", "7",
-                 "--band", "read_snm_levels=60", "--finalists", "0"]
+                 "--bands", str(CASE / "bands_fixed.toml"), "--finalists", "0"]
     for start in starts:
         path = ROOT / "design" / "thoram_bitcell.toml" if start == "committed" else CASE / f"{start}.toml"
         arguments += ["--start", str(path)]
@@ -625,3 +630,76 @@ def test_band_file_without_an_extraction_part_stops(tmp_path, capsys):
     assert cli.main(command(tmp_path, "--bands", str(path), "--trials", "1")) == 2
     err = capsys.readouterr().err
     assert err.startswith("thoram: ") and "gives no extraction part of read_snm" in err
+
+
+def test_near_minimum_cell_fails_the_read_with_its_own_band(tmp_path):
+    # DR-19: PD 0.42/0.15, PG 0.42/0.15, PU 0.42/0.20 holds every nominal row with a band for
+    # extraction alone; its own read band from 40 schematic samples at tt and sf was 180.0 mV
+    # (least read sample 13.27 mV at sf, a run of 2026-12-25 recorded in the sizing note), and
+    # with that band its read at sf misses by about 99 mV
+    cell = sizes.load(CASE / "near_minimum.toml")
+    bare = trial.load_plan(ROOT / "signoff" / "bitcell.toml", bands={})
+    held = trial.evaluate(bare, cell, tmp_path / "bare", first=("read sf",), rows=["read_snm"])
+    assert held.feasible, held.margins
+    own = trial.load_plan(ROOT / "signoff" / "bitcell.toml", bands={"read_snm": 180.0})
+    outcome = trial.evaluate(own, cell, tmp_path / "own", first=("read sf",), rows=["read_snm"])
+    assert outcome.failed == "read_snm"
+    assert outcome.margins["read_snm"] == (pytest.approx(-99.15, abs=0.01), "read sf")
+
+
+# the finalist's samples, weakest corner first, stopped at the first that fails
+
+def _fake_sampling(monkeypatch, values):
+    """bands.simulate and bands.collect replaced by made-up tables: values[(bench, corner)] is
+    (nominal, [samples]); returns the list of (bench, corner) simulated."""
+    called = []
+
+    def simulate(config, benches, out, corners=None, samples=0, at=(), schematic=False,
+                 jobs=2, defines=()):
+        called.append((benches[0], corners[0]))
+        return (benches[0], corners[0])
+
+    def collect(spec, bench):
+        nominal, found = values[spec]
+        figure = "snm_mv" if bench == "read" else "trip_mv"
+        table = {(spec[1], (), 0): {figure: nominal}}
+        table.update({(spec[1], (), index): {figure: value} for index, value in enumerate(found, 1)})
+        return table
+
+    monkeypatch.setattr(size.bands, "simulate", simulate)
+    monkeypatch.setattr(size.bands, "collect", collect)
+    return called
+
+
+def _frozen(figures):
+    import types
+    return types.SimpleNamespace(number=7, value=9.0, params=size.params_of(COMMITTED),
+                                 user_attrs={"figures": figures})
+
+
+def test_finalist_sampling_starts_at_the_weakest_corner_and_stops_at_a_failing_one(
+        monkeypatch, tmp_path):
+    plan = trial.load_plan(ROOT / "signoff" / "bitcell.toml")
+    plan = dataclasses.replace(plan, sampled=tuple(
+        dataclasses.replace(row, samples=2) for row in plan.sampled))
+    values = {("read", "tt"): (300.0, [290.0, 280.0]), ("read", "sf"): (200.0, [130.0, 119.99]),
+              ("write", "tt"): (700.0, [650.0, 640.0]), ("write", "sf"): (800.0, [780.0, 790.0]),
+              ("write", "fs"): (600.0, [500.0, 510.0])}
+    called = _fake_sampling(monkeypatch, values)
+    figures = {"read tt": {"snm_mv": 300.0}, "read sf": {"snm_mv": 200.0}}
+    failing = size.sample_finalist(plan, _frozen(figures), "sky130A", tmp_path / "a", 2)
+    # sf has the least nominal read margin, goes first and fails, so nothing else is run
+    assert called == [("read", "sf")]
+    assert failing.failing(plan.sampled) == [("read_snm_mc", "sf sample 2", 119.99)]
+
+    # with the read at sf held, every corner runs, the write's weakest (fs) first
+    called.clear()
+    values[("read", "sf")] = (200.0, [130.0, 120.0])
+    figures.update({"write tt": {"trip_mv": 700.0}, "write sf": {"trip_mv": 800.0},
+                    "write fs": {"trip_mv": 600.0}})
+    held = size.sample_finalist(plan, _frozen(figures), "sky130A", tmp_path / "b", 2)
+    assert called == [("read", "sf"), ("read", "tt"), ("write", "fs"), ("write", "tt"),
+                      ("write", "sf")]
+    assert not held.failing(plan.sampled)
+    assert held.nominal["write_trip_mc"] == {"fs": 600.0, "tt": 700.0, "sf": 800.0}
+    assert len(held.samples["read_snm_mc"]) == 4 and len(held.samples["write_trip_mc"]) == 6

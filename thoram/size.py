@@ -724,7 +724,10 @@ def finalist_corners(rows):
 
 
 def sample_finalist(plan, frozen, kit, folder, jobs):
-    """Every mismatch sample of the sampled rows on the finalist's schematic, from signoff sim."""
+    """The mismatch samples of the sampled rows on the finalist's schematic, from signoff sim,
+    one bench and corner at a time, the corner with the least nominal margin of each row
+    first. The samples stop after the first corner where a sample misses its row's limit,
+    because the finalist is then not picked; a finalist that holds has every sample."""
     rows = plan.sampled
     cell = cell_of(frozen.params, kit)
     folder = Path(folder)
@@ -733,32 +736,45 @@ def sample_finalist(plan, frozen, kit, folder, jobs):
     for path, text in netlist.views(cell, views, f"trial {frozen.number}").items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-    tables = {}
+    figures = getattr(frozen, "user_attrs", {}).get("figures", {})
+    samples = {row.name: [] for row in rows}
+    nominal = {row.name: {} for row in rows}
     for bench in sorted({row.figure.split(".")[0] for row in rows}):
         mine = [row for row in rows if row.figure.split(".")[0] == bench]
-        spec = bands.simulate(plan.config, [bench], folder / bench, finalist_corners(mine),
-                              max(row.samples for row in mine), schematic=True, jobs=jobs,
-                              defines=(("netlists", views.resolve()),))
-        tables[bench] = bands.collect(spec, bench)
-    samples, nominal = {}, {}
-    for row in rows:
-        bench, figure = row.figure.split(".")
-        table = tables[bench]
-        found = []
-        nominal[row.name] = {}
-        for corner in finalist_corners([row]):
-            if figure not in table.get((corner, (), 0), {}):
-                raise ThoramError(f"trial {frozen.number}: no nominal {row.figure} at {corner} "
-                                  f"among the samples in {spec}")
-            nominal[row.name][corner] = table[(corner, (), 0)][figure]
-            for sample in range(1, row.samples + 1):
-                key = (corner, (), sample)
-                if key not in table or figure not in table[key]:
-                    raise ThoramError(f"trial {frozen.number}: no {row.figure} of sample {sample} "
-                                      f"at {corner} in {spec}")
-                found.append((f"{corner} sample {sample}", table[key][figure]))
-        samples[row.name] = tuple(found)
-    return Finalist(frozen.number, frozen.value, cell, samples, nominal)
+        figure = mine[0].figure.split(".")[1]
+
+        def closest(corner):
+            value = figures.get(f"{bench} {corner}", {}).get(figure)
+            margins = [row.margin(value) for row in mine if value is not None and
+                       corner in finalist_corners([row])]
+            return (min(margins) if margins else math.inf, corner)
+
+        for corner in sorted(finalist_corners(mine), key=closest):
+            spec = bands.simulate(plan.config, [bench], folder / f"{bench}_{corner}", [corner],
+                                  max(row.samples for row in mine), schematic=True, jobs=jobs,
+                                  defines=(("netlists", views.resolve()),))
+            table = bands.collect(spec, bench)
+            failed = False
+            for row in mine:
+                if corner not in finalist_corners([row]):
+                    continue
+                name = row.figure.split(".")[1]
+                if name not in table.get((corner, (), 0), {}):
+                    raise ThoramError(f"trial {frozen.number}: no nominal {row.figure} at "
+                                      f"{corner} among the samples in {spec}")
+                nominal[row.name][corner] = table[(corner, (), 0)][name]
+                for sample in range(1, row.samples + 1):
+                    key = (corner, (), sample)
+                    if key not in table or name not in table[key]:
+                        raise ThoramError(f"trial {frozen.number}: no {row.figure} of sample "
+                                          f"{sample} at {corner} in {spec}")
+                    samples[row.name].append((f"{corner} sample {sample}", table[key][name]))
+                    failed |= row.margin(table[key][name]) < 0
+            if failed:
+                return Finalist(frozen.number, frozen.value, cell,
+                                {name: tuple(found) for name, found in samples.items()}, nominal)
+    return Finalist(frozen.number, frozen.value, cell,
+                    {name: tuple(found) for name, found in samples.items()}, nominal)
 
 
 def own_bands(plan, finalist, extraction):
@@ -1047,7 +1063,8 @@ def run(args):
     rows = [name for name in bands.mismatch_rows(plan) if name not in fixed] \
         if args.sampler == "footprint" and args.finalists else []
     asked = (args.study, args.storage)
-    known, outcomes = {}, {}
+    # figures and finalist samples of earlier rounds, which do not depend on the bands
+    known, outcomes = {"figures": {}, "samples": {}}, {}
 
     def search_with(used):
         # each round has settings of its own, so a file given with --study takes a file of
@@ -1178,27 +1195,42 @@ def _round(args, used, band_path, known, number):
 
 
 def _seed_known(study, known):
-    """Figures of every finished trial of a study, for the next round's candidates."""
+    """Figures and finalist samples of every finished trial of a study, for the next round's
+    candidates."""
     optuna = _optuna()
     for frozen in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
+        key = json.dumps(frozen.params, sort_keys=True)
         figures = frozen.user_attrs.get("figures")
         if figures and "error" not in frozen.user_attrs:
-            known.setdefault(json.dumps(frozen.params, sort_keys=True), {}).update(figures)
+            known["figures"].setdefault(key, {}).update(figures)
+        held = study.user_attrs.get(f"samples {frozen.number}")
+        if held and "nominal" in held:
+            known["samples"][key] = held
 
 
 def _footprints(study, plan, space, kit, limits, folder, args, known=None):
-    worker = Study(study, plan, space, kit, limits, args.trials, folder, known=known)
+    known = known or {"figures": {}, "samples": {}}
+    worker = Study(study, plan, space, kit, limits, args.trials, folder, known=known["figures"])
     worker.queued_only = True
     worker.run(args.jobs)
 
     def sample(frozen):
+        # the samples of the same sizes in an earlier round are not run again; whether they
+        # hold does not depend on the bands either, because each is held to the bare limit
+        key = json.dumps(frozen.params, sort_keys=True)
+        if key in known["samples"]:
+            print("  the samples of these sizes from an earlier round", file=sys.stdout,
+                  flush=True)
+            return known["samples"][key]
         candidate = sample_finalist(plan, frozen, kit,
                                     args.folder / "finalists" / str(frozen.number),
                                     args.jobs)
-        return {"holds": not candidate.failing(plan.sampled),
+        held = {"holds": not candidate.failing(plan.sampled),
                 "samples": {name: [list(item) for item in found]
                             for name, found in candidate.samples.items()},
                 "nominal": candidate.nominal}
+        known["samples"][key] = held
+        return held
 
     sampled = bool(args.finalists and plan.sampled)
     groups, drawn = search_rows(plan)

@@ -254,22 +254,37 @@ On the generator itself, `tests/test_search.py` holds the footprints of a small 
 
 ### Guard bands
 
-A trial simulates the schematic at the nominal process corners, but the cell is signed off after extraction, and a real array holds cells with mismatch. Each binding row is therefore raised by a guard band, which `thoram bands` (`make bands`) derives from runs of the committed cell and writes to `design/guard_bands.toml` together with the run that made it. A band is the sum of two parts, each the worst over the row's runs.
+A trial simulates the schematic at the nominal process corners, but the cell is signed off after extraction, and a real array holds cells with mismatch. Each binding row is therefore raised by a guard band in its unit. `thoram bands` (`make bands`, a step of `make cell`) derives the bands from runs of the committed cell and writes them to `design/guard_bands.toml` with the run that made them. A band has up to two parts, each the worst over the row's runs, and their sum is rounded up to 0.1 in the row's unit.
 
-- The extraction part is the loss of margin from the schematic to the extracted figure at the same corner and condition (`signoff sim ... --samples 0`, with and without `--schematic`).
-- The mismatch part is the distance from the nominal extracted figure to the mean less three sigma of 40 fixed-seed samples, taken at tt, sf and fs and at the row's own condition (`signoff sim ... --corner tt,sf,fs --samples 40 --at ...`, one call for each bench and condition). The mean is taken because a noise margin is the lesser of two lobes, so mismatch lowers its mean as well as spreading it.
+- The extraction part of every row is the loss of margin from the schematic to the extracted figure at the same corner and condition (`signoff sim ... --samples 0`, with and without `--schematic`).
+- The mismatch part belongs only to the rows at the specification's own supply, 1.8 V, whose figure a mismatch row of the specification samples: read_snm and write_trip (`thoram.bands.mismatch_rows`). It is the distance from the nominal figure to the mean less three sigma of 40 fixed-seed samples of the cell's own schematic, at the corners of the mismatch row and of the finalists (read at tt and sf, write at tt, sf and fs), the same samples that `thoram size` takes of a finalist. The mean is taken because a noise margin is the lesser of two lobes, so mismatch lowers its mean as well as spreading it.
 
-The sum is rounded up to 0.1 in the row's unit. The run of 2026-12-24 on the first-pass cell (PD 0.65/0.15, PG 0.42/0.15, PU 0.42/0.25), which was the committed cell before the study picked one, gave:
+The rows at the levels, read_snm_levels and write_trip_levels at VDDC 1.656 and 1.944 V, and hold_snm keep the extraction part alone. The supply assignment exists to absorb the spread at the levels: a column whose cells miss at one level is given another, which is the paper's case against guard-banding for the worst cell (Section I). Hold is not sampled by the specification. `thoram bands` still runs 40 extracted samples at tt, sf and fs at each level and keeps their spread on record in the file's `[[spread]]` tables, and the datasheet gives it (Mismatch at the supply levels) with that run.
 
-| row | band | extraction part | mismatch part, and where |
-|---|---|---|---|
-| read_snm | 87.7 mV | 0 | 87.62 mV (fs, mean 390.34, sigma 21.64 mV) |
-| read_snm_levels | 90.9 mV | 0 | 90.88 mV (fs at 1.656 V, mean 316.06, sigma 22.70 mV) |
-| write_trip | 133.1 mV | 0 | 133.08 mV (fs, mean 628.72, sigma 51.39 mV) |
-| write_trip_levels | 161.4 mV | 0 | 161.36 mV (tt at 1.944 V, mean 694.10, sigma 55.27 mV) |
-| hold_snm | 67.1 mV | 0 | 67.01 mV (sf at 1.0 V, mean 331.87, sigma 17.99 mV) |
+The spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a mismatch part taken from one cell is too small for a smaller one. The bands of the first-pass cell (read 87.7 mV, write 133.1 mV) were about two thirds of what the cells the search then picked have of their own (The former cell's own bands, below). `thoram size` therefore makes the 1.8 V bands the pick's own.
 
-The extraction parts are zero because these benches are DC sweeps and the extracted netlist differs from the schematic only by wiring without resistance (`parasitics` is not `rc`), so both views give the same nominal figures to the printed digit. The band of a row is applied at every corner, although its mismatch part is the worst corner's, so it is conservative where the row has room (read at fs) and about right where it binds (read at sf and 1.656 V). Note that the spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a band taken from the first-pass cell is too small for a much smaller one. The Monte Carlo of the finalists catches that, because it judges every sample of each finalist against the bare limit.
+1. Round 1 searches with the bands of the file.
+2. The picked cell's finalist samples, which the search has already run, give its own mismatch parts by the same rule, and its own band is the file's extraction part plus that.
+3. When every own band equals, to the 0.1 of the file, the band the round searched with, band and pick agree and the pick is written. Otherwise the next round searches with the pick's own bands and the file's bands of the other rows.
+
+A round with other bands is a study with other settings, so it has its own study file (`--study FILE` takes `FILE-roundN` from the second round on, and a database given with `--storage` holds a study a round, named by its settings). Each run's figures do not depend on the band, so a later round reads the figures of a candidate that an earlier round simulated and runs only what is new. The rounds are counted, never timed: after `--rounds` (4 by default) without agreement, the command stops with a `thoram:` error that names, for each row that differs, the band searched with and the pick's own, and writes no pick. `doc/size_rounds.csv` records each round: the bands it searched with, its pick and the pick's own bands. A band given with `--band ROW=VALUE` is held as given and is not iterated.
+
+Agreement means that the pick holds every nominal row with its own band, and that every smaller footprint fails some row with that band. A smaller cell spreads at least as wide, so its own band is no smaller, and it would fail with its own band too. That is an argument from the trend of sigma with area, not a check of each smaller footprint's own samples, which would cost 200 runs a footprint.
+
+`tests/test_bands.py` holds the iteration on a made-up model of sizes, margins and own bands, with no ngspice:
+
+| case | test |
+|---|---|
+| a band that grows between two rounds, moving the pick up | `test_band_that_grows_moves_the_pick_up_until_they_agree` |
+| a band that shrinks between two rounds, moving the pick down | `test_band_that_shrinks_moves_the_pick_down_until_they_agree` |
+| picks that never settle, stopped by the round count with both figures named | `test_round_limit_names_the_band_searched_with_and_the_picks_own` |
+| a round without a pick, and no rounds asked | `test_rounds_end_without_a_pick_and_zero_rounds_stop` |
+
+`tests/test_size.py::test_own_band_by_hand_takes_the_worse_corner_in_both_orders` holds the own band of a made-up finalist to a hand calculation, with the wider corner first and second, and `tests/test_trial.py::test_known_figures_are_judged_and_not_run_again` holds the reuse of an earlier round's figures.
+
+The near-minimum cell of the design review (DR-19; PD 0.42/0.15, PG 0.42/0.15, PU 0.42/0.20, 8.707 um2, `tests/cases/size/near_minimum.toml`) shows why a band of extraction alone is not enough. Run on 2026-12-25 with the finalist's samples (`thoram.size.sample_finalist` on its schematic, 40 samples at each corner, outside the repository), 10 of its 80 read samples fail, the least at sf being 13.27 mV (sample 18). Its own bands are 180.0 mV for the read and 162.4 mV for the write, and with them its trial misses read_snm by 99.15 mV at sf (nominal 200.85 mV); it holds read_snm_levels without a band by 17.46 mV. `tests/test_size.py::test_near_minimum_cell_fails_the_read_with_its_own_band` holds the read at sf with that band.
+
+The extraction parts are zero for every row of the committed cell and of the first-pass cell, because these benches are DC sweeps and the extracted netlist differs from the schematic only by wiring without resistance (`parasitics` is not `rc`), so both views give the same nominal figures to the printed digit. The band of a row is applied at every corner, although its mismatch part is the worst corner's, so it is conservative where the row has room.
 
 ### The finalists and the pick
 
