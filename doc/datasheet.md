@@ -70,6 +70,25 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 | `write_trip_mc` | Write trip | tt | 40 | 694.85 mV | 42.12 mV | 601.61 mV (sample 24) | 568.5 mV | at least 300 mV |
 | `write_trip_mc` | Write trip | fs | 40 | 575.79 mV | 42.66 mV | 401.64 mV (sample 15) | 447.82 mV | at least 300 mV |
 
+### Mismatch at the supply levels
+
+The guard bands that the sizing search holds keep a mismatch part only at the specification's own supply, 1.8 V. At VDDC 1.656 V and 1.944 V they keep none, because the supply assignment exists to absorb that spread: a column whose cells miss at one level is given another. The table gives the spread there, from `thoram bands` on 2026-12-25, 40 mismatch samples on the extracted cell at tt, sf and fs (guard_bands.toml). The least sample is the worst of 40; the supply study gives the spread of 10,000 instances at tt.
+
+| Row | Figure | Corner | VDDC | Nominal | Mean | Sigma | Least | Mean - 3 sigma | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| `read_snm_levels` | Read SNM | tt | 1.656 V | 278.62 mV | 247.42 mV | 28.23 mV | 187.01 mV | 162.74 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | tt | 1.944 V | 409.71 mV | 377.16 mV | 28.62 mV | 312.48 mV | 291.29 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | sf | 1.656 V | 210.93 mV | 180.47 mV | 26.89 mV | 120.63 mV | 99.8 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | sf | 1.944 V | 329.79 mV | 298.31 mV | 28.03 mV | 233.92 mV | 214.21 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | fs | 1.656 V | 335.04 mV | 303.88 mV | 28.85 mV | 243.43 mV | 217.32 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | fs | 1.944 V | 476.71 mV | 444.01 mV | 29.06 mV | 380.13 mV | 356.83 mV | at least 120 mV |
+| `write_trip_levels` | Write trip | tt | 1.656 V | 752.61 mV | 782.71 mV | 37.03 mV | 706.57 mV | 671.62 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | tt | 1.944 V | 615.64 mV | 632.3 mV | 44.37 mV | 474.62 mV | 499.2 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | sf | 1.656 V | 885.58 mV | 915.59 mV | 34.77 mV | 834.52 mV | 811.28 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | sf | 1.944 V | 757.63 mV | 777.64 mV | 40.02 mV | 675.61 mV | 657.57 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | fs | 1.656 V | 627.62 mV | 636.65 mV | 49.31 mV | 476.63 mV | 488.74 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | fs | 1.944 V | 480.65 mV | 507.32 mV | 31.3 mV | 432.61 mV | 413.41 mV | at least 300 mV |
+
 ## Figures per corner
 
 Each figure is the worse of the two sides of the cell (both butterfly lobes, a write through BL and through BLB, both stored values for leakage).
