@@ -310,6 +310,23 @@ Cases
        and the transient check on 5 instances at 1.8 V. Fixed for the
        parts built; the column switch's and the array's sign-off are not
        built (``colswitch:*``, ``array:*``).
+   * - DR-19. With a guard band for extraction alone, the search stops at
+       near-minimum cells: PD 0.42/0.15, PG 0.42/0.15, PU 0.42/0.20
+       (8.707 um2) holds every nominal row, but its least read sample at sf
+       over 40 is 13.3 mV, and every finalist fails its samples.
+     - high
+     - The 1.8 V read and write bands keep a mismatch part, the picked
+       cell's own from its finalist samples, and ``thoram size`` repeats
+       the search until band and pick agree (sizing note, Guard bands). The
+       rows at 1.656 and 1.944 V and hold keep extraction alone; the
+       datasheet gives the spread there. Past a failing finalist the search
+       goes on in footprint order.
+     - The cell run on 2026-12-25 (sizing note, Guard bands): 10 of 80 read
+       samples fail, least 13.27 mV at sf; own bands 180.0 and 162.4 mV,
+       with which it misses read_snm by 99.15 mV
+       (``tests/test_size.py::test_near_minimum_cell_fails_the_read_with_its_own_band``).
+       ``tests/test_search.py::test_five_finalists_fail_their_samples_before_a_sixth_holds``;
+       the iteration's cases S-10 to S-12. RESULT-OF-MAKE-CELL
    * - DR-23. The CI parts as first budgeted (``make range`` 10, the short
        study 5, the CI study 8, the bit cell's sign-off 20, the switch 5 and
        the array 25 minutes) summed to 73 minutes against 55 for CI and the

@@ -84,7 +84,7 @@ def test_linear_fit_counts_only_its_own_range(tmp_path):
     assert fit.LINEAR_RANGES["pd"][1:] == (0.45, 0.62)
     assert (fits["pd"].vds_low, fits["pd"].vds_high) == (0.45, 0.62)
     assert fits["pd"].klin == pytest.approx(KLIN, rel=1e-6) and fits["pd"].error_lin < 1e-6
-    # the pass gate's range (0.35 to 0.65 V) reaches outside the square-law band
+    # the pass gate's range (0.35 to 0.70 V) reaches outside the square-law band
     assert fits["pg"].error_lin > 0.3
 
 

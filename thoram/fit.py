@@ -22,7 +22,7 @@ DRAIN_SATURATION = 1.8
 GATE_TOP = 1.944
 GATE_STEP = 0.004
 LINEAR_GATES = (1.5, 1.656, 1.8, 1.944)
-DRAIN_TOP = 0.65
+DRAIN_TOP = 0.70
 DRAIN_STEP = 0.005
 SATURATION_MARGIN = 0.15
 
@@ -33,11 +33,13 @@ SATURATION_MARGIN = 0.15
 # Vds = Vm - bitline in the write. The pull-up's linear form is not used by the bounds.
 # The pull-down's range reaches 0.62 V so that the read target can be calibrated for the
 # cell of the footprint search, whose bound needs a read node near 0.6 V at fs (a range
-# that ended at 0.58 V left its cell at the bound 3 mV over the read window).
+# that ended at 0.58 V left its cell at the bound 3 mV over the read window). The pass
+# gate's range reaches 0.70 V because the write of the cell of the band iteration (PD
+# 0.49/0.15) puts Vds = 0.652 V on it at fs and VDDC 1.944 V, past the 0.65 V it ended at.
 # (gate levels, least Vds, greatest Vds)
 LINEAR_RANGES = {
     "pd": ((1.656, 1.8, 1.944), 0.45, 0.62),
-    "pg": ((1.5,), 0.35, 0.65),
+    "pg": ((1.5,), 0.35, 0.70),
     "pu": (LINEAR_GATES, 0.0, 0.5),
 }
 
