@@ -9,7 +9,7 @@ which is not built yet, and are not in this table). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
-C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-13
+C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-14
 cases of the search over the corners and its guard bands, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
 or not its part is built. Where the part is not built yet, the table says so
@@ -803,6 +803,19 @@ Cases
      - ``tests/test_datasheet.py::test_spread_at_the_levels_is_shown_with_its_run``,
        ``test_band_file_of_another_cell_or_garbled_stops`` and
        ``test_missing_band_file_stops``. Fixed.
+
+   * - S-14. For the cell of the band iteration (PD 0.49/0.15), ``thoram
+       calibrate`` stopped ``make cell``: the write bound at fs and VDDC
+       1.944 V put Vds = 0.652 V on the pass gate, past the 0.65 V at which
+       its linear fit and the sweep ended.
+     - medium
+     - The sweep runs to 0.70 V and the pass gate's linear fit over 0.35
+       to 0.70 V, inside the 10 percent tolerance (3.8 to 7.5 percent on
+       the picked cell).
+     - ``make cell`` on 2026-12-25 (``design/device_fits.toml``,
+       ``design/bound_targets.toml``); ``tests/test_fit.py``. Fixed. The
+       pull-down's fit (S-8) and this one each end a few mV past what the
+       committed cell needs, so a later cell may need a range moved again.
 
    * - P-1. With ``ngbehavior=hsa``, which the benches run with, the time of
        a DC point grows with the square of the cells in a deck: 39 s

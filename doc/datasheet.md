@@ -3,33 +3,33 @@
 
 thoram_bitcell is a six-transistor SRAM bit cell on SKY130 (sky130A), built from the 1.8 V core devices sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. It is a thin cell, with the n-well and both pull-ups in the middle and one pull-down and one pass gate in each half to the left and right. The bitlines and the cell supply run vertically, the wordline horizontally, and the cell is mirrored in x and y when tiled.
 
-The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.09 µm inside both side edges, so the wells of neighbouring columns never merge.
+The pull-ups and the n-well are fed from VDDC, which is separate for each column, so the columns of an array can run at different supply levels. The read figures below cover VDDC from 1.656 V to 1.944 V with the wordline and bitlines at 1.8 V. The n-well stays 1.065 µm inside both side edges, so the wells of neighbouring columns never merge.
 
 ## Pins
 
 | Pin | Direction | Use | Layers | Track across the cell (µm) | Function |
 |---|---|---|---|---|---|
 | BL | inout | signal | li1, met1, met2 | met2, x 0.315 to 0.575 | true bitline, shared by the column |
-| BLB | inout | signal | li1, met1, met2 | met2, x 3.915 to 4.175 | complement bitline, shared by the column |
+| BLB | inout | signal | li1, met1, met2 | met2, x 3.865 to 4.125 | complement bitline, shared by the column |
 | WL | input | signal | li1, met1 | met1, y 0.695 to 0.865 | wordline, shared by the row |
-| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.115 to 2.375 | column supply of the pull-ups and the n-well |
+| VDDC | inout | power | nwell, li1, met1, met2 | met2, x 2.090 to 2.350 | column supply of the pull-ups and the n-well |
 | VSS | inout | ground | pwell, li1, met1, met2 | met1, y 1.555 to 2.075<br>met2, x 0.715 to 0.975 | ground of the pull-downs and the p-taps |
 
 ## Devices
 
 | Devices | Role | Model | W (µm) | L (µm) | W/L |
 |---|---|---|---|---|---|
-| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.515 | 0.15 | 3.433 |
+| PD1, PD2 | pull-down | sky130_fd_pr__nfet_01v8 | 0.49 | 0.15 | 3.267 |
 | PG1, PG2 | pass gate | sky130_fd_pr__nfet_01v8 | 0.42 | 0.175 | 2.400 |
 | PU1, PU2 | pull-up | sky130_fd_pr__pfet_01v8 | 0.42 | 0.175 | 2.400 |
 
-The cell ratio (pull-down W/L over pass-gate W/L) is 1.431 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 1.000. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
+The cell ratio (pull-down W/L over pass-gate W/L) is 1.361 and the pull-up ratio (pull-up W/L over pass-gate W/L) is 1.000. The netlist extracted in the run (thoram_bitcell.spice) holds the same sizes on both sides.
 
 ## Footprint
 
 | Width (µm) | Height (µm) | Area (µm²) |
 |---|---|---|
-| 4.49 | 2.075 | 9.31675 |
+| 4.44 | 2.075 | 9.213 |
 
 Width and height are the SIZE of the LEF, and the area is the figure thoram_bitcell.area_um2 of the run.
 
@@ -41,21 +41,21 @@ The corners are tt, ss, ff, sf and fs at VDD 1.8 V and 27 C. Every value of a bi
 
 | Row | What | Condition | Limit | Worst | At | Range | Status |
 |---|---|---|---|---|---|---|---|
-| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 274.28 mV | sf | 274.28 to 409.02 (5 values) | met |
-| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 554.64 mV | fs | 554.64 to 820.61 (5 values) | met |
-| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 364.76 mV | sf, VDDC 1 V | 364.76 to 442.78 (5 values) | met |
-| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.78 mV | ss | 1883.78 to 1891.62 (5 values) | met |
+| `read_snm` | read static noise margin from the butterfly curves, wordline and both bitlines at the supply | VDDC 1.8 V | at least 120 mV | 266.23 mV | sf | 266.23 to 404.02 (5 values) | met |
+| `write_trip` | bitline voltage at which the stored one flips, bitline swept down from the supply, wordline at the supply | VDDC 1.8 V | at least 300 mV | 559.63 mV | fs | 559.63 to 824.6 (5 values) | met |
+| `hold_snm` | hold static noise margin from the butterfly curves, wordline low, cell supply 1.0 V | VDDC 1 V | at least 150 mV | 364.08 mV | sf, VDDC 1 V | 364.08 to 442.4 (5 values) | met |
+| `bitline_split` | bitline differential 2 ns after the wordline's 50% rise, read on the 16-cell column with the other cells holding the opposite value | VDDC 1.8 V, on thoram_column16 | at least 100 mV | 1883.77 mV | ss | 1883.77 to 1891.61 (5 values) | met |
 | `pattern_errors` | cells of the 16-cell column that read back wrong after each is written with 0 and with 1 at transistor level | VDDC 1.8 V, on thoram_column16 | at most 0 | 0 | tt | 0 (5 values) | met |
 | `pattern_checks` | read-back comparisons made by the pattern test: every cell of the column, both values | VDDC 1.8 V, on thoram_column16 | at least 32 | 32 | tt | 32 (5 values) | met |
-| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.31675 µm² | the bounding box of thoram_bitcell | 9.31675 (1 value) | met |
-| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 210.93 mV | sf, VDDC 1.656 V | 210.93 to 476.71 (10 values) | met |
-| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 480.65 mV | fs, VDDC 1.944 V | 480.65 to 885.58 (10 values) | met |
+| `area` | drawn cell area under the ordinary logic rules | as drawn | at most 12 µm² | 9.213 µm² | the bounding box of thoram_bitcell | 9.213 (1 value) | met |
+| `read_snm_levels` | read static noise margin at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 120 mV | 202.93 mV | sf, VDDC 1.656 V | 202.93 to 471.81 (10 values) | met |
+| `write_trip_levels` | write trip at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V | at least 300 mV | 485.65 mV | fs, VDDC 1.944 V | 485.65 to 889.58 (10 values) | met |
 | `pattern_errors_levels` | the column's write-and-read pattern at the lowest and highest cell supply levels | VDDC 1.656 and 1.944 V, on thoram_column16 | at most 0 | 0 | tt, VDDC 1.656 V | 0 (10 values) | met |
-| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 81.392 pA | fs | 12.673 to 81.392 (5 values) | met (stretch) |
-| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 180.7 mV | sf, sample 4 | 180.7 to 359.97 (80 values) | met (stretch) |
-| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 401.64 mV | fs, sample 15 | 401.64 to 796.53 (80 values) | met (stretch) |
-| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 160.8581862 mV | sf, mean less 3 sigma | 160.8581862 to 230.7507983 (2 values) | met (stretch) |
-| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 447.8197065 mV | fs, mean less 3 sigma | 447.8197065 to 568.5047806 (2 values) | met (stretch) |
+| `leakage` (stretch) | current from every supply and both precharged bitlines in hold, wordline low, worst stored value | VDDC 1.8 V | at most 100 pA | 81.39 pA | fs | 12.651 to 81.39 (5 values) | met (stretch) |
+| `read_snm_mc` (stretch) | least read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and sf | at least 120 mV | 182.78 mV | sf, sample 25 | 182.78 to 363.33 (80 values) | met (stretch) |
+| `write_trip_mc` (own) (stretch) | least write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, 40 mismatch samples at tt and fs | at least 300 mV | 423.6 mV | fs, sample 15 | 423.6 to 792.54 (80 values) | met (stretch) |
+| `read_snm_3sigma` (own) (stretch) | mean less three sigma of the read static noise margin over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and sf | at least 120 mV | 156.9503418 mV | sf, mean less 3 sigma | 156.9503418 to 232.5476569 (2 values) | met (stretch) |
+| `write_trip_3sigma` (own) (stretch) | mean less three sigma of the write trip over 40 fixed-seed mismatch samples | VDDC 1.8 V, mean less 3 sigma of 40 mismatch samples at tt and fs | at least 300 mV | 451.5063287 mV | fs, mean less 3 sigma | 451.5063287 to 563.6272971 (2 values) | met (stretch) |
 
 Rows marked (own) are added by the sign-off configuration to the locked specification. They are judged in the same run.
 
@@ -65,10 +65,10 @@ The sampled rows draw mismatch from the same fixed seeds at each of their corner
 
 | Row | Figure | Corner | Samples | Mean | Sigma | Least | Mean - 3 sigma | Limit |
 |---|---|---|---|---|---|---|---|---|
-| `read_snm_mc` | Read SNM | tt | 40 | 315.99 mV | 28.41 mV | 253.23 mV (sample 4) | 230.75 mV | at least 120 mV |
-| `read_snm_mc` | Read SNM | sf | 40 | 243.17 mV | 27.44 mV | 180.7 mV (sample 4) | 160.86 mV | at least 120 mV |
-| `write_trip_mc` | Write trip | tt | 40 | 694.85 mV | 42.12 mV | 601.61 mV (sample 24) | 568.5 mV | at least 300 mV |
-| `write_trip_mc` | Write trip | fs | 40 | 575.79 mV | 42.66 mV | 401.64 mV (sample 15) | 447.82 mV | at least 300 mV |
+| `read_snm_mc` | Read SNM | tt | 40 | 313.37 mV | 26.94 mV | 257.05 mV (sample 11) | 232.55 mV | at least 120 mV |
+| `read_snm_mc` | Read SNM | sf | 40 | 237.91 mV | 26.99 mV | 182.78 mV (sample 25) | 156.95 mV | at least 120 mV |
+| `write_trip_mc` | Write trip | tt | 40 | 699.91 mV | 45.43 mV | 530.63 mV (sample 15) | 563.63 mV | at least 300 mV |
+| `write_trip_mc` | Write trip | fs | 40 | 571.46 mV | 39.99 mV | 423.6 mV (sample 15) | 451.51 mV | at least 300 mV |
 
 ### Mismatch at the supply levels
 
@@ -76,18 +76,18 @@ The guard bands that the sizing search holds keep a mismatch part only at the sp
 
 | Row | Figure | Corner | VDDC | Nominal | Mean | Sigma | Least | Mean - 3 sigma | Limit |
 |---|---|---|---|---|---|---|---|---|---|
-| `read_snm_levels` | Read SNM | tt | 1.656 V | 278.62 mV | 247.42 mV | 28.23 mV | 187.01 mV | 162.74 mV | at least 120 mV |
-| `read_snm_levels` | Read SNM | tt | 1.944 V | 409.71 mV | 377.16 mV | 28.62 mV | 312.48 mV | 291.29 mV | at least 120 mV |
-| `read_snm_levels` | Read SNM | sf | 1.656 V | 210.93 mV | 180.47 mV | 26.89 mV | 120.63 mV | 99.8 mV | at least 120 mV |
-| `read_snm_levels` | Read SNM | sf | 1.944 V | 329.79 mV | 298.31 mV | 28.03 mV | 233.92 mV | 214.21 mV | at least 120 mV |
-| `read_snm_levels` | Read SNM | fs | 1.656 V | 335.04 mV | 303.88 mV | 28.85 mV | 243.43 mV | 217.32 mV | at least 120 mV |
-| `read_snm_levels` | Read SNM | fs | 1.944 V | 476.71 mV | 444.01 mV | 29.06 mV | 380.13 mV | 356.83 mV | at least 120 mV |
-| `write_trip_levels` | Write trip | tt | 1.656 V | 752.61 mV | 782.71 mV | 37.03 mV | 706.57 mV | 671.62 mV | at least 300 mV |
-| `write_trip_levels` | Write trip | tt | 1.944 V | 615.64 mV | 632.3 mV | 44.37 mV | 474.62 mV | 499.2 mV | at least 300 mV |
-| `write_trip_levels` | Write trip | sf | 1.656 V | 885.58 mV | 915.59 mV | 34.77 mV | 834.52 mV | 811.28 mV | at least 300 mV |
-| `write_trip_levels` | Write trip | sf | 1.944 V | 757.63 mV | 777.64 mV | 40.02 mV | 675.61 mV | 657.57 mV | at least 300 mV |
-| `write_trip_levels` | Write trip | fs | 1.656 V | 627.62 mV | 636.65 mV | 49.31 mV | 476.63 mV | 488.74 mV | at least 300 mV |
-| `write_trip_levels` | Write trip | fs | 1.944 V | 480.65 mV | 507.32 mV | 31.3 mV | 432.61 mV | 413.41 mV | at least 300 mV |
+| `read_snm_levels` | Read SNM | tt | 1.656 V | 272.21 mV | 244.99 mV | 26.56 mV | 187.52 mV | 165.3 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | tt | 1.944 V | 403.51 mV | 374.5 mV | 27.39 mV | 318.76 mV | 292.34 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | sf | 1.656 V | 202.93 mV | 175.44 mV | 26.2 mV | 121.46 mV | 96.84 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | sf | 1.944 V | 321.85 mV | 292.95 mV | 27.79 mV | 233.48 mV | 209.58 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | fs | 1.656 V | 330.31 mV | 303.59 mV | 26.71 mV | 244.25 mV | 223.47 mV | at least 120 mV |
+| `read_snm_levels` | Read SNM | fs | 1.944 V | 471.81 mV | 443.38 mV | 27.12 mV | 384.65 mV | 362.03 mV | at least 120 mV |
+| `write_trip_levels` | Write trip | tt | 1.656 V | 756.6 mV | 781.68 mV | 38.79 mV | 641.56 mV | 665.31 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | tt | 1.944 V | 620.63 mV | 641.01 mV | 36.86 mV | 520.58 mV | 530.42 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | sf | 1.656 V | 889.58 mV | 913.6 mV | 35.48 mV | 833.52 mV | 807.15 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | sf | 1.944 V | 761.62 mV | 775.75 mV | 33.96 mV | 692.59 mV | 673.87 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | fs | 1.656 V | 631.63 mV | 649.79 mV | 47.7 mV | 472.63 mV | 506.7 mV | at least 300 mV |
+| `write_trip_levels` | Write trip | fs | 1.944 V | 485.65 mV | 510.27 mV | 37.21 mV | 428.56 mV | 398.64 mV | at least 300 mV |
 
 ## Figures per corner
 
@@ -95,36 +95,36 @@ Each figure is the worse of the two sides of the cell (both butterfly lobes, a w
 
 | Corner | Read SNM, VDDC 1.656 V (mV) | Read SNM, VDDC 1.8 V (mV) | Read SNM, VDDC 1.944 V (mV) | Write trip, VDDC 1.656 V (mV) | Write trip, VDDC 1.8 V (mV) | Write trip, VDDC 1.944 V (mV) | Hold SNM, VDDC 1 V (mV) | Leakage, VDDC 1.8 V (pA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 278.62 | 348.09 | 409.71 | 752.61 | 684.62 | 615.64 | 436.83 | 14.164 |
-| ss | 308.23 | 382.53 | 448.46 | 691.6 | 621.62 | 551.63 | 442.78 | 13.461 |
-| ff | 235.27 | 299.05 | 355.58 | 810.61 | 743.63 | 676.65 | 427.28 | 33.955 |
-| sf | 210.93 | 274.28 | 329.79 | 885.58 | 820.61 | 757.63 | 364.76 | 12.673 |
-| fs | 335.04 | 409.02 | 476.71 | 627.62 | 554.64 | 480.65 | 368.6 | 81.392 |
+| tt | 272.21 | 341.64 | 403.51 | 756.6 | 688.62 | 620.63 | 436.98 | 14.154 |
+| ss | 300.88 | 375.57 | 442.28 | 697.6 | 627.62 | 557.63 | 442.4 | 13.456 |
+| ff | 230.47 | 294.18 | 350.89 | 812.61 | 746.63 | 679.65 | 427.75 | 33.989 |
+| sf | 202.93 | 266.23 | 321.85 | 889.58 | 824.6 | 761.62 | 364.08 | 12.651 |
+| fs | 330.31 | 404.02 | 471.81 | 631.63 | 559.63 | 485.65 | 365.36 | 81.39 |
 
-The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (210.93 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
+The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf with VDDC 1.656 V, where the read SNM is least (202.93 mV). The square in each lobe is the largest that fits, and its side is the lobe's margin.
 
 ![Read butterfly curves](datasheet_butterfly.png)
 
 ## Read timing
 
-The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 84.99 µA (ss) and the longest time to split is 49 ps (ss).
+The column bench reads the far cell of thoram_column16 with its wordline driven through two inverters into the load of a 32-cell row. The time to split runs from the wordline's 50 % rise to 100 mV between the bitlines, on the slower of the two reads. The read current is the far cell's DC current with its wordline high and the precharge on, the lesser of its two stored values. Both come from the column runs of the sign-off run at VDDC 1.8 V, beside the split 2 ns after the wordline's 50 % point that the `bitline_split` row judges. The least read current is 83.16 µA (ss) and the longest time to split is 49.5 ps (ss).
 
 | Corner | Read current (µA) | Time to 100 mV split (ps) | Split at 2 ns (mV) |
 |---|---|---|---|
-| tt | 107.32 | 36.4 | 1887.86 |
-| ss | 84.99 | 49 | 1883.78 |
-| ff | 131.75 | 26.7 | 1891.62 |
-| sf | 123.38 | 28.4 | 1885.57 |
-| fs | 91.09 | 45 | 1889.48 |
+| tt | 105.49 | 36.7 | 1887.84 |
+| ss | 83.16 | 49.5 | 1883.77 |
+| ff | 130.01 | 26.9 | 1891.61 |
+| sf | 121.62 | 28.7 | 1885.56 |
+| fs | 89.27 | 45.4 | 1889.47 |
 
 ## Write pulse
 
-A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 56 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
+A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 55 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
 
 | Write | Least pulse | Write time, 500 ps pulse |
 |---|---|---|
-| Q from 1 to 0, BL pulled low | 56 ps | 49.7 ps |
-| Q from 0 to 1, BLB pulled low | 55 ps | 49.5 ps |
+| Q from 1 to 0, BL pulled low | 55 ps | 48.6 ps |
+| Q from 0 to 1, BLB pulled low | 54 ps | 48.4 ps |
 
 ## Run
 
@@ -150,71 +150,71 @@ The worst crossing of each figure:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| sf | 125 C | 1.656 V | Read SNM | 196.59 mV | at least 120 mV (`read_snm_levels`) | 76.59 mV | met |
-| fs | 125 C | 1.944 V | Write trip | 450.67 mV | at least 300 mV (`write_trip_levels`) | 150.67 mV | met |
-| fs | 125 C | 1 V | Hold SNM | 330.2 mV | at least 150 mV (`hold_snm`) | 180.2 mV | met |
-| fs | 125 C | 1.8 V | Leakage | 6785.7 pA | at most 100 pA (`leakage`) | -6685.7 pA | missed (stretch, not gated) |
+| sf | 125 C | 1.656 V | Read SNM | 189.35 mV | at least 120 mV (`read_snm_levels`) | 69.35 mV | met |
+| fs | 125 C | 1.944 V | Write trip | 455.67 mV | at least 300 mV (`write_trip_levels`) | 155.67 mV | met |
+| fs | 125 C | 1 V | Hold SNM | 327.33 mV | at least 150 mV (`hold_snm`) | 177.33 mV | met |
+| fs | 125 C | 1.8 V | Leakage | 6785 pA | at most 100 pA (`leakage`) | -6685 pA | missed (stretch, not gated) |
 
-At 125 C the leakage reaches 6785.7 pA (fs), against 81.392 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
+At 125 C the leakage reaches 6785 pA (fs), against 81.39 pA (fs) at 27 C in the sign-off run. `leakage` is a stretch row with a limit of at most 100 pA, and the hot figure is printed here only and gates nothing.
 
 Every crossing, with the worst of each figure in bold:
 
 | Corner | Temperature | VDDC | Figure | Value | Limit (row) | Margin |
 |---|---|---|---|---|---|---|
-| ss | -40 C | 1.656 V | Read SNM | 305.96 mV | at least 120 mV (`read_snm_levels`) | 185.96 mV |
-| ss | -40 C | 1.8 V | Read SNM | 389.37 mV | at least 120 mV (`read_snm`) | 269.37 mV |
-| ss | -40 C | 1.944 V | Read SNM | 462.76 mV | at least 120 mV (`read_snm_levels`) | 342.76 mV |
-| sf | -40 C | 1.656 V | Read SNM | 218.85 mV | at least 120 mV (`read_snm_levels`) | 98.85 mV |
-| sf | -40 C | 1.8 V | Read SNM | 291.26 mV | at least 120 mV (`read_snm`) | 171.26 mV |
-| sf | -40 C | 1.944 V | Read SNM | 352.59 mV | at least 120 mV (`read_snm_levels`) | 232.59 mV |
-| fs | -40 C | 1.656 V | Read SNM | 342.15 mV | at least 120 mV (`read_snm_levels`) | 222.15 mV |
-| fs | -40 C | 1.8 V | Read SNM | 421.41 mV | at least 120 mV (`read_snm`) | 301.41 mV |
-| fs | -40 C | 1.944 V | Read SNM | 494.16 mV | at least 120 mV (`read_snm_levels`) | 374.16 mV |
-| ff | 125 C | 1.656 V | Read SNM | 212.01 mV | at least 120 mV (`read_snm_levels`) | 92.01 mV |
-| ff | 125 C | 1.8 V | Read SNM | 270.95 mV | at least 120 mV (`read_snm`) | 150.95 mV |
-| ff | 125 C | 1.944 V | Read SNM | 323.54 mV | at least 120 mV (`read_snm_levels`) | 203.54 mV |
-| **sf** | **125 C** | **1.656 V** | **Read SNM** | **196.59 mV** | **at least 120 mV (`read_snm_levels`)** | **76.59 mV** |
-| sf | 125 C | 1.8 V | Read SNM | 254.59 mV | at least 120 mV (`read_snm`) | 134.59 mV |
-| sf | 125 C | 1.944 V | Read SNM | 307.3 mV | at least 120 mV (`read_snm_levels`) | 187.3 mV |
-| fs | 125 C | 1.656 V | Read SNM | 322.75 mV | at least 120 mV (`read_snm_levels`) | 202.75 mV |
-| fs | 125 C | 1.8 V | Read SNM | 390.67 mV | at least 120 mV (`read_snm`) | 270.67 mV |
-| fs | 125 C | 1.944 V | Read SNM | 451.18 mV | at least 120 mV (`read_snm_levels`) | 331.18 mV |
-| ss | -40 C | 1.656 V | Write trip | 708.57 mV | at least 300 mV (`write_trip_levels`) | 408.57 mV |
-| ss | -40 C | 1.8 V | Write trip | 644.6 mV | at least 300 mV (`write_trip`) | 344.6 mV |
-| ss | -40 C | 1.944 V | Write trip | 580.61 mV | at least 300 mV (`write_trip_levels`) | 280.61 mV |
-| sf | -40 C | 1.656 V | Write trip | 893.56 mV | at least 300 mV (`write_trip_levels`) | 593.56 mV |
-| sf | -40 C | 1.8 V | Write trip | 834.58 mV | at least 300 mV (`write_trip`) | 534.58 mV |
-| sf | -40 C | 1.944 V | Write trip | 776.61 mV | at least 300 mV (`write_trip_levels`) | 476.61 mV |
-| fs | -40 C | 1.656 V | Write trip | 638.6 mV | at least 300 mV (`write_trip_levels`) | 338.6 mV |
-| fs | -40 C | 1.8 V | Write trip | 571.62 mV | at least 300 mV (`write_trip`) | 271.62 mV |
-| fs | -40 C | 1.944 V | Write trip | 503.63 mV | at least 300 mV (`write_trip_levels`) | 203.63 mV |
-| ff | 125 C | 1.656 V | Write trip | 798.65 mV | at least 300 mV (`write_trip_levels`) | 498.65 mV |
-| ff | 125 C | 1.8 V | Write trip | 725.66 mV | at least 300 mV (`write_trip`) | 425.66 mV |
-| ff | 125 C | 1.944 V | Write trip | 653.67 mV | at least 300 mV (`write_trip_levels`) | 353.67 mV |
-| sf | 125 C | 1.656 V | Write trip | 867.61 mV | at least 300 mV (`write_trip_levels`) | 567.61 mV |
-| sf | 125 C | 1.8 V | Write trip | 795.64 mV | at least 300 mV (`write_trip`) | 495.64 mV |
-| sf | 125 C | 1.944 V | Write trip | 725.65 mV | at least 300 mV (`write_trip_levels`) | 425.65 mV |
-| fs | 125 C | 1.656 V | Write trip | 608.66 mV | at least 300 mV (`write_trip_levels`) | 308.66 mV |
-| fs | 125 C | 1.8 V | Write trip | 529.67 mV | at least 300 mV (`write_trip`) | 229.67 mV |
-| **fs** | **125 C** | **1.944 V** | **Write trip** | **450.67 mV** | **at least 300 mV (`write_trip_levels`)** | **150.67 mV** |
-| ss | -40 C | 1 V | Hold SNM | 449.31 mV | at least 150 mV (`hold_snm`) | 299.31 mV |
-| sf | -40 C | 1 V | Hold SNM | 351.02 mV | at least 150 mV (`hold_snm`) | 201.02 mV |
-| fs | -40 C | 1 V | Hold SNM | 387.67 mV | at least 150 mV (`hold_snm`) | 237.67 mV |
-| ff | 125 C | 1 V | Hold SNM | 395.33 mV | at least 150 mV (`hold_snm`) | 245.33 mV |
-| sf | 125 C | 1 V | Hold SNM | 388.71 mV | at least 150 mV (`hold_snm`) | 238.71 mV |
-| **fs** | **125 C** | **1 V** | **Hold SNM** | **330.2 mV** | **at least 150 mV (`hold_snm`)** | **180.2 mV** |
+| ss | -40 C | 1.656 V | Read SNM | 298.36 mV | at least 120 mV (`read_snm_levels`) | 178.36 mV |
+| ss | -40 C | 1.8 V | Read SNM | 382.08 mV | at least 120 mV (`read_snm`) | 262.08 mV |
+| ss | -40 C | 1.944 V | Read SNM | 456.22 mV | at least 120 mV (`read_snm_levels`) | 336.22 mV |
+| sf | -40 C | 1.656 V | Read SNM | 210.16 mV | at least 120 mV (`read_snm_levels`) | 90.16 mV |
+| sf | -40 C | 1.8 V | Read SNM | 282.49 mV | at least 120 mV (`read_snm`) | 162.49 mV |
+| sf | -40 C | 1.944 V | Read SNM | 343.9 mV | at least 120 mV (`read_snm_levels`) | 223.9 mV |
+| fs | -40 C | 1.656 V | Read SNM | 337.18 mV | at least 120 mV (`read_snm_levels`) | 217.18 mV |
+| fs | -40 C | 1.8 V | Read SNM | 416.12 mV | at least 120 mV (`read_snm`) | 296.12 mV |
+| fs | -40 C | 1.944 V | Read SNM | 488.69 mV | at least 120 mV (`read_snm_levels`) | 368.69 mV |
+| ff | 125 C | 1.656 V | Read SNM | 208.81 mV | at least 120 mV (`read_snm_levels`) | 88.81 mV |
+| ff | 125 C | 1.8 V | Read SNM | 267.92 mV | at least 120 mV (`read_snm`) | 147.92 mV |
+| ff | 125 C | 1.944 V | Read SNM | 320.81 mV | at least 120 mV (`read_snm_levels`) | 200.81 mV |
+| **sf** | **125 C** | **1.656 V** | **Read SNM** | **189.35 mV** | **at least 120 mV (`read_snm_levels`)** | **69.35 mV** |
+| sf | 125 C | 1.8 V | Read SNM | 247.35 mV | at least 120 mV (`read_snm`) | 127.35 mV |
+| sf | 125 C | 1.944 V | Read SNM | 300.2 mV | at least 120 mV (`read_snm_levels`) | 180.2 mV |
+| fs | 125 C | 1.656 V | Read SNM | 318.26 mV | at least 120 mV (`read_snm_levels`) | 198.26 mV |
+| fs | 125 C | 1.8 V | Read SNM | 386.16 mV | at least 120 mV (`read_snm`) | 266.16 mV |
+| fs | 125 C | 1.944 V | Read SNM | 446.99 mV | at least 120 mV (`read_snm_levels`) | 326.99 mV |
+| ss | -40 C | 1.656 V | Write trip | 713.58 mV | at least 300 mV (`write_trip_levels`) | 413.58 mV |
+| ss | -40 C | 1.8 V | Write trip | 650.59 mV | at least 300 mV (`write_trip`) | 350.59 mV |
+| ss | -40 C | 1.944 V | Write trip | 586.61 mV | at least 300 mV (`write_trip_levels`) | 286.61 mV |
+| sf | -40 C | 1.656 V | Write trip | 897.56 mV | at least 300 mV (`write_trip_levels`) | 597.56 mV |
+| sf | -40 C | 1.8 V | Write trip | 837.58 mV | at least 300 mV (`write_trip`) | 537.58 mV |
+| sf | -40 C | 1.944 V | Write trip | 780.6 mV | at least 300 mV (`write_trip_levels`) | 480.6 mV |
+| fs | -40 C | 1.656 V | Write trip | 642.6 mV | at least 300 mV (`write_trip_levels`) | 342.6 mV |
+| fs | -40 C | 1.8 V | Write trip | 576.61 mV | at least 300 mV (`write_trip`) | 276.61 mV |
+| fs | -40 C | 1.944 V | Write trip | 508.63 mV | at least 300 mV (`write_trip_levels`) | 208.63 mV |
+| ff | 125 C | 1.656 V | Write trip | 800.65 mV | at least 300 mV (`write_trip_levels`) | 500.65 mV |
+| ff | 125 C | 1.8 V | Write trip | 727.66 mV | at least 300 mV (`write_trip`) | 427.66 mV |
+| ff | 125 C | 1.944 V | Write trip | 656.67 mV | at least 300 mV (`write_trip_levels`) | 356.67 mV |
+| sf | 125 C | 1.656 V | Write trip | 871.61 mV | at least 300 mV (`write_trip_levels`) | 571.61 mV |
+| sf | 125 C | 1.8 V | Write trip | 799.63 mV | at least 300 mV (`write_trip`) | 499.63 mV |
+| sf | 125 C | 1.944 V | Write trip | 729.65 mV | at least 300 mV (`write_trip_levels`) | 429.65 mV |
+| fs | 125 C | 1.656 V | Write trip | 612.66 mV | at least 300 mV (`write_trip_levels`) | 312.66 mV |
+| fs | 125 C | 1.8 V | Write trip | 534.66 mV | at least 300 mV (`write_trip`) | 234.66 mV |
+| **fs** | **125 C** | **1.944 V** | **Write trip** | **455.67 mV** | **at least 300 mV (`write_trip_levels`)** | **155.67 mV** |
+| ss | -40 C | 1 V | Hold SNM | 451.06 mV | at least 150 mV (`hold_snm`) | 301.06 mV |
+| sf | -40 C | 1 V | Hold SNM | 350.46 mV | at least 150 mV (`hold_snm`) | 200.46 mV |
+| fs | -40 C | 1 V | Hold SNM | 384.21 mV | at least 150 mV (`hold_snm`) | 234.21 mV |
+| ff | 125 C | 1 V | Hold SNM | 396.33 mV | at least 150 mV (`hold_snm`) | 246.33 mV |
+| sf | 125 C | 1 V | Hold SNM | 388.05 mV | at least 150 mV (`hold_snm`) | 238.05 mV |
+| **fs** | **125 C** | **1 V** | **Hold SNM** | **327.33 mV** | **at least 150 mV (`hold_snm`)** | **177.33 mV** |
 | ss | -40 C | 1.8 V | Leakage | 13.243 pA | at most 100 pA (`leakage`) | 86.757 pA |
 | sf | -40 C | 1.8 V | Leakage | 11.594 pA | at most 100 pA (`leakage`) | 88.406 pA |
 | fs | -40 C | 1.8 V | Leakage | 11.795 pA | at most 100 pA (`leakage`) | 88.205 pA |
-| ff | 125 C | 1.8 V | Leakage | 3963.8 pA | at most 100 pA (`leakage`) | -3863.8 pA |
-| sf | 125 C | 1.8 V | Leakage | 253.81 pA | at most 100 pA (`leakage`) | -153.81 pA |
-| **fs** | **125 C** | **1.8 V** | **Leakage** | **6785.7 pA** | **at most 100 pA (`leakage`)** | **-6685.7 pA** |
+| ff | 125 C | 1.8 V | Leakage | 3967.8 pA | at most 100 pA (`leakage`) | -3867.8 pA |
+| sf | 125 C | 1.8 V | Leakage | 252.22 pA | at most 100 pA (`leakage`) | -152.22 pA |
+| **fs** | **125 C** | **1.8 V** | **Leakage** | **6785 pA** | **at most 100 pA (`leakage`)** | **-6685 pA** |
 
 ## Electrical figures
 
-These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 a5c140ac1387...) and column (sha256 4e5042306967...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
+These figures are for sizing the sense amplifier and the wordline driver, and for the supply study. They do not come from the sign-off run. `make electrical` measures them at every corner with VDD 1.8 V and 27 C, on the extracted cell (sha256 df6618709bb2...) and column (sha256 d3682436a79d...), and writes them to [electrical.csv](electrical.csv), from which this section is written.
 
-A bitline's capacitance is the charge that its source delivers while it ramps the bitline by 100 mV around 1.8 V, divided by that ramp. Every wordline is low and the other bitline stays at VDD. The figure includes the junctions and gate overlaps of the pass gates, which a sum of the extracted capacitors would leave out. We take it on the column of 16 cells and on the single cell, and the straight line through the two gives the part per cell and the part that does not grow with the number of cells (periphery in the table). The column is bare, so that second part is only the fringe at the two ends of the bitline, and the precharge, write driver, column multiplexer, sense amplifier and the wiring to them must be added to it. For example, BL of a column of 32 cells at tt is 32 × 0.8770 fF + 0.0157 fF = 28.08 fF before those circuits. BL and BLB are given apart because their wires differ in the layout.
+A bitline's capacitance is the charge that its source delivers while it ramps the bitline by 100 mV around 1.8 V, divided by that ramp. Every wordline is low and the other bitline stays at VDD. The figure includes the junctions and gate overlaps of the pass gates, which a sum of the extracted capacitors would leave out. We take it on the column of 16 cells and on the single cell, and the straight line through the two gives the part per cell and the part that does not grow with the number of cells (periphery in the table). The column is bare, so that second part is only the fringe at the two ends of the bitline, and the precharge, write driver, column multiplexer, sense amplifier and the wiring to them must be added to it. For example, BL of a column of 32 cells at tt is 32 × 0.8769 fF + 0.0168 fF = 28.08 fF before those circuits. BL and BLB are given apart because their wires differ in the layout.
 
 The wordline capacitance is taken the same way on the single cell holding a 0, with both bitlines at VDD and the wordline ramped over its whole swing from 0 to VDD. That is the charge a wordline driver delivers for each cell of the row, including the read disturbance of the low node.
 
@@ -224,9 +224,9 @@ The worst of each figure is its largest value.
 
 | Corner | BL per cell (fF) | BLB per cell (fF) | BL periphery (fF) | BLB periphery (fF) | WL per cell (fF) | Retention voltage (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.8770 | 0.6848 | 0.0157 | 0.0405 | 2.3435 | 139 |
-| ss | 0.8980 | 0.7058 | 0.0157 | 0.0405 | 2.3415 | 126 |
-| ff | 0.8536 | 0.6614 | 0.0157 | 0.0405 | 2.3507 | 178 |
-| sf | 0.8387 | 0.6465 | 0.0157 | 0.0405 | 2.3474 | 140 |
-| fs | 0.9128 | 0.7206 | 0.0157 | 0.0405 | 2.3408 | 357 |
-| worst | **0.9128** (fs) | **0.7206** (fs) | **0.0157** (every corner) | **0.0405** (every corner) | **2.3507** (ff) | **357** (fs) |
+| tt | 0.8769 | 0.6855 | 0.0168 | 0.0404 | 2.3388 | 142 |
+| ss | 0.8980 | 0.7065 | 0.0168 | 0.0404 | 2.3364 | 128 |
+| ff | 0.8536 | 0.6621 | 0.0168 | 0.0405 | 2.3464 | 175 |
+| sf | 0.8387 | 0.6472 | 0.0168 | 0.0404 | 2.3427 | 139 |
+| fs | 0.9127 | 0.7213 | 0.0168 | 0.0404 | 2.3361 | 364 |
+| worst | **0.9127** (fs) | **0.7213** (fs) | **0.0168** (every corner) | **0.0405** (ff) | **2.3464** (ff) | **364** (fs) |
