@@ -326,7 +326,11 @@ Cases
        with which it misses read_snm by 99.15 mV
        (``tests/test_size.py::test_near_minimum_cell_fails_the_read_with_its_own_band``).
        ``tests/test_search.py::test_five_finalists_fail_their_samples_before_a_sixth_holds``;
-       the iteration's cases S-10 to S-12. RESULT-OF-MAKE-CELL
+       the iteration's cases S-10 to S-12. ``make cell`` on 2026-12-25
+       picked PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175 (9.213 um2) in
+       its second round with its own bands (read 139.6, write 107.4 mV),
+       which ``thoram bands`` on the committed cell gave again; SIGNOFF
+       PASS. Fixed; the run's time is over budget (Budgets).
    * - DR-23. The CI parts as first budgeted (``make range`` 10, the short
        study 5, the CI study 8, the bit cell's sign-off 20, the switch 5 and
        the array 25 minutes) summed to 73 minutes against 55 for CI and the
@@ -963,24 +967,32 @@ Budgets
        on 2026-12-24, 100 decks of 5, while another run used two other
        cores
    * - ``thoram size``, the footprint search with the finalist's Monte
-       Carlo
+       Carlo and the band iteration
      - 40 minutes on 2 cores
-     - 14 min 49 s wall as the first step of ``make cell`` (608 trials, one
-       finalist of 200 samples in about 70 s); 16 min 21 s for the same command
-       with ``--pick`` and ``--report`` outside the repository, the same
-       608 trials and pick; at its bare defaults (no held row, no start)
-       12 min 24 s, 529 trials
-     - ``taskset -c 2,3 make cell`` on 2026-12-25, timed from the study
-       and the sizes file; the other run under ``taskset -c 2,3
-       /usr/bin/time -v`` the same day; the bare defaults as ``taskset -c
-       0,1 /usr/bin/time -v thoram size --study ... --report ...``. All
-       shared the machine with other runs on other cores
+     - not met: 2 h 35 min on 2 cores in two parts, 72 min of round 1
+       with the finalists sampled whole (stopped) and 83 min resumed on
+       the same study with the sampling stopped at the first failing
+       corner; 2678 trials in two rounds, 86 finalists sampled in round 1
+       and 21 in round 2, 19 of them with round 1's samples. The
+       footprint search with the first-pass bands took 14 min 49 s for 608
+       trials
+     - ``taskset -c 2,3 make cell`` on a clean clone on 2026-12-25, timed
+       from its start, the stop, the resume and the sizes file; the same
+       rounds and pick with 4 jobs on a copy of the study (``taskset -c
+       4-7``). Other runs shared the machine on other cores
    * - ``make cell``
      - 70 minutes on 2 cores
-     - 1401 s wall (23 min 21 s), SIGNOFF PASS
-     - ``taskset -c 2,3 /usr/bin/time -v make cell`` on a clean clone on
-       2026-12-25, with the crossings, write-pulse and electrical runs
-       three at a time
+     - not met: its search step alone took 2 h 35 min (row above). After
+       the fit was mended (S-14) the whole ``make cell`` ran again on 4
+       cores from the studies of both rounds, made no new trial and took
+       1015 s for the replay, the fits, the views, the crossings, the write
+       pulse, the electrical figures, ``thoram bands`` and sign-off, with
+       SIGNOFF PASS
+     - ``taskset -c 4-7 make cell`` on 2026-12-25 in a copy of the clean
+       clone with its studies; the 2-core run stopped in its calibration
+       (S-14) and was not run on. The footprint search's ``make cell`` of
+       the same day, with the first-pass bands, took 1401 s (23 min 21 s)
+       on 2 cores
    * - ``make range`` in CI
      - 10 minutes on 2 cores
      - 55 s wall, 13 clean of 13

@@ -54,9 +54,9 @@ def test_fits_of_another_kit_are_refused():
 
 # The committed fit table and targets at the time of writing. A new table must be worked
 # through again.
-PD_VT, PD_KLIN = 0.77364, 0.000128003
+PD_VT, PD_KLIN = 0.775237, 0.000128707
 PG_VT, PG_KSAT, PG_ALPHA = 0.753937, 0.000132514, 1.22662
-READ_NODE = 0.714
+READ_NODE = 0.711
 
 
 def test_hand_calculation_of_least_cell_ratio():
@@ -68,20 +68,20 @@ def test_hand_calculation_of_least_cell_ratio():
     assert bounds.load_targets(TARGETS).read_node == READ_NODE, \
         "bound_targets.toml has changed, work the hand calculation through again"
 
-    # (2) at equality with the "0" node at 0.714 Vt of the pull-down:
-    #   node: 0.714 * 0.77364 = 0.552379 V
+    # (2) at equality with the "0" node at 0.711 Vt of the pull-down:
+    #   node: 0.711 * 0.775237 = 0.551194 V
     #   Klin_pd CR (VDDC - Vt_pd - node/2) node = (Ksat_pg/2)(Vwl - node - Vt_pg)^alpha_pg
-    #   pull-down per square: 0.000128003 * (1.8 - 0.77364 - 0.276189) * 0.552379 = 5.30417e-5 A
-    #   pass gate per square: 0.000132514 / 2 * (1.8 - 0.552379 - 0.753937) ** 1.22662
-    #     = 6.6257e-5 * 0.493684 ** 1.22662 = 6.6257e-5 * 0.420706 = 2.78747e-5 A
-    #   least CR = 2.78747e-5 / 5.30417e-5 = 0.525525
-    node = 0.714 * 0.77364
-    pull_down = 0.000128003 * (1.8 - 0.77364 - node / 2) * node
+    #   pull-down per square: 0.000128707 * (1.8 - 0.775237 - 0.275597) * 0.551194 = 5.31477e-5 A
+    #   pass gate per square: 0.000132514 / 2 * (1.8 - 0.551194 - 0.753937) ** 1.22662
+    #     = 6.6257e-5 * 0.494869 ** 1.22662 = 6.6257e-5 * 0.421945 = 2.79568e-5 A
+    #   least CR = 2.79568e-5 / 5.31477e-5 = 0.526021
+    node = 0.711 * 0.775237
+    pull_down = 0.000128707 * (1.8 - 0.775237 - node / 2) * node
     pass_gate = 0.000132514 / 2 * (1.8 - node - 0.753937) ** 1.22662
-    assert node == pytest.approx(0.552379, rel=1e-5)
-    assert pull_down == pytest.approx(5.30417e-5, rel=1e-5)
-    assert pass_gate == pytest.approx(2.78747e-5, rel=1e-5)
-    assert pass_gate / pull_down == pytest.approx(0.525525, rel=1e-5)
+    assert node == pytest.approx(0.551194, rel=1e-5)
+    assert pull_down == pytest.approx(5.31477e-5, rel=1e-5)
+    assert pass_gate == pytest.approx(2.79568e-5, rel=1e-5)
+    assert pass_gate / pull_down == pytest.approx(0.526021, rel=1e-5)
     hand = pass_gate / pull_down
 
     rows = bounds.table(fit.load(FITS), sizes.load(DESIGN), bounds.load_targets(TARGETS))

@@ -14,7 +14,7 @@ CASES = Path(__file__).parent / "cases"
 RESULT = ROOT / electrical.OUT
 # runs of benches/hold.sp at fs on the extracted cell, recorded by `make electrical` at
 # 1 mV under, at and 1 mV over the retention voltage of fs in doc/electrical.csv
-RECORDED = {level: CASES / "electrical" / f"hold_fs_{level}mV" for level in (356, 357, 358)}
+RECORDED = {level: CASES / "electrical" / f"hold_fs_{level}mV" for level in (363, 364, 365)}
 
 
 def threshold(least):
@@ -84,7 +84,7 @@ def test_recorded_runs_turn_positive_at_the_retention_voltage():
 
 def test_garbled_hold_run_is_refused(tmp_path):
     for name in ("forced_q.txt", "forced_qb.txt"):
-        (tmp_path / name).write_text((RECORDED[357] / name).read_text())
+        (tmp_path / name).write_text((RECORDED[364] / name).read_text())
     lines = (tmp_path / "forced_qb.txt").read_text().splitlines(keepends=True)
     (tmp_path / "forced_qb.txt").write_text("".join(lines[:-1]) + lines[-1][:20])
     with pytest.raises(ThoramError, match="truncated"):

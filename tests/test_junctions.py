@@ -165,9 +165,9 @@ def test_comparison_catches_two_percent_and_a_garbled_netlist():
     text = COMMITTED.read_text()
     drawn = devices(text, "committed")
     assert mismatches(drawn, drawn) == []
-    off = devices(text.replace("AS=0.1442", "AS=0.1471"), "two percent")
+    off = devices(text.replace("AS=0.1372", "AS=0.1400"), "two percent")
     assert len(mismatches(drawn, off)) == 1
     with pytest.raises(AssertionError, match="garbled"):
-        devices(text.replace("AS=0.1442", "AS=0.14x42"), "garbled")
+        devices(text.replace("AS=0.1372", "AS=0.13x72"), "garbled")
     with pytest.raises(AssertionError, match="has no as"):
-        devices(text.replace(" AS=0.1442", ""), "short")
+        devices(text.replace(" AS=0.1372", ""), "short")

@@ -67,7 +67,7 @@ def test_datasheet_reads_the_abstract():
 
 @pytest.mark.parametrize("case, layer, piece", [
     ("met1_uncovered", "met1", (1000, 145, 1005, 465)),
-    ("li1_uncovered", "li1", (4205, 695, 4210, 865)),
+    ("li1_uncovered", "li1", (4155, 695, 4160, 865)),
 ])
 def test_uncovered_metal_is_found(drawn, case, layer, piece):
     _, macro = abstract.cell(CASES / f"{case}.lef")

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "pulse"
 RESULT = ROOT / pulse.OUT
 # Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`
 # (its runs of the zero side, each of which holds both cells), copied whole.
-RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (54, 55, 56, 57)}
+RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (53, 54, 55, 56)}
 
 
 def threshold_writes(least):
@@ -107,13 +107,13 @@ def test_missing_run_is_refused(tmp_path):
 
 
 def test_pulse_of_another_width_is_refused():
-    with pytest.raises(ThoramError, match="57.00 ps wide, the run asked for 60 ps"):
-        pulse.writes(RECORDED[57], pulse.SIDES["zero"], 60)
+    with pytest.raises(ThoramError, match="56.00 ps wide, the run asked for 60 ps"):
+        pulse.writes(RECORDED[56], pulse.SIDES["zero"], 60)
 
 
 def test_cell_that_never_flips_has_no_write_time():
     with pytest.raises(ThoramError, match="never cross"):
-        pulse.write_time(RECORDED[54], pulse.SIDES["one"])
+        pulse.write_time(RECORDED[53], pulse.SIDES["one"])
 
 
 # result file
@@ -148,8 +148,8 @@ def edit_result(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("least_pulse_ps = 56\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 56 ps"),
-    ("least_pulse_ps = 56\nwidths", "least_pulse_ps = 57\nwidths", "do not show 56 ps not writing"),
+    ("least_pulse_ps = 55\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 55 ps"),
+    ("least_pulse_ps = 55\nwidths", "least_pulse_ps = 56\nwidths", "do not show 55 ps not writing"),
     ("corner = \"ss\"", "corner = \"tt\"", "taken at 'ss'"),
     ("generator = \"thoram pulse\"", "generator = \"thoram other\"", "generator is"),
     ("# Written", "# Copied", "not the title"),

@@ -182,7 +182,7 @@ def test_range_without_a_grid_point_stops_the_command(tmp_path, capsys):
 
 def test_start_outside_the_range_stops(tmp_path, capsys):
     status = cli.main(command(tmp_path, "--trials", "1", "--range", str(CASE / "range_narrow.toml"),
-                              "--start", "design/thoram_bitcell.toml"))
+                              "--start", str(CASE / "footprint_pick.toml")))
     assert status == 2
     assert "outside the searched range" in capsys.readouterr().err
 
@@ -224,7 +224,7 @@ def _thoram(tmp_path, trials, *starts, jobs=2, storage=None):
                  "--trials", str(trials), "--jobs", str(jobs), "--seed", "7",
                  "--bands", str(CASE / "bands_fixed.toml"), "--finalists", "0"]
     for start in starts:
-        path = ROOT / "design" / "thoram_bitcell.toml" if start == "committed" else CASE / f"{start}.toml"
+        path = CASE / f"{start}.toml"
         arguments += ["--start", str(path)]
     return arguments
 
@@ -248,8 +248,8 @@ def _wait_for_runs(process, running):
 
 
 def test_short_study_prunes_rejects_and_resumes(tmp_path):
-    # committed cell and a smaller one that misses the read margin with the band, two at once
-    done = subprocess.run(_thoram(tmp_path, 2, "committed", "small_fails"), cwd=ROOT,
+    # the former pick (footprint_pick) and a smaller cell that misses the read margin with the band, two at once
+    done = subprocess.run(_thoram(tmp_path, 2, "footprint_pick", "small_fails"), cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     before = {frozen.number: frozen.datetime_complete for frozen in _states(tmp_path)}
@@ -322,14 +322,14 @@ def test_stale_check_of_the_footprint_search_comes_back_with_its_rows(tmp_path, 
 
 
 def test_trial_of_a_killed_run_is_retried_once_and_live_trials_are_left_alone(tmp_path):
-    # the first run is killed in its trial of under_pick while the second runs the committed
-    # cell and small_fails, and a third run joins the study while those are running
+    # the first run is killed in its trial of under_pick while the second runs the former pick
+    # and small_fails, and a third run joins the study while those are running
     url = f"sqlite:///{tmp_path / 'study.db'}"
     pipes = dict(cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                  start_new_session=True)
     first = subprocess.Popen(_thoram(tmp_path, 3, "under_pick", jobs=1, storage=url), **pipes)
     _wait_for_runs(first, tmp_path / "trials" / "0")
-    second = subprocess.Popen(_thoram(tmp_path, 3, "committed", "small_fails", storage=url),
+    second = subprocess.Popen(_thoram(tmp_path, 3, "footprint_pick", "small_fails", storage=url),
                               **pipes)
     lines = []
     for _ in range(100):
@@ -547,6 +547,7 @@ def test_short_footprint_search_leaves_the_smaller_footprints_and_resumes(tmp_pa
     import csv
     arguments = [sys.executable, "-m", "thoram.cli", "size", "--study", str(tmp_path / "s.db"),
                  "--range", str(CASE / "range_pick.toml"), "--finalists", "0", "--jobs", "2",
+                 "--bands", str(CASE / "bands_first_pass.toml"),
                  "--report", str(tmp_path)]
     done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

@@ -9,7 +9,7 @@
 module thoram_bitcell #(
     // least write pulse in ps between the wordline's 50% points, at ss, 1.8 V and 27 C, from
     // least_pulse_ps in doc/write_pulse.toml (`make write-pulse`) rounded up to a whole ps
-    parameter LEAST_PULSE = 56
+    parameter LEAST_PULSE = 55
 ) (
     inout wire BL,
     inout wire BLB,

@@ -10,7 +10,7 @@ thoram is a 6T SRAM bit cell (`thoram_bitcell`) on SKY130, built from the 1.8 V 
 | VDDC | supply | column cell supply for the pull-ups and the n-well |
 | VSS | ground | pull-down sources and the p-substrate taps |
 
-The cell (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um, picked by `thoram size`) is drawn as a thin cell of 4.49 um by 2.075 um (9.31675 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing and the study that picked the cell.
+The cell (PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175 um, picked by `thoram size`) is drawn as a thin cell of 4.44 um by 2.075 um (9.213 um2, from `signoff run signoff/bitcell.toml`). A tile of three columns by three rows, `thoram_tile3x3`, places it mirrored exactly as in an array so that sign-off also sees every kind of edge between neighbours, and `thoram_column16` stacks 16 cells for the column bench. The datasheet, `doc/datasheet.md`, gives every figure of the specification with the run that made it, and `doc/sizing.md` explains the first-pass sizing and the study that picked the cell.
 
 The device sizes live in `design/thoram_bitcell.toml` (W and L in um, on the 5 nm grid). The schematic netlist, the layout and every testbench are made from that file, so a change of size is one edit followed by `make views`.
 

@@ -35,80 +35,80 @@ Every device of the cell is swept at its own W/L from the sizes file, at each co
 | law | sweep | fitted over |
 |---|---|---|
 | saturation, Id = (Ksat/2)(W/L)(Vgs - Vt)^alpha | Vgs 0 to 1.944 V in 4 mV steps at Vds = 1.8 V | Vgs from Vt + 0.15 V up (Ksat, alpha, Vt) |
-| linear, Id = Klin (W/L)(Vgs - Vt - Vds/2) Vds, pull-down | Vds 0 to 0.65 V in 5 mV steps at Vgs = 1.5, 1.656, 1.8 and 1.944 V | Vgs = 1.656, 1.8 and 1.944 V, Vds 0.45 to 0.62 V (Klin, Vt held) |
-| the same, pass gate | as above | Vgs = 1.5 V, Vds 0.35 to 0.65 V |
+| linear, Id = Klin (W/L)(Vgs - Vt - Vds/2) Vds, pull-down | Vds 0 to 0.70 V in 5 mV steps at Vgs = 1.5, 1.656, 1.8 and 1.944 V | Vgs = 1.656, 1.8 and 1.944 V, Vds 0.45 to 0.62 V (Klin, Vt held) |
+| the same, pass gate | as above | Vgs = 1.5 V, Vds 0.35 to 0.70 V |
 | the same, pull-up | as above | every Vgs, Vds 0 to 0.5 V (not used by the bounds) |
 
-The square law has neither velocity saturation nor mobility reduction, and over Vds 0 to 0.5 V at all four gate levels it missed the nfet sweeps by up to 17.9 percent. We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target (0.49 to 0.62 V at the calibrated target; the range ran from 0.42 to 0.58 V until the cell of the footprint search needed a higher target, review case S-8), and the pass gate in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit (0.39 to 0.62 V). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws now have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
+The square law has neither velocity saturation nor mobility reduction. Fitted over Vds 0 to 0.5 V at all four gate levels, it missed the nfet sweeps of the first-pass cell by up to 17.9 percent (2026-12-24, review case B-3). We therefore fit each role only where the bounds use it. The pull-down is used in the read at Vgs = VDDC with Vds at the read target, which is 0.48 to 0.62 V at the calibrated target below. Its range ran from 0.42 to 0.58 V until the cell of the footprint search needed a higher target (review case S-8). The pass gate is used in the write at Vgs = Vwl - Vbit = 1.5 V with Vds = Vm - Vbit, which is 0.39 to 0.652 V for the committed cell, the top at fs and VDDC 1.944 V. Its range and the sweep ended at 0.65 V until this cell's write went past them, and both now run to 0.70 V (review case S-14). The fit table records each role's Vds range, and `thoram bounds` stops with an error when a target falls outside it rather than extrapolate. Both laws have a tolerance of 10 percent, and a fit over it stops `thoram fit` with an error. The saturation fit takes least squares of log current. Vt is searched on a 1 mV grid and refined by golden section, and because the range starts at Vt + 0.15 V the fit is repeated until the range stops moving. Klin is the minimax choice over the points in range.
 
-The fits below are `design/device_fits.toml` as written by `thoram fit` from the committed sizes, the cell picked by the footprint search (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175 um), when `make cell` ran on 2026-12-25 (about 10 s wall). Ksat is in uA/V^alpha and Klin in uA/V^2, both per square.
+The fits below are `design/device_fits.toml` as written by `thoram fit` from the sizes of the committed cell (PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175 um), when `make cell` ran on 2026-12-25. Ksat is in uA/V^alpha and Klin in uA/V^2, both per square. The largest linear error is 9.5 percent, on the pull-down at tt and fs, and the pass gate's lies between 3.8 and 7.5 percent on its wider range.
 
 | corner | role | W/L um | Vt V | alpha | Ksat | Klin | sat error | lin error |
 |---|---|---|---|---|---|---|---|---|
-| tt | pd | 0.515/0.15 | 0.774 | 1.127 | 128.81 | 128.00 | 2.5% | 9.3% |
-| tt | pg | 0.42/0.175 | 0.754 | 1.227 | 132.51 | 153.35 | 3.1% | 5.8% |
+| tt | pd | 0.49/0.15 | 0.775 | 1.119 | 129.25 | 128.71 | 2.3% | 9.5% |
+| tt | pg | 0.42/0.175 | 0.754 | 1.227 | 132.51 | 153.25 | 3.1% | 5.8% |
 | tt | pu | 0.42/0.175 | 0.701 | 1.721 | 46.36 | 38.26 | 6.6% | 6.2% |
-| ss | pd | 0.515/0.15 | 0.809 | 1.186 | 110.57 | 112.99 | 2.7% | 9.2% |
+| ss | pd | 0.49/0.15 | 0.815 | 1.179 | 109.94 | 112.58 | 2.6% | 9.2% |
 | ss | pg | 0.42/0.175 | 0.801 | 1.263 | 111.42 | 125.57 | 2.3% | 4.8% |
 | ss | pu | 0.42/0.175 | 0.756 | 1.740 | 41.34 | 35.49 | 5.8% | 5.8% |
-| ff | pd | 0.515/0.15 | 0.741 | 1.012 | 153.90 | 140.90 | 1.6% | 9.1% |
-| ff | pg | 0.42/0.175 | 0.705 | 1.175 | 156.73 | 178.01 | 3.1% | 6.4% |
+| ff | pd | 0.49/0.15 | 0.739 | 1.014 | 154.26 | 142.70 | 1.6% | 9.3% |
+| ff | pg | 0.42/0.175 | 0.705 | 1.175 | 156.73 | 177.40 | 3.1% | 6.7% |
 | ff | pu | 0.42/0.175 | 0.630 | 1.727 | 51.02 | 40.96 | 7.3% | 6.1% |
-| sf | pd | 0.515/0.15 | 0.684 | 1.112 | 132.83 | 129.70 | 2.6% | 9.3% |
-| sf | pg | 0.42/0.175 | 0.661 | 1.211 | 136.59 | 152.70 | 3.3% | 6.9% |
+| sf | pd | 0.49/0.15 | 0.681 | 1.106 | 133.36 | 130.30 | 2.6% | 9.4% |
+| sf | pg | 0.42/0.175 | 0.661 | 1.211 | 136.59 | 151.76 | 3.3% | 7.5% |
 | sf | pu | 0.42/0.175 | 0.857 | 1.613 | 45.93 | 38.63 | 5.3% | 7.9% |
-| fs | pd | 0.515/0.15 | 0.864 | 1.143 | 124.70 | 126.26 | 2.2% | 9.4% |
-| fs | pg | 0.42/0.175 | 0.848 | 1.244 | 128.30 | 154.88 | 2.7% | 3.8% |
+| fs | pd | 0.49/0.15 | 0.868 | 1.139 | 124.73 | 126.66 | 2.2% | 9.5% |
+| fs | pg | 0.42/0.175 | 0.848 | 1.244 | 128.31 | 154.88 | 2.7% | 3.8% |
 | fs | pu | 0.42/0.175 | 0.537 | 1.860 | 43.99 | 37.18 | 7.8% | 4.3% |
 
-`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. With the former cell's fits (2026-12-24) the deck gave 186.29 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.519 V, fit 187.77 uA), 90.30 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.503 V, fit 91.52 uA) and 67.82 uA for the pass gate in saturation at the read (Vgs = Vds = 1.281 V, fit 72.49 uA). The last one is 6.9 percent high, because the saturation fit is taken at Vds = 1.8 V.
+`tests/test_fit.py::test_fitted_currents_match_an_operating_point` holds the tt fits against an ngspice operating point of the same devices (`tests/cases/fit_bias.sp`) at the biases the bounds use, within 10 percent. With the fits of the TPE study's cell (PD 0.545/0.15, PG 0.42/0.175, PU 0.43/0.21, `make cell` on 2026-12-24) the deck gave 186.29 uA for the pull-down at the read target (Vgs 1.8 V, Vds 0.519 V, fit 187.77 uA), 90.30 uA for the pass gate in the write (Vgs 1.5 V, Vds 0.503 V, fit 91.52 uA) and 67.82 uA for the pass gate in saturation at the read (Vgs = Vds = 1.281 V, fit 72.49 uA). The last one was 6.9 percent high, because the saturation fit is taken at Vds = 1.8 V.
 
-Note that the fitted Vt is an extrapolated threshold of the strong-inversion curve, which at L = 0.15 um is nearly straight. It lies well above a constant-current threshold. In the tt saturation sweep the pull-down reaches 100 nA per square at Vgs = 0.604 V against a fitted Vt of 0.774 V.
+Note that the fitted Vt is an extrapolated threshold of the strong-inversion curve, which at L = 0.15 um is nearly straight. It lies well above a constant-current threshold. In the tt saturation sweep of the TPE study's cell (2026-12-24) the pull-down reached 100 nA per square at Vgs = 0.604 V against a fitted Vt of 0.774 V.
 
 ## Calibration of the targets
 
-The plain inequalities missed the simulated cell in both directions. With r = 1 the read node sits at Vt, above the pull-down's linear fit, so the bound can only be worked out on a fit over the full Vds range. On such a fit of the first-pass cell the worst least CR was 0.394 (sf, VDDC 1.656 V), and a cell at that ratio has no stable 0 in the read bench. With g = 0 the worst greatest PR of the committed cell is 0.828 (fs, VDDC 1.944 V), while a cell at twice that ratio (PU 0.835/0.21 um) still writes with a trip of 367 mV.
+The plain inequalities missed the simulated cell in both directions. With r = 1 the read node sits at Vt, above the pull-down's linear fit, so the bound can only be worked out on a fit over the full Vds range. On such a fit of the first-pass cell the worst least CR was 0.394 (sf, VDDC 1.656 V), and a cell at that ratio has no stable 0 in the read bench. With g = 0 the worst greatest PR of the TPE study's cell (2026-12-24) was 0.828 (fs, VDDC 1.944 V), while a cell at twice that ratio (PU 0.835/0.21 um) still wrote with a trip of 367 mV.
 
-The read form is lenient because its target is too high for our devices. The fitted Vt of the pull-down is an extrapolated strong-inversion threshold, 0.69 to 0.86 V, which lies within 15 mV of the switching point Vm of the inverter at VDDC 1.656 V. A "0" node that rises that far has already flipped the cell, and real read stability needs the node well under Vm. The write form is conservative because it charges the pull-up with its full gate drive at the moment Q reaches Vm. In the cell QB has risen by then, so the pull-up is much weaker than the inequality assumes.
+The read form is lenient because its target is too high for our devices. The fitted Vt of the pull-down is an extrapolated strong-inversion threshold, 0.68 to 0.87 V in the fits above, and at VDDC 1.656 V it lies only 8 to 27 mV under the switching point Vm of the inverter (see the bounds below). A "0" node that rises that far has already flipped the cell, and real read stability needs the node well under Vm. The write form is conservative because it charges the pull-up with its full gate drive at the moment Q reaches Vm. In the cell QB has risen by then, so the pull-up is much weaker than the inequality assumes.
 
-`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner (0.658 to 0.717 Vt with the range of 0.45 to 0.62 V). The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run by `make cell` on 2026-12-25 with the fits above, in about 1 min wall, and gave:
+`python3 -m thoram.cli calibrate` sets r and g once. It builds the cell at the bound (PG as committed, PD or PU sized to the bound on the 5 nm grid, a device under 0.42 um wide made longer instead), runs the read or write bench on its schematic at the corner and VDDC the bound names, and bisects the target for the figure nearest the middle of its window (ten steps at most). The windows are the limits within a quarter, 90 to 150 mV for the read SNM and 225 to 375 mV for the write trip. The read target is searched only where Vn1 lies inside the pull-down's linear fit at every corner. With the range of 0.45 to 0.62 V and the fits above, that is 0.661 to 0.714 Vt, the low end set at sf and the high end at fs. The command writes `design/bound_targets.toml`, which `thoram bounds` and `thoram check` read. It was run by `make cell` on 2026-12-25 with the fits above and gave:
 
 | target | value | bound | cell at the bound | bench at | figure | at half or twice the ratio |
 |---|---|---|---|---|---|---|
-| read, r | 0.714 | least CR 0.880 | PD 0.42/0.2 um (CR 0.875) | sf, VDDC 1.656 V | read SNM 147.51 mV | 68.98 mV at half the least CR |
-| write, g | 0.584 | greatest PR 2.007 | PU 0.845/0.175 um (PR 2.012) | fs, VDDC 1.944 V | write trip 299.64 mV | 0 mV (never flips) at twice the greatest PR |
+| read, r | 0.711 | least CR 0.885 | PD 0.42/0.2 um (CR 0.875) | sf, VDDC 1.656 V | read SNM 147.51 mV | 70.44 mV at half the least CR |
+| write, g | 0.591 | greatest PR 2.050 | PU 0.86/0.175 um (PR 2.048) | fs, VDDC 1.944 V | write trip 300.65 mV | 0 mV (never flips) at twice the greatest PR |
 
-The read figure is well above the middle of its window (120 mV). The search raised the target at every step and stopped near the top of its span, which is set at fs, where a higher target would put the read node above 0.62 V, the end of the pull-down's linear fit. The pull-down at the bound is under 0.42 um wide and is made longer on the 5 nm grid, so neighbouring targets give the same cell (0.714 and 0.716 both build PD 0.42/0.2 um). The figure is 2.5 mV inside the window. With the former range, which ended at 0.58 V, the span ended at 0.671, and the cell at the bound read 153.14 mV, outside the window, so `thoram calibrate` stopped `make cell` (review case S-8). The former cell's targets, on the former range, were r = 0.671 (145.62 mV) and g = 0.55 (299.64 mV).
+The write figure lands within 1 mV of the middle of its window (300 mV). The read figure is well above its middle (120 mV) and 2.49 mV under the top. It falls as the target rises, but the target of 0.711 is already near the top of its span (0.714), where a higher target would put the read node at fs above 0.62 V, the end of the pull-down's linear fit. The span has stopped the calibration before. With the former range, which ended at 0.58 V, it ended at 0.671 for the cell of the footprint search (PD 0.515/0.15), whose cell at the bound read 153.14 mV, outside the window, so `thoram calibrate` stopped `make cell` (review case S-8). The targets of earlier cells were r = 0.671 and g = 0.55 for the TPE study's cell (2026-12-24) and r = 0.714 and g = 0.584 for the cell of the footprint search (2026-12-25).
 
-So the read node may rise to about 0.71 of Vt (0.49 V at sf), and the pull-up behaves as if its gate had risen to a little over half of Vm when Q is pulled to Vm. A factor of 2 on either ratio fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.83 against the range's 4.67), and with PG as committed (W/L 2.4) the greatest PR the range can reach is 1.94, under the bound. So within the range the write is limited by the read and area rather than by (3).
+So the read node may rise to about 0.71 of Vt (0.48 V at sf), and the pull-up behaves as if its gate had risen to about 0.59 of Vm when Q is pulled to Vm. A factor of 2 on either ratio fails its row clearly. The cell at the greatest PR lies outside the size range (a PU of W/L 4.91 against the range's 4.67), and with PG as committed (W/L 2.4) the greatest PR the range can reach is 1.94, under the bound. So within the range the write is limited by the read and area rather than by (3).
 
 ## Bounds
 
-From `python3 -m thoram.cli bounds`, run on 2026-12-25 after `make cell` with the fits and targets above and `design/thoram_bitcell.toml`:
+From `python3 -m thoram.cli bounds`, run on 2026-12-25 on the fits, targets and sizes (`design/thoram_bitcell.toml`) that `make cell` wrote that day:
 
 | corner | VDDC V | Vt n V | abs Vt p V | Vm V | least CR | greatest PR |
 |---|---|---|---|---|---|---|
-| tt | 1.656 | 0.774 | 0.701 | 0.792 | 0.650 | 5.508 |
-| tt | 1.800 | 0.774 | 0.701 | 0.816 | 0.526 | 3.771 |
-| tt | 1.944 | 0.774 | 0.701 | 0.846 | 0.441 | 2.808 |
-| ss | 1.656 | 0.809 | 0.756 | 0.818 | 0.514 | 6.204 |
-| ss | 1.800 | 0.809 | 0.756 | 0.840 | 0.408 | 3.948 |
-| ss | 1.944 | 0.809 | 0.756 | 0.869 | 0.339 | 2.805 |
-| ff | 1.656 | 0.741 | 0.630 | 0.765 | 0.828 | 4.681 |
-| ff | 1.800 | 0.741 | 0.630 | 0.787 | 0.678 | 3.380 |
-| ff | 1.944 | 0.741 | 0.630 | 0.814 | 0.574 | 2.610 |
-| sf | 1.656 | 0.684 | 0.857 | 0.695 | 0.880 | 7.597 |
-| sf | 1.800 | 0.684 | 0.857 | 0.717 | 0.735 | 4.952 |
-| sf | 1.944 | 0.684 | 0.857 | 0.743 | 0.631 | 3.624 |
-| fs | 1.656 | 0.864 | 0.537 | 0.891 | 0.437 | 3.847 |
-| fs | 1.800 | 0.864 | 0.537 | 0.916 | 0.337 | 2.693 |
-| fs | 1.944 | 0.864 | 0.537 | 0.947 | 0.274 | 2.007 |
+| tt | 1.656 | 0.775 | 0.701 | 0.794 | 0.651 | 5.640 |
+| tt | 1.800 | 0.775 | 0.701 | 0.818 | 0.526 | 3.848 |
+| tt | 1.944 | 0.775 | 0.701 | 0.848 | 0.441 | 2.860 |
+| ss | 1.656 | 0.815 | 0.756 | 0.823 | 0.518 | 6.465 |
+| ss | 1.800 | 0.815 | 0.756 | 0.846 | 0.410 | 4.080 |
+| ss | 1.944 | 0.815 | 0.756 | 0.876 | 0.340 | 2.885 |
+| ff | 1.656 | 0.739 | 0.630 | 0.764 | 0.825 | 4.732 |
+| ff | 1.800 | 0.739 | 0.630 | 0.787 | 0.676 | 3.417 |
+| ff | 1.944 | 0.739 | 0.630 | 0.815 | 0.573 | 2.641 |
+| sf | 1.656 | 0.681 | 0.857 | 0.692 | 0.885 | 7.619 |
+| sf | 1.800 | 0.681 | 0.857 | 0.714 | 0.739 | 4.963 |
+| sf | 1.944 | 0.681 | 0.857 | 0.742 | 0.635 | 3.634 |
+| fs | 1.656 | 0.868 | 0.537 | 0.895 | 0.439 | 3.956 |
+| fs | 1.800 | 0.868 | 0.537 | 0.921 | 0.338 | 2.759 |
+| fs | 1.944 | 0.868 | 0.537 | 0.952 | 0.274 | 2.050 |
 
-The worst least CR is 0.880 (sf, VDDC 1.656 V) and the worst greatest PR is 2.007 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
+The worst least CR is 0.885 (sf, VDDC 1.656 V) and the worst greatest PR is 2.050 (fs, VDDC 1.944 V). These are the corners where the benches find the read and the write weakest. The least CR falls as VDDC rises, because the pull-down gets more gate drive while the pass gate's drive is set by the wordline. The greatest PR falls with VDDC, because the pull-up gets stronger.
 
 ## Where the committed cell sits
 
-The committed cell (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175) has CR 1.431 and PR 1.000. Its CR is 1.63 times the worst least CR, and its PR is 0.50 of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-25, exits 0 and reports a pass, with a cell ratio of 1.4306 against 0.8804 (sf, VDDC 1.656 V) and a pull-up ratio of 1.0000 against 2.0068 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (PD 0.42/0.3 um, CR 0.58) is caught by the same command on a schematic of the patched sizes, which exits 1 with a cell ratio of 0.5833 against 0.8804 on both sides. It also reports on both sides that the greatest PR can't be worked out, because the weaker pull-down raises Vm at fs and VDDC 1.8 V until the pass gate's Vds (0.658 V) leaves its linear fit.
+The committed cell (PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175) has CR 1.361 and PR 1.000. Its CR is 1.54 times the worst least CR, and its PR is 0.49 of the worst greatest PR. `python3 -m thoram.cli check netlist/thoram_bitcell.spice`, run on 2026-12-25 against the bounds above, exits 0 and reports a pass, with a cell ratio of 1.3611 against 0.8847 (sf, VDDC 1.656 V) and a pull-up ratio of 1.0000 against 2.0503 (fs, VDDC 1.944 V). The planted fault `shrunk_pull_down` (PD 0.42/0.3 um) drops the CR to 0.583, under the least CR of 0.885, and sign-off runs the same command on the extracted netlist of the patched sizes, which must report the cell ratio. On the cell of the footprint search (PD 0.515/0.15, 2026-12-25, with the pass gate's fit still ending at 0.65 V) the command exited 1 on the patched schematic with a cell ratio of 0.5833 against 0.8804 on both sides. It also reported on both sides that the greatest PR couldn't be worked out, because the weaker pull-down raised Vm at fs and VDDC 1.8 V until the pass gate's Vds (0.658 V) left its linear fit.
 
 ## Where the first-pass cell sat
 
@@ -162,7 +162,7 @@ So the views are compared by mean and sigma, never sample by sample, and the dat
 
 ## Cross-checks
 
-`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers and targets (0.584352) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds the four cells of the table above (at the least CR, at half of it, at the greatest PR and at twice it) and runs the read or write bench on their schematics at the corner and level each bound names. It holds the first to its window of 90 to 150 mV, the second under the 120 mV limit, the third to its window of 225 to 375 mV and the fourth under the 300 mV limit, and it holds the figures recorded in `design/bound_targets.toml` to the same runs within 0.01 mV.
+`tests/test_bounds.py` works the least CR at tt and VDDC 1.8 V out step by step from the committed fit numbers and read target (0.711) and holds `thoram.bounds.table` to it within a relative 1e-6. It then builds the four cells of the table above (at the least CR, at half of it, at the greatest PR and at twice it) and runs the read or write bench on their schematics at the corner and level each bound names. It holds the first to its window of 90 to 150 mV, the second under the 120 mV limit, the third to its window of 225 to 375 mV and the fourth under the 300 mV limit, and it holds the figures recorded in `design/bound_targets.toml` to the same runs within 0.01 mV.
 
 `tests/test_fit.py` holds the tt fits against an operating point at the biases of the bounds (see Device fits).
 
@@ -261,7 +261,7 @@ A trial simulates the schematic at the nominal process corners, but the cell is 
 
 The rows at the levels, read_snm_levels and write_trip_levels at VDDC 1.656 and 1.944 V, and hold_snm keep the extraction part alone. The supply assignment exists to absorb the spread at the levels: a column whose cells miss at one level is given another, which is the paper's case against guard-banding for the worst cell (Section I). Hold is not sampled by the specification. `thoram bands` still runs 40 extracted samples at tt, sf and fs at each level and keeps their spread on record in the file's `[[spread]]` tables, and the datasheet gives it (Mismatch at the supply levels) with that run.
 
-The spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a mismatch part taken from one cell is too small for a smaller one. The bands of the first-pass cell (read 87.7 mV, write 133.1 mV) were about two thirds of what the cells the search then picked have of their own (The former cell's own bands, below). `thoram size` therefore makes the 1.8 V bands the pick's own.
+The spread grows as the devices shrink (sigma of Vt goes as one over the square root of W L), so a mismatch part taken from one cell is too small for a smaller one. The read band of the first-pass cell (87.7 mV) is about two thirds of the committed cell's own (139.6 mV), and the TPE study's cell showed the same (The TPE study's cell and its own bands, below). `thoram size` therefore makes the 1.8 V bands the pick's own.
 
 1. Round 1 searches with the bands of the file.
 2. The picked cell's finalist samples, which the search has already run, give its own mismatch parts by the same rule, and its own band is the file's extraction part plus that.
@@ -294,45 +294,54 @@ A trial judges the nominal corners only. The mismatch rows of the specification 
 
 ### The search behind the committed cell
 
-`make cell` ran on 2026-12-25 under `taskset -c 2,3` (2 cores, on a clean clone, while the 10,000-instance study ran on two other cores for its first minutes), with the bands of the table above. It took 23 min 21 s in all and ended with SIGNOFF PASS. Its search step was
+`make cell` ran on 2026-12-25 with the bands that `thoram bands` had taken from the cell committed before (PD 0.515/0.15, PG 0.42/0.175, PU 0.42/0.175, 9.317 um2, the pick of the footprint search with the first-pass bands): read_snm 132.6 mV and write_trip 118.3 mV, and no mismatch band at the levels or on hold. Its search step was
 
 ```
 thoram size --trials 2000 --hold leakage --start design/thoram_bitcell.toml --pick design/thoram_bitcell.toml --report doc
 ```
 
-The start trial was the former cell (trial 0, 9.483 um2, feasible). The footprint search then made 607 checks as trials and stopped at the 377th footprint: 601 were group checks and 6 were whole trials on lines, of which trial 606 held every row. By kind, 372 were bounds of several strongest read members, 107 single strongest read members, 64 and 54 read and write points on lines, and 3 and 1 write bounds and strongest members. Of the 376 footprints left, 363 were left because every strongest member fails read_snm_levels (the first run that failed was the read at sf and VDDC 1.656 V for 335 of them and the read at ff and 1.656 V for 28; a check stops at its first failing run, so this is not always the worst corner), 11 because no point of the line between the read and write members holds both, and 2 because the held leakage fails on the line. The finalist's 200 schematic samples held, so it was picked. The search took 14 min 49 s (01:30:41 to 01:45:30, from the study and the sizes file), the sampling about 70 s of it. A separate run of the same command on another pair of cores with `--report` and `--pick` outside the repository took 16 min 21 s and made the same 608 trials and the same pick. The TPE study that picked the former cell made 2000 trials in 428 s and sampled five finalists in 594 s more (17 min 6 s), and missed smaller cells. At its bare defaults, without `--hold leakage` and without a start, `thoram size` took 12 min 24 s on 2 cores (`taskset -c 0,1`, 2026-12-25) for 529 trials and picked PD 0.51/0.15, PG 0.42/0.175, PU 0.42/0.165 (9.296 um2), whose shorter pull-up is not held to the 100 pA of the leakage stretch row; `make cell` holds that row.
+and its rounds (`doc/size_rounds.csv`) were:
 
-| trial | PD | PG | PU | footprint | read SNM, worst corner (sf, 1.656 V) | least of 40 read samples (tt, sf) | least of 40 write samples (tt, sf, fs) | result |
+| round | bands searched with (read, write) | trials | finalists sampled | pick | pick's own bands (read, write) |
+|---|---|---|---|---|---|
+| 1 | 132.6, 118.3 mV | 1665 | 86, all but the last failing | PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175, 9.213 um2 | 139.6, 107.4 mV |
+| 2 | 139.6, 107.4 mV | 1013 | 21, of which 19 with their samples from round 1 | the same cell | 139.6, 107.4 mV: they agree |
+
+Without a mismatch band at 1.656 V the read at sf and 1.8 V sizes the cell. Of the 306 footprints under the pick in round 2 (`doc/size_footprints.csv`), 242 were left because every strongest member fails read_snm, 37 because the held leakage fails on the line, 7 because the finalists of their line fail their samples, and 20 more were passed over as their finalists failed; the picked cell holds read_snm with its own band by 6.63 mV at sf. In round 1 the footprints from 9.068 um2 up held every nominal row, but each of their 85 failing finalists failed on one read sample, sample 18 at sf (94.0 to 118.67 mV), and that sample rose by about 3.4 mV for each 5 nm of pull-down width. The picked cell's sample 18 reads 121.86 mV, its least read sample; its least write sample is 491.64 mV (fs, sample 11). `thoram bands`, the step of `make cell` after the electrical figures, then took the bands of the committed cell again from its own schematic samples and wrote read_snm 139.6 mV (tt, mean 300.30, sigma 32.72 mV) and write_trip 107.4 mV (fs, mean 576.68, sigma 41.47 mV), the bands that the cell was searched with. Sign-off passed.
+
+| trial | PD | PG | PU | footprint | read SNM at sf, 1.8 V | least of 40 read samples (tt, sf) | least of 40 write samples (tt, sf, fs) | result |
 |---|---|---|---|---|---|---|---|---|
-| 606 | 0.515/0.15 | 0.42/0.175 | 0.42/0.175 | 9.317 um2 | 210.93 mV | 136.93 mV (sf, sample 18) | 498.64 mV (fs, sample 2) | picked |
+| 1012 of round 2 | 0.49/0.15 | 0.42/0.175 | 0.42/0.175 | 9.213 um2 | 266.23 mV, 6.63 mV over 259.6 | 121.86 mV (sf, sample 18) | 491.64 mV (fs, sample 11) | picked |
 
-`doc/size_footprints.csv` lists every footprint visited with its result, the trial that left it and that trial's failing rows, and `doc/size_trials.csv` every trial with its check and the footprints it left. For a footprint left by its line, the record names the first point past the read's part of the line (or the last before the write's part), or a failed point at least as strong, with its trial and failing row. That naming came after the run, so `doc/size_trials.csv`, `doc/size_footprints.csv` and the plot were written again from the same study by the same command with `--study` on a copy of its file, which found every check in the study, made no trial and picked the same cell; `doc/size_finalists.csv` came out the same.
+The run did not stay within its budgets, and it was not one run. On 2 cores (`taskset -c 2,3`, a clean clone) round 1 had not ended after 72 min, because each failing finalist cost about 80 s of 200 sample runs; it was stopped, the sampling was changed to run one corner at a time with the weakest first and to stop at the first failing corner (about 20 s for a failing finalist; a finalist that holds still gets all 200), and the same study was resumed. The search then ended in round 2 after 83 min more, 2 h 35 min in all against the 40 min of `thoram size` and the 70 min of `make cell`. Its calibration then stopped on the pass gate's linear fit (the review table's S-14). A copy of the study, made while the 2-core run was in round 1, was run on to the same pick and the same own bands with 4 jobs (`taskset -c 4-7`), and after the fit was mended the whole `make cell` was run again there from that study: it found every check and sample of both rounds in the studies, made no new trial and ran the rest in 1015 s, with SIGNOFF PASS. The committed files come from that run. Why the search is slow now: a check that holds the read runs all 15 read runs before the next group, and with the read at 1.8 V binding the search visited 372 footprints in round 1 and made 2678 trials in both rounds, where the footprint search with the first-pass bands needed 608 trials. `make cell` within 70 minutes on 2 cores is therefore not met (Budgets).
+
+`doc/size_footprints.csv` lists every footprint visited in the last round with its result, the trial that left it and that trial's failing rows, and `doc/size_trials.csv` every trial of that round with its check and the footprints it left. For a footprint left by its line, the record names the first point past the read's part of the line (or the last before the write's part), or a failed point at least as strong, with its trial and failing row.
 
 ![Footprints visited by the search, at the least margin of the trial that left or picked each](size_footprints.png)
 
-The plot (`doc/size_footprints.png`, written by the same run) shows each footprint at the least margin, over its band, of the trial that left or picked it. Most footprints under 9.3 um2 miss the read at sf and 1.656 V by 1 to 50 mV; the picked cell holds it by 0.03 mV, so the read at the lowest level is the row that sizes the cell.
+The plot (`doc/size_footprints.png`, written by the same run) shows each footprint of the last round at the least margin, over its band, of the trial that left or picked it.
 
-The picked cell against the first-pass cell and the former cell, all on the schematic (trial 0 of this search was the former cell; the first-pass cell is trial 0 of the former study):
+The picked cell against the first-pass cell and the two cells picked before it, all on the schematic:
 
-| | first-pass cell | former cell (TPE study) | picked cell, trial 606 |
-|---|---|---|---|
-| PD, PG, PU | 0.65/0.15, 0.42/0.15, 0.42/0.25 | 0.545/0.15, 0.42/0.175, 0.43/0.21 | 0.515/0.15, 0.42/0.175, 0.42/0.175 |
-| cell ratio, pull-up ratio | 1.548, 0.600 | 1.514, 0.853 | 1.431, 1.000 |
-| footprint | 4.76 by 2.075 um, 9.877 um2 | 4.57 by 2.075 um, 9.483 um2 | 4.49 by 2.075 um, 9.317 um2 (5.7 percent under the first-pass cell) |
-| worst read SNM (sf, 1.656 V) | 216.61 mV, 5.71 mV over 210.9 | 213.33 mV, 2.43 mV over 210.9 | 210.93 mV, 0.03 mV over 210.9 |
-| worst write trip | 550.64 mV | 516.64 mV | 480.65 mV |
-| worst hold SNM | 344.92 mV | 355.67 mV | 364.76 mV |
+| | first-pass cell | TPE study's cell | footprint search, first-pass bands | picked cell, own bands |
+|---|---|---|---|---|
+| PD, PG, PU | 0.65/0.15, 0.42/0.15, 0.42/0.25 | 0.545/0.15, 0.42/0.175, 0.43/0.21 | 0.515/0.15, 0.42/0.175, 0.42/0.175 | 0.49/0.15, 0.42/0.175, 0.42/0.175 |
+| cell ratio, pull-up ratio | 1.548, 0.600 | 1.514, 0.853 | 1.431, 1.000 | 1.361, 1.000 |
+| footprint | 4.76 by 2.075 um, 9.877 um2 | 4.57 by 2.075 um, 9.483 um2 | 4.49 by 2.075 um, 9.317 um2 | 4.44 by 2.075 um, 9.213 um2 (6.7 percent under the first-pass cell) |
+| worst read SNM (sf, 1.656 V) | 216.61 mV | 213.33 mV | 210.93 mV | 202.93 mV |
+| worst write trip | 550.64 mV | 516.64 mV | 480.65 mV | 485.65 mV |
+| worst hold SNM | 344.92 mV | 355.67 mV | 364.76 mV | 364.08 mV |
 
-The pull-down is narrower again, and the read margin it loses is bought back by a shorter, stronger pull-up (0.42/0.175), which lifts the read SNM at the cost of write trip. The write still has 19 mV over its raised limit at fs and 1.944 V. The footprint splits as follows (`thoram.layout.bitcell.breakdown`, which `tests/test_layout.py` holds to the footprint and to the drawn diffusion):
+The pull-down is narrower again. Without a band at the levels the read at 1.656 V has room (82.93 mV over the bare limit at sf), and the cell is sized by the read at 1.8 V with its own mismatch band. The footprint splits as follows (`thoram.layout.bitcell.breakdown`, which `tests/test_layout.py` holds to the footprint and to the drawn diffusion):
 
 | width part | first-pass cell | picked cell |
 |---|---|---|
 | column edges, half a poly spacing and a poly end cap each side | 0.47 um | 0.47 um |
-| n-diffusion strips of PD and PG, the wider, both halves | 1.30 um | 1.03 um |
+| n-diffusion strips of PD and PG, the wider, both halves | 1.30 um | 0.98 um |
 | n-well isolation: n-diffusion to n-well (0.34 um) and n-well around the p-diffusion (0.18 um), both sides | 1.04 um | 1.04 um |
 | pull-ups, both | 0.84 um | 0.84 um |
 | cross-coupling poly contacts between the pull-ups | 1.11 um | 1.11 um |
-| width | 4.76 um | 4.49 um |
+| width | 4.76 um | 4.44 um |
 
 | height part | both cells |
 |---|---|
@@ -342,9 +351,9 @@ The pull-down is narrower again, and the read margin it loses is bought back by 
 | upper edge, half a diffusion spacing | 0.135 um |
 | height | 2.075 um |
 
-As area, the devices with their contacts and cross-coupling take 4.51 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.51 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 1.03 / 2 + 0.34) = 2.18 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
+As area, the devices with their contacts and cross-coupling take 4.44 um2 of the picked cell (4.92 in the first-pass cell), the n-well isolation 1.58 um2, the column edges 0.71 um2 and the taps 2.49 um2 (2.67), that is 27 percent of the cell. The n-well sits in the middle of each cell, so the wells of neighbouring columns are 2 x (0.235 + 0.98 / 2 + 0.34) = 2.13 um apart, above the 1.27 um well spacing of the rules, and each column can take its own supply at no extra width. The taps are the largest part that the sizes can't reach. Every cell carries its own, so a strap row every few cells, as large arrays use, would save most of that quarter; it is not drawn here.
 
-### The former cell's own bands
+### The TPE study's cell and its own bands
 
 The bands that the study used came from the first-pass cell. `thoram bands --out ... --build ...` was run again on the former cell (the TPE study's pick, 9.483 um2) on 2026-12-24 (same method, 40 extracted samples at tt, sf and fs, outside the repository), and its mismatch is clearly wider. The sigma of the read SNM is about 30 mV at every corner and level, against 19 to 23 mV for the first-pass cell, although the pull-down lost only 16 percent of its area.
 
@@ -358,7 +367,7 @@ The bands that the study used came from the first-pass cell. `thoram bands --out
 
 Where the read binds, at sf and VDDC 1.656 V, the former cell's 40 extracted samples have a mean of 178.90 mV, a sigma of 29.14 mV, a mean less three sigma of 91.49 mV and a least sample of 84.40 mV, under the 120 mV of the read_snm_levels row. The specification judges mismatch at VDDC 1.8 V only (`read_snm_mc` and the 3-sigma rows, at tt and sf), where the former cell held with 142.1 mV least and 152.16 mV for the mean less three sigma at sf, so sign-off passes. A cell that several chips reuse should still hold its guard band at every level, so the band and the pick are not yet consistent, and `thoram:bands` in `signoff/pending` holds the item. The picked cell of the footprint search is smaller still and sits 0.03 mV over the same bands, so its own bands are likely wider again; they are not measured here. The TPE study with the former cell's bands in place of the committed ones (`thoram size --trials 2000 --jobs 4 --hold leakage --start design/thoram_bitcell.toml`, run on a copy on 2026-12-24) found 36 feasible trials and its best at 10.313 um2 (PD 0.605/0.15, PG 0.42/0.18, PU 0.57/0.195), larger than the first-pass cell. A stronger pull-up is its way to a wider read margin at sf. Those bands are conservative, because each is the worst corner's mismatch applied at every corner.
 
-Forty samples are also a thin base for three sigma. A check of each finalist's own spread was tried on 2026-12-24 and kept out of the tool: 40 schematic samples at the run where each binding row came closest to its limit, with the mean less three sigma held to the bare limit. On the schematic both the former cell (94.19 mV) and the first-pass cell (103.72 mV) fell short at sf and VDDC 1.656 V. The first-pass cell's extracted samples had given at least 125.7 mV there (its band run above), and its schematic sigma at sf and 1.8 V was 27.28 mV against 18.78 mV extracted, while 200 samples of both views agree at about 23 mV (Mismatch samples of the two views). A pick made on such a check would turn on which devices the 40 draws hit. The next step is a band per row and condition, from more samples than the specification's 40, taken again on the cell that the study then picks until band and pick agree.
+Forty samples are also a thin base for three sigma. A check of each finalist's own spread was tried on 2026-12-24 and kept out of the tool: 40 schematic samples at the run where each binding row came closest to its limit, with the mean less three sigma held to the bare limit. On the schematic both the former cell (94.19 mV) and the first-pass cell (103.72 mV) fell short at sf and VDDC 1.656 V. The first-pass cell's extracted samples had given at least 125.7 mV there (its band run above), and its schematic sigma at sf and 1.8 V was 27.28 mV against 18.78 mV extracted, while 200 samples of both views agree at about 23 mV (Mismatch samples of the two views). A pick made on such a check would turn on which devices the 40 draws hit. The band iteration (Guard bands) takes the 1.8 V bands from the same 40 schematic samples that the specification's mismatch rows judge, so that band and finalist check speak of the same draws, and leaves the levels unbanded. A band from more samples than 40 is not built; the study's population gives the spread of 10,000 instances at tt.
 
 The TPE study was not exhaustive either. PD 0.55/0.15, PG 0.42/0.175, PU 0.42/0.21 (`tests/cases/size/smaller.toml`, 9.462 um2) was 0.02 um2 smaller than its pick and holds every row with the committed bands, 3.4 mV over on the read at sf and 1.656 V (`thoram trial`), but none of its 2000 trials drew it. The footprint search left it behind as larger than its pick, and `tests/test_size.py::test_no_known_cell_smaller_than_the_pick_holds_every_row` holds every sizes file of `tests/cases/size` under the pick to a failing row.
 
