@@ -63,7 +63,7 @@ Cases
        first and last, and the weakest instance passing exactly at 1.944 V
        and failing one grid point under it. On the CI population (500
        instances of seed 20261224, the committed cell) the sense time is
-       73.23 ps and 2 instances miss 100 mV at 1.8 V
+       73.72 ps and 2 instances miss 100 mV at 1.8 V
        (``tests/cases/study/ci_assign.txt``). On
        the 10,000 instances of ``make study`` (2026-12-25, the cell of
        9.483 um2) the sense time is 75.33 ps and 1 instance misses 100 mV
