@@ -65,8 +65,8 @@ Cases
        instances of seed 20261224, the committed cell) the sense time is
        73.72 ps and 2 instances miss 100 mV at 1.8 V
        (``tests/cases/study/ci_assign.txt``). On
-       the 10,000 instances of ``make study`` (2026-12-25, the cell of
-       9.483 um2) the sense time is 75.33 ps and 1 instance misses 100 mV
+       the 10,000 instances of ``make study`` (2026-12-25, the committed
+       cell of 9.213 um2) the sense time is 76.44 ps and 4 instances miss 100 mV
        at 1.8 V, against the paper's 13 (study report). Fixed.
    * - DR-4. C read off the extracted capacitors misses the pass-gate
        junctions, so development came out up to 2x fast and every energy
@@ -294,8 +294,10 @@ Cases
        of seed 20261224 (2026-12-24, 56 s on 4 cores): worst -0.83, -0.85,
        -0.81 and -0.81 percent at 1.656, 1.7, 1.8 and 1.944 V, none outside
        5 percent, where one t0 left 23, 26, 31 and 32 outside (worst -14.6
-       percent). 1.7 V lies between measured supplies. CI runs the check on
-       5 instances at 1.8 V. Fixed.
+       percent). On the committed cell (2026-12-25, 6 jobs) the worst are
+       -0.88, -0.86, -0.82 and -0.81 percent, none outside 5 percent, where
+       one t0 left 23, 23, 27 and 31 outside. 1.7 V lies between measured
+       supplies. CI runs the check on 5 instances at 1.8 V. Fixed.
    * - DR-18. ``make range``, a short Optuna study and the study chain were
        added to CI with no budget.
      - medium
@@ -951,13 +953,14 @@ Budgets
        ``thoram/ngspice.py`` under ``taskset -c 5``, 2026-12-24
    * - ``make study``, 10,000 instances
      - 2 hours on 2 cores (60 minutes aimed at)
-     - 1 h 4 min 3 s wall, within the plan's 2 hours and 4 minutes over
-       the 60 minutes aimed at; its first 500 instances equal the CI
-       study's table line for line
-     - ``taskset -c 0,1 make study STUDY_JOBS=2`` on a clean clone on
-       2026-12-25 (2000 decks of 5, the cell of 9.483 um2), while other
-       runs used other cores; then ``make study-check`` (27 s) and
-       ``make study-energy`` (15 s) on the same cores
+     - on the committed cell not measured on 2 cores: 1913 s (31 min 53 s)
+       wall on 6 cores with ``make setup``, ``make study-check`` and ``make
+       study-energy``. On 2 cores, for the cell of 9.483 um2, 1 h 4 min 3 s,
+       within the plan's 2 hours and 4 minutes over the 60 minutes aimed at
+     - ``taskset -c 0-5 make study STUDY_JOBS=6`` and the two checks on a
+       clean clone on 2026-12-25 (2000 decks of 5, the committed cell),
+       while a CI population ran on two of the same cores for 8 minutes;
+       the 2-core run the same day with ``STUDY_JOBS=2``
    * - the CI study's population of 500 instances
      - 8 minutes on 2 cores for the study chain
      - 280.6 s wall on its own; 251 s as
