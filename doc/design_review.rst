@@ -929,23 +929,33 @@ Budgets
      - Budget
      - Measured
      - Run
-   * - ``signoff run signoff/bitcell.toml``
-     - 20 minutes on 2 cores
-     - 173.4 s wall, SIGNOFF PASS
-     - ``taskset -c 0,1 signoff run signoff/bitcell.toml`` on 2026-12-24,
-       with the three cells, the read, hold, write, leakage and column
-       benches at five corners and both extra levels, 80 Monte Carlo
-       samples and both faults
+   * - ``signoff run signoff/bitcell.toml``, the bit cell's sign-off part
+       of CI
+     - 10 minutes on 2 cores
+     - 295 s wall, SIGNOFF PASS (323 s for the cell committed before)
+     - the CI run below, timed from its log; the three cells, the read,
+       hold, write, leakage and column benches at five corners and both
+       extra levels, 80 Monte Carlo samples and both faults
    * - CI as a whole
      - 55 minutes on 2 cores
-     - 1000 s wall, exit 0, 751 tests passed and one listed miss (pytest
-       alone 567 s, the CI study's population 251 s, the short study 52 s),
-       ``make range``, SIGNOFF PASS and the datasheet check
+     - 1167 s wall (19 min 27 s), exit 0: 893 tests passed and one listed
+       miss, ``make range``, SIGNOFF PASS and the datasheet check. A run on
+       the commit before the band iteration took 1211 s
      - ``CI=true taskset -c 0,1 bash .ci/run`` with an empty HOME on a
-       clean clone of the commit that brought ``thoram study check`` in,
-       beside a copy of the shared folder, 2026-12-24, while the
-       10,000-instance population ran on two other cores (earlier runs:
-       239 to 741 s)
+       clean clone of the commit that brought in the study of the committed
+       cell, beside a copy of the shared folder, 2026-12-25, while other
+       cores were idle
+   * - installs, views and the netlist check in CI
+     - 3 minutes on 2 cores
+     - 23 s wall (the Debian packages were already installed)
+     - the same CI run, from its start to pytest
+   * - pytest in CI, with the short size studies and the 500-instance study
+       chain
+     - 15 minutes on 2 cores
+     - 755 s wall, and 52 s more for the listed miss
+     - the same CI run; the chain is
+       ``test_ci_population_equals_the_committed_one``, the energy tests and
+       the development check on 5 instances
    * - one column pattern run
      - not budgeted in the plan
      - 15.3 to 17.5 s at tt on one core
@@ -997,24 +1007,24 @@ Budgets
        the same day, with the first-pass bands, took 1401 s (23 min 21 s)
        on 2 cores
    * - ``make range`` in CI
-     - 10 minutes on 2 cores
-     - 55 s wall, 13 clean of 13
-     - ``taskset -c 0,1 make range`` on 2026-12-24, two cases at a time
+     - 2 minutes on 2 cores
+     - 42 s wall, 13 clean of 13
+     - the same CI run, two cases at a time
    * - short ``thoram size`` study in CI
-     - 5 minutes on 2 cores
-     - 51 s wall, passed
-     - ``taskset -c 0,1 python -m pytest tests/test_size.py -k short_study``
-       on 2026-12-24. The study makes 6 trials on 2 jobs in three calls,
-       with a pruned trial, one outside the bounds, one failing a row, and a
-       call stopped in the middle and resumed
-   * - one trial of the committed cell
+     - part of pytest's 15 minutes
+     - 148 s wall for the short study and the killed-run study together
+     - ``taskset -c 6,7 python -m pytest tests/test_size.py -k "killed or
+       short_study"`` on 2026-12-25. The short study makes 6 trials on 2
+       jobs in three calls, with a pruned trial, one outside the bounds, one
+       failing a row, and a call stopped in the middle and resumed
+   * - one trial of the cell committed on 2026-12-24
      - not budgeted in the plan
      - 17.9 s wall (16.4 to 18.8) with the model extract, 191.3 s with the
        plain library call
      - ``thoram trial --models extract`` against ``--models library``,
        three runs each in turn on one pinned core, 2026-12-24 (sizing note,
        Models of a trial)
-   * - study chain in CI
-     - 8 minutes on 2 cores
-     - not measured, the study is not built
+   * - the column switch's and the array's sign-off parts of CI
+     - 5 and 20 minutes on 2 cores
+     - not measured, neither is built (``colswitch:*``, ``array:*``)
      -
