@@ -2,11 +2,12 @@ from pathlib import Path
 
 import pytest
 
-from thoram import ThoramError, cli, crossings, datasheet
+from thoram import ThoramError, cli, crossings
+from thoram.limits import read_limits
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "crossings"
-LIMITS = datasheet.read_limits(ROOT / "signoff" / "bitcell.limits.toml")
+LIMITS = read_limits(ROOT / "signoff" / "bitcell.limits.toml")
 PLAN = {point.folder: point for point in crossings.plan(LIMITS)}
 READ = PLAN["read_sf_-40_1.656"]
 

@@ -5,6 +5,11 @@ from pathlib import Path
 import pytest
 
 from thoram import ThoramError, datasheet
+from thoram.datasheet import plots
+from thoram.datasheet.electrical import _read_timing
+from thoram.datasheet.markdown import _template
+from thoram.datasheet.mismatch import spread
+from thoram.limits import Row, Value, read_limits, worst
 from thoram.measure import lobes, read_curve
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -171,10 +176,10 @@ def test_bad_crossings_is_refused(report, tmp_path, change, message):
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
 def test_worst_is_least_for_min_and_greatest_for_max(bound, least, order):
     limits = {"min": (120.0, None), "max": (None, 100.0)}[bound]
-    row = datasheet.Row("row", "read.snm_mv", *limits, "mV", "", {}, None, False, 0, ("tt", "sf"))
-    values = [datasheet.Value("row", corner, corner, (), None, value, "mV", line)
+    row = Row("row", "read.snm_mv", *limits, "mV", "", {}, None, False, 0, ("tt", "sf"))
+    values = [Value("row", corner, corner, (), None, value, "mV", line)
               for line, (corner, value) in enumerate([("tt", 250.0), ("sf", 140.5)], 2)][::order]
-    assert datasheet.worst(row, values).corner == ("sf" if least else "tt")
+    assert worst(row, values).corner == ("sf" if least else "tt")
 
 
 # butterfly squares
@@ -183,7 +188,7 @@ def test_squares_have_the_lobe_margins():
     q_forced, qb_response = read_curve(CASES / "read_tt_forced_q.txt")
     qb_forced, q_response = read_curve(CASES / "read_tt_forced_qb.txt")
     margins = lobes(q_forced, qb_response, qb_forced, q_response)
-    squares = datasheet.squares(q_forced, qb_response, qb_forced, q_response)
+    squares = plots.squares(q_forced, qb_response, qb_forced, q_response)
     assert [square.side for square in squares] == pytest.approx(list(margins), abs=1e-12)
     # the Q low square sits above the diagonal and the Q high one below it
     assert squares[0].y > squares[0].x and squares[1].x > squares[1].y
@@ -194,7 +199,7 @@ def test_squares_have_the_lobe_margins():
 def test_spread_matches_numpy():
     import numpy as np
     samples = [255.86, 259.2, 210.05, 311.36, 287.4, 240.12, 266.66]
-    count, mean, sigma = datasheet.spread(samples)
+    count, mean, sigma = spread(samples)
     assert count == 7
     assert mean == pytest.approx(np.mean(samples), rel=1e-12)
     assert sigma == pytest.approx(np.std(samples, ddof=1), rel=1e-12)
@@ -206,7 +211,7 @@ def test_spread_matches_numpy():
                          ids=["none", "one", "nan", "inf"])
 def test_spread_refuses_too_few_or_broken_samples(samples):
     with pytest.raises(ThoramError):
-        datasheet.spread(samples)
+        spread(samples)
 
 
 def test_mismatch_table_of_the_case():
@@ -263,7 +268,7 @@ def test_own_row_may_not_repeat_a_locked_row(tmp_path):
     config = tmp_path / "config.toml"
     config.write_text((CASE / "config.toml").read_text().replace('"read_snm_3sigma"', '"read_snm"'))
     with pytest.raises(ThoramError, match="also a row of"):
-        datasheet.read_limits(CASE / "limits.toml", config)
+        read_limits(CASE / "limits.toml", config)
 
 
 # write pulse
@@ -350,10 +355,10 @@ TIMING = CASES / "timing"
 
 
 def timing(report_dir):
-    limits = datasheet.read_limits(TIMING / "limits.toml")
-    values = [datasheet.Value("bitline_split", corner, corner, (), None, split, "mV", line)
+    limits = read_limits(TIMING / "limits.toml")
+    values = [Value("bitline_split", corner, corner, (), None, split, "mV", line)
               for line, (corner, split) in enumerate((("tt", 1888.0), ("ss", 1883.94)), 2)]
-    return datasheet._read_timing(report_dir, limits, values, datasheet._template())["read_timing"]
+    return _read_timing(report_dir, limits, values, _template())["read_timing"]
 
 
 @pytest.fixture

@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from thoram import ThoramError, datasheet, sizes
+from thoram import ThoramError, sizes
+from thoram.datasheet.inputs import read_lef
 from thoram.layout import abstract, bitcell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,7 +57,7 @@ def test_header_names_the_generator():
 
 def test_datasheet_reads_the_abstract():
     _, macro = abstract.cell(LEF)
-    sheet = datasheet.read_lef(LEF)
+    sheet = read_lef(LEF)
     assert (round(sheet.width * 1000), round(sheet.height * 1000)) == macro.size
     for name, pin in sheet.pins.items():
         assert len(pin.rects) == len(macro.pins[name]), f"an OBS shape was read into {name}"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from thoram import ThoramError, cli, datasheet, sizes, trial
+from thoram import ThoramError, cli, sizes, trial
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).resolve().parent / "cases" / "size"

@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from thoram import ThoramError, datasheet
+from thoram import ThoramError
+from thoram.limits import Row, _text, read_limits
 from thoram.runs import add_run_arguments, finite
 
 CONFIG = "signoff/bitcell.toml"
@@ -46,7 +47,7 @@ class Point:
     temp: float
     vddc: float
     figure: str
-    row: "datasheet.Row"
+    row: Row
 
     @property
     def folder(self):
@@ -241,7 +242,7 @@ def read_table(path, limits):
     """The crossings of a table written by table_text, checked against the limits."""
     if not Path(path).is_file():
         raise ThoramError(f"crossings table {path} not found, `make crossings` writes it")
-    text = datasheet._text(path, "crossings table")
+    text = _text(path, "crossings table")
     lines = text.splitlines()
     if not lines or not lines[0].startswith(TITLE):
         raise ThoramError(f"{path}:1: the first line is not the title {TITLE!r} ...")
@@ -326,7 +327,7 @@ def summary(crossings):
 def run(args):
     if not 1 <= args.jobs <= MOST_JOBS:
         raise ThoramError(f"--jobs must be 1 to {MOST_JOBS}")
-    limits = datasheet.read_limits(args.limits)
+    limits = read_limits(args.limits)
     absent = sorted({corner for corner, _ in CROSSINGS if corner not in limits.corners})
     if absent:
         raise ThoramError(f"{args.limits} defines no corner {', '.join(absent)}")

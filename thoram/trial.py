@@ -11,8 +11,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from thoram import ThoramError, datasheet, models, netlist, sizes
+from thoram import ThoramError, models, netlist, sizes
 from thoram.layout.bitcell import footprint
+from thoram.limits import Row, read_limits
 from thoram.ngspice import ERROR, TAIL_LINES, deck_body
 
 CONFIG = Path("signoff/bitcell.toml")
@@ -57,7 +58,7 @@ class Run:
 
 @dataclass(frozen=True)
 class Constraint:
-    row: datasheet.Row
+    row: Row
     band: float
     runs: tuple                # run keys the row judges; empty for a drawn figure
 
@@ -83,7 +84,7 @@ class Constraint:
 class Plan:
     cell: str
     kit: str
-    corners: dict              # name -> datasheet.Corner
+    corners: dict              # name -> thoram.limits.Corner
     passives: dict             # corner name -> (res, cap)
     benches: dict              # name -> Bench
     runs: tuple                # every Run a trial makes, in a fixed order
@@ -177,7 +178,7 @@ def load_plan(config=CONFIG, limits=None, bands=None, hold=()):
     kit = _toml(limits, "limits file").get("kit")
     if kit not in KITS:
         raise ThoramError(f"{limits}: kit = {kit!r}; trials run on {', '.join(KITS)} only")
-    table = datasheet.read_limits(limits, config)
+    table = read_limits(limits, config)
     cells = [entry.get("name") for entry in data.get("cell", [])]
     if not cells:
         raise ThoramError(f"{config}: no [[cell]]")

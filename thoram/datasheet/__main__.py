@@ -1,0 +1,5 @@
+import sys
+
+from thoram.datasheet import main
+
+sys.exit(main())
