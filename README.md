@@ -71,7 +71,7 @@ The flow needs Python 3.11 or later with venv, and these tools on PATH:
 | tool | used for |
 |---|---|
 | ngspice | the testbenches and the device fits |
-| Icarus Verilog | the test of the behavioural model `verilog/thoram_bitcell.v` |
+| Icarus Verilog | the tests of the behavioural models `verilog/thoram_bitcell.v` and `verilog/thoram_colswitch.v` |
 | Magic | DRC with the full rules, extraction and the LEF |
 | netgen | LVS |
 | KLayout | the layout generator (through its Python module) and the kit's DRC deck |
