@@ -46,6 +46,11 @@ lef: gds
 		> build/lef/magic.log 2>&1 || { cat build/lef/magic.log; exit 1; }
 	test -s build/lef/magic/thoram_bitcell.lef
 	$(PYTHON) -m thoram.layout.abstract build/lef/magic/thoram_bitcell.lef build/lef/thoram_bitcell.lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) thoram/layout/lef_colswitch.tcl build/gds/thoram_colswitch.gds \
+		build/lef/magic > build/lef/magic_colswitch.log 2>&1 || { cat build/lef/magic_colswitch.log; exit 1; }
+	test -s build/lef/magic/thoram_colswitch.lef
+	$(PYTHON) -m thoram.layout.abstract --cell thoram_colswitch --no-site \
+		build/lef/magic/thoram_colswitch.lef build/lef/thoram_colswitch.lef
 
 views: netlist gds lef
 

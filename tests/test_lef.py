@@ -138,8 +138,20 @@ def test_abstract_adds_site_and_obstructions(tmp_path):
 
 
 def test_abstract_needs_site_and_symmetry_from_magic():
-    with pytest.raises(ThoramError, match="no SITE or no SYMMETRY"):
+    with pytest.raises(ThoramError, match="no SYMMETRY, or no SITE"):
         abstract.abstract(CASES / "magic_no_site.lef")
+
+
+def test_abstract_of_a_cell_without_site_refuses_one():
+    with pytest.raises(ThoramError, match="a SITE it should not have"):
+        abstract.abstract(CASES / "magic_small.lef", with_site=False)
+
+
+def test_switch_abstract_has_no_site():
+    library, macro = abstract.cell(ROOT / "lef" / "thoram_colswitch.lef", "thoram_colswitch")
+    assert not library.sites and not macro.site
+    assert macro.symmetry == ("Y",)
+    assert list(macro.pins) == ["V1", "V2", "V3", "V4", "S1B", "S2B", "S3B", "S4B", "VDDC", "VSS"]
 
 
 def test_abstract_is_not_run_twice():

@@ -3,10 +3,9 @@ import difflib
 import sys
 from pathlib import Path
 
-from thoram import (ThoramError, bands, bounds, calibrate, check, crossings, datasheet, electrical,
-                    faults, fit,
-                    netlist, pulse, size, sizerange, sizes, trial)
-from thoram.layout import tile
+from thoram import (ThoramError, bands, bounds, calibrate, check, colswitch, crossings, datasheet,
+                    electrical, faults, fit, netlist, pulse, size, sizerange, sizes, trial)
+from thoram.layout import colswitch as switch_layout, tile
 from thoram.study import check as study_check, population, report
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
@@ -28,7 +27,11 @@ def _source_name(path):
 
 
 def _netlists(args):
-    return netlist.views(sizes.load(args.sizes), args.dir, _source_name(args.sizes))
+    cell = sizes.load(args.sizes)
+    views = netlist.views(cell, args.dir, _source_name(args.sizes))
+    views.update(netlist.switch_views(colswitch.load(args.switch), args.dir,
+                                      _source_name(args.switch)))
+    return views
 
 
 def _netlist(args):
@@ -63,7 +66,9 @@ def _netlist(args):
 
 
 def _draw(args):
-    for written in tile.draw_views(sizes.load(args.sizes), args.dir):
+    cell = sizes.load(args.sizes)
+    switch = colswitch.load(args.switch)
+    for written in tile.draw_views(cell, args.dir) + switch_layout.draw_views(switch, cell, args.dir):
         print(f"wrote {written}")
     return 0
 
@@ -131,11 +136,15 @@ def _parser():
                          help=f"folder of the netlists (default {DEFAULT_NETLISTS})")
     command.add_argument("--check", action="store_true",
                          help="write nothing; exit 1 with a diff if a netlist differs from the sizes")
+    command.add_argument("--switch", default=str(colswitch.DEFAULT),
+                         help=f"design file of the column switch (default {colswitch.DEFAULT})")
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("draw", help="draw the cell and tile layouts as GDS")
     command.add_argument("--sizes", default=DEFAULT_SIZES, help=f"sizes file (default {DEFAULT_SIZES})")
     command.add_argument("--dir", default=DEFAULT_GDS, help=f"folder of the GDS files (default {DEFAULT_GDS})")
+    command.add_argument("--switch", default=str(colswitch.DEFAULT),
+                         help=f"design file of the column switch (default {colswitch.DEFAULT})")
     command.set_defaults(run=_draw)
 
     command = commands.add_parser("fit", help="sweep the devices in ngspice at every corner "

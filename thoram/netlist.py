@@ -87,3 +87,15 @@ def views(sizes, folder, source="design/thoram_bitcell.toml"):
         folder / "thoram_tile3x3.spice": tile(3, 3),
         folder / "thoram_column16.spice": tile(1, 16, "thoram_column16"),
     }
+
+
+def switch_views(switch, folder, source="design/thoram_colswitch.toml"):
+    """Netlists of the column switch and of a column with its switch, keyed by their paths."""
+    from thoram import colswitch
+    from thoram.layout import colswitch as switch_layout
+    folder = Path(folder)
+    return {
+        folder / f"{colswitch.CELL}.spice": colswitch.netlist(switch, switch_layout.junctions(switch),
+                                                              source),
+        folder / f"{colswitch.COLUMN}.spice": colswitch.column_netlist(),
+    }

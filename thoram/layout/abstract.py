@@ -12,8 +12,12 @@ from thoram import ThoramError
 from thoram.layout import rules
 from thoram.layout.bitcell import CELL, LAYERS
 
-HEADER = ("# thoram_bitcell abstract, written by `make lef` from build/gds "
-          "(Magic lef write, then thoram.layout.abstract); do not edit")
+def header(name):
+    return (f"# {name} abstract, written by `make lef` from build/gds "
+            f"(Magic lef write, then thoram.layout.abstract); do not edit")
+
+
+HEADER = header(CELL)
 
 # Every pin keeps one spacing of its own layer free around it. A wire cannot fit in that
 # gap, but a via dropped onto the pin still clears the obstruction.
@@ -235,17 +239,21 @@ def _rect(box):
     return f"        RECT {' '.join(map(_um, box))} ;"
 
 
-def abstract(source):
-    """The finished LEF text from the LEF that Magic wrote."""
-    library, macro = cell(source)
+def abstract(source, name=CELL, with_site=True):
+    """The finished LEF text from the LEF that Magic wrote. A cell that is not tiled in a
+    site of its own, such as the column switch, gets no SITE."""
+    library, macro = cell(source, name)
     if library.sites:
         raise ThoramError(f"{source}: already defines SITE {' '.join(library.sites)}")
-    if not (macro.site and macro.symmetry):
-        raise ThoramError(f"{source}: {macro.name} has no SITE or no SYMMETRY "
-                          f"(lef.tcl sets them as LEFsite and LEFsymmetry)")
-    width, height = map(_um, macro.size)
-    site = [f"SITE {macro.site}", "  CLASS CORE ;", f"  SYMMETRY {' '.join(macro.symmetry)} ;",
-            f"  SIZE {width} BY {height} ;", f"END {macro.site}"]
+    if not macro.symmetry or bool(macro.site) != with_site:
+        raise ThoramError(f"{source}: {macro.name} has no SYMMETRY, or "
+                          f"{'no SITE' if with_site else 'a SITE it should not have'} "
+                          f"(the lef scripts set them as LEFsymmetry and LEFsite)")
+    site = []
+    if with_site:
+        width, height = map(_um, macro.size)
+        site = [f"SITE {macro.site}", "  CLASS CORE ;", f"  SYMMETRY {' '.join(macro.symmetry)} ;",
+                f"  SIZE {width} BY {height} ;", f"END {macro.site}"]
 
     # Magic's obstructions on other layers stay as they were
     block, layer = ["  OBS"], None
@@ -259,7 +267,7 @@ def abstract(source):
 
     lines = library.text.splitlines()
     first, last = macro.obs or (macro.end, macro.end - 1)
-    return "\n".join([HEADER, *lines[:macro.start], *site, *lines[macro.start:first], *block,
+    return "\n".join([header(name), *lines[:macro.start], *site, *lines[macro.start:first], *block,
                       *lines[last + 1:]]) + "\n"
 
 
@@ -301,9 +309,11 @@ def main(argv=None):
                                                  "to the LEF that Magic wrote.")
     parser.add_argument("source", help="LEF from Magic's lef write")
     parser.add_argument("out", help="finished LEF")
+    parser.add_argument("--cell", default=CELL, help=f"the macro (default {CELL})")
+    parser.add_argument("--no-site", action="store_true", help="the macro has no site")
     args = parser.parse_args(argv)
     try:
-        text = abstract(args.source)
+        text = abstract(args.source, args.cell, not args.no_site)
     except ThoramError as error:
         print(f"thoram: {error}", file=sys.stderr)
         return 2

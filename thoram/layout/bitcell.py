@@ -447,9 +447,9 @@ def shapes_of(sizes):
     return p, shapes
 
 
-def build(layout, shapes):
+def build(layout, shapes, name=CELL):
     """Make the cell in layout from its shapes; nsdm gives way to psdm where they meet."""
-    top = layout.create_cell(CELL)
+    top = layout.create_cell(name)
     index = {name: layout.layer(*number) for name, number in LAYERS.items()}
     regions = {}
     for layer, boxes in shapes.boxes.items():

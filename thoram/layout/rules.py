@@ -5,11 +5,15 @@ GRID = 0.005
 # diffusion, tap and wells
 DIFF_SPACE = 0.27
 DIFF_ENC_LICON = 0.04
+# at a diffusion's end, beyond its last contact
+DIFF_ENC_LICON_END = 0.06
 TAP_ENC_LICON_LONG = 0.12
 TAP_ENC_LICON = 0.06
 NWELL_ENC_PDIFF = 0.18
 NWELL_ENC_TAP = 0.18
 NDIFF_NWELL = 0.34
+# n-well to an n-well on another net
+NWELL_SPACE = 1.27
 IMPLANT_ENC = 0.125
 IMPLANT_SPACE = 0.38
 BUTTED_TAP_GATE = 0.3
@@ -41,6 +45,8 @@ MET1_ENC_MCON_LONG = 0.06
 VIA = 0.15
 MET2_ENC_VIA_LONG = 0.085
 PAD = 0.32
+# met1 under a via, 0.055 um round it
+PAD_VIA = 0.26
 # a wordline stub only carries an mcon, so it is narrower than a via pad
 PAD_TRIM = 0.015
 WL_HALF = 0.085
