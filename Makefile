@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check study-energy mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff switch-check bands size study study-check study-energy mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -56,6 +56,7 @@ views: netlist gds lef
 
 check-views:
 	$(PYTHON) -m thoram.cli netlist --check
+	$(PYTHON) -m thoram.switchbench --check
 
 # checks
 MISSES := tests/misses.txt
@@ -85,8 +86,16 @@ range-draw:
 range-corners:
 	$(PYTHON) -m thoram.cli range --jobs $(RANGE_JOBS) --corners
 
+# the bit cell first, then the column switch; both run even when the first fails
+SWITCH_CONFIG := signoff/colswitch.toml
 signoff:
-	signoff run $(CONFIG)
+	@status=0; signoff run $(CONFIG) || status=1; signoff run $(SWITCH_CONFIG) || status=1; exit $$status
+
+# the switch bench's settle time at tt against a hand calculation, from the last sign-off
+# run of the switch; writes doc/switch_settle.toml for the datasheet
+switch-check:
+	signoff extract $(SWITCH_CONFIG) thoram_colswitch
+	$(PYTHON) -m thoram.cli switch-check
 
 # guard bands of the binding rows from schematic, extracted and mismatch runs of the
 # committed cell, and the spread at the supply levels; writes design/guard_bands.toml,
@@ -194,11 +203,13 @@ cell: setup
 	$(PYTHON) -m thoram.cli faults
 	@$(MAKE) --no-print-directory views
 	cp build/lef/thoram_bitcell.lef lef/thoram_bitcell.lef
+	cp build/lef/thoram_colswitch.lef lef/thoram_colswitch.lef
 	@$(MAKE) --no-print-directory crossings
 	@$(MAKE) --no-print-directory write-pulse
 	@$(MAKE) --no-print-directory electrical
 	@$(MAKE) --no-print-directory bands
 	@$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory switch-check
 	@$(MAKE) --no-print-directory datasheet
 
 clean:

@@ -4,8 +4,7 @@ Design review
 The plan of thoram has been through four reviews: the design review of the
 architecture (DR-1 to DR-13), a second review of the plan (SR-1 and SR-2), a
 review of the second turn's work items (DR-14 to DR-18) and a review of the
-third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch,
-which is not built yet, and are not in this table). G-1 to G-4 are
+third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch). G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
@@ -333,6 +332,44 @@ Cases
        its second round with its own bands (read 139.6, write 107.4 mV),
        which ``thoram bands`` on the committed cell gave again; SIGNOFF
        PASS. Fixed; the run's time is over budget (Budgets).
+   * - DR-20. A minimum selector (W 0.42, L 0.15 um) leaks 7.67 nA from V4
+       at fs and 125 C against the 200 pA of ``rail_leakage``, and L 0.35 um
+       alone settles in 12.8 ns at sf, over the 10 ns of ``settle``.
+     - medium
+     - W and L of the selectors are sized together, W 0.84 and L 0.35 um in
+       ``design/thoram_colswitch.toml``. On the extracted column of 32
+       cells the sign-off run of 2026-12-25 gives a settle time of 6.61 ns
+       at ss and 6.55 ns at sf, and a rail leakage of at most 1.81 pA at
+       27 C.
+     - ``signoff run signoff/colswitch.toml`` (SIGNOFF PASS, 2026-12-25);
+       the switch bench at the crossings, outside CI: CROSSINGS_RESULT
+   * - DR-21. The settle estimate of the plan took 50 fF and 8 kOhm (1.6
+       ns), while every cell's stored 1 follows VDDC, so the load is about
+       149 fF, and a check built on the extracted capacitors (66 fF) would
+       miss by 3x.
+     - medium
+     - The hand check takes C from the charge that the bench draws from
+       the four rails over the step (40.9 fC over 288 mV, 141.9 fF at tt)
+       and R from an operating point of the selected selector at its own
+       bias with its body at V4 (7.68 kOhm for V4, 10.75 kOhm for V1).
+       R C ln(288 / 5) gives 4.42 and 6.15 ns against the bench's 4.64 and
+       5.95 ns; ``make switch-check`` fails past a factor of 1.25. The
+       datasheet gives both and the margin at ss and sf.
+     - ``make switch-check`` on the sign-off run of 2026-12-25
+       (``doc/switch_settle.toml``);
+       ``tests/test_switchcheck.py`` simulates the on resistance again and
+       holds the committed record to the factor, with a doubled estimate
+       failing.
+   * - DR-22. A plain operating point of the switch bench can settle with
+       all 32 cells undecided (Q = QB = 0.635 V at tt), pulling VDDC 238 mV
+       under V1, so a correct switch fails ``level_error``.
+     - medium
+     - ``benches/switch.sp`` sets both storage nodes of every cell with
+       ``.nodeset``, and its post script stops with an error naming the
+       cell when any cell does not hold its value at any of the four
+       selections or at the end of the transient.
+     - ``tests/test_switchbench.py``, an operating point with one cell and
+       one with all 32 undecided, both failing by name.
    * - DR-23. The CI parts as first budgeted (``make range`` 10, the short
        study 5, the CI study 8, the bit cell's sign-off 20, the switch 5 and
        the array 25 minutes) summed to 73 minutes against 55 for CI and the
@@ -475,14 +512,15 @@ Cases
      - With WL high the model writes only on opposite bitline levels, reads
        with both high, and goes to X for every other combination and for a
        write shorter than ``LEAST_PULSE``. That parameter is the least
-       write pulse of the extracted cell at ss, 1.8 V and 27 C (57 ps),
-       found by ``make write-pulse`` and given in the datasheet. VDDC and
+       write pulse of the extracted cell at ss, 1.8 V and 27 C (55 ps for
+       the committed cell, from ``make write-pulse`` in its ``make cell``
+       of 2026-12-25), given in the datasheet. VDDC and
        VSS are ``inout`` under ``USE_POWER_PINS``.
      - ``tests/test_verilog.py`` runs every bitline combination, both edge
        orders, the pulse one ps under and over ``LEAST_PULSE`` and the
        column pattern, with and without ``USE_POWER_PINS``.
        ``tests/test_pulse.py`` holds the least pulse against the write time
-       of a 500 ps write (51.5 ps, ratio 1.11, window 0.8 to 1.4). The
+       of a 500 ps write within a ratio of 0.8 to 1.4. The
        model needs ``$countdrivers``, which Verilator lacks, and the pulse
        is of one corner only. Fixed.
    * - V-2. The LEF had ``CLASS BLOCK`` with no ``SYMMETRY`` and no

@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 from thoram import (ThoramError, bands, bounds, calibrate, check, colswitch, crossings, datasheet,
-                    electrical, faults, fit, netlist, pulse, size, sizerange, sizes, trial)
+                    electrical, faults, fit, netlist, pulse, size, sizerange, sizes, switchcheck,
+                    trial)
 from thoram.layout import colswitch as switch_layout, tile
 from thoram.study import check as study_check, population, report
 
@@ -173,6 +174,7 @@ def _parser():
     bands.register(commands)
     faults.register(commands)
     trial.register(commands)
+    switchcheck.register(commands)
     study = commands.add_parser("study", help="the per-column supply study on a mismatched "
                                               "population of the cell")
     study_commands = study.add_subparsers(dest="study_command", required=True)

@@ -15,6 +15,7 @@ from thoram.datasheet.electrical import _electrical, _read_timing, _write_pulse
 from thoram.datasheet.inputs import Abstract, Report, _check_sizes, _tied, read_lef, read_report
 from thoram.datasheet.markdown import _template
 from thoram.datasheet.mismatch import _levels_spread, _mismatch
+from thoram.datasheet import switch
 from thoram.datasheet.plots import butterfly, figure_paths, plot_butterflies, plot_layout
 from thoram.kit import kit_dir
 from thoram.limits import Limits, read_limits, read_values
@@ -44,11 +45,14 @@ class Sheet:
     values: list
     abstract: Abstract
     kit: str
+    switch_abstract: Abstract
 
 
 def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEFAULT_CROSSINGS,
           write_pulse_path=DEFAULT_WRITE_PULSE, config_path=None,
-          electrical_path=DEFAULT_ELECTRICAL, bands_path=DEFAULT_BANDS):
+          electrical_path=DEFAULT_ELECTRICAL, bands_path=DEFAULT_BANDS, switch_inputs=None):
+    """switch_inputs gives the keyword arguments of switch.section that differ from its
+    defaults, the files of the switch's own sign-off run."""
     report_dir, out = Path(report_dir), Path(out)
     report = read_report(report_dir)
     limits = read_limits(limits_path, config_path)
@@ -80,8 +84,12 @@ def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEF
                 _levels_spread(bands_path, cell_sizes, limits))
     for section in sections:
         fields |= section
+    area = report.figures.get(f"{CELL}.area_um2")
+    switch_fields, switch_abstract = switch.section(cell_area=area, **(switch_inputs or {}))
+    fields |= switch_fields
+    fields["switch_png"] = switch.figure_path(out).name
     text = parts["sheet"].substitute(fields) + "\n"
-    return Sheet(text, report, limits, values, abstract, cell_sizes.kit)
+    return Sheet(text, report, limits, values, abstract, cell_sizes.kit, switch_abstract)
 
 
 # command
@@ -108,7 +116,8 @@ def _compare(path, text):
 def run(args):
     sheet = build(args.report, args.limits, args.sizes, args.lef, args.out, args.crossings,
                   write_pulse_path=args.write_pulse, config_path=args.config,
-                  electrical_path=args.electrical, bands_path=args.bands)
+                  electrical_path=args.electrical, bands_path=args.bands,
+                  switch_inputs=_switch_inputs(args))
     if args.check:
         return _compare(args.out, sheet.text)
 
@@ -126,10 +135,19 @@ def run(args):
     butterfly_png, layout_png = figure_paths(out)
     plot_butterflies(curves, butterfly_png, f"WL, BL and BLB at {_supplies(sheet.limits)} V")
     plot_layout(args.gds, properties, sheet.abstract, layout_png)
+    switch_png = switch.figure_path(out)
+    plot_layout(args.switch_gds, properties, sheet.switch_abstract, switch_png)
     out.write_text(sheet.text)
-    for path in (out, butterfly_png, layout_png):
+    for path in (out, butterfly_png, layout_png, switch_png):
         print(f"wrote {path}")
     return 0
+
+
+def _switch_inputs(args):
+    return {"report_dir": args.switch_report, "limits_path": args.switch_limits,
+            "config_path": args.switch_config, "lef_path": args.switch_lef,
+            "design_path": args.switch_design, "settle_path": args.switch_settle,
+            "verilog_path": args.switch_verilog}
 
 
 def _arguments(parser):
@@ -153,6 +171,16 @@ def _arguments(parser):
     parser.add_argument("--bands", default=DEFAULT_BANDS,
                         help=f"band file of `thoram bands` with the spread at the supply levels "
                              f"(default {DEFAULT_BANDS})")
+    for name, default, what in (
+            ("report", switch.REPORT, "signoff's result folder of the switch"),
+            ("limits", switch.LIMITS, "limits file of the switch"),
+            ("config", switch.CONFIG, "sign-off configuration of the switch"),
+            ("lef", switch.LEF, "LEF of the switch"),
+            ("design", str(switch.colswitch.DEFAULT), "design file of the switch"),
+            ("settle", switch.SETTLE, "hand check of `thoram switch-check`"),
+            ("verilog", switch.VERILOG, "note on the switch's Verilog model"),
+            ("gds", switch.GDS, "GDS of the switch for its layout plot")):
+        parser.add_argument(f"--switch-{name}", default=default, help=f"{what} (default {default})")
     parser.add_argument("--check", action="store_true",
                         help="write nothing; exit 1 with a diff if the datasheet differs from the run")
 

@@ -128,7 +128,7 @@ def _lef_numbers(fields, count, source):
     return numbers
 
 
-def read_lef(path):
+def read_lef(path, ports=PORTS):
     text = _text(path, "LEF")
     macros, pins, size = [], {}, None
     pin, block, layer = None, None, None
@@ -170,8 +170,8 @@ def read_lef(path):
         raise ThoramError(f"{path}: {len(macros)} macros, the cell's LEF has one")
     if size is None:
         raise ThoramError(f"{path}: macro {macros[0]} has no SIZE")
-    if sorted(pins) != sorted(PORTS):
-        raise ThoramError(f"{path}: pins {' '.join(pins)} differ from the cell's ports {' '.join(PORTS)}")
+    if sorted(pins) != sorted(ports):
+        raise ThoramError(f"{path}: pins {' '.join(pins)} differ from the cell's ports {' '.join(ports)}")
     for pin in pins.values():
         if not (pin.direction and pin.use and pin.rects):
             raise ThoramError(f"{path}: pin {pin.name} lacks a DIRECTION, USE or shape")

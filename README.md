@@ -26,6 +26,19 @@ The generator works out the cell in whole nanometres, and the right half is the 
 
 The schematic netlist also gives each transistor the junction area and perimeter of its drain and source (AD, AS, PD and PS, in um2 and um), so that it differs from the extracted netlist only by wiring. `thoram.layout.junctions` works them out from the generator's own diffusion in the way Magic extracts them. A terminal's perimeter runs round the whole diffusion outside the gates, gate edges included, and the source of PD2 reaches up to the butted p-tap. The storage node that a pull-down and a pass gate share is split between the two devices in equal halves, whatever their widths. The cells at the bounds that `thoram calibrate` simulates are never drawn and may lie outside the range, so they are written without junctions.
 
+## Column power switch
+
+`thoram_colswitch` sits on top of each column and feeds its VDDC from one of four level rails through four pmos selectors (W 0.84 um, L 0.35 um, in `design/thoram_colswitch.toml` with the select that gates each rail's selector). It is drawn from the cell's width (4.44 um by 2.91 um, 12.92 um2, from `signoff run signoff/colswitch.toml`), its VDDC pin sits on the cell's VDDC track, and its n-well, on V4, keeps 1.27 um from the lower edge where the column's n-well ends. `thoram_switched_column32` is 32 cells mirrored as in an array with the switch on top, for the joint's DRC and LVS and as the load of the switch bench.
+
+| port | direction | use |
+|---|---|---|
+| V1, V2, V3, V4 | supply | level rails in met1 across the switch (1.656, 1.728, 1.800 and 1.944 V); V4 also holds the n-well |
+| S1B, S2B, S3B, S4B | input | selects, active low, low at VSS and high at V4, leaving at the top edge in met2 |
+| VDDC | supply | the column supply, on the cell's VDDC met2 track |
+| VSS | ground | p-substrate tap, on the cell's VSS met2 track |
+
+Exactly one select is low at a time. A select that is not low must be at V4, not at VDD, or the selector of V4 is left slightly on.
+
 ## Getting started
 
 On a fresh clone, two commands cover the normal work:
@@ -44,11 +57,12 @@ The smaller targets can also be run on their own:
 | target | does |
 |---|---|
 | `setup` | makes `.venv` and installs the tool with its test extras, again only when `pyproject.toml` changes |
-| `netlist`, `gds`, `lef`, `views` | writes the netlists of the cell, tile and column under `netlist/`, draws them under `build/gds/`, writes the cell's LEF under `build/lef/`, or all of these |
-| `check-views` | compares the committed netlists with ones freshly made from the sizes, and shows a diff when they differ |
+| `netlist`, `gds`, `lef`, `views` | writes the netlists of the cell, tile, column, switch and switched column under `netlist/`, draws them under `build/gds/`, writes the LEF of the cell and of the switch under `build/lef/`, or all of these |
+| `check-views` | compares the committed netlists with ones freshly made from the design files, and the switch bench `benches/switch.sp` with one freshly written by `python3 -m thoram.switchbench`, and shows a diff when they differ |
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
-| `signoff` | runs `signoff run signoff/bitcell.toml` |
+| `signoff` | runs `signoff run signoff/bitcell.toml` and then `signoff run signoff/colswitch.toml`, and fails when either fails |
+| `switch-check` | compares the switch bench's settle time at tt from the last sign-off run with R C ln(step / 5 mV), R from `benches/selector.sp` and C from the charge the bench drew, and writes `doc/switch_settle.toml` for the datasheet |
 | `size` | runs `thoram size` from the committed cell with at most `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of each feasible candidate in footprint order until one holds, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
 | `study-energy` | extracts `thoram_column16`, runs the energy check on it at the sense time of `make study` (`python3 -m thoram.study.energy`), which holds the energy drawn from the precharge supply to C Vbl Vdd within 15 percent, records it in `doc/study_energy.txt` and writes `doc/study.md` again (not part of `make test`; `tests/test_energy.py` runs the same check at the CI study's sense time) |
@@ -75,7 +89,7 @@ The flow needs Python 3.11 or later with venv, and these tools on PATH:
 | Magic | DRC with the full rules, extraction and the LEF |
 | netgen | LVS |
 | KLayout | the layout generator (through its Python module) and the kit's DRC deck |
-| `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml` |
+| `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml` and `signoff/colswitch.toml` |
 
 `.ci/run` installs make, patch, Icarus Verilog, ngspice and KLayout from Debian's packages when they are missing. Magic has no Debian package here, Debian's netgen-lvs is older than the Netgen that sign-off was run with, and `signoff` belongs to the machine, so for these three `.ci/run` stops with a message when one is missing.
 
@@ -86,11 +100,11 @@ A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` mean
 | path | contains |
 |---|---|
 | `thoram/` | the Python package (sizes, kit, netlist, layout, size range runs, measurements, fits, bounds and their calibration, check, crossings, column bench, datasheet, command line) |
-| `design/` | the committed sizes, the device fits and the calibrated targets of the bounds (`bound_targets.toml`) |
-| `netlist/` | the committed schematic netlists of the cell, the tile and the column |
-| `lef/`, `verilog/` | the cell's LEF abstract (a block on its own site, mirrored in x and y, with li1 and met1 obstructed outside the pins) and its behavioural Verilog model |
+| `design/` | the committed sizes of the cell and of the switch, the device fits and the calibrated targets of the bounds (`bound_targets.toml`) |
+| `netlist/` | the committed schematic netlists of the cell, the tile, the column, the switch and the switched column |
+| `lef/`, `verilog/` | the LEF abstracts (the cell a block on its own site, mirrored in x and y, with li1 and met1 obstructed outside the pins; the switch a block without a site, mirrored in x) and the behavioural Verilog models |
 | `benches/` | ngspice testbenches and their post scripts |
-| `signoff/` | `bitcell.toml`, the locked limits copy `bitcell.limits.toml` (never edited here) and `pending` |
+| `signoff/` | `bitcell.toml` and `colswitch.toml`, the locked limits copies (never edited here) and `pending` |
 | `doc/` | the datasheet, the sizing note and the design review with its tables of findings and budgets (`design_review.rst`) |
 | `tests/` | pytest suites, with `cases/` holding the inputs we wrote (`cases/sizes/` the cases of `make range`) and `faults/` the planted faults |
 | `.ci/run` | the CI script |

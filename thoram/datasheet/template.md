@@ -91,6 +91,42 @@ The worst of each figure is its largest value.
 
 ${electrical_table}
 
+## Column power switch
+
+thoram_colswitch sits on top of each column and feeds the column's VDDC from one of the four level rails, as in Fig. 5 of the paper. Four pmos selectors of W ${switch_w} µm and L ${switch_l} µm connect V1 to V4 onto VDDC, each gated by its own active-low select (${switch_gates}). Exactly one select is low at a time, and a select that is not low is held at V4, never at VDD, so no selector is left partly on. The n-well of the switch and the body of every selector are on V4, the highest rail, so no junction of a selector is ever forward biased. The n-well keeps 1.27 µm from the lower edge, where the column's own n-well strip on VDDC ends. The switch is as wide as the cell, ${switch_width} µm by ${switch_height} µm, and its VDDC pin sits on the cell's VDDC track, so it abuts the top cell of a column. The layout generator draws it from the cell's width, so it follows a change of cell size.
+
+${switch_pins}
+
+The selectors are sized against two rows at once. A minimum device leaks too much from V4 at fs and 125 C, and a long gate alone settles too slowly at the slow corners.
+
+![Layout of thoram_colswitch](${switch_png})
+
+### Figures
+
+The switch bench loads VDDC with the 32 extracted cells of a column, every cell holding data and every storage node set with `.nodeset`, because a plain operating point can leave all 32 cells undecided and pull VDDC far under the rail. The bench stops with an error when a cell does not hold its value at any of the four selections or after the transient. The level error is the largest distance of VDDC from the selected rail in DC. The settle time runs from the select's 50 % point until VDDC stays within 5 mV of its new level, on the slower of the step from V1 to V4 and back. The rail leakage is the largest current through a rail that is not selected. Every figure comes from `${switch_command}` (signoff ${switch_version}), whose verdict is ${switch_verdict}.
+
+${switch_specification}
+
+${switch_corners}
+
+### Area
+
+The switch takes ${switch_area} µm². Against the cells of a column that is the overhead below, beside the 15 % that Section III.C of the paper estimates for its switch.
+
+${switch_overhead}
+
+### Settle time by hand
+
+VDDC settles like one RC. R is the selected selector's on resistance at its own bias, with VDDC 1 mV under its rail and the body at V4, from one ngspice operating point of `benches/selector.sp`. C is the charge that the column drew from the four rails over the bench's ${switch_step} mV step, divided by the step. The extracted capacitors on VDDC sum to much less, because every cell's stored 1 follows VDDC through its pull-up. The time to come within 5 mV is R C ln(step / 5 mV). `make switch-check` compares the two at tt and fails when they differ by more than a factor of ${switch_tolerance}. It wrote [${switch_settle_toml}](${switch_settle_toml}) on ${switch_settle_date}, from which this table is written.
+
+${switch_settle}
+
+At ss and sf the settle time keeps at least ${switch_slow_margin} ns to its 10 ns limit.
+
+### Verilog model
+
+${switch_verilog}
+
 <!-- part open -->
 **This cell is not signed off.** The run's verdict is OPEN, which means that everything that failed is on the pending list. The items below are open.
 
