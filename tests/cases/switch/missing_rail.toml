@@ -1,0 +1,11 @@
+# [gates] without V4
+kit = "sky130A"
+
+[selector]
+w = 0.84
+l = 0.35
+
+[gates]
+V1 = "S1B"
+V2 = "S2B"
+V3 = "S3B"

@@ -1,0 +1,13 @@
+# a finger count, which the selectors do not have
+kit = "sky130A"
+
+[selector]
+w = 0.84
+l = 0.35
+nf = 2
+
+[gates]
+V1 = "S1B"
+V2 = "S2B"
+V3 = "S3B"
+V4 = "S4B"
