@@ -1,5 +1,6 @@
 """Prints level_error_mv, settle_ns and rail_leak_pa of a switch bench run, and the figures
 the settle time's hand check takes."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -20,9 +21,12 @@ def levels():
         if text is None:
             raise ThoramError(f"SIGNOFF_{rail} is not set, so the level of {rail} is unknown")
         try:
-            values.append(float(text))
+            value = float(text)
         except ValueError:
-            raise ThoramError(f"SIGNOFF_{rail} = {text!r} is not a voltage") from None
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise ThoramError(f"SIGNOFF_{rail} = {text!r} is not a voltage")
+        values.append(value)
     return values
 
 

@@ -349,10 +349,10 @@ Cases
        miss by 3x.
      - medium
      - The hand check takes C from the charge that the bench draws from
-       the four rails over the step (40.9 fC over 288 mV, 141.9 fF at tt)
+       the four rails over the step (40.7 fC over 288 mV, 141.3 fF at tt)
        and R from an operating point of the selected selector at its own
        bias with its body at V4 (7.68 kOhm for V4, 10.75 kOhm for V1).
-       R C ln(288 / 5) gives 4.42 and 6.15 ns against the bench's 4.64 and
+       R C ln(288 / 5) gives 4.40 and 6.15 ns against the bench's 4.64 and
        5.95 ns; ``make switch-check`` fails past a factor of 1.25. The
        datasheet gives both and the margin at ss and sf.
      - ``make switch-check`` on the sign-off run of 2026-12-25

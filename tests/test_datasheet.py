@@ -26,6 +26,15 @@ WRITE_PULSE = CASE / "write_pulse.toml"
 ELECTRICAL = CASE / "electrical.csv"
 # made up in the layout of `thoram bands`, for the spread at the supply levels
 BANDS = CASE / "guard_bands.toml"
+# the switch's sign-off run of 2026-12-25 with the files it took, its hand check and the
+# Verilog note
+SWITCH = CASE / "switch"
+SWITCH_INPUTS = {"report_dir": SWITCH, "limits_path": CASES.parent.parent / "signoff" / "colswitch.limits.toml",
+                 "config_path": CASES.parent.parent / "signoff" / "colswitch.toml",
+                 "lef_path": SWITCH / "thoram_colswitch.lef",
+                 "design_path": SWITCH / "thoram_colswitch.toml",
+                 "settle_path": SWITCH / "switch_settle.toml",
+                 "verilog_path": SWITCH / "colswitch_verilog.md"}
 
 
 def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_pulse=WRITE_PULSE,
@@ -34,7 +43,12 @@ def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_p
             "--sizes", str(CASE / "sizes.toml"), "--lef", str(CASE / "thoram_bitcell.lef"),
             "--out", str(out), "--crossings", str(crossings), "--write-pulse", str(write_pulse),
             "--config", str(CASE / "config.toml"), "--electrical", str(electrical),
-            "--bands", str(BANDS)]
+            "--bands", str(BANDS)] + [
+        item for name, key in (("report", "report_dir"), ("limits", "limits_path"),
+                               ("config", "config_path"), ("lef", "lef_path"),
+                               ("design", "design_path"), ("settle", "settle_path"),
+                               ("verilog", "verilog_path"))
+        for item in (f"--switch-{name}", str(SWITCH_INPUTS[key]))]
 
 
 def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECTRICAL,
@@ -42,7 +56,8 @@ def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECT
     return datasheet.build(report, CASE / "limits.toml", CASE / "sizes.toml",
                            CASE / "thoram_bitcell.lef", EXPECTED, crossings,
                            write_pulse_path=write_pulse, config_path=CASE / "config.toml",
-                           electrical_path=electrical, bands_path=bands)
+                           electrical_path=electrical, bands_path=bands,
+                           switch_inputs=SWITCH_INPUTS)
 
 
 @pytest.fixture
@@ -435,3 +450,56 @@ def test_band_file_of_another_cell_or_garbled_stops(report, tmp_path, edit, mess
 def test_missing_band_file_stops(report, tmp_path):
     with pytest.raises(ThoramError, match="cannot be read"):
         build(report, bands=tmp_path / "none.toml")
+
+
+# the column switch section
+
+def switch_build(tmp_path, **changed):
+    inputs = dict(SWITCH_INPUTS, **changed)
+    return datasheet.build(CASE / "report", CASE / "limits.toml", CASE / "sizes.toml",
+                           CASE / "thoram_bitcell.lef", EXPECTED, CROSSINGS,
+                           write_pulse_path=WRITE_PULSE, config_path=CASE / "config.toml",
+                           electrical_path=ELECTRICAL, bands_path=BANDS, switch_inputs=inputs)
+
+
+def test_switch_overhead_by_hand():
+    text = build(CASE / "report").text
+    report = json.loads((CASE / "report" / "report.json").read_text())
+    cell = report["figures"]["thoram_bitcell.area_um2"]
+    switch_area = json.loads((SWITCH / "report.json").read_text())["figures"]["thoram_colswitch.area_um2"]
+    # 12.9204 over 16 cells of 9.213 is 8.77 percent
+    assert f"| 16 cells | {16 * cell:.1f} µm² | {100 * switch_area / (16 * cell):.1f} % |" in text
+    assert f"| 32 cells | {32 * cell:.1f} µm² | {100 * switch_area / (32 * cell):.1f} % |" in text
+
+
+def test_switch_without_its_run_fails(tmp_path):
+    with pytest.raises(ThoramError, match="report.json not found"):
+        switch_build(tmp_path, report_dir=tmp_path)
+
+
+def test_switch_settle_check_of_another_run_fails(tmp_path):
+    path = tmp_path / "switch_settle.toml"
+    path.write_text((SWITCH / "switch_settle.toml").read_text().replace(
+        "simulated_ns = 5.949", "simulated_ns = 5.951"))
+    with pytest.raises(ThoramError, match="hand check is of another run"):
+        switch_build(tmp_path, settle_path=path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[[edge]]", "[[edges]]", 1), "expected two"),
+    (lambda text: text.replace(" on 2026-12-25;", ";", 1), "gives no date"),
+    (lambda text: text.replace("ratio = ", "ratios = ", 1), "has keys"),
+    (lambda text: text + "\n[", "not a readable TOML"),
+])
+def test_garbled_settle_check_fails(tmp_path, change, message):
+    path = tmp_path / "switch_settle.toml"
+    path.write_text(change((SWITCH / "switch_settle.toml").read_text()))
+    with pytest.raises(ThoramError, match=message):
+        switch_build(tmp_path, settle_path=path)
+
+
+def test_switch_lef_not_of_the_run_fails(tmp_path):
+    path = tmp_path / "thoram_colswitch.lef"
+    path.write_text((SWITCH / "thoram_colswitch.lef").read_text() + "\n")
+    with pytest.raises(ThoramError, match="differs from the thoram_colswitch.lef that the run took"):
+        switch_build(tmp_path, lef_path=path)

@@ -259,9 +259,13 @@ def settling(run, low, high, swing, band_mv=BAND_MV):
         if value is None:
             raise ThoramError(f"VDDC is not within {band_mv:g} mV of the new level before the "
                               f"end of the {name} step")
+    # each step's charge counts from the start of its select edge, where the kick begins
+    start = crossing(run.time, run.last, 0.99 * swing, 0.0, rising=False)
+    if start is None or start > up_edge:
+        raise ThoramError("S4B never leaves its high level before its 50 % point")
     drawn = -run.currents.sum(axis=0)
     charge = []
-    for start, stop in ((up_edge, turn), (turn, run.time[-1])):
+    for start, stop in ((start, turn), (turn, run.time[-1])):
         window = (run.time >= start) & (run.time <= stop)
         values, times = drawn[window], run.time[window]
         charge.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))) * 1e15)

@@ -287,7 +287,7 @@ VDDC settles like one RC. R is the selected selector's on resistance at its own 
 
 | step | R of the selector | charge | C | estimate | bench | estimate over bench |
 |---|---|---|---|---|---|---|
-| V1 to V4 | 7.68 kΩ | 40.9 fC | 141.9 fF | 4.42 ns | 4.64 ns | 0.952 |
+| V1 to V4 | 7.68 kΩ | 40.7 fC | 141.3 fF | 4.40 ns | 4.64 ns | 0.948 |
 | V4 to V1 | 10.75 kΩ | 40.7 fC | 141.2 fF | 6.15 ns | 5.95 ns | 1.034 |
 
 At ss and sf the settle time keeps at least 3.39 ns to its 10 ns limit.

@@ -165,3 +165,68 @@ The worst of each figure is its largest value.
 | sf | 0.8368 | 0.6421 | 0.0158 | 0.0405 | 2.2864 | 224 |
 | fs | 0.9100 | 0.7153 | 0.0158 | 0.0405 | 2.2864 | 217 |
 | worst | **0.9123** (ss) | **0.7176** (ss) | **0.0158** (every corner) | **0.0405** (every corner) | **2.3009** (ff) | **224** (sf) |
+
+## Column power switch
+
+thoram_colswitch sits on top of each column and feeds the column's VDDC from one of the four level rails, as in Fig. 5 of the paper. Four pmos selectors of W 0.84 µm and L 0.35 µm connect V1 to V4 onto VDDC, each gated by its own active-low select (V1 by S1B, V2 by S2B, V3 by S3B, V4 by S4B). Exactly one select is low at a time, and a select that is not low is held at V4, never at VDD, so no selector is left partly on. The n-well of the switch and the body of every selector are on V4, the highest rail, so no junction of a selector is ever forward biased. The n-well keeps 1.27 µm from the lower edge, where the column's own n-well strip on VDDC ends. The switch is as wide as the cell, 4.440 µm by 2.910 µm, and its VDDC pin sits on the cell's VDDC track, so it abuts the top cell of a column. The layout generator draws it from the cell's width, so it follows a change of cell size.
+
+| port | direction | use |
+|---|---|---|
+| V1 | inout | level rail, 1.656 V |
+| V2 | inout | level rail, 1.728 V |
+| V3 | inout | level rail, 1.800 V |
+| V4 | inout | level rail, 1.944 V, and the n-well |
+| S1B | input | select of V1, active low |
+| S2B | input | select of V2, active low |
+| S3B | input | select of V3, active low |
+| S4B | input | select of V4, active low |
+| VDDC | inout | the column supply, onto the cell's VDDC track |
+| VSS | inout | ground, p-substrate taps |
+
+The selectors are sized against two rows at once. A minimum device leaks too much from V4 at fs and 125 C, and a long gate alone settles too slowly at the slow corners.
+
+![Layout of thoram_colswitch](datasheet_switch.png)
+
+### Figures
+
+The switch bench loads VDDC with the 32 extracted cells of a column, every cell holding data and every storage node set with `.nodeset`, because a plain operating point can leave all 32 cells undecided and pull VDDC far under the rail. The bench stops with an error when a cell does not hold its value at any of the four selections or after the transient. The level error is the largest distance of VDDC from the selected rail in DC. The settle time runs from the select's 50 % point until VDDC stays within 5 mV of its new level, on the slower of the step from V1 to V4 and back. The rail leakage is the largest current through a rail that is not selected. Every figure comes from `signoff run signoff/colswitch.toml` (signoff 1.6c), whose verdict is PASS.
+
+| row | limit | worst | where | margin | status |
+|---|---|---|---|---|---|
+| level_error | at most 5 mV | 0.148 mV | sf | +4.85 mV | met |
+| settle | at most 10 ns | 6.61 ns | ss | +3.39 ns | met |
+| rail_leakage | at most 200 pA | 1.805 pA | fs | +198 pA | met |
+| area | at most 28.8 µm² | 12.9204 µm² | the bounding box of thoram_colswitch | +15.9 µm² | met |
+
+| corner | level_error (mV) | settle (ns) | rail_leakage (pA) |
+|---|---|---|---|
+| tt | 0.108 | 5.949 | 1.803 |
+| ss | 0.121 | 6.61 | 1.803 |
+| ff | 0.091 | 5.364 | 1.804 |
+| sf | 0.148 | 6.553 | 1.803 |
+| fs | 0.064 | 5.455 | 1.805 |
+
+### Area
+
+The switch takes 12.9204 µm². Against the cells of a column that is the overhead below, beside the 15 % that Section III.C of the paper estimates for its switch.
+
+| column | cells' area | switch over cells |
+|---|---|---|
+| 16 cells | 158.0 µm² | 8.2 % |
+| 32 cells | 316.1 µm² | 4.1 % |
+| the paper's estimate (Section III.C) |  | 15 % |
+
+### Settle time by hand
+
+VDDC settles like one RC. R is the selected selector's on resistance at its own bias, with VDDC 1 mV under its rail and the body at V4, from one ngspice operating point of `benches/selector.sp`. C is the charge that the column drew from the four rails over the bench's 288 mV step, divided by the step. The extracted capacitors on VDDC sum to much less, because every cell's stored 1 follows VDDC through its pull-up. The time to come within 5 mV is R C ln(step / 5 mV). `make switch-check` compares the two at tt and fails when they differ by more than a factor of 1.25. It wrote [/work/main/tests/cases/datasheet/switch/switch_settle.toml](/work/main/tests/cases/datasheet/switch/switch_settle.toml) on 2026-12-25, from which this table is written.
+
+| step | R of the selector | charge | C | estimate | bench | estimate over bench |
+|---|---|---|---|---|---|---|
+| V1 to V4 | 7.68 kΩ | 40.7 fC | 141.3 fF | 4.40 ns | 4.64 ns | 0.948 |
+| V4 to V1 | 10.75 kΩ | 40.7 fC | 141.2 fF | 6.15 ns | 5.95 ns | 1.034 |
+
+At ss and sf the settle time keeps at least 3.39 ns to its 10 ns limit.
+
+### Verilog model
+
+The behavioural model `verilog/thoram_colswitch.v` connects VDDC to the rail whose active-low select is 0 while the other three selects are 1, so it tells which of V1 to V4 feeds the column but carries no level, and a rail that is on is simply a logic 1. Any other select pattern (none low, two or more low, a select at X or Z), a selected rail at X or Z and, with `USE_POWER_PINS` defined, a VSS other than 0 make VDDC unknown, and every `thoram_bitcell` model on that VDDC then holds X until it is written again. VDDC follows a change of selection 1 ps after the select edge, which is not a settle time (the model has none) but keeps Icarus from passing a zero-width X to the column while the bits of one select assignment reach the ports one at a time. The selects must therefore change in one step, because two selects low or none low for longer than 1 ps clears the column in the model, even where the circuit might ride through. The level error of VDDC, its droop under load and the leakage into the rails that are not selected are not modelled, and are left to the sign-off rows of the switch.
