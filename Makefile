@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check study-energy mc crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff bands size study study-check study-energy mc crossings switch-crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -136,6 +136,11 @@ mc: views
 CROSSINGS_JOBS ?= 3
 crossings: views
 	$(PYTHON) -m thoram.cli crossings --jobs $(CROSSINGS_JOBS)
+
+# the switch bench on the extracted column at ss and sf at -40 C and ff and fs at 125 C, one run
+# for each, run outside CI; writes doc/switch_crossings.csv
+switch-crossings: views
+	$(PYTHON) -m thoram.cli crossings --switch --jobs $(CROSSINGS_JOBS)
 
 # the least wordline pulse that writes the extracted cell at ss, found by bisection on a
 # 1 ps grid and run outside CI; writes doc/write_pulse.toml for the datasheet and the

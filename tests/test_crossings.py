@@ -211,3 +211,168 @@ def test_stretch_row_past_its_limit_passes(monkeypatch, tmp_path):
     fake_runs(monkeypatch, {"leakage_fs_125_1.8": 839.47})
     assert cli.main(["crossings", "--out", str(tmp_path / "crossings.csv"),
                      "--build", str(tmp_path)]) == 0
+
+
+# the column switch
+
+SWITCH_LIMITS = read_limits(ROOT / "signoff" / "colswitch.limits.toml")
+SWITCH_PLAN = crossings.plan(SWITCH_LIMITS, crossings.SWITCH)
+SWITCH_FIGURES = {"level_error": "switch.level_error_mv", "settle": "switch.settle_ns",
+                  "rail_leakage": "switch.rail_leak_pa"}
+FS_HOT = {point.row.name: point for point in SWITCH_PLAN if point.folder == "switch_fs_125"}
+
+
+def test_switch_plan_is_one_run_at_each_of_four_crossings():
+    runs = {}
+    for point in SWITCH_PLAN:
+        runs.setdefault(point.folder, []).append(point)
+    assert list(runs) == ["switch_ss_-40", "switch_sf_-40", "switch_ff_125", "switch_fs_125"]
+    assert [(points[0].corner, points[0].temp) for points in runs.values()] == \
+        list(crossings.SWITCH.crossings)
+    for points in runs.values():
+        assert {point.row.name: point.figure for point in points} == SWITCH_FIGURES
+        assert all(point.vddc is None and not point.row.stretch for point in points)
+
+
+def test_switch_command_sets_no_vddc():
+    command = FS_HOT["rail_leakage"].command(crossings.SWITCH.config, "build/switch_crossings/x")
+    assert command[:4] == ["signoff", "sim", "signoff/colswitch.toml", "switch"]
+    assert "temp=125" in command and not any(word.startswith("vddc=") for word in command)
+
+
+def test_switch_output_gives_each_figure():
+    text = output("switch_fs_125.txt")
+    found = {name: crossings.read_output(point, 0, text, "switch_fs_125.txt").value
+             for name, point in FS_HOT.items()}
+    assert found == {"level_error": 1.987, "settle": 5.612, "rail_leakage": 45.383}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[1:], "no line of figures for switch at fs"),
+    (lambda lines: [lines[0].replace("rail_leak_pa=45.383", "rail_leak_pa=45.3.83")] + lines[1:],
+     r"rail_leak_pa '45\.3\.83' is not a number"),
+    (lambda lines: [lines[0].replace("rail_leak_pa=45.383, ", "")] + lines[1:],
+     "printed level_error_mv, settle_ns, settle_up_ns, .* but not rail_leak_pa"),
+    (lambda lines: [lines[0].replace("rail_leak_pa=45.383,", "rail_leak_pa 45.383,")] + lines[1:],
+     "cannot read 'rail_leak_pa'"),
+    (lambda lines: [lines[0].replace("temp=125.0:", "temp=125.0 vddc=1.8:")] + lines[1:],
+     "is not a run of switch at fs, 125 C$"),
+    (lambda lines: lines[:-1], "no closing line"),
+    (lambda lines: lines[:1] + ["row rail_leakage, not measured: 0 of 1 runs"] + lines[1:],
+     "cannot read 'row rail_leakage, not measured"),
+], ids=["no-figure-line", "garbled", "missing-figure", "no-equals", "vddc", "unfinished",
+        "not-measured"])
+def test_damaged_switch_output_is_refused(change, message):
+    text = "\n".join(change(output("switch_fs_125.txt").splitlines()))
+    with pytest.raises(ThoramError, match=message):
+        crossings.read_output(FS_HOT["rail_leakage"], 0, text, "switch_fs_125.txt")
+
+
+def test_failed_switch_run_is_refused():
+    with pytest.raises(ThoramError, match="exited 1"):
+        crossings.read_output(FS_HOT["settle"], 1, output("switch_fs_125.txt"), "switch_fs_125.txt")
+
+
+@pytest.mark.parametrize("value, broken", [(200.01, True), (199.99, False)])
+def test_switch_leakage_just_past_and_inside_its_limit(value, broken):
+    found = crossings.Crossing(FS_HOT["rail_leakage"], value)
+    assert found.broken == broken
+    assert abs(found.margin) == pytest.approx(0.01)
+
+
+def switch_table():
+    return [crossings.Crossing(point, 1.0 + index) for index, point in enumerate(SWITCH_PLAN)]
+
+
+def test_switch_table_reads_back(tmp_path):
+    path = tmp_path / "switch_crossings.csv"
+    path.write_text(crossings.table_text(switch_table(), "1.6c", crossings.SWITCH))
+    back = crossings.read_table(path, SWITCH_LIMITS, crossings.SWITCH)
+    assert [(found.point, found.value) for found in back] == \
+        [(found.point, found.value) for found in switch_table()]
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith(crossings.SWITCH.title)
+    assert "for each corner and temperature" in lines[0]
+    assert lines[2].startswith("switch,ss,-40,,switch.level_error_mv,")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [lines[0].replace("--switch", "")] + lines[1:], "the first line is not the title"),
+    (lambda lines: lines[:2] + [lines[2].replace("-40,,", "-40,1.8,")] + lines[3:],
+     "switch at ss, -40 C, VDDC 1.8 V is no crossing of the limits file"),
+    (lambda lines: lines[:-1], r"no line for switch at fs, 125 C \(1 of 12 missing\)"),
+    (lambda lines: lines + lines[-1:], r"repeats switch at fs, 125 C \(switch.rail_leak_pa\)"),
+], ids=["title", "vddc", "missing", "repeated"])
+def test_damaged_switch_table_is_refused(tmp_path, change, message):
+    lines = crossings.table_text(switch_table(), "1.6c", crossings.SWITCH).splitlines()
+    path = tmp_path / "switch_crossings.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ThoramError, match=message):
+        crossings.read_table(path, SWITCH_LIMITS, crossings.SWITCH)
+
+
+def test_committed_switch_table_reads():
+    found = crossings.read_table(ROOT / "doc" / "switch_crossings.csv", SWITCH_LIMITS,
+                                 crossings.SWITCH)
+    assert len(found) == len(SWITCH_PLAN) == 12
+
+
+def fake_switch_runs(monkeypatch, changes):
+    # every fake run leaves its sim.txt, because the run's other figures are read from it
+    monkeypatch.setattr(crossings, "_signoff_version", lambda: "1.6c")
+    calls = []
+
+    def run_point(point, config, root):
+        calls.append((point.folder, config))
+        figures = {"level_error_mv": 1.987, "settle_ns": 5.612, "rail_leak_pa": 45.383,
+                   "settle_up_ns": 4.654}
+        figures.update(changes.get(point.folder, {}))
+        printed = ", ".join(f"{name}={value}" for name, value in figures.items()
+                            if value is not None)
+        text = (f"switch {point.corner} temp={point.temp}: {printed}\n"
+                f"Not a sign-off. Extracted netlists; runs in {root / point.folder}/spec\n")
+        folder = root / point.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.txt").write_text(text)
+        try:
+            return crossings.read_output(point, 0, text, folder / "sim.txt")
+        except ThoramError as error:
+            return error
+    monkeypatch.setattr(crossings, "run_point", run_point)
+    return calls
+
+
+def switch_command(tmp_path):
+    return ["crossings", "--switch", "--jobs", "2", "--out", str(tmp_path / "switch.csv"),
+            "--build", str(tmp_path / "runs")]
+
+
+def test_switch_runs_once_at_each_crossing(monkeypatch, tmp_path):
+    calls = fake_switch_runs(monkeypatch, {})
+    assert cli.main(switch_command(tmp_path)) == 0
+    assert sorted(calls) == sorted((folder, "signoff/colswitch.toml") for folder in
+                                   ["switch_ss_-40", "switch_sf_-40", "switch_ff_125",
+                                    "switch_fs_125"])
+    found = crossings.read_table(tmp_path / "switch.csv", SWITCH_LIMITS, crossings.SWITCH)
+    assert len(found) == 12
+
+
+@pytest.mark.parametrize("value, status", [(200.01, 1), (199.99, 0)])
+def test_switch_leakage_past_its_limit_is_reported_broken(monkeypatch, tmp_path, capsys, value,
+                                                          status):
+    fake_switch_runs(monkeypatch, {"switch_fs_125": {"rail_leak_pa": value}})
+    assert cli.main(switch_command(tmp_path)) == status
+    found = crossings.read_table(tmp_path / "switch.csv", SWITCH_LIMITS, crossings.SWITCH)
+    assert [crossing.value for crossing in found if crossing.broken] == \
+        ([value] if status else [])
+    err = capsys.readouterr().err
+    assert ("rail_leakage broken at fs, 125 C: 200.01 pA (at most 200 pA)" in err) == bool(status)
+
+
+def test_switch_run_without_a_figure_writes_no_table(monkeypatch, tmp_path, capsys):
+    fake_switch_runs(monkeypatch, {"switch_ff_125": {"rail_leak_pa": None}})
+    assert cli.main(switch_command(tmp_path)) == 2
+    assert not (tmp_path / "switch.csv").exists()
+    err = capsys.readouterr().err
+    assert "switch_ff_125/sim.txt: the run printed" in err and "but not rail_leak_pa" in err
+    assert "1 of 4 runs gave no figure" in err
