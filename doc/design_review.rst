@@ -342,7 +342,14 @@ Cases
        at ss and 6.55 ns at sf, and a rail leakage of at most 1.81 pA at
        27 C.
      - ``signoff run signoff/colswitch.toml`` (SIGNOFF PASS, 2026-12-25);
-       the switch bench at the crossings, outside CI: CROSSINGS_RESULT
+       ``make switch-crossings`` on 2026-12-25 (``doc/switch_crossings.csv``),
+       outside CI: no row breaks at ss and sf at -40 C or ff and fs at
+       125 C; settle 6.44 ns at ss and sf at -40 C, rail leakage 45.4 pA
+       at fs and 125 C. Of that, 5.1 pA is the channel current of the V4
+       selector and about 40 pA junction current into the n-well, found by
+       a copy of the fs 125 C deck with the selectors' bodies on a source
+       of their own. The extracted netlist has no n-well to substrate
+       diode, so that part is missing from the figure (listed).
    * - DR-21. The settle estimate of the plan took 50 fF and 8 kOhm (1.6
        ns), while every cell's stored 1 follows VDDC, so the load is about
        149 fF, and a check built on the extracted capacitors (66 fF) would

@@ -34,7 +34,8 @@ SWITCH_INPUTS = {"report_dir": SWITCH, "limits_path": CASES.parent.parent / "sig
                  "lef_path": SWITCH / "thoram_colswitch.lef",
                  "design_path": SWITCH / "thoram_colswitch.toml",
                  "settle_path": SWITCH / "switch_settle.toml",
-                 "verilog_path": SWITCH / "colswitch_verilog.md"}
+                 "verilog_path": SWITCH / "colswitch_verilog.md",
+                 "crossings_path": SWITCH / "switch_crossings.csv"}
 
 
 def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_pulse=WRITE_PULSE,
@@ -47,7 +48,7 @@ def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_p
         item for name, key in (("report", "report_dir"), ("limits", "limits_path"),
                                ("config", "config_path"), ("lef", "lef_path"),
                                ("design", "design_path"), ("settle", "settle_path"),
-                               ("verilog", "verilog_path"))
+                               ("verilog", "verilog_path"), ("crossings", "crossings_path"))
         for item in (f"--switch-{name}", str(SWITCH_INPUTS[key]))]
 
 

@@ -147,7 +147,7 @@ def _switch_inputs(args):
     return {"report_dir": args.switch_report, "limits_path": args.switch_limits,
             "config_path": args.switch_config, "lef_path": args.switch_lef,
             "design_path": args.switch_design, "settle_path": args.switch_settle,
-            "verilog_path": args.switch_verilog}
+            "verilog_path": args.switch_verilog, "crossings_path": args.switch_crossings}
 
 
 def _arguments(parser):
@@ -179,6 +179,7 @@ def _arguments(parser):
             ("design", str(switch.colswitch.DEFAULT), "design file of the switch"),
             ("settle", switch.SETTLE, "hand check of `thoram switch-check`"),
             ("verilog", switch.VERILOG, "note on the switch's Verilog model"),
+            ("crossings", switch.CROSSINGS, "table of `thoram crossings --switch`"),
             ("gds", switch.GDS, "GDS of the switch for its layout plot")):
         parser.add_argument(f"--switch-{name}", default=default, help=f"{what} (default {default})")
     parser.add_argument("--check", action="store_true",

@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from thoram import ThoramError, colswitch
+from thoram.crossings import SWITCH, read_table
 from thoram.datasheet.inputs import _tied, read_lef, read_report
 from thoram.datasheet.markdown import _table
 from thoram.limits import _number, _text, _unit, read_limits, read_values, worst
@@ -16,6 +17,7 @@ LEF = "lef/thoram_colswitch.lef"
 GDS = "build/gds/thoram_colswitch.gds"
 SETTLE = "doc/switch_settle.toml"
 VERILOG = "doc/colswitch_verilog.md"
+CROSSINGS = "doc/switch_crossings.csv"
 # the overhead that Section III.C of the paper estimates for its switch
 PAPER_OVERHEAD = 15
 USES = {"V1": "level rail, 1.656 V", "V2": "level rail, 1.728 V", "V3": "level rail, 1.800 V",
@@ -79,7 +81,7 @@ def _specification(limits, values):
 
 def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG, lef_path=LEF,
             design_path=colswitch.DEFAULT, settle_path=SETTLE, verilog_path=VERILOG,
-            cell_area=None):
+            crossings_path=CROSSINGS, cell_area=None):
     """Fields of the switch section and the switch's abstract. cell_area is the bit cell's
     area from its own run."""
     report_dir = Path(report_dir)
@@ -105,6 +107,20 @@ def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG, lef_path=
                           f"the run {typical}, so the hand check is of another run "
                           f"(run `make switch-check` after the sign-off)")
     verilog = _text(verilog_path, "Verilog model note").strip()
+    crossed = read_table(crossings_path, limits, SWITCH)
+    crossing_rows = {}
+    for crossing in crossed:
+        point = crossing.point
+        key = (point.corner, point.temp)
+        crossing_rows.setdefault(key, {})[point.row.name] = crossing
+    crossing_table = []
+    names = [row.name for row in limits.rows.values() if not row.figure.startswith(colswitch.CELL)]
+    for (corner, temp), found in crossing_rows.items():
+        if sorted(found) != sorted(names):
+            raise ThoramError(f"{crossings_path}: {corner} at {_number(temp)} C has rows "
+                              f"{sorted(found)}, expected {sorted(names)}")
+        crossing_table.append([corner, f"{_number(temp)} C"] + [
+            f"{_number(found[name].value)} ({found[name].margin:+.3g})" for name in names])
 
     pins = _table(["port", "direction", "use"],
                   [[name, pin.direction, USES[name]] for name, pin in abstract.pins.items()])
@@ -134,6 +150,10 @@ def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG, lef_path=
         "switch_settle_date": settle_date, "switch_settle_toml": settle_path,
         "switch_tolerance": _number(record["tolerance"]), "switch_step": _number(record["step_mv"]),
         "switch_slow_margin": margins, "switch_verilog": verilog,
+        "switch_crossings": _table(["corner", "temperature"] + [
+            f"{limits.rows[name].name} ({_unit(limits.rows[name].unit)}, margin)" for name in names],
+            crossing_table),
+        "switch_crossings_csv": crossings_path,
     }
     return fields, abstract
 

@@ -109,6 +109,14 @@ ${switch_specification}
 
 ${switch_corners}
 
+### Temperature crossings
+
+The sign-off corners run at 27 C. `make switch-crossings` runs the same bench on the extracted column at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [${switch_crossings_csv}](${switch_crossings_csv}), from which this table is written. Each cell gives the figure and its margin to the row's limit.
+
+${switch_crossings}
+
+At 125 C most of the rail leakage is the reverse current of the selectors' p+ junctions into the n-well, which the well tie carries to V4, and not the channel current of the selectors that are off. The extracted netlist holds no diode between the n-well and the substrate, so that part of the V4 current is not in the figure.
+
 ### Area
 
 The switch takes ${switch_area} µm². Against the cells of a column that is the overhead below, beside the 15 % that Section III.C of the paper estimates for its switch.

@@ -206,6 +206,19 @@ The switch bench loads VDDC with the 32 extracted cells of a column, every cell 
 | sf | 0.148 | 6.553 | 1.803 |
 | fs | 0.064 | 5.455 | 1.805 |
 
+### Temperature crossings
+
+The sign-off corners run at 27 C. `make switch-crossings` runs the same bench on the extracted column at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [/work/main/tests/cases/datasheet/switch/switch_crossings.csv](/work/main/tests/cases/datasheet/switch/switch_crossings.csv), from which this table is written. Each cell gives the figure and its margin to the row's limit.
+
+| corner | temperature | level_error (mV, margin) | settle (ns, margin) | rail_leakage (pA, margin) |
+|---|---|---|---|---|
+| ss | -40 C | 0.207 (+4.79) | 6.443 (+3.56) | 1.8 (+198) |
+| sf | -40 C | 0.261 (+4.74) | 6.444 (+3.56) | 1.8 (+198) |
+| ff | 125 C | 1.114 (+3.89) | 5.484 (+4.52) | 41.941 (+158) |
+| fs | 125 C | 1.987 (+3.01) | 5.612 (+4.39) | 45.383 (+155) |
+
+At 125 C most of the rail leakage is the reverse current of the selectors' p+ junctions into the n-well, which the well tie carries to V4, and not the channel current of the selectors that are off. The extracted netlist holds no diode between the n-well and the substrate, so that part of the V4 current is not in the figure.
+
 ### Area
 
 The switch takes 12.9204 µm². Against the cells of a column that is the overhead below, beside the 15 % that Section III.C of the paper estimates for its switch.
