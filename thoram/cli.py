@@ -6,7 +6,7 @@ from pathlib import Path
 from thoram import (ThoramError, bands, bounds, calibrate, check, colswitch, crossings, datasheet,
                     electrical, faults, fit, netlist, pulse, size, sizerange, sizes, switchcheck,
                     trial)
-from thoram.layout import colswitch as switch_layout, tile
+from thoram.layout import array, colswitch as switch_layout, tile
 from thoram.study import check as study_check, population, report
 
 DEFAULT_SIZES = "design/thoram_bitcell.toml"
@@ -32,6 +32,7 @@ def _netlists(args):
     views = netlist.views(cell, args.dir, _source_name(args.sizes))
     views.update(netlist.switch_views(colswitch.load(args.switch), args.dir,
                                       _source_name(args.switch)))
+    views.update(netlist.array_views(args.dir))
     return views
 
 
@@ -69,8 +70,10 @@ def _netlist(args):
 def _draw(args):
     cell = sizes.load(args.sizes)
     switch = colswitch.load(args.switch)
-    for written in tile.draw_views(cell, args.dir) + switch_layout.draw_views(switch, cell, args.dir):
-        print(f"wrote {written}")
+    written = (tile.draw_views(cell, args.dir) + switch_layout.draw_views(switch, cell, args.dir)
+               + array.draw_views(switch, cell, args.dir))
+    for path in written:
+        print(f"wrote {path}")
     return 0
 
 

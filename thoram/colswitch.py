@@ -10,6 +10,8 @@ from thoram.kit import PFET, kit_dir
 CELL = "thoram_colswitch"
 COLUMN = "thoram_switched_column32"
 COLUMN_ROWS = 32
+ARRAY_ROWS = 16
+ARRAY_COLUMNS = (16, 4)
 DEFAULT = Path("design/thoram_colswitch.toml")
 RAILS = ("V1", "V2", "V3", "V4")
 SELECTS = ("S1B", "S2B", "S3B", "S4B")
@@ -124,5 +126,31 @@ def column_netlist(rows=COLUMN_ROWS, name=COLUMN):
     for row in range(rows):
         lines.append(f"Xr{row}c0 BL BLB WL{row} VDDC VSS thoram_bitcell")
     lines.append(f"Xswitch {' '.join(RAILS)} {' '.join(SELECTS)} VDDC VSS {CELL}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def array_name(columns, rows=ARRAY_ROWS):
+    return f"thoram_array{rows}x{columns}"
+
+
+def array_ports(columns, rows=ARRAY_ROWS):
+    ports = [f"{port}{column}" for column in range(columns) for port in ("BL", "BLB", "VDDC")]
+    ports += [f"WL{row}" for row in range(rows)] + ["VSS", *RAILS]
+    return ports + [f"{select}{column}" for column in range(columns) for select in SELECTS]
+
+
+def array_netlist(columns, rows=ARRAY_ROWS):
+    """Cells as in the tile, and on each column a switch with the column's selects and VDDC."""
+    name = array_name(columns, rows)
+    lines = [f"* {name} schematic, written by `thoram netlist`; do not edit",
+             f".subckt {name} {' '.join(array_ports(columns, rows))}"]
+    for row in range(rows):
+        for column in range(columns):
+            lines.append(f"Xr{row}c{column} BL{column} BLB{column} WL{row} VDDC{column} VSS "
+                         f"thoram_bitcell")
+    for column in range(columns):
+        selects = " ".join(f"{select}{column}" for select in SELECTS)
+        lines.append(f"Xs{column} {' '.join(RAILS)} {selects} VDDC{column} VSS {CELL}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

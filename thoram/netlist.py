@@ -99,3 +99,11 @@ def switch_views(switch, folder, source="design/thoram_colswitch.toml"):
                                                               source),
         folder / f"{colswitch.COLUMN}.spice": colswitch.column_netlist(),
     }
+
+
+def array_views(folder):
+    """Netlists of the arrays with a switch on each column, keyed by their paths in folder."""
+    from thoram import colswitch
+    folder = Path(folder)
+    return {folder / f"{colswitch.array_name(columns)}.spice": colswitch.array_netlist(columns)
+            for columns in colswitch.ARRAY_COLUMNS}

@@ -39,6 +39,22 @@ The schematic netlist also gives each transistor the junction area and perimeter
 
 Exactly one select is low at a time. A select that is not low must be at V4, not at VDD, or the selector of V4 is left slightly on.
 
+## Arrays
+
+`thoram_array16x16` and `thoram_array16x4` hold 16 rows of cells placed and mirrored as in the tile, with a `thoram_colswitch` on top of each column (71.04 by 36.11 um and 17.76 by 36.11 um). The switch of an odd column is mirrored in x with its column, because the cell's VSS track is off centre and the switch's VSS met2 has to land on it. Both arrays pass DRC and LVS in `signoff run signoff/array.toml --only drc,lvs`. The configuration has no benches yet, so a full run of it is not signed off.
+
+The ports come in this order, with c the column from the left:
+
+| port | use |
+|---|---|
+| BLc, BLBc, VDDCc | bitlines of column c in met2, leaving at the lower edge, and its supply, labelled on its switch's VDDC pin |
+| WL0 to WL15 | wordlines in met1, leaving at the left edge |
+| VSS | ground |
+| V1, V2, V3, V4 | level rails in met1, joined across the switches |
+| S1Bc, S2Bc, S3Bc, S4Bc | selects of column c's switch, leaving at the top edge in met2 |
+
+The select of each rail is the one `design/thoram_colswitch.toml` names, in the layout and in the netlists alike.
+
 ## Getting started
 
 On a fresh clone, two commands cover the normal work:
@@ -57,7 +73,7 @@ The smaller targets can also be run on their own:
 | target | does |
 |---|---|
 | `setup` | makes `.venv` and installs the tool with its test extras, again only when `pyproject.toml` changes |
-| `netlist`, `gds`, `lef`, `views` | writes the netlists of the cell, tile, column, switch and switched column under `netlist/`, draws them under `build/gds/`, writes the LEF of the cell and of the switch under `build/lef/`, or all of these |
+| `netlist`, `gds`, `lef`, `views` | writes the netlists of the cell, tile, column, switch, switched column and arrays under `netlist/`, draws them under `build/gds/`, writes the LEF of the cell and of the switch under `build/lef/`, or all of these |
 | `check-views` | compares the committed netlists with ones freshly made from the design files, and the switch bench `benches/switch.sp` with one freshly written by `python3 -m thoram.switchbench`, and shows a diff when they differ |
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
@@ -101,10 +117,10 @@ A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` mean
 |---|---|
 | `thoram/` | the Python package (sizes, kit, netlist, layout, size range runs, measurements, fits, bounds and their calibration, check, crossings, column bench, datasheet, command line) |
 | `design/` | the committed sizes of the cell and of the switch, the device fits and the calibrated targets of the bounds (`bound_targets.toml`) |
-| `netlist/` | the committed schematic netlists of the cell, the tile, the column, the switch and the switched column |
+| `netlist/` | the committed schematic netlists of the cell, the tile, the column, the switch, the switched column and the arrays |
 | `lef/`, `verilog/` | the LEF abstracts (the cell a block on its own site, mirrored in x and y, with li1 and met1 obstructed outside the pins; the switch a block without a site, mirrored in x) and the behavioural Verilog models |
 | `benches/` | ngspice testbenches and their post scripts |
-| `signoff/` | `bitcell.toml` and `colswitch.toml`, the locked limits copies (never edited here) and `pending` |
+| `signoff/` | `bitcell.toml`, `colswitch.toml` and `array.toml`, the locked limits copies (never edited here) and `pending` |
 | `doc/` | the datasheet, the sizing note and the design review with its tables of findings and budgets (`design_review.rst`) |
 | `tests/` | pytest suites, with `cases/` holding the inputs we wrote (`cases/sizes/` the cases of `make range`) and `faults/` the planted faults |
 | `.ci/run` | the CI script |
