@@ -57,6 +57,7 @@ views: netlist gds lef
 check-views:
 	$(PYTHON) -m thoram.cli netlist --check
 	$(PYTHON) -m thoram.switchbench --check
+	$(PYTHON) -m thoram.array --check
 
 # checks
 MISSES := tests/misses.txt
@@ -86,10 +87,13 @@ range-draw:
 range-corners:
 	$(PYTHON) -m thoram.cli range --jobs $(RANGE_JOBS) --corners
 
-# the bit cell first, then the column switch; both run even when the first fails
+# the bit cell, the column switch and the arrays, each run even when one before it fails
 SWITCH_CONFIG := signoff/colswitch.toml
+ARRAY_CONFIG := signoff/array.toml
 signoff:
-	@status=0; signoff run $(CONFIG) || status=1; signoff run $(SWITCH_CONFIG) || status=1; exit $$status
+	@status=0; for config in $(CONFIG) $(SWITCH_CONFIG) $(ARRAY_CONFIG); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # the switch bench's settle time at tt against a hand calculation, from the last sign-off
 # run of the switch; writes doc/switch_settle.toml for the datasheet

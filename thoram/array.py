@@ -35,6 +35,11 @@ Operation = namedtuple("Operation", "kind row values")
 Read = namedtuple("Read", "cycle row column value sample")
 Figures = namedtuple("Figures", "errors checks least_split where results")
 
+# The least split of the full array at tt against the column bench's split at the same time
+# and corner. Both read a 16-cell bitline, so they agree closely, while a swapped bitline or
+# a read of the wrong row turns the split's sign.
+SPLIT_TOLERANCE = 0.15
+
 
 def value(row, column, inverse):
     """The checkerboard, or its inverse: neighbours in a row and in a column differ."""
@@ -245,6 +250,12 @@ def figures(path, columns):
     split, read = least
     where = f"row {read.row}, column {read.column}, cycle {read.cycle}"
     return Figures(errors, len(results), split, where, results)
+
+
+def split_agrees(array_mv, column_mv, tolerance=SPLIT_TOLERANCE):
+    if not column_mv > 0:
+        raise ThoramError(f"the column bench's split {column_mv} mV is not positive")
+    return abs(array_mv - column_mv) <= tolerance * column_mv
 
 
 # generator

@@ -15,7 +15,7 @@ from thoram.datasheet.electrical import _electrical, _read_timing, _write_pulse
 from thoram.datasheet.inputs import Abstract, Report, _check_sizes, _tied, read_lef, read_report
 from thoram.datasheet.markdown import _template
 from thoram.datasheet.mismatch import _levels_spread, _mismatch
-from thoram.datasheet import switch
+from thoram.datasheet import arrays, switch
 from thoram.datasheet.plots import butterfly, figure_paths, plot_butterflies, plot_layout
 from thoram.kit import kit_dir
 from thoram.limits import Limits, read_limits, read_values
@@ -50,7 +50,8 @@ class Sheet:
 
 def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEFAULT_CROSSINGS,
           write_pulse_path=DEFAULT_WRITE_PULSE, config_path=None,
-          electrical_path=DEFAULT_ELECTRICAL, bands_path=DEFAULT_BANDS, switch_inputs=None):
+          electrical_path=DEFAULT_ELECTRICAL, bands_path=DEFAULT_BANDS, switch_inputs=None,
+          array_inputs=None):
     """switch_inputs gives the keyword arguments of switch.section that differ from its
     defaults, the files of the switch's own sign-off run."""
     report_dir, out = Path(report_dir), Path(out)
@@ -87,6 +88,7 @@ def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEF
     area = report.figures.get(f"{CELL}.area_um2")
     switch_fields, switch_abstract = switch.section(cell_area=area, **(switch_inputs or {}))
     fields |= switch_fields
+    fields |= arrays.section(values, **(array_inputs or {}))
     fields["switch_png"] = switch.figure_path(out).name
     text = parts["sheet"].substitute(fields) + "\n"
     return Sheet(text, report, limits, values, abstract, cell_sizes.kit, switch_abstract)
@@ -117,7 +119,9 @@ def run(args):
     sheet = build(args.report, args.limits, args.sizes, args.lef, args.out, args.crossings,
                   write_pulse_path=args.write_pulse, config_path=args.config,
                   electrical_path=args.electrical, bands_path=args.bands,
-                  switch_inputs=_switch_inputs(args))
+                  switch_inputs=_switch_inputs(args),
+                  array_inputs={"report_dir": args.array_report, "limits_path": args.array_limits,
+                                "config_path": args.array_config})
     if args.check:
         return _compare(args.out, sheet.text)
 
@@ -182,6 +186,11 @@ def _arguments(parser):
             ("crossings", switch.CROSSINGS, "table of `thoram crossings --switch`"),
             ("gds", switch.GDS, "GDS of the switch for its layout plot")):
         parser.add_argument(f"--switch-{name}", default=default, help=f"{what} (default {default})")
+    for name, default, what in (
+            ("report", arrays.REPORT, "signoff's result folder of the arrays"),
+            ("limits", arrays.LIMITS, "limits file of the arrays"),
+            ("config", arrays.CONFIG, "sign-off configuration of the arrays")):
+        parser.add_argument(f"--array-{name}", default=default, help=f"{what} (default {default})")
     parser.add_argument("--check", action="store_true",
                         help="write nothing; exit 1 with a diff if the datasheet differs from the run")
 

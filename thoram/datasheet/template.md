@@ -135,6 +135,22 @@ At ss and sf the settle time keeps at least ${switch_slow_margin} ns to its 10 n
 
 ${switch_verilog}
 
+## Arrays
+
+thoram_array16x16 tiles 16 rows by 16 columns of the cell, mirrored as in thoram_tile3x3, with a thoram_colswitch on top of each column. thoram_array16x4 is the trimmed array of the same 16 rows and four columns. Both are drawn whole by the layout generator and signed off by their own configuration. The bitlines leave at the lower edge, the wordlines at the left edge, the level rails run across the switches, and each column's four selects are ports at the top edge.
+
+${array_areas}
+
+The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.5 ns. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `${array_command}` (signoff ${array_version}), whose verdict is ${array_verdict}.
+
+${array_specification}
+
+${array_full}
+
+${array_trimmed}
+
+The least split of the full array at tt, ${array_split} mV, is within ${split_tolerance} of the column bench's split at the same time and corner, ${column_split} mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign.
+
 <!-- part open -->
 **This cell is not signed off.** The run's verdict is OPEN, which means that everything that failed is on the pending list. The items below are open.
 
