@@ -1,14 +1,14 @@
 * thoram_array16x4 write and read pattern
 * written by `python3 -m thoram.array` from the schedule in thoram/array.py; do not edit
-Xarray bl0 blb0 vddc0 bl1 blb1 vddc1 bl2 blb2 vddc2 bl3 blb3 vddc3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss v1 v2 v3 v4 vss v4 v4 v4 v4 vss v4 v4 v4 v4 vss v4 v4 v4 v4 vss thoram_array16x4
+Xarray bl0 blb0 vddc0 bl1 blb1 vddc1 bl2 blb2 vddc2 bl3 blb3 vddc3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss level1 level2 level3 level4 vss level4 level4 level4 level4 vss level4 level4 level4 level4 vss level4 level4 level4 level4 vss thoram_array16x4
 
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 * level rails; the selects of column c tie S(1 + c mod 4)B low and the others to V4
-Vv1 v1 0 {v1}
-Vv2 v2 0 {v2}
-Vv3 v3 0 {v3}
-Vv4 v4 0 {v4}
+Vlevel1 level1 0 {v1}
+Vlevel2 level2 0 {v2}
+Vlevel3 level3 0 {v3}
+Vlevel4 level4 0 {v4}
 
 * periphery at the lower edge, a column each
 XPBL0 bl0 precharge_n vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15

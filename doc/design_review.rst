@@ -4,7 +4,8 @@ Design review
 The plan of thoram has been through four reviews: the design review of the
 architecture (DR-1 to DR-13), a second review of the plan (SR-1 and SR-2), a
 review of the second turn's work items (DR-14 to DR-18) and a review of the
-third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch). G-1 to G-4 are
+third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch).
+A-1 is a case of the array bench. G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
 X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
@@ -195,7 +196,24 @@ Cases
      - medium
      - A row per cycle, the full array at tt and a 16x4 array at the other
        corners.
-     - None yet. Open, ``array:*``.
+     - ``benches/array.sp`` (64 cycles of 4.5 ns, a row a cycle) on the
+       schematic at tt took 403 s on one core and ``benches/trimmed.sp``
+       56 s, through ``thoram/ngspice.py`` under ``taskset`` on 2026-12-25,
+       with other runs on other cores. The whole ``signoff run
+       signoff/array.toml`` on 2 cores: ARRAY_SIGNOFF (Budgets). Fixed.
+   * - A-1. In the first array deck the rails' nodes were named v1 to v4,
+       like the corner parameters. In the 16x16 instance line ngspice took
+       the later ``v4`` nodes for the parameter and tied the selects of
+       columns 7 to 15 to a floating node ``{v4}`` at 1.71 V, so their
+       other selectors were half on, the operating point needed transient
+       stepping and the run still ended with every read right.
+     - high
+     - The array decks name the rails' nodes level1 to level4; the switch
+       bench's deck was expanded with ``listing expand`` and ties every
+       select to its own source.
+     - The expanded 16x16 deck (``listing expand``) before and after; the
+       fixed deck's run has no singular matrix warning.
+       ``tests/test_array.py`` holds the committed decks to the generator.
    * - SR-1. A tile of two columns holds only one kind of side edge (BL to BL
        or BLB to BLB), so a shape just inside one side edge passes the cell,
        the column and the tile and still breaks spacing in a wider array.
@@ -331,7 +349,10 @@ Cases
        picked PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175 (9.213 um2) in
        its second round with its own bands (read 139.6, write 107.4 mV),
        which ``thoram bands`` on the committed cell gave again; SIGNOFF
-       PASS. Fixed; the run's time is over budget (Budgets).
+       PASS. A second ``make cell`` on a clean clone on 2 cores agreed in
+       round 1 and picked the same cell in 59 min 13 s with SIGNOFF PASS.
+       Fixed; its search is 2 min 21 s over the 40 minutes of
+       ``thoram size`` (Budgets).
    * - DR-20. A minimum selector (W 0.42, L 0.15 um) leaks 7.67 nA from V4
        at fs and 125 C against the 200 pA of ``rail_leakage``, and L 0.35 um
        alone settles in 12.8 ns at sf, over the 10 ns of ``settle``.
@@ -1027,30 +1048,25 @@ Budgets
    * - ``thoram size``, the footprint search with the finalist's Monte
        Carlo and the band iteration
      - 40 minutes on 2 cores
-     - not met: 2 h 35 min on 2 cores in two parts, 72 min of round 1
-       with the finalists sampled whole (stopped) and 83 min resumed on
-       the same study with the sampling stopped at the first failing
-       corner; 2678 trials in two rounds, 86 finalists sampled in round 1
-       and 21 in round 2, 19 of them with round 1's samples. The
-       footprint search with the first-pass bands took 14 min 49 s for 608
-       trials
-     - ``taskset -c 2,3 make cell`` on a clean clone on 2026-12-25, timed
-       from its start, the stop, the resume and the sizes file; the same
-       rounds and pick with 4 jobs on a copy of the study (``taskset -c
-       4-7``). Other runs shared the machine on other cores
+     - not met by 2 min 21 s: 42 min 21 s, one round that agreed at once
+       (1011 trials, 21 finalists sampled). The first run with the band
+       file of the cell committed before needed two rounds and 2 h 35 min
+       in two parts (72 min of round 1 with the finalists sampled whole,
+       stopped, and 83 min resumed with the sampling stopped at the first
+       failing corner; 2678 trials)
+     - ``taskset -c 0,1 make cell`` on a clean clone with an empty HOME on
+       2026-12-25, from the end of ``make setup`` to the sizes file; the
+       first run the same day with ``taskset -c 2,3``. Other runs shared
+       the machine on other cores
    * - ``make cell``
      - 70 minutes on 2 cores
-     - not met: its search step alone took 2 h 35 min (row above). After
-       the fit was mended (S-14) the whole ``make cell`` ran again on 4
-       cores from the studies of both rounds, made no new trial and took
-       1015 s for the replay, the fits, the views, the crossings, the write
-       pulse, the electrical figures, ``thoram bands`` and sign-off, with
-       SIGNOFF PASS
-     - ``taskset -c 4-7 make cell`` on 2026-12-25 in a copy of the clean
-       clone with its studies; the 2-core run stopped in its calibration
-       (S-14) and was not run on. The footprint search's ``make cell`` of
-       the same day, with the first-pass bands, took 1401 s (23 min 21 s)
-       on 2 cores
+     - 59 min 13 s (3553 s) wall, SIGNOFF PASS, the committed cell picked
+       again; the search 42 min 21 s and the fits, calibration, faults,
+       views, crossings, write pulse, electrical figures, ``thoram bands``,
+       sign-off and datasheet 16 min 36 s. Every file it wrote but the
+       search's record equals the committed one
+     - the same ``taskset -c 0,1 make cell`` run, timed as a whole process
+       on a clean clone of the commit with the study of the committed cell
    * - ``make range`` in CI
      - 2 minutes on 2 cores
      - 42 s wall, 13 clean of 13

@@ -191,7 +191,7 @@ def test_a_split_the_wrong_way_is_negative(tmp_path):
 # reads never sampled
 
 @pytest.mark.parametrize("end, reason", [
-    (READS[-1].sample - GRID, "outside the data"),
+    (READS[-1].sample - GRID, "before the last read.s sample"),
     (array.cycle_start(READS[-1].cycle) - GRID, "before the last read"),
 ], ids=["before-the-sample", "before-the-cycle"])
 def test_data_ending_before_the_last_read_is_refused(tmp_path, end, reason):
@@ -322,3 +322,24 @@ def test_check_fails_on_a_changed_deck(tmp_path, monkeypatch, capsys):
     deck.write_text(deck.read_text().replace("Vvdd vdd 0 {vdd}", "Vvdd vdd 0 1.8", 1))
     assert array.main(["--check"]) == 1
     assert "trimmed.sp is out of date" in capsys.readouterr().err
+
+
+# the least split against the column bench's
+
+@pytest.mark.parametrize("ratio, agrees", [(0.751, True), (0.749, False), (1.249, True),
+                                           (1.251, False), (-1.0, False), (0.5, False)])
+def test_split_agrees_just_inside_and_past(ratio, agrees):
+    assert array.split_agrees(1887.84 * ratio, 1887.84) is agrees
+
+
+def test_split_agreement_needs_a_column_split():
+    with pytest.raises(ThoramError, match="not positive"):
+        array.split_agrees(1600.0, 0.0)
+
+
+@pytest.mark.parametrize("name", sorted(array.ARRAYS))
+def test_no_node_of_the_array_is_named_like_a_corner_parameter(name):
+    # ngspice took such a node for the parameter in the long instance line (review case A-1)
+    parameters = {"vdd", "v1", "v2", "v3", "v4"}
+    line = next(line for line in array.deck(name).splitlines() if line.startswith("Xarray "))
+    assert not parameters & set(line.split()[1:-1])

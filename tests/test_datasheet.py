@@ -36,6 +36,11 @@ SWITCH_INPUTS = {"report_dir": SWITCH, "limits_path": CASES.parent.parent / "sig
                  "settle_path": SWITCH / "switch_settle.toml",
                  "verilog_path": SWITCH / "colswitch_verilog.md",
                  "crossings_path": SWITCH / "switch_crossings.csv"}
+# the arrays' sign-off run of 2026-12-25, and the bit cell run's values for the column's split
+ARRAY = CASE / "array"
+ARRAY_INPUTS = {"report_dir": ARRAY, "limits_path": CASES.parent.parent / "signoff" / "array.limits.toml",
+                "config_path": CASES.parent.parent / "signoff" / "array.toml",
+                "cell_values_path": ARRAY / "bitcell_values.csv"}
 
 
 def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_pulse=WRITE_PULSE,
@@ -49,7 +54,10 @@ def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_p
                                ("config", "config_path"), ("lef", "lef_path"),
                                ("design", "design_path"), ("settle", "settle_path"),
                                ("verilog", "verilog_path"), ("crossings", "crossings_path"))
-        for item in (f"--switch-{name}", str(SWITCH_INPUTS[key]))]
+        for item in (f"--switch-{name}", str(SWITCH_INPUTS[key]))] + [
+        item for name, key in (("report", "report_dir"), ("limits", "limits_path"),
+                               ("config", "config_path"), ("cell-values", "cell_values_path"))
+        for item in (f"--array-{name}", str(ARRAY_INPUTS[key]))]
 
 
 def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECTRICAL,
@@ -58,7 +66,7 @@ def build(report, crossings=CROSSINGS, write_pulse=WRITE_PULSE, electrical=ELECT
                            CASE / "thoram_bitcell.lef", EXPECTED, crossings,
                            write_pulse_path=write_pulse, config_path=CASE / "config.toml",
                            electrical_path=electrical, bands_path=bands,
-                           switch_inputs=SWITCH_INPUTS)
+                           switch_inputs=SWITCH_INPUTS, array_inputs=ARRAY_INPUTS)
 
 
 @pytest.fixture
@@ -460,7 +468,8 @@ def switch_build(tmp_path, **changed):
     return datasheet.build(CASE / "report", CASE / "limits.toml", CASE / "sizes.toml",
                            CASE / "thoram_bitcell.lef", EXPECTED, CROSSINGS,
                            write_pulse_path=WRITE_PULSE, config_path=CASE / "config.toml",
-                           electrical_path=ELECTRICAL, bands_path=BANDS, switch_inputs=inputs)
+                           electrical_path=ELECTRICAL, bands_path=BANDS, switch_inputs=inputs,
+                           array_inputs=ARRAY_INPUTS)
 
 
 def test_switch_overhead_by_hand():
@@ -504,3 +513,50 @@ def test_switch_lef_not_of_the_run_fails(tmp_path):
     path.write_text((SWITCH / "thoram_colswitch.lef").read_text() + "\n")
     with pytest.raises(ThoramError, match="differs from the thoram_colswitch.lef that the run took"):
         switch_build(tmp_path, lef_path=path)
+
+
+# the arrays section
+
+def array_build(**changed):
+    return datasheet.build(CASE / "report", CASE / "limits.toml", CASE / "sizes.toml",
+                           CASE / "thoram_bitcell.lef", EXPECTED, CROSSINGS,
+                           write_pulse_path=WRITE_PULSE, config_path=CASE / "config.toml",
+                           electrical_path=ELECTRICAL, bands_path=BANDS,
+                           switch_inputs=SWITCH_INPUTS, array_inputs=dict(ARRAY_INPUTS, **changed))
+
+
+def edited_array(tmp_path, change):
+    folder = tmp_path / "array"
+    shutil.copytree(ARRAY, folder)
+    path = folder / "spec" / "values.csv"
+    path.write_text(change(path.read_text()))
+    return folder
+
+
+def test_array_without_its_run_fails(tmp_path):
+    with pytest.raises(ThoramError, match="report.json not found"):
+        array_build(report_dir=tmp_path)
+
+
+def test_array_split_of_the_wrong_sign_fails(tmp_path):
+    text = (ARRAY / "spec" / "values.csv").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("least_split,tt,"))
+    value = line.split(",")[2]
+    folder = edited_array(tmp_path, lambda text: text.replace(line, line.replace(value, "-" + value)))
+    with pytest.raises(ThoramError, match="not within 25%"):
+        array_build(report_dir=folder)
+
+
+def test_array_missing_a_corner_fails(tmp_path):
+    folder = edited_array(tmp_path, lambda text: "\n".join(
+        line for line in text.splitlines() if not line.startswith("trimmed_pattern_errors,sf,")) + "\n")
+    with pytest.raises(ThoramError):
+        array_build(report_dir=folder)
+
+
+def test_column_split_comes_from_the_cell_run(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(line for line in (ARRAY / "bitcell_values.csv").read_text().splitlines()
+                              if not line.startswith("bitline_split,tt,")) + "\n")
+    with pytest.raises(ThoramError):
+        array_build(cell_values_path=path)

@@ -39,7 +39,7 @@ def test_tolerance_just_inside_and_past(ratio, agrees):
 # the bench output
 
 def test_post_of_the_signoff_run_reads():
-    figures = switchcheck.read_post(CASES / "post_tt.log")
+    figures = switchcheck.read_post(CASES / "post_tt.txt")
     assert figures["step_mv"] == 288.0
     assert figures["settle_down_ns"] > figures["settle_up_ns"]
 
@@ -63,7 +63,7 @@ def test_missing_post_fails(tmp_path):
 
 
 def test_edges_pair_each_step_with_its_own_selector_and_charge():
-    figures = switchcheck.read_post(CASES / "post_tt.log")
+    figures = switchcheck.read_post(CASES / "post_tt.txt")
     up, down = switchcheck.edges(figures, {"V1": 1.0, "V4": 4.0})
     assert (up.rail, up.ohms, up.charge_fc, up.simulated_ns) == \
         ("V4", 4.0, figures["step_charge_fc"], figures["settle_up_ns"])

@@ -36,9 +36,11 @@ Read = namedtuple("Read", "cycle row column value sample")
 Figures = namedtuple("Figures", "errors checks least_split where results")
 
 # The least split of the full array at tt against the column bench's split at the same time
-# and corner. Both read a 16-cell bitline, so they agree closely, while a swapped bitline or
-# a read of the wrong row turns the split's sign.
-SPLIT_TOLERANCE = 0.15
+# and corner. Both read a 16-cell bitline, while a swapped bitline or a read of the wrong row
+# turns the split's sign. The array's is lower because the checkerboard drops a column's high
+# bitline through its coupling to the neighbour's falling one, which the lone column lacks
+# (about 14 percent at tt).
+SPLIT_TOLERANCE = 0.25
 
 
 def value(row, column, inverse):
@@ -133,11 +135,18 @@ def drivers(rows=ROWS):
 def ports(columns, rows=ROWS):
     names = [name for column in range(columns) for name in (f"bl{column}", f"blb{column}",
                                                             f"vddc{column}")]
-    names += [f"wl{row}" for row in range(rows)] + ["vss", "v1", "v2", "v3", "v4"]
+    names += [f"wl{row}" for row in range(rows)] + ["vss", *(_rail(rail) for rail in RAILS)]
     for column in range(columns):
         selected = level_of(column)
-        names += ["vss" if rail == selected else "v4" for rail in RAILS]
+        names += ["vss" if rail == selected else _rail(RAILS[-1]) for rail in RAILS]
     return names
+
+
+def _rail(rail):
+    # A node named like a parameter (v4) is taken for that parameter in parts of a long
+    # instance line, which left the selects of the upper columns on a floating node
+    # "{v4}", so the rails' nodes carry names of their own.
+    return f"level{rail[1:]}"
 
 
 def _storage(columns, rows=ROWS):
@@ -172,7 +181,7 @@ def deck(name):
         "Vvdd vdd 0 {vdd}",
         "Vvss vss 0 0",
         "* level rails; the selects of column c tie S(1 + c mod 4)B low and the others to V4",
-        *(f"V{rail.lower()} {rail.lower()} 0 {{{rail.lower()}}}" for rail in RAILS),
+        *(f"V{_rail(rail)} {_rail(rail)} 0 {{{rail.lower()}}}" for rail in RAILS),
         "",
         "* periphery at the lower edge, a column each",
     ]
@@ -218,11 +227,30 @@ def read_data(path, columns):
     return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def _view(vectors, read):
-    """The names the column bench's measures expect, for one column of one read."""
-    return {"sense_p": vectors[f"sense_p{read.column}"], "sense_n": vectors[f"sense_n{read.column}"],
-            "bl": vectors[f"bl{read.column}"], "blb": vectors[f"blb{read.column}"],
-            "wl15": vectors[f"wl{read.row}"]}
+def _rise(time, wordline, level, cycle, name):
+    """Time at which the read row's wordline rises through half the supply in its cycle."""
+    start = cycle_start(cycle) * 1e-12
+    inside = np.nonzero((time >= start) & (time <= start + PERIOD * 1e-12))[0]
+    above = wordline[inside] > level / 2
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rises) != 1:
+        raise ThoramError(f"{name}: its wordline rises through half the supply {len(rises)} "
+                          f"times in the cycle, once expected")
+    before, after = inside[rises[0]], inside[rises[0] + 1]
+    fraction = (level / 2 - wordline[before]) / (wordline[after] - wordline[before])
+    return float(time[before] + fraction * (time[after] - time[before]))
+
+
+def _sensed(time, vectors, read, level, name):
+    """The value the column's sense amplifier gives, or None when it has not decided."""
+    when = read.sample * 1e-12
+    positive = bench._at(name, time, vectors[f"sense_p{read.column}"], when)
+    negative = bench._at(name, time, vectors[f"sense_n{read.column}"], when)
+    if positive >= bench.HIGH * level and negative <= bench.LOW * level:
+        return 1
+    if negative >= bench.HIGH * level and positive <= bench.LOW * level:
+        return 0
+    return None
 
 
 def figures(path, columns):
@@ -231,17 +259,18 @@ def figures(path, columns):
     schedule = operations(columns)
     time, vectors = read_data(path, columns)
     level = bench.supply(vectors)
-    if time[-1] * 1e12 < stop_time(schedule) - PERIOD:
+    last = reads(schedule)[-1].sample
+    if time[-1] * 1e12 < last:
         raise ThoramError(f"{path}: the data ends at {time[-1] * 1e9:.3f} ns, before the last "
-                          f"read at {stop_time(schedule) / 1000 - PERIOD / 1000:.3f} ns")
+                          f"read's sample at {last / 1000:.3f} ns")
     results, least = [], None
     for read in reads(schedule):
-        view = _view(vectors, read)
-        as_column = bench.Read(read.cycle, "read", read.row, read.value, read.sample)
-        sensed = bench.sensed(as_column, time, view, level)
-        when = bench.wordline_rise(as_column, time, view["wl15"], level) + bench.SPLIT_DELAY * 1e-12
         name = f"read of row {read.row}, column {read.column} in cycle {read.cycle}"
-        difference = bench._at(name, time, view["bl"], when) - bench._at(name, time, view["blb"], when)
+        sensed = _sensed(time, vectors, read, level, name)
+        when = _rise(time, vectors[f"wl{read.row}"], level, read.cycle, name)
+        when += bench.SPLIT_DELAY * 1e-12
+        difference = (bench._at(name, time, vectors[f"bl{read.column}"], when)
+                      - bench._at(name, time, vectors[f"blb{read.column}"], when))
         split = difference if read.value else -difference
         results.append((read, sensed, split))
         if least is None or split < least[0]:

@@ -88,7 +88,7 @@ def build(report_dir, limits_path, sizes_path, lef_path, out, crossings_path=DEF
     area = report.figures.get(f"{CELL}.area_um2")
     switch_fields, switch_abstract = switch.section(cell_area=area, **(switch_inputs or {}))
     fields |= switch_fields
-    fields |= arrays.section(values, **(array_inputs or {}))
+    fields |= arrays.section(**(array_inputs or {}))
     fields["switch_png"] = switch.figure_path(out).name
     text = parts["sheet"].substitute(fields) + "\n"
     return Sheet(text, report, limits, values, abstract, cell_sizes.kit, switch_abstract)
@@ -121,7 +121,8 @@ def run(args):
                   electrical_path=args.electrical, bands_path=args.bands,
                   switch_inputs=_switch_inputs(args),
                   array_inputs={"report_dir": args.array_report, "limits_path": args.array_limits,
-                                "config_path": args.array_config})
+                                "config_path": args.array_config,
+                                "cell_values_path": args.array_cell_values})
     if args.check:
         return _compare(args.out, sheet.text)
 
@@ -189,7 +190,8 @@ def _arguments(parser):
     for name, default, what in (
             ("report", arrays.REPORT, "signoff's result folder of the arrays"),
             ("limits", arrays.LIMITS, "limits file of the arrays"),
-            ("config", arrays.CONFIG, "sign-off configuration of the arrays")):
+            ("config", arrays.CONFIG, "sign-off configuration of the arrays"),
+            ("cell-values", arrays.CELL_VALUES, "the bit cell run's values, for the column's split")):
         parser.add_argument(f"--array-{name}", default=default, help=f"{what} (default {default})")
     parser.add_argument("--check", action="store_true",
                         help="write nothing; exit 1 with a diff if the datasheet differs from the run")

@@ -10,8 +10,11 @@ from thoram.limits import _number, _unit, read_limits, read_values, worst
 REPORT = "build/signoff/array"
 LIMITS = "signoff/array.limits.toml"
 CONFIG = "signoff/array.toml"
-# the column bench's row that takes the split at the same time
+# the column bench's row that takes the split at the same time, in the bit cell's run
 COLUMN_SPLIT = "bitline_split"
+CELL_VALUES = "build/signoff/bitcell/spec/values.csv"
+CELL_LIMITS = "signoff/bitcell.limits.toml"
+CELL_CONFIG = "signoff/bitcell.toml"
 
 
 def _specification(limits, values):
@@ -34,9 +37,11 @@ def _one(values, row, corner):
     return found[0].value
 
 
-def section(cell_values, report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG):
-    """Fields of the arrays section. cell_values are the bit cell run's values, for the
-    column bench's split."""
+def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG,
+            cell_values_path=CELL_VALUES, cell_limits_path=CELL_LIMITS,
+            cell_config_path=CELL_CONFIG):
+    """Fields of the arrays section; the bit cell's run gives the column bench's split."""
+    cell_values = read_values(cell_values_path, read_limits(cell_limits_path, cell_config_path))
     report_dir = Path(report_dir)
     report = read_report(report_dir)
     limits = read_limits(limits_path, config_path)
@@ -71,4 +76,5 @@ def section(cell_values, report_dir=REPORT, limits_path=LIMITS, config_path=CONF
         "array_areas": _table(["array", "rows by columns", "area"], areas),
         "array_split": _number(array_split), "column_split": _number(column[0]),
         "split_tolerance": f"{SPLIT_TOLERANCE:.0%}",
+        "coupling_drop": f"{column[0] - array_split:.0f}",
     }

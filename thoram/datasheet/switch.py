@@ -147,13 +147,13 @@ def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG, lef_path=
         "switch_verdict": report.verdict, "switch_version": report.version,
         "switch_settle": _table(["step", "R of the selector", "charge", "C", "estimate",
                                  "bench", "estimate over bench"], settle_rows),
-        "switch_settle_date": settle_date, "switch_settle_toml": settle_path,
+        "switch_settle_date": settle_date, "switch_settle_toml": Path(settle_path).name,
         "switch_tolerance": _number(record["tolerance"]), "switch_step": _number(record["step_mv"]),
         "switch_slow_margin": margins, "switch_verilog": verilog,
         "switch_crossings": _table(["corner", "temperature"] + [
             f"{limits.rows[name].name} ({_unit(limits.rows[name].unit)}, margin)" for name in names],
             crossing_table),
-        "switch_crossings_csv": crossings_path,
+        "switch_crossings_csv": Path(crossings_path).name,
     }
     return fields, abstract
 

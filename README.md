@@ -41,7 +41,7 @@ Exactly one select is low at a time. A select that is not low must be at V4, not
 
 ## Arrays
 
-`thoram_array16x16` and `thoram_array16x4` hold 16 rows of cells placed and mirrored as in the tile, with a `thoram_colswitch` on top of each column (71.04 by 36.11 um and 17.76 by 36.11 um). The switch of an odd column is mirrored in x with its column, because the cell's VSS track is off centre and the switch's VSS met2 has to land on it. Both arrays pass DRC and LVS in `signoff run signoff/array.toml --only drc,lvs`. The configuration has no benches yet, so a full run of it is not signed off.
+`thoram_array16x16` and `thoram_array16x4` hold 16 rows of cells placed and mirrored as in the tile, with a `thoram_colswitch` on top of each column (71.04 by 36.11 um and 17.76 by 36.11 um). The switch of an odd column is mirrored in x with its column, because the cell's VSS track is off centre and the switch's VSS met2 has to land on it. `signoff run signoff/array.toml` signs them off with a write-and-read pattern at transistor level (`benches/array.sp` and `benches/trimmed.sp`, written by `python3 -m thoram.array`): the column bench's periphery on every column, column c on V(1 + c mod 4), a checkerboard and its inverse written row by row and each row read back in the next cycle, 64 cycles of 4.5 ns. The full array runs at tt and the trimmed array at every corner.
 
 The ports come in this order, with c the column from the left:
 
@@ -77,7 +77,7 @@ The smaller targets can also be run on their own:
 | `check-views` | compares the committed netlists with ones freshly made from the design files, and the switch bench `benches/switch.sp` with one freshly written by `python3 -m thoram.switchbench`, and shows a diff when they differ |
 | `pytest` | runs the unit tests in `tests/`, then the listed misses of `tests/misses.txt` on their own without failing |
 | `range`, `range-draw` | draws every case of `tests/cases/sizes/` and runs sign-off's DRC and LVS on it, or does the same for a random draw (`make range-draw SEED=7 COUNT=20`) |
-| `signoff` | runs `signoff run signoff/bitcell.toml` and then `signoff run signoff/colswitch.toml`, and fails when either fails |
+| `signoff` | runs `signoff run` on `signoff/bitcell.toml`, `signoff/colswitch.toml` and `signoff/array.toml` in turn, and fails when any fails |
 | `switch-check` | compares the switch bench's settle time at tt from the last sign-off run with R C ln(step / 5 mV), R from `benches/selector.sp` and C from the charge the bench drew, and writes `doc/switch_settle.toml` for the datasheet |
 | `size` | runs `thoram size` from the committed cell with at most `TRIALS` trials (2000 by default), one a core, and the Monte Carlo of each feasible candidate in footprint order until one holds, and writes the best feasible sizes to `build/size/best.toml` without touching the committed cell (not part of `make test`) |
 | `study` | runs `thoram study population` on 10,000 mismatched instances of the committed cell at tt (`INSTANCES=N`), `STUDY_JOBS` ngspice runs at once with one thread each, writes `build/study/population.csv`, and then `thoram study assign`, which writes `doc/study.md` with its histograms and the energy plot (not part of `make test`) |
@@ -106,7 +106,7 @@ The flow needs Python 3.11 or later with venv, and these tools on PATH:
 | Magic | DRC with the full rules, extraction and the LEF |
 | netgen | LVS |
 | KLayout | the layout generator (through its Python module) and the kit's DRC deck |
-| `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml` and `signoff/colswitch.toml` |
+| `signoff` | the sign-off command of this machine, which judges the built views against `signoff/bitcell.toml`, `signoff/colswitch.toml` and `signoff/array.toml` |
 
 `.ci/run` installs make, patch, Icarus Verilog, ngspice and KLayout from Debian's packages when they are missing. Magic has no Debian package here, Debian's netgen-lvs is older than the Netgen that sign-off was run with, and `signoff` belongs to the machine, so for these three `.ci/run` stops with a message when one is missing.
 

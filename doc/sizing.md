@@ -307,13 +307,17 @@ and its rounds (`doc/size_rounds.csv`) were:
 | 1 | 132.6, 118.3 mV | 1665 | 86, all but the last failing | PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175, 9.213 um2 | 139.6, 107.4 mV |
 | 2 | 139.6, 107.4 mV | 1013 | 21, of which 19 with their samples from round 1 | the same cell | 139.6, 107.4 mV: they agree |
 
-Without a mismatch band at 1.656 V the read at sf and 1.8 V sizes the cell. Of the 306 footprints under the pick in round 2 (`doc/size_footprints.csv`), 242 were left because every strongest member fails read_snm, 37 because the held leakage fails on the line, 7 because the finalists of their line fail their samples, and 20 more were passed over as their finalists failed; the picked cell holds read_snm with its own band by 6.63 mV at sf. In round 1 the footprints from 9.068 um2 up held every nominal row, but each of their 85 failing finalists failed on one read sample, sample 18 at sf (94.0 to 118.67 mV), and that sample rose by about 3.4 mV for each 5 nm of pull-down width. The picked cell's sample 18 reads 121.86 mV, its least read sample; its least write sample is 491.64 mV (fs, sample 11). `thoram bands`, the step of `make cell` after the electrical figures, then took the bands of the committed cell again from its own schematic samples and wrote read_snm 139.6 mV (tt, mean 300.30, sigma 32.72 mV) and write_trip 107.4 mV (fs, mean 576.68, sigma 41.47 mV), the bands that the cell was searched with. Sign-off passed.
+A second `make cell`, on a clean clone on 2 cores the same day, started from the committed band file, which then held the committed cell's own bands (139.6 and 107.4 mV). It agreed in round 1 with 1011 trials and 21 finalists sampled, picked the same cell (trial 0, the start cell of `--start`), and every file it wrote but the search's record came out the same as the committed one. The committed record (`doc/size_rounds.csv`, `doc/size_trials.csv`, `doc/size_finalists.csv` and `doc/size_footprints.csv`) is that run's.
+
+Without a mismatch band at 1.656 V the read at sf and 1.8 V sizes the cell. Of the 306 footprints under the pick (`doc/size_footprints.csv`, the same in round 2 of the first run and in the second run), 242 were left because every strongest member fails read_snm, 37 because the held leakage fails on the line, 7 because the finalists of their line fail their samples, and 20 more were passed over as their finalists failed; the picked cell holds read_snm with its own band by 6.63 mV at sf. In round 1 the footprints from 9.068 um2 up held every nominal row, but each of their 85 failing finalists failed on one read sample, sample 18 at sf (94.0 to 118.67 mV), and that sample rose by about 3.4 mV for each 5 nm of pull-down width. The picked cell's sample 18 reads 121.86 mV, its least read sample; its least write sample is 491.64 mV (fs, sample 11). `thoram bands`, the step of `make cell` after the electrical figures, then took the bands of the committed cell again from its own schematic samples and wrote read_snm 139.6 mV (tt, mean 300.30, sigma 32.72 mV) and write_trip 107.4 mV (fs, mean 576.68, sigma 41.47 mV), the bands that the cell was searched with. Sign-off passed.
 
 | trial | PD | PG | PU | footprint | read SNM at sf, 1.8 V | least of 40 read samples (tt, sf) | least of 40 write samples (tt, sf, fs) | result |
 |---|---|---|---|---|---|---|---|---|
-| 1012 of round 2 | 0.49/0.15 | 0.42/0.175 | 0.42/0.175 | 9.213 um2 | 266.23 mV, 6.63 mV over 259.6 | 121.86 mV (sf, sample 18) | 491.64 mV (fs, sample 11) | picked |
+| 0 of the second run (1012 of round 2 of the first) | 0.49/0.15 | 0.42/0.175 | 0.42/0.175 | 9.213 um2 | 266.23 mV, 6.63 mV over 259.6 | 121.86 mV (sf, sample 18) | 491.64 mV (fs, sample 11) | picked |
 
-The run did not stay within its budgets, and it was not one run. On 2 cores (`taskset -c 2,3`, a clean clone) round 1 had not ended after 72 min, because each failing finalist cost about 80 s of 200 sample runs; it was stopped, the sampling was changed to run one corner at a time with the weakest first and to stop at the first failing corner (about 20 s for a failing finalist; a finalist that holds still gets all 200), and the same study was resumed. The search then ended in round 2 after 83 min more, 2 h 35 min in all against the 40 min of `thoram size` and the 70 min of `make cell`. Its calibration then stopped on the pass gate's linear fit (the review table's S-14). A copy of the study, made while the 2-core run was in round 1, was run on to the same pick and the same own bands with 4 jobs (`taskset -c 4-7`), and after the fit was mended the whole `make cell` was run again there from that study: it found every check and sample of both rounds in the studies, made no new trial and ran the rest in 1015 s, with SIGNOFF PASS. The committed files come from that run. Why the search is slow now: a check that holds the read runs all 15 read runs before the next group, and with the read at 1.8 V binding the search visited 372 footprints in round 1 and made 2678 trials in both rounds, where the footprint search with the first-pass bands needed 608 trials. `make cell` within 70 minutes on 2 cores is therefore not met (Budgets).
+The first run did not stay within its budgets, and it was not one run. On 2 cores (`taskset -c 2,3`, a clean clone) round 1 had not ended after 72 min, because each failing finalist cost about 80 s of 200 sample runs; it was stopped, the sampling was changed to run one corner at a time with the weakest first and to stop at the first failing corner (about 20 s for a failing finalist; a finalist that holds still gets all 200), and the same study was resumed. The search then ended in round 2 after 83 min more, 2 h 35 min in all against the 40 min of `thoram size` and the 70 min of `make cell`. Its calibration then stopped on the pass gate's linear fit (the review table's S-14). A copy of the study, made while the 2-core run was in round 1, was run on to the same pick and the same own bands with 4 jobs (`taskset -c 4-7`), and after the fit was mended the whole `make cell` was run again there from that study: it found every check and sample of both rounds in the studies, made no new trial and ran the rest in 1015 s, with SIGNOFF PASS. The committed files come from that run. Why the search is slow now: a check that holds the read runs all 15 read runs before the next group, and with the read at 1.8 V binding the search visited 372 footprints in round 1 and made 2678 trials in both rounds, where the footprint search with the first-pass bands needed 608 trials.
+
+The second run is the one a fresh clone makes, because the committed band file is the committed cell's own: `taskset -c 0,1 make cell` with an empty HOME took 59 min 13 s in all (3553 s, SIGNOFF PASS), within the 70 min of `make cell`, of which the search took 42 min 21 s against the 40 min of `thoram size` (Budgets). A change of the specification or of the kit that moves the bands again needs a second round, as the first run did, and then takes longer.
 
 `doc/size_footprints.csv` lists every footprint visited in the last round with its result, the trial that left it and that trial's failing rows, and `doc/size_trials.csv` every trial of that round with its check and the footprints it left. For a footprint left by its line, the record names the first point past the read's part of the line (or the last before the write's part), or a failed point at least as strong, with its trial and failing row.
 
