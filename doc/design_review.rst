@@ -200,7 +200,10 @@ Cases
        schematic at tt took 403 s on one core and ``benches/trimmed.sp``
        56 s, through ``thoram/ngspice.py`` under ``taskset`` on 2026-12-25,
        with other runs on other cores. The whole ``signoff run
-       signoff/array.toml`` on 2 cores: ARRAY_SIGNOFF (Budgets). Fixed.
+       signoff/array.toml`` took 1137 s on 2 cores, SIGNOFF PASS, within
+       its 20 minutes with about a minute to spare (Budgets). A print step
+       of 100 ps in place of 50 ps ran the trimmed deck only 9 percent
+       faster, so the step and the cycle were kept. Fixed.
    * - A-1. In the first array deck the rails' nodes were named v1 to v4,
        like the corner parameters. In the 16x16 instance line ngspice took
        the later ``v4`` nodes for the parameter and tied the selects of
@@ -407,9 +410,7 @@ Cases
        studies 15, ``make range`` 2, the bit cell's sign-off 10, the switch
        5 and the array 20 minutes), and the Budgets table holds each part
        of the last clean-clone CI run against them.
-     - The CI run of Budgets, timed part by part from its log. Fixed for
-       the parts built; the switch's and the array's parts are not built
-       (``colswitch:*``, ``array:*``).
+     - The CI run of Budgets, timed part by part from its log. Fixed.
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -1085,7 +1086,24 @@ Budgets
      - ``thoram trial --models extract`` against ``--models library``,
        three runs each in turn on one pinned core, 2026-12-24 (sizing note,
        Models of a trial)
-   * - the column switch's and the array's sign-off parts of CI
-     - 5 and 20 minutes on 2 cores
-     - not measured, neither is built (``colswitch:*``, ``array:*``)
-     -
+   * - ``signoff run signoff/colswitch.toml``, the switch's sign-off part of
+       CI
+     - 5 minutes on 2 cores
+     - 42 s wall, SIGNOFF PASS: the three cells, the switch bench at five
+       corners and the fault ``swapped_select``
+     - ``taskset -c 2,3 signoff run signoff/colswitch.toml`` on 2026-12-25,
+       while other runs used other cores; CI_SWITCH
+   * - ``signoff run signoff/array.toml``, the arrays' sign-off part of CI
+     - 20 minutes on 2 cores
+     - 1137 s wall (18 min 57 s), SIGNOFF PASS; the full array's one run at
+       tt is most of it, while the trimmed array's five corners share the
+       other core
+     - ``taskset -c 4,5 signoff run signoff/array.toml`` on 2026-12-25,
+       while schematic runs of both array decks used two other cores;
+       CI_ARRAY
+   * - one run of each array deck on the schematic at tt
+     - not budgeted in the plan
+     - 403 s for the 16x16 array and 56 s for the 16x4 array, on one core
+       each
+     - ``thoram/ngspice.py`` on the committed netlists under ``taskset -c
+       0`` and ``-c 1`` at the same time on 2026-12-25

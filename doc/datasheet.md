@@ -273,7 +273,7 @@ The switch bench loads VDDC with the 32 extracted cells of a column, every cell 
 
 ### Temperature crossings
 
-The sign-off corners run at 27 C. `make switch-crossings` runs the same bench on the extracted column at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [doc/switch_crossings.csv](doc/switch_crossings.csv), from which this table is written. Each cell gives the figure and its margin to the row's limit.
+The sign-off corners run at 27 C. `make switch-crossings` runs the same bench on the extracted column at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [switch_crossings.csv](switch_crossings.csv), from which this table is written. Each cell gives the figure and its margin to the row's limit.
 
 | corner | temperature | level_error (mV, margin) | settle (ns, margin) | rail_leakage (pA, margin) |
 |---|---|---|---|---|
@@ -296,7 +296,7 @@ The switch takes 12.9204 µm². Against the cells of a column that is the overhe
 
 ### Settle time by hand
 
-VDDC settles like one RC. R is the selected selector's on resistance at its own bias, with VDDC 1 mV under its rail and the body at V4, from one ngspice operating point of `benches/selector.sp`. C is the charge that the column drew from the four rails over the bench's 288 mV step, divided by the step. The extracted capacitors on VDDC sum to much less, because every cell's stored 1 follows VDDC through its pull-up. The time to come within 5 mV is R C ln(step / 5 mV). `make switch-check` compares the two at tt and fails when they differ by more than a factor of 1.25. It wrote [doc/switch_settle.toml](doc/switch_settle.toml) on 2026-12-25, from which this table is written.
+VDDC settles like one RC. R is the selected selector's on resistance at its own bias, with VDDC 1 mV under its rail and the body at V4, from one ngspice operating point of `benches/selector.sp`. C is the charge that the column drew from the four rails over the bench's 288 mV step, divided by the step. The extracted capacitors on VDDC sum to much less, because every cell's stored 1 follows VDDC through its pull-up. The time to come within 5 mV is R C ln(step / 5 mV). `make switch-check` compares the two at tt and fails when they differ by more than a factor of 1.25. It wrote [switch_settle.toml](switch_settle.toml) on 2026-12-25, from which this table is written.
 
 | step | R of the selector | charge | C | estimate | bench | estimate over bench |
 |---|---|---|---|---|---|---|
@@ -308,3 +308,37 @@ At ss and sf the settle time keeps at least 3.39 ns to its 10 ns limit.
 ### Verilog model
 
 The behavioural model `verilog/thoram_colswitch.v` connects VDDC to the rail whose active-low select is 0 while the other three selects are 1, so it tells which of V1 to V4 feeds the column but carries no level, and a rail that is on is simply a logic 1. Any other select pattern (none low, two or more low, a select at X or Z), a selected rail at X or Z and, with `USE_POWER_PINS` defined, a VSS other than 0 make VDDC unknown, and every `thoram_bitcell` model on that VDDC then holds X until it is written again. VDDC follows a change of selection 1 ps after the select edge, which is not a settle time (the model has none) but keeps Icarus from passing a zero-width X to the column while the bits of one select assignment reach the ports one at a time. The selects must therefore change in one step, because two selects low or none low for longer than 1 ps clears the column in the model, even where the circuit might ride through. The level error of VDDC, its droop under load and the leakage into the rails that are not selected are not modelled, and are left to the sign-off rows of the switch.
+
+## Arrays
+
+thoram_array16x16 tiles 16 rows by 16 columns of the cell, mirrored as in thoram_tile3x3, with a thoram_colswitch on top of each column. thoram_array16x4 is the trimmed array of the same 16 rows and four columns. Both are drawn whole by the layout generator and signed off by their own configuration. The bitlines leave at the lower edge, the wordlines at the left edge, the level rails run across the switches, and each column's four selects are ports at the top edge.
+
+| array | rows by columns | area |
+|---|---|---|
+| thoram_array16x16 | 16 by 16 | 2565.25 µm² |
+| thoram_array16x4 | 16 by 4 | 641.31 µm² |
+
+The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.5 ns. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `signoff run signoff/array.toml` (signoff 1.6c), whose verdict is PASS.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| pattern_errors | at most 0 | 0 | tt | met |
+| pattern_checks | at least 512 | 512 | tt | met |
+| least_split | at least 100 mV | 1617.82 mV | tt | met |
+| trimmed_pattern_errors | at most 0 | 0 | tt | met |
+| trimmed_pattern_checks | at least 128 | 128 | tt | met |
+| trimmed_least_split | at least 100 mV | 1604.93 mV | sf | met |
+
+| array | corner | pattern_errors | pattern_checks | least split (mV) |
+|---|---|---|---|---|
+| thoram_array16x16 | tt | 0 | 512 | 1617.82 |
+
+| corner | pattern_errors | pattern_checks | least split (mV) |
+|---|---|---|---|
+| tt | 0 | 128 | 1620.93 |
+| ss | 0 | 128 | 1624.43 |
+| ff | 0 | 128 | 1621.52 |
+| sf | 0 | 128 | 1604.93 |
+| fs | 0 | 128 | 1635.49 |
+
+The least split of the full array at tt, 1617.82 mV, is within 25% of the column bench's split at the same time and corner, 1887.84 mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign. It is lower than the column's because neighbouring columns are mirrored, so a column's bitline runs beside the same bitline of its neighbour, and in the checkerboard the neighbour's one falls while this one should stay high. The coupling between the two pulls the high bitline down by about 270 mV. The lone column of the column bench has no neighbour, and a column whose high bitline lies at the array's edge keeps the column bench's level.
