@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/bitcell.toml
 PENDING := signoff/pending
 
-.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff switch-check bands size study study-check study-energy mc crossings switch-crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
+.PHONY: setup netlist gds lef views check-views pytest range range-draw range-corners signoff switch-check bands size study study-check study-energy mc crossings switch-crossings array-crossings write-pulse electrical datasheet check-datasheet pending test cell clean FORCE
 
 # environment
 setup: $(STAMP)
@@ -154,6 +154,11 @@ crossings: views
 # for each, run outside CI; writes doc/switch_crossings.csv
 switch-crossings: views
 	$(PYTHON) -m thoram.cli crossings --switch --jobs $(CROSSINGS_JOBS)
+
+# the trimmed array's bench on the extracted 16x4 array at ss and sf at -40 C and ff and fs at
+# 125 C, one run for each, run outside CI; writes doc/array_crossings.csv
+array-crossings: views
+	$(PYTHON) -m thoram.cli crossings --array --jobs $(CROSSINGS_JOBS)
 
 # the least wordline pulse that writes the extracted cell at ss, found by bisection on a
 # 1 ps grid and run outside CI; writes doc/write_pulse.toml for the datasheet and the

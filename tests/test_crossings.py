@@ -376,3 +376,208 @@ def test_switch_run_without_a_figure_writes_no_table(monkeypatch, tmp_path, caps
     err = capsys.readouterr().err
     assert "switch_ff_125/sim.txt: the run printed" in err and "but not rail_leak_pa" in err
     assert "1 of 4 runs gave no figure" in err
+
+
+# the trimmed array
+
+ARRAY_LIMITS = read_limits(ROOT / "signoff" / "array.limits.toml")
+ARRAY_PLAN = crossings.plan(ARRAY_LIMITS, crossings.ARRAY)
+ARRAY_FIGURES = {"trimmed_pattern_errors": "trimmed.pattern_errors",
+                 "trimmed_pattern_checks": "trimmed.pattern_checks",
+                 "trimmed_least_split": "trimmed.least_split_mv"}
+SS_COLD = {point.row.name: point for point in ARRAY_PLAN if point.folder == "trimmed_ss_-40"}
+
+
+def test_array_plan_is_one_trimmed_run_at_each_of_four_crossings():
+    runs = {}
+    for point in ARRAY_PLAN:
+        runs.setdefault(point.folder, []).append(point)
+    assert list(runs) == ["trimmed_ss_-40", "trimmed_sf_-40", "trimmed_ff_125", "trimmed_fs_125"]
+    assert [(points[0].corner, points[0].temp) for points in runs.values()] == \
+        list(crossings.ARRAY.crossings)
+    for points in runs.values():
+        assert {point.row.name: point.figure for point in points} == ARRAY_FIGURES
+        assert all(point.bench == "trimmed" and point.vddc is None for point in points)
+        assert all(point.row.cell == "thoram_array16x4" and not point.row.stretch
+                   for point in points)
+
+
+def test_array_plan_leaves_out_the_full_array():
+    full = {row.name for row in ARRAY_LIMITS.rows.values() if row.figure.startswith("array.")}
+    assert full == {"pattern_errors", "pattern_checks", "least_split"}
+    assert not full & {point.row.name for point in ARRAY_PLAN}
+    assert not any(point.bench == "array" for point in ARRAY_PLAN)
+
+
+def test_array_command_runs_the_trimmed_bench_alone():
+    command = SS_COLD["trimmed_least_split"].command(crossings.ARRAY.config,
+                                                     "build/array_crossings/x")
+    assert command[:5] == ["signoff", "sim", "signoff/array.toml", "trimmed", "--corner"]
+    assert "array" not in command
+    assert "temp=-40" in command and not any(word.startswith("vddc=") for word in command)
+    assert command[command.index("--samples") + 1] == "0"
+    assert command[command.index("-j") + 1] == "1"
+
+
+def test_array_output_gives_each_figure():
+    text = output("trimmed_ss_-40.txt")
+    found = {name: crossings.read_output(point, 0, text, "trimmed_ss_-40.txt").value
+             for name, point in SS_COLD.items()}
+    assert found == {"trimmed_pattern_errors": 0, "trimmed_pattern_checks": 128,
+                     "trimmed_least_split": 1616.3}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[1:], "no line of figures for trimmed at ss"),
+    (lambda lines: [lines[0].replace("=1616.3", "=16l6.3")] + lines[1:],
+     r"least_split_mv '16l6\.3' is not a number"),
+    (lambda lines: [lines[0].replace(", least_split_mv=1616.3", "")] + lines[1:],
+     "printed pattern_errors, pattern_checks, but not least_split_mv"),
+    (lambda lines: [lines[0].replace("least_split_mv=1616.3", "least_split_mv 1616.3")] + lines[1:],
+     "cannot read 'least_split_mv'"),
+    (lambda lines: [lines[0].replace("trimmed ss", "array ss")] + lines[1:],
+     "is not a run of trimmed at ss, -40 C$"),
+    (lambda lines: [lines[0].replace("temp=-40.0", "temp=27.0")] + lines[1:],
+     "is not a run of trimmed at ss, -40 C$"),
+    (lambda lines: [lines[0][:40]] + lines[1:], "pattern_errors '0,' is not a number"),
+    (lambda lines: lines[:-1], "no closing line"),
+    (lambda lines: lines[:1] + ["row trimmed_least_split, not measured: 0 of 1 runs"] + lines[1:],
+     "cannot read 'row trimmed_least_split, not measured"),
+], ids=["no-figure-line", "garbled", "missing-figure", "no-equals", "full-array", "room-temp",
+        "cut-short", "unfinished", "not-measured"])
+def test_damaged_array_output_is_refused(change, message):
+    text = "\n".join(change(output("trimmed_ss_-40.txt").splitlines()))
+    with pytest.raises(ThoramError, match=message):
+        crossings.read_output(SS_COLD["trimmed_least_split"], 0, text, "trimmed_ss_-40.txt")
+
+
+def test_failed_array_run_is_refused():
+    with pytest.raises(ThoramError, match="exited 1"):
+        crossings.read_output(SS_COLD["trimmed_pattern_errors"], 1, output("trimmed_ss_-40.txt"),
+                              "trimmed_ss_-40.txt")
+
+
+@pytest.mark.parametrize("name, value, broken", [
+    ("trimmed_pattern_errors", 1, True), ("trimmed_pattern_errors", 0, False),
+    ("trimmed_least_split", 99.99, True), ("trimmed_least_split", 100.01, False),
+    ("trimmed_pattern_checks", 127, True), ("trimmed_pattern_checks", 128, False),
+])
+def test_array_limits_just_past_and_inside(name, value, broken):
+    found = crossings.Crossing(SS_COLD[name], value)
+    assert found.broken == broken
+
+
+def array_table():
+    values = {"trimmed.pattern_errors": 0.0, "trimmed.pattern_checks": 128.0,
+              "trimmed.least_split_mv": 1600.0}
+    return [crossings.Crossing(point, values[point.figure] + index)
+            for index, point in enumerate(ARRAY_PLAN)]
+
+
+def test_array_table_reads_back(tmp_path):
+    path = tmp_path / "array_crossings.csv"
+    path.write_text(crossings.table_text(array_table(), "1.6c", crossings.ARRAY))
+    back = crossings.read_table(path, ARRAY_LIMITS, crossings.ARRAY)
+    assert [(found.point, found.value) for found in back] == \
+        [(found.point, found.value) for found in array_table()]
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith(crossings.ARRAY.title)
+    assert "signoff sim signoff/array.toml trimmed" in lines[0]
+    assert lines[2] == "trimmed,ss,-40,,trimmed.pattern_errors,0,,trimmed_pattern_errors," \
+                       "binding,max,0,0"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [lines[0].replace("--array", "--switch")] + lines[1:],
+     "the first line is not the title"),
+    (lambda lines: lines[:2] + [lines[2].replace("trimmed,ss", "trimmed,tt")] + lines[3:],
+     "trimmed at tt, -40 C is no crossing"),
+    (lambda lines: lines[:-1], r"no line for trimmed at fs, 125 C \(1 of 12 missing\)"),
+], ids=["title", "corner", "missing"])
+def test_damaged_array_table_is_refused(tmp_path, change, message):
+    lines = crossings.table_text(array_table(), "1.6c", crossings.ARRAY).splitlines()
+    path = tmp_path / "array_crossings.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(ThoramError, match=message):
+        crossings.read_table(path, ARRAY_LIMITS, crossings.ARRAY)
+
+
+def test_committed_array_table_reads():
+    found = crossings.read_table(ROOT / "doc" / "array_crossings.csv", ARRAY_LIMITS,
+                                 crossings.ARRAY)
+    assert len(found) == len(ARRAY_PLAN) == 12
+    assert (ROOT / "doc" / "array_crossings.csv").read_text().startswith(crossings.ARRAY.title)
+
+
+def fake_array_runs(monkeypatch, changes):
+    monkeypatch.setattr(crossings, "_signoff_version", lambda: "1.6c")
+    calls = []
+
+    def run_point(point, config, root):
+        calls.append((point.bench, point.folder, config))
+        figures = {"pattern_errors": 0, "pattern_checks": 128, "least_split_mv": 1616.3}
+        figures.update(changes.get(point.folder, {}))
+        printed = ", ".join(f"{name}={value}" for name, value in figures.items()
+                            if value is not None)
+        text = (f"trimmed {point.corner} temp={point.temp}: {printed}\n"
+                f"Not a sign-off. Extracted netlists; runs in {root / point.folder}/spec\n")
+        folder = root / point.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.txt").write_text(text)
+        try:
+            return crossings.read_output(point, 0, text, folder / "sim.txt")
+        except ThoramError as error:
+            return error
+    monkeypatch.setattr(crossings, "run_point", run_point)
+    return calls
+
+
+def array_command(tmp_path):
+    return ["crossings", "--array", "--jobs", "2", "--out", str(tmp_path / "array.csv"),
+            "--build", str(tmp_path / "runs")]
+
+
+def test_array_runs_the_trimmed_bench_once_at_each_crossing(monkeypatch, tmp_path):
+    calls = fake_array_runs(monkeypatch, {})
+    assert cli.main(array_command(tmp_path)) == 0
+    assert sorted(calls) == sorted(("trimmed", folder, "signoff/array.toml") for folder in
+                                   ["trimmed_ss_-40", "trimmed_sf_-40", "trimmed_ff_125",
+                                    "trimmed_fs_125"])
+    found = crossings.read_table(tmp_path / "array.csv", ARRAY_LIMITS, crossings.ARRAY)
+    assert len(found) == 12
+
+
+@pytest.mark.parametrize("figure, value, message", [
+    ("pattern_errors", 1, "trimmed_pattern_errors broken at fs, 125 C: 1 (at most 0)"),
+    ("pattern_errors", 0, None),
+    ("least_split_mv", 99.99,
+     "trimmed_least_split broken at fs, 125 C: 99.99 mV (at least 100 mV)"),
+    ("least_split_mv", 100.01, None),
+    ("pattern_checks", 127, "trimmed_pattern_checks broken at fs, 125 C: 127 (at least 128)"),
+    ("pattern_checks", 128, None),
+])
+def test_array_row_past_its_limit_is_reported_broken(monkeypatch, tmp_path, capsys, figure, value,
+                                                     message):
+    fake_array_runs(monkeypatch, {"trimmed_fs_125": {figure: value}})
+    assert cli.main(array_command(tmp_path)) == (1 if message else 0)
+    found = crossings.read_table(tmp_path / "array.csv", ARRAY_LIMITS, crossings.ARRAY)
+    assert [crossing.point.figure for crossing in found if crossing.broken] == \
+        ([f"trimmed.{figure}"] if message else [])
+    err = capsys.readouterr().err
+    assert (message in err) if message else "broken" not in err
+
+
+@pytest.mark.parametrize("figure", ["pattern_checks", "least_split_mv"])
+def test_array_run_without_a_figure_writes_no_table(monkeypatch, tmp_path, capsys, figure):
+    fake_array_runs(monkeypatch, {"trimmed_sf_-40": {figure: None}})
+    assert cli.main(array_command(tmp_path)) == 2
+    assert not (tmp_path / "array.csv").exists()
+    err = capsys.readouterr().err
+    assert "trimmed_sf_-40/sim.txt: the run printed" in err and f"but not {figure}" in err
+    assert "1 of 4 runs gave no figure" in err
+
+
+def test_switch_and_array_together_are_refused(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["crossings", "--switch", "--array"])
+    assert "not allowed with argument" in capsys.readouterr().err

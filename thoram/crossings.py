@@ -52,6 +52,7 @@ class Sweep:
     make: str
     title: str
     each: str
+    cell: str | None = None
 
 
 BITCELL = Sweep(config=CONFIG, limits=LIMITS, out=OUT, build=BUILD, benches=BENCHES,
@@ -68,6 +69,18 @@ SWITCH = Sweep(config="signoff/colswitch.toml", limits="signoff/colswitch.limits
                make="make switch-crossings",
                title="# Written by `thoram crossings --switch` (`make switch-crossings`)",
                each="corner and temperature")
+
+# Only the trimmed array runs here. The full array's rows hold at tt alone and a run of it
+# takes about 18 minutes, so its bench is never planned.
+ARRAY = Sweep(config="signoff/array.toml", limits="signoff/array.limits.toml",
+              out="doc/array_crossings.csv", build=Path("build/array_crossings"),
+              benches=("trimmed",),
+              crossings=(("ss", -40.0), ("sf", -40.0), ("ff", 125.0), ("fs", 125.0)),
+              command="signoff sim signoff/array.toml trimmed --corner CORNER --at temp=TEMP "
+                      "--samples 0 -j 1",
+              make="make array-crossings",
+              title="# Written by `thoram crossings --array` (`make array-crossings`)",
+              each="corner and temperature", cell="thoram_array16x4")
 
 
 def _place(corner, temp, vddc):
@@ -123,7 +136,8 @@ def plan(limits, sweep=BITCELL):
     points = []
     for bench in sweep.benches:
         rows = [row for row in limits.rows.values()
-                if row.figure.split(".")[0] == bench and not row.samples and row.cell is None]
+                if row.figure.split(".")[0] == bench and not row.samples
+                and row.cell == sweep.cell]
         if not rows:
             raise ThoramError(f"no row of the limits file judges the {bench} bench")
         figures = list(dict.fromkeys(row.figure for row in rows))
@@ -162,6 +176,10 @@ class Crossing:
     @property
     def margin(self):
         return self.point.row.margin(self.value)
+
+    @property
+    def quantity(self):
+        return f"{self.value:g} {self.unit}".rstrip()
 
     @property
     def broken(self):
@@ -394,7 +412,7 @@ def summary(crossings):
     for figure, crossing in worsts.items():
         point = crossing.point
         name = point.bench if by_bench else figure
-        lines.append(f"  {name} {crossing.value:g} {crossing.unit} at {point.place}, "
+        lines.append(f"  {name} {crossing.quantity} at {point.place}, "
                      f"margin {crossing.margin:.2f} against {point.row.name} ({point.row.limit})")
     return "\n".join(lines)
 
@@ -402,7 +420,7 @@ def summary(crossings):
 def run(args):
     if not 1 <= args.jobs <= MOST_JOBS:
         raise ThoramError(f"--jobs must be 1 to {MOST_JOBS}")
-    sweep = SWITCH if args.switch else BITCELL
+    sweep = SWITCH if args.switch else ARRAY if args.array else BITCELL
     config = args.config or sweep.config
     limits_path = args.limits or sweep.limits
     out = Path(args.out or sweep.out)
@@ -438,24 +456,31 @@ def run(args):
     if broken:
         for crossing in broken:
             point = crossing.point
-            print(f"thoram: {point.row.name} broken at {point.place}: {crossing.value:g} "
-                  f"{crossing.unit} ({point.row.limit})", file=sys.stderr)
+            print(f"thoram: {point.row.name} broken at {point.place}: {crossing.quantity} "
+                  f"({point.row.limit})", file=sys.stderr)
         return 1
     return 0
 
 
 def register(commands):
     command = commands.add_parser("crossings", help="run the read, write, hold and leakage benches "
-                                                    "at the temperature crossings, or the column "
-                                                    "switch's bench with --switch")
-    command.add_argument("--switch", action="store_true",
-                         help=f"run the switch bench of {SWITCH.config} at its crossings and "
-                              f"write {SWITCH.out}, the runs in {SWITCH.build}")
+                                                    "at the temperature crossings, the column "
+                                                    "switch's bench with --switch, or the trimmed "
+                                                    "array's with --array")
+    sweeps = command.add_mutually_exclusive_group()
+    sweeps.add_argument("--switch", action="store_true",
+                        help=f"run the switch bench of {SWITCH.config} at its crossings and "
+                             f"write {SWITCH.out}, the runs in {SWITCH.build}")
+    sweeps.add_argument("--array", action="store_true",
+                        help=f"run the trimmed bench of {ARRAY.config} at its crossings and "
+                             f"write {ARRAY.out}, the runs in {ARRAY.build}")
     command.add_argument("--config", help=f"signoff configuration (default {CONFIG}, "
-                                          f"or {SWITCH.config} with --switch)")
+                                          f"{SWITCH.config} with --switch or {ARRAY.config} "
+                                          f"with --array)")
     command.add_argument("--limits", help=f"limits file (default {LIMITS}, "
-                                          f"or {SWITCH.limits} with --switch)")
+                                          f"{SWITCH.limits} with --switch or {ARRAY.limits} "
+                                          f"with --array)")
     add_run_arguments(command, OUT, BUILD, MOST_JOBS)
-    # with --switch the defaults are the switch's own, so they are filled in by run
+    # with --switch or --array the defaults are the sweep's own, so they are filled in by run
     command.set_defaults(run=run, out=None, build=None)
     return command
