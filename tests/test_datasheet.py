@@ -40,7 +40,8 @@ SWITCH_INPUTS = {"report_dir": SWITCH, "limits_path": CASES.parent.parent / "sig
 ARRAY = CASE / "array"
 ARRAY_INPUTS = {"report_dir": ARRAY, "limits_path": CASES.parent.parent / "signoff" / "array.limits.toml",
                 "config_path": CASES.parent.parent / "signoff" / "array.toml",
-                "cell_values_path": ARRAY / "bitcell_values.csv"}
+                "cell_values_path": ARRAY / "bitcell_values.csv",
+                "crossings_path": ARRAY / "array_crossings.csv"}
 
 
 def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_pulse=WRITE_PULSE,
@@ -56,7 +57,8 @@ def arguments(report=CASE / "report", out=EXPECTED, crossings=CROSSINGS, write_p
                                ("verilog", "verilog_path"), ("crossings", "crossings_path"))
         for item in (f"--switch-{name}", str(SWITCH_INPUTS[key]))] + [
         item for name, key in (("report", "report_dir"), ("limits", "limits_path"),
-                               ("config", "config_path"), ("cell-values", "cell_values_path"))
+                               ("config", "config_path"), ("cell-values", "cell_values_path"),
+                               ("crossings", "crossings_path"))
         for item in (f"--array-{name}", str(ARRAY_INPUTS[key]))]
 
 

@@ -122,7 +122,8 @@ def run(args):
                   switch_inputs=_switch_inputs(args),
                   array_inputs={"report_dir": args.array_report, "limits_path": args.array_limits,
                                 "config_path": args.array_config,
-                                "cell_values_path": args.array_cell_values})
+                                "cell_values_path": args.array_cell_values,
+                                "crossings_path": args.array_crossings})
     if args.check:
         return _compare(args.out, sheet.text)
 
@@ -191,7 +192,8 @@ def _arguments(parser):
             ("report", arrays.REPORT, "signoff's result folder of the arrays"),
             ("limits", arrays.LIMITS, "limits file of the arrays"),
             ("config", arrays.CONFIG, "sign-off configuration of the arrays"),
-            ("cell-values", arrays.CELL_VALUES, "the bit cell run's values, for the column's split")):
+            ("cell-values", arrays.CELL_VALUES, "the bit cell run's values, for the column's split"),
+            ("crossings", arrays.CROSSINGS, "table of `thoram crossings --array`")):
         parser.add_argument(f"--array-{name}", default=default, help=f"{what} (default {default})")
     parser.add_argument("--check", action="store_true",
                         help="write nothing; exit 1 with a diff if the datasheet differs from the run")

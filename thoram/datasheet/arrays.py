@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from thoram import ThoramError
+from thoram.crossings import ARRAY, read_table
 from thoram.array import ARRAYS, split_agrees, SPLIT_TOLERANCE
 from thoram.datasheet.inputs import read_report
 from thoram.datasheet.markdown import _table
@@ -15,6 +16,7 @@ COLUMN_SPLIT = "bitline_split"
 CELL_VALUES = "build/signoff/bitcell/spec/values.csv"
 CELL_LIMITS = "signoff/bitcell.limits.toml"
 CELL_CONFIG = "signoff/bitcell.toml"
+CROSSINGS = "doc/array_crossings.csv"
 
 
 def _specification(limits, values):
@@ -39,7 +41,7 @@ def _one(values, row, corner):
 
 def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG,
             cell_values_path=CELL_VALUES, cell_limits_path=CELL_LIMITS,
-            cell_config_path=CELL_CONFIG):
+            cell_config_path=CELL_CONFIG, crossings_path=CROSSINGS):
     """Fields of the arrays section; the bit cell's run gives the column bench's split."""
     cell_values = read_values(cell_values_path, read_limits(cell_limits_path, cell_config_path))
     report_dir = Path(report_dir)
@@ -60,6 +62,17 @@ def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG,
     if not split_agrees(array_split, column[0]):
         raise ThoramError(f"the 16x16 array's least split at tt, {array_split} mV, is not within "
                           f"{SPLIT_TOLERANCE:.0%} of the column bench's {column[0]} mV")
+    crossed = {}
+    for crossing in read_table(crossings_path, limits, ARRAY):
+        point = crossing.point
+        crossed.setdefault((point.corner, point.temp), {})[point.row.name] = crossing.value
+    names = ("trimmed_pattern_errors", "trimmed_pattern_checks", "trimmed_least_split")
+    crossing_rows = []
+    for (corner, temp), found in crossed.items():
+        if sorted(found) != sorted(names):
+            raise ThoramError(f"{crossings_path}: {corner} at {_number(temp)} C has rows "
+                              f"{sorted(found)}, expected {sorted(names)}")
+        crossing_rows.append([corner, f"{_number(temp)} C", *(_number(found[name]) for name in names)])
     areas = []
     for cell, columns in ARRAYS.values():
         figure = f"{cell}.area_um2"
@@ -77,4 +90,7 @@ def section(report_dir=REPORT, limits_path=LIMITS, config_path=CONFIG,
         "array_split": _number(array_split), "column_split": _number(column[0]),
         "split_tolerance": f"{SPLIT_TOLERANCE:.0%}",
         "coupling_drop": f"{column[0] - array_split:.0f}",
+        "array_crossings": _table(["corner", "temperature", "pattern_errors", "pattern_checks",
+                                   "least split (mV)"], crossing_rows),
+        "array_crossings_csv": Path(crossings_path).name,
     }

@@ -341,4 +341,13 @@ The array bench puts the column bench's periphery on every column (precharge, wr
 | sf | 0 | 128 | 1604.93 |
 | fs | 0 | 128 | 1635.49 |
 
+`make array-crossings` runs the trimmed array's bench at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [array_crossings.csv](array_crossings.csv), from which this table is written.
+
+| corner | temperature | pattern_errors | pattern_checks | least split (mV) |
+|---|---|---|---|---|
+| ss | -40 C | 0 | 128 | 1616.3 |
+| sf | -40 C | 0 | 128 | 1601.3 |
+| ff | 125 C | 0 | 128 | 1627.2 |
+| fs | 125 C | 0 | 128 | 1643.1 |
+
 The least split of the full array at tt, 1617.82 mV, is within 25% of the column bench's split at the same time and corner, 1887.84 mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign. It is lower than the column's because neighbouring columns are mirrored, so a column's bitline runs beside the same bitline of its neighbour, and in the checkerboard the neighbour's one falls while this one should stay high. The coupling between the two pulls the high bitline down by about 270 mV. The lone column of the column bench has no neighbour, and a column whose high bitline lies at the array's edge keeps the column bench's level.

@@ -149,6 +149,10 @@ ${array_full}
 
 ${array_trimmed}
 
+`make array-crossings` runs the trimmed array's bench at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [${array_crossings_csv}](${array_crossings_csv}), from which this table is written.
+
+${array_crossings}
+
 The least split of the full array at tt, ${array_split} mV, is within ${split_tolerance} of the column bench's split at the same time and corner, ${column_split} mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign. It is lower than the column's because neighbouring columns are mirrored, so a column's bitline runs beside the same bitline of its neighbour, and in the checkerboard the neighbour's one falls while this one should stay high. The coupling between the two pulls the high bitline down by about ${coupling_drop} mV. The lone column of the column bench has no neighbour, and a column whose high bitline lies at the array's edge keeps the column bench's level.
 
 <!-- part open -->
