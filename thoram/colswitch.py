@@ -31,9 +31,6 @@ class Switch:
     l: float
     gates: dict        # rail -> select
 
-    def select_of(self, rail):
-        return self.gates[rail]
-
 
 def _size(source, key, table, least):
     if key not in table:

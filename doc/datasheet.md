@@ -294,7 +294,7 @@ The switch takes 12.9204 µm². Against the cells of a column that is the overhe
 | 32 cells | 294.8 µm² | 4.4 % |
 | the paper's estimate (Section III.C) |  | 15 % |
 
-### Settle time by hand
+### Settle time from R and C
 
 VDDC settles like one RC. R is the selected selector's on resistance at its own bias, with VDDC 1 mV under its rail and the body at V4, from one ngspice operating point of `benches/selector.sp`. C is the charge that the column drew from the four rails over the bench's 288 mV step, divided by the step. The extracted capacitors on VDDC sum to much less, because every cell's stored 1 follows VDDC through its pull-up. The time to come within 5 mV is R C ln(step / 5 mV). `make switch-check` compares the two at tt and fails when they differ by more than a factor of 1.25. It wrote [switch_settle.toml](switch_settle.toml) on 2026-12-25, from which this table is written.
 
