@@ -213,352 +213,352 @@ XDwl15_P2 wl15 wl15_1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15
 .nodeset v(xarray.xr15c2.qb)={v3} v(xarray.xr15c2.q)=0
 .nodeset v(xarray.xr15c3.q)={v4} v(xarray.xr15c3.qb)=0
 
-* stimulus, 64 cycles of 4.5n, at the driver inputs of the wordlines and precharge_n
+* stimulus, 64 cycles of 4.2n, at the driver inputs of the wordlines and precharge_n
 Vprecharge_n_in precharge_n_in 0 PWL(
 + 0n 0 1n 0 1.1n {vdd} 4.4n {vdd}
-+ 4.5n 0 5.5n 0 5.6n {vdd} 8.9n {vdd}
-+ 9n 0 10n 0 10.1n {vdd} 13.4n {vdd}
-+ 13.5n 0 14.5n 0 14.6n {vdd} 17.9n {vdd}
-+ 18n 0 19n 0 19.1n {vdd} 22.4n {vdd}
-+ 22.5n 0 23.5n 0 23.6n {vdd} 26.9n {vdd}
-+ 27n 0 28n 0 28.1n {vdd} 31.4n {vdd}
-+ 31.5n 0 32.5n 0 32.6n {vdd} 35.9n {vdd}
-+ 36n 0 37n 0 37.1n {vdd} 40.4n {vdd}
-+ 40.5n 0 41.5n 0 41.6n {vdd} 44.9n {vdd}
-+ 45n 0 46n 0 46.1n {vdd} 49.4n {vdd}
-+ 49.5n 0 50.5n 0 50.6n {vdd} 53.9n {vdd}
-+ 54n 0 55n 0 55.1n {vdd} 58.4n {vdd}
-+ 58.5n 0 59.5n 0 59.6n {vdd} 62.9n {vdd}
-+ 63n 0 64n 0 64.1n {vdd} 67.4n {vdd}
-+ 67.5n 0 68.5n 0 68.6n {vdd} 71.9n {vdd}
-+ 72n 0 73n 0 73.1n {vdd} 76.4n {vdd}
-+ 76.5n 0 77.5n 0 77.6n {vdd} 80.9n {vdd}
-+ 81n 0 82n 0 82.1n {vdd} 85.4n {vdd}
-+ 85.5n 0 86.5n 0 86.6n {vdd} 89.9n {vdd}
-+ 90n 0 91n 0 91.1n {vdd} 94.4n {vdd}
-+ 94.5n 0 95.5n 0 95.6n {vdd} 98.9n {vdd}
-+ 99n 0 100n 0 100.1n {vdd} 103.4n {vdd}
-+ 103.5n 0 104.5n 0 104.6n {vdd} 107.9n {vdd}
-+ 108n 0 109n 0 109.1n {vdd} 112.4n {vdd}
-+ 112.5n 0 113.5n 0 113.6n {vdd} 116.9n {vdd}
-+ 117n 0 118n 0 118.1n {vdd} 121.4n {vdd}
-+ 121.5n 0 122.5n 0 122.6n {vdd} 125.9n {vdd}
-+ 126n 0 127n 0 127.1n {vdd} 130.4n {vdd}
-+ 130.5n 0 131.5n 0 131.6n {vdd} 134.9n {vdd}
-+ 135n 0 136n 0 136.1n {vdd} 139.4n {vdd}
-+ 139.5n 0 140.5n 0 140.6n {vdd} 143.9n {vdd}
-+ 144n 0 145n 0 145.1n {vdd} 148.4n {vdd}
-+ 148.5n 0 149.5n 0 149.6n {vdd} 152.9n {vdd}
-+ 153n 0 154n 0 154.1n {vdd} 157.4n {vdd}
-+ 157.5n 0 158.5n 0 158.6n {vdd} 161.9n {vdd}
-+ 162n 0 163n 0 163.1n {vdd} 166.4n {vdd}
-+ 166.5n 0 167.5n 0 167.6n {vdd} 170.9n {vdd}
-+ 171n 0 172n 0 172.1n {vdd} 175.4n {vdd}
-+ 175.5n 0 176.5n 0 176.6n {vdd} 179.9n {vdd}
-+ 180n 0 181n 0 181.1n {vdd} 184.4n {vdd}
-+ 184.5n 0 185.5n 0 185.6n {vdd} 188.9n {vdd}
-+ 189n 0 190n 0 190.1n {vdd} 193.4n {vdd}
-+ 193.5n 0 194.5n 0 194.6n {vdd} 197.9n {vdd}
-+ 198n 0 199n 0 199.1n {vdd} 202.4n {vdd}
-+ 202.5n 0 203.5n 0 203.6n {vdd} 206.9n {vdd}
-+ 207n 0 208n 0 208.1n {vdd} 211.4n {vdd}
-+ 211.5n 0 212.5n 0 212.6n {vdd} 215.9n {vdd}
-+ 216n 0 217n 0 217.1n {vdd} 220.4n {vdd}
-+ 220.5n 0 221.5n 0 221.6n {vdd} 224.9n {vdd}
-+ 225n 0 226n 0 226.1n {vdd} 229.4n {vdd}
-+ 229.5n 0 230.5n 0 230.6n {vdd} 233.9n {vdd}
-+ 234n 0 235n 0 235.1n {vdd} 238.4n {vdd}
-+ 238.5n 0 239.5n 0 239.6n {vdd} 242.9n {vdd}
-+ 243n 0 244n 0 244.1n {vdd} 247.4n {vdd}
-+ 247.5n 0 248.5n 0 248.6n {vdd} 251.9n {vdd}
-+ 252n 0 253n 0 253.1n {vdd} 256.4n {vdd}
-+ 256.5n 0 257.5n 0 257.6n {vdd} 260.9n {vdd}
-+ 261n 0 262n 0 262.1n {vdd} 265.4n {vdd}
-+ 265.5n 0 266.5n 0 266.6n {vdd} 269.9n {vdd}
-+ 270n 0 271n 0 271.1n {vdd} 274.4n {vdd}
-+ 274.5n 0 275.5n 0 275.6n {vdd} 278.9n {vdd}
-+ 279n 0 280n 0 280.1n {vdd} 283.4n {vdd}
-+ 283.5n 0 284.5n 0 284.6n {vdd} 287.9n {vdd}
-+ 288n 0)
++ 4.5n 0 5.2n 0 5.3n {vdd} 8.6n {vdd}
++ 8.7n 0 9.4n 0 9.5n {vdd} 12.8n {vdd}
++ 12.9n 0 13.6n 0 13.7n {vdd} 17n {vdd}
++ 17.1n 0 17.8n 0 17.9n {vdd} 21.2n {vdd}
++ 21.3n 0 22n 0 22.1n {vdd} 25.4n {vdd}
++ 25.5n 0 26.2n 0 26.3n {vdd} 29.6n {vdd}
++ 29.7n 0 30.4n 0 30.5n {vdd} 33.8n {vdd}
++ 33.9n 0 34.6n 0 34.7n {vdd} 38n {vdd}
++ 38.1n 0 38.8n 0 38.9n {vdd} 42.2n {vdd}
++ 42.3n 0 43n 0 43.1n {vdd} 46.4n {vdd}
++ 46.5n 0 47.2n 0 47.3n {vdd} 50.6n {vdd}
++ 50.7n 0 51.4n 0 51.5n {vdd} 54.8n {vdd}
++ 54.9n 0 55.6n 0 55.7n {vdd} 59n {vdd}
++ 59.1n 0 59.8n 0 59.9n {vdd} 63.2n {vdd}
++ 63.3n 0 64n 0 64.1n {vdd} 67.4n {vdd}
++ 67.5n 0 68.2n 0 68.3n {vdd} 71.6n {vdd}
++ 71.7n 0 72.4n 0 72.5n {vdd} 75.8n {vdd}
++ 75.9n 0 76.6n 0 76.7n {vdd} 80n {vdd}
++ 80.1n 0 80.8n 0 80.9n {vdd} 84.2n {vdd}
++ 84.3n 0 85n 0 85.1n {vdd} 88.4n {vdd}
++ 88.5n 0 89.2n 0 89.3n {vdd} 92.6n {vdd}
++ 92.7n 0 93.4n 0 93.5n {vdd} 96.8n {vdd}
++ 96.9n 0 97.6n 0 97.7n {vdd} 101n {vdd}
++ 101.1n 0 101.8n 0 101.9n {vdd} 105.2n {vdd}
++ 105.3n 0 106n 0 106.1n {vdd} 109.4n {vdd}
++ 109.5n 0 110.2n 0 110.3n {vdd} 113.6n {vdd}
++ 113.7n 0 114.4n 0 114.5n {vdd} 117.8n {vdd}
++ 117.9n 0 118.6n 0 118.7n {vdd} 122n {vdd}
++ 122.1n 0 122.8n 0 122.9n {vdd} 126.2n {vdd}
++ 126.3n 0 127n 0 127.1n {vdd} 130.4n {vdd}
++ 130.5n 0 131.2n 0 131.3n {vdd} 134.6n {vdd}
++ 134.7n 0 135.4n 0 135.5n {vdd} 138.8n {vdd}
++ 138.9n 0 139.6n 0 139.7n {vdd} 143n {vdd}
++ 143.1n 0 143.8n 0 143.9n {vdd} 147.2n {vdd}
++ 147.3n 0 148n 0 148.1n {vdd} 151.4n {vdd}
++ 151.5n 0 152.2n 0 152.3n {vdd} 155.6n {vdd}
++ 155.7n 0 156.4n 0 156.5n {vdd} 159.8n {vdd}
++ 159.9n 0 160.6n 0 160.7n {vdd} 164n {vdd}
++ 164.1n 0 164.8n 0 164.9n {vdd} 168.2n {vdd}
++ 168.3n 0 169n 0 169.1n {vdd} 172.4n {vdd}
++ 172.5n 0 173.2n 0 173.3n {vdd} 176.6n {vdd}
++ 176.7n 0 177.4n 0 177.5n {vdd} 180.8n {vdd}
++ 180.9n 0 181.6n 0 181.7n {vdd} 185n {vdd}
++ 185.1n 0 185.8n 0 185.9n {vdd} 189.2n {vdd}
++ 189.3n 0 190n 0 190.1n {vdd} 193.4n {vdd}
++ 193.5n 0 194.2n 0 194.3n {vdd} 197.6n {vdd}
++ 197.7n 0 198.4n 0 198.5n {vdd} 201.8n {vdd}
++ 201.9n 0 202.6n 0 202.7n {vdd} 206n {vdd}
++ 206.1n 0 206.8n 0 206.9n {vdd} 210.2n {vdd}
++ 210.3n 0 211n 0 211.1n {vdd} 214.4n {vdd}
++ 214.5n 0 215.2n 0 215.3n {vdd} 218.6n {vdd}
++ 218.7n 0 219.4n 0 219.5n {vdd} 222.8n {vdd}
++ 222.9n 0 223.6n 0 223.7n {vdd} 227n {vdd}
++ 227.1n 0 227.8n 0 227.9n {vdd} 231.2n {vdd}
++ 231.3n 0 232n 0 232.1n {vdd} 235.4n {vdd}
++ 235.5n 0 236.2n 0 236.3n {vdd} 239.6n {vdd}
++ 239.7n 0 240.4n 0 240.5n {vdd} 243.8n {vdd}
++ 243.9n 0 244.6n 0 244.7n {vdd} 248n {vdd}
++ 248.1n 0 248.8n 0 248.9n {vdd} 252.2n {vdd}
++ 252.3n 0 253n 0 253.1n {vdd} 256.4n {vdd}
++ 256.5n 0 257.2n 0 257.3n {vdd} 260.6n {vdd}
++ 260.7n 0 261.4n 0 261.5n {vdd} 264.8n {vdd}
++ 264.9n 0 265.6n 0 265.7n {vdd} 269n {vdd}
++ 269.1n 0)
 Vsense_enable sense_enable 0 PWL(
-+ 0n 0 8.2n 0 8.3n {vdd} 8.8n {vdd}
-+ 8.9n 0 17.2n 0 17.3n {vdd} 17.8n {vdd}
-+ 17.9n 0 26.2n 0 26.3n {vdd} 26.8n {vdd}
-+ 26.9n 0 35.2n 0 35.3n {vdd} 35.8n {vdd}
-+ 35.9n 0 44.2n 0 44.3n {vdd} 44.8n {vdd}
-+ 44.9n 0 53.2n 0 53.3n {vdd} 53.8n {vdd}
-+ 53.9n 0 62.2n 0 62.3n {vdd} 62.8n {vdd}
-+ 62.9n 0 71.2n 0 71.3n {vdd} 71.8n {vdd}
-+ 71.9n 0 80.2n 0 80.3n {vdd} 80.8n {vdd}
-+ 80.9n 0 89.2n 0 89.3n {vdd} 89.8n {vdd}
-+ 89.9n 0 98.2n 0 98.3n {vdd} 98.8n {vdd}
-+ 98.9n 0 107.2n 0 107.3n {vdd} 107.8n {vdd}
-+ 107.9n 0 116.2n 0 116.3n {vdd} 116.8n {vdd}
-+ 116.9n 0 125.2n 0 125.3n {vdd} 125.8n {vdd}
-+ 125.9n 0 134.2n 0 134.3n {vdd} 134.8n {vdd}
-+ 134.9n 0 143.2n 0 143.3n {vdd} 143.8n {vdd}
-+ 143.9n 0 152.2n 0 152.3n {vdd} 152.8n {vdd}
-+ 152.9n 0 161.2n 0 161.3n {vdd} 161.8n {vdd}
-+ 161.9n 0 170.2n 0 170.3n {vdd} 170.8n {vdd}
-+ 170.9n 0 179.2n 0 179.3n {vdd} 179.8n {vdd}
-+ 179.9n 0 188.2n 0 188.3n {vdd} 188.8n {vdd}
-+ 188.9n 0 197.2n 0 197.3n {vdd} 197.8n {vdd}
-+ 197.9n 0 206.2n 0 206.3n {vdd} 206.8n {vdd}
-+ 206.9n 0 215.2n 0 215.3n {vdd} 215.8n {vdd}
-+ 215.9n 0 224.2n 0 224.3n {vdd} 224.8n {vdd}
-+ 224.9n 0 233.2n 0 233.3n {vdd} 233.8n {vdd}
-+ 233.9n 0 242.2n 0 242.3n {vdd} 242.8n {vdd}
-+ 242.9n 0 251.2n 0 251.3n {vdd} 251.8n {vdd}
-+ 251.9n 0 260.2n 0 260.3n {vdd} 260.8n {vdd}
-+ 260.9n 0 269.2n 0 269.3n {vdd} 269.8n {vdd}
-+ 269.9n 0 278.2n 0 278.3n {vdd} 278.8n {vdd}
-+ 278.9n 0 287.2n 0 287.3n {vdd} 287.8n {vdd}
-+ 287.9n 0)
++ 0n 0 7.9n 0 8n {vdd} 8.5n {vdd}
++ 8.6n 0 16.3n 0 16.4n {vdd} 16.9n {vdd}
++ 17n 0 24.7n 0 24.8n {vdd} 25.3n {vdd}
++ 25.4n 0 33.1n 0 33.2n {vdd} 33.7n {vdd}
++ 33.8n 0 41.5n 0 41.6n {vdd} 42.1n {vdd}
++ 42.2n 0 49.9n 0 50n {vdd} 50.5n {vdd}
++ 50.6n 0 58.3n 0 58.4n {vdd} 58.9n {vdd}
++ 59n 0 66.7n 0 66.8n {vdd} 67.3n {vdd}
++ 67.4n 0 75.1n 0 75.2n {vdd} 75.7n {vdd}
++ 75.8n 0 83.5n 0 83.6n {vdd} 84.1n {vdd}
++ 84.2n 0 91.9n 0 92n {vdd} 92.5n {vdd}
++ 92.6n 0 100.3n 0 100.4n {vdd} 100.9n {vdd}
++ 101n 0 108.7n 0 108.8n {vdd} 109.3n {vdd}
++ 109.4n 0 117.1n 0 117.2n {vdd} 117.7n {vdd}
++ 117.8n 0 125.5n 0 125.6n {vdd} 126.1n {vdd}
++ 126.2n 0 133.9n 0 134n {vdd} 134.5n {vdd}
++ 134.6n 0 142.3n 0 142.4n {vdd} 142.9n {vdd}
++ 143n 0 150.7n 0 150.8n {vdd} 151.3n {vdd}
++ 151.4n 0 159.1n 0 159.2n {vdd} 159.7n {vdd}
++ 159.8n 0 167.5n 0 167.6n {vdd} 168.1n {vdd}
++ 168.2n 0 175.9n 0 176n {vdd} 176.5n {vdd}
++ 176.6n 0 184.3n 0 184.4n {vdd} 184.9n {vdd}
++ 185n 0 192.7n 0 192.8n {vdd} 193.3n {vdd}
++ 193.4n 0 201.1n 0 201.2n {vdd} 201.7n {vdd}
++ 201.8n 0 209.5n 0 209.6n {vdd} 210.1n {vdd}
++ 210.2n 0 217.9n 0 218n {vdd} 218.5n {vdd}
++ 218.6n 0 226.3n 0 226.4n {vdd} 226.9n {vdd}
++ 227n 0 234.7n 0 234.8n {vdd} 235.3n {vdd}
++ 235.4n 0 243.1n 0 243.2n {vdd} 243.7n {vdd}
++ 243.8n 0 251.5n 0 251.6n {vdd} 252.1n {vdd}
++ 252.2n 0 259.9n 0 260n {vdd} 260.5n {vdd}
++ 260.6n 0 268.3n 0 268.4n {vdd} 268.9n {vdd}
++ 269n 0)
 Vwrite_zero0 write_zero0 0 PWL(
 + 0n 0 1.1n 0 1.2n {vdd} 3n {vdd}
-+ 3.1n 0 19.1n 0 19.2n {vdd} 21n {vdd}
-+ 21.1n 0 37.1n 0 37.2n {vdd} 39n {vdd}
-+ 39.1n 0 55.1n 0 55.2n {vdd} 57n {vdd}
-+ 57.1n 0 73.1n 0 73.2n {vdd} 75n {vdd}
-+ 75.1n 0 91.1n 0 91.2n {vdd} 93n {vdd}
-+ 93.1n 0 109.1n 0 109.2n {vdd} 111n {vdd}
-+ 111.1n 0 127.1n 0 127.2n {vdd} 129n {vdd}
-+ 129.1n 0 154.1n 0 154.2n {vdd} 156n {vdd}
-+ 156.1n 0 172.1n 0 172.2n {vdd} 174n {vdd}
-+ 174.1n 0 190.1n 0 190.2n {vdd} 192n {vdd}
-+ 192.1n 0 208.1n 0 208.2n {vdd} 210n {vdd}
-+ 210.1n 0 226.1n 0 226.2n {vdd} 228n {vdd}
-+ 228.1n 0 244.1n 0 244.2n {vdd} 246n {vdd}
-+ 246.1n 0 262.1n 0 262.2n {vdd} 264n {vdd}
-+ 264.1n 0 280.1n 0 280.2n {vdd} 282n {vdd}
-+ 282.1n 0)
++ 3.1n 0 17.9n 0 18n {vdd} 19.8n {vdd}
++ 19.9n 0 34.7n 0 34.8n {vdd} 36.6n {vdd}
++ 36.7n 0 51.5n 0 51.6n {vdd} 53.4n {vdd}
++ 53.5n 0 68.3n 0 68.4n {vdd} 70.2n {vdd}
++ 70.3n 0 85.1n 0 85.2n {vdd} 87n {vdd}
++ 87.1n 0 101.9n 0 102n {vdd} 103.8n {vdd}
++ 103.9n 0 118.7n 0 118.8n {vdd} 120.6n {vdd}
++ 120.7n 0 143.9n 0 144n {vdd} 145.8n {vdd}
++ 145.9n 0 160.7n 0 160.8n {vdd} 162.6n {vdd}
++ 162.7n 0 177.5n 0 177.6n {vdd} 179.4n {vdd}
++ 179.5n 0 194.3n 0 194.4n {vdd} 196.2n {vdd}
++ 196.3n 0 211.1n 0 211.2n {vdd} 213n {vdd}
++ 213.1n 0 227.9n 0 228n {vdd} 229.8n {vdd}
++ 229.9n 0 244.7n 0 244.8n {vdd} 246.6n {vdd}
++ 246.7n 0 261.5n 0 261.6n {vdd} 263.4n {vdd}
++ 263.5n 0)
 Vwrite_one0 write_one0 0 PWL(
-+ 0n 0 10.1n 0 10.2n {vdd} 12n {vdd}
-+ 12.1n 0 28.1n 0 28.2n {vdd} 30n {vdd}
-+ 30.1n 0 46.1n 0 46.2n {vdd} 48n {vdd}
-+ 48.1n 0 64.1n 0 64.2n {vdd} 66n {vdd}
-+ 66.1n 0 82.1n 0 82.2n {vdd} 84n {vdd}
-+ 84.1n 0 100.1n 0 100.2n {vdd} 102n {vdd}
-+ 102.1n 0 118.1n 0 118.2n {vdd} 120n {vdd}
-+ 120.1n 0 136.1n 0 136.2n {vdd} 138n {vdd}
-+ 138.1n 0 145.1n 0 145.2n {vdd} 147n {vdd}
-+ 147.1n 0 163.1n 0 163.2n {vdd} 165n {vdd}
-+ 165.1n 0 181.1n 0 181.2n {vdd} 183n {vdd}
-+ 183.1n 0 199.1n 0 199.2n {vdd} 201n {vdd}
-+ 201.1n 0 217.1n 0 217.2n {vdd} 219n {vdd}
-+ 219.1n 0 235.1n 0 235.2n {vdd} 237n {vdd}
-+ 237.1n 0 253.1n 0 253.2n {vdd} 255n {vdd}
-+ 255.1n 0 271.1n 0 271.2n {vdd} 273n {vdd}
-+ 273.1n 0)
++ 0n 0 9.5n 0 9.6n {vdd} 11.4n {vdd}
++ 11.5n 0 26.3n 0 26.4n {vdd} 28.2n {vdd}
++ 28.3n 0 43.1n 0 43.2n {vdd} 45n {vdd}
++ 45.1n 0 59.9n 0 60n {vdd} 61.8n {vdd}
++ 61.9n 0 76.7n 0 76.8n {vdd} 78.6n {vdd}
++ 78.7n 0 93.5n 0 93.6n {vdd} 95.4n {vdd}
++ 95.5n 0 110.3n 0 110.4n {vdd} 112.2n {vdd}
++ 112.3n 0 127.1n 0 127.2n {vdd} 129n {vdd}
++ 129.1n 0 135.5n 0 135.6n {vdd} 137.4n {vdd}
++ 137.5n 0 152.3n 0 152.4n {vdd} 154.2n {vdd}
++ 154.3n 0 169.1n 0 169.2n {vdd} 171n {vdd}
++ 171.1n 0 185.9n 0 186n {vdd} 187.8n {vdd}
++ 187.9n 0 202.7n 0 202.8n {vdd} 204.6n {vdd}
++ 204.7n 0 219.5n 0 219.6n {vdd} 221.4n {vdd}
++ 221.5n 0 236.3n 0 236.4n {vdd} 238.2n {vdd}
++ 238.3n 0 253.1n 0 253.2n {vdd} 255n {vdd}
++ 255.1n 0)
 Vwrite_zero1 write_zero1 0 PWL(
-+ 0n 0 10.1n 0 10.2n {vdd} 12n {vdd}
-+ 12.1n 0 28.1n 0 28.2n {vdd} 30n {vdd}
-+ 30.1n 0 46.1n 0 46.2n {vdd} 48n {vdd}
-+ 48.1n 0 64.1n 0 64.2n {vdd} 66n {vdd}
-+ 66.1n 0 82.1n 0 82.2n {vdd} 84n {vdd}
-+ 84.1n 0 100.1n 0 100.2n {vdd} 102n {vdd}
-+ 102.1n 0 118.1n 0 118.2n {vdd} 120n {vdd}
-+ 120.1n 0 136.1n 0 136.2n {vdd} 138n {vdd}
-+ 138.1n 0 145.1n 0 145.2n {vdd} 147n {vdd}
-+ 147.1n 0 163.1n 0 163.2n {vdd} 165n {vdd}
-+ 165.1n 0 181.1n 0 181.2n {vdd} 183n {vdd}
-+ 183.1n 0 199.1n 0 199.2n {vdd} 201n {vdd}
-+ 201.1n 0 217.1n 0 217.2n {vdd} 219n {vdd}
-+ 219.1n 0 235.1n 0 235.2n {vdd} 237n {vdd}
-+ 237.1n 0 253.1n 0 253.2n {vdd} 255n {vdd}
-+ 255.1n 0 271.1n 0 271.2n {vdd} 273n {vdd}
-+ 273.1n 0)
++ 0n 0 9.5n 0 9.6n {vdd} 11.4n {vdd}
++ 11.5n 0 26.3n 0 26.4n {vdd} 28.2n {vdd}
++ 28.3n 0 43.1n 0 43.2n {vdd} 45n {vdd}
++ 45.1n 0 59.9n 0 60n {vdd} 61.8n {vdd}
++ 61.9n 0 76.7n 0 76.8n {vdd} 78.6n {vdd}
++ 78.7n 0 93.5n 0 93.6n {vdd} 95.4n {vdd}
++ 95.5n 0 110.3n 0 110.4n {vdd} 112.2n {vdd}
++ 112.3n 0 127.1n 0 127.2n {vdd} 129n {vdd}
++ 129.1n 0 135.5n 0 135.6n {vdd} 137.4n {vdd}
++ 137.5n 0 152.3n 0 152.4n {vdd} 154.2n {vdd}
++ 154.3n 0 169.1n 0 169.2n {vdd} 171n {vdd}
++ 171.1n 0 185.9n 0 186n {vdd} 187.8n {vdd}
++ 187.9n 0 202.7n 0 202.8n {vdd} 204.6n {vdd}
++ 204.7n 0 219.5n 0 219.6n {vdd} 221.4n {vdd}
++ 221.5n 0 236.3n 0 236.4n {vdd} 238.2n {vdd}
++ 238.3n 0 253.1n 0 253.2n {vdd} 255n {vdd}
++ 255.1n 0)
 Vwrite_one1 write_one1 0 PWL(
 + 0n 0 1.1n 0 1.2n {vdd} 3n {vdd}
-+ 3.1n 0 19.1n 0 19.2n {vdd} 21n {vdd}
-+ 21.1n 0 37.1n 0 37.2n {vdd} 39n {vdd}
-+ 39.1n 0 55.1n 0 55.2n {vdd} 57n {vdd}
-+ 57.1n 0 73.1n 0 73.2n {vdd} 75n {vdd}
-+ 75.1n 0 91.1n 0 91.2n {vdd} 93n {vdd}
-+ 93.1n 0 109.1n 0 109.2n {vdd} 111n {vdd}
-+ 111.1n 0 127.1n 0 127.2n {vdd} 129n {vdd}
-+ 129.1n 0 154.1n 0 154.2n {vdd} 156n {vdd}
-+ 156.1n 0 172.1n 0 172.2n {vdd} 174n {vdd}
-+ 174.1n 0 190.1n 0 190.2n {vdd} 192n {vdd}
-+ 192.1n 0 208.1n 0 208.2n {vdd} 210n {vdd}
-+ 210.1n 0 226.1n 0 226.2n {vdd} 228n {vdd}
-+ 228.1n 0 244.1n 0 244.2n {vdd} 246n {vdd}
-+ 246.1n 0 262.1n 0 262.2n {vdd} 264n {vdd}
-+ 264.1n 0 280.1n 0 280.2n {vdd} 282n {vdd}
-+ 282.1n 0)
++ 3.1n 0 17.9n 0 18n {vdd} 19.8n {vdd}
++ 19.9n 0 34.7n 0 34.8n {vdd} 36.6n {vdd}
++ 36.7n 0 51.5n 0 51.6n {vdd} 53.4n {vdd}
++ 53.5n 0 68.3n 0 68.4n {vdd} 70.2n {vdd}
++ 70.3n 0 85.1n 0 85.2n {vdd} 87n {vdd}
++ 87.1n 0 101.9n 0 102n {vdd} 103.8n {vdd}
++ 103.9n 0 118.7n 0 118.8n {vdd} 120.6n {vdd}
++ 120.7n 0 143.9n 0 144n {vdd} 145.8n {vdd}
++ 145.9n 0 160.7n 0 160.8n {vdd} 162.6n {vdd}
++ 162.7n 0 177.5n 0 177.6n {vdd} 179.4n {vdd}
++ 179.5n 0 194.3n 0 194.4n {vdd} 196.2n {vdd}
++ 196.3n 0 211.1n 0 211.2n {vdd} 213n {vdd}
++ 213.1n 0 227.9n 0 228n {vdd} 229.8n {vdd}
++ 229.9n 0 244.7n 0 244.8n {vdd} 246.6n {vdd}
++ 246.7n 0 261.5n 0 261.6n {vdd} 263.4n {vdd}
++ 263.5n 0)
 Vwrite_zero2 write_zero2 0 PWL(
 + 0n 0 1.1n 0 1.2n {vdd} 3n {vdd}
-+ 3.1n 0 19.1n 0 19.2n {vdd} 21n {vdd}
-+ 21.1n 0 37.1n 0 37.2n {vdd} 39n {vdd}
-+ 39.1n 0 55.1n 0 55.2n {vdd} 57n {vdd}
-+ 57.1n 0 73.1n 0 73.2n {vdd} 75n {vdd}
-+ 75.1n 0 91.1n 0 91.2n {vdd} 93n {vdd}
-+ 93.1n 0 109.1n 0 109.2n {vdd} 111n {vdd}
-+ 111.1n 0 127.1n 0 127.2n {vdd} 129n {vdd}
-+ 129.1n 0 154.1n 0 154.2n {vdd} 156n {vdd}
-+ 156.1n 0 172.1n 0 172.2n {vdd} 174n {vdd}
-+ 174.1n 0 190.1n 0 190.2n {vdd} 192n {vdd}
-+ 192.1n 0 208.1n 0 208.2n {vdd} 210n {vdd}
-+ 210.1n 0 226.1n 0 226.2n {vdd} 228n {vdd}
-+ 228.1n 0 244.1n 0 244.2n {vdd} 246n {vdd}
-+ 246.1n 0 262.1n 0 262.2n {vdd} 264n {vdd}
-+ 264.1n 0 280.1n 0 280.2n {vdd} 282n {vdd}
-+ 282.1n 0)
++ 3.1n 0 17.9n 0 18n {vdd} 19.8n {vdd}
++ 19.9n 0 34.7n 0 34.8n {vdd} 36.6n {vdd}
++ 36.7n 0 51.5n 0 51.6n {vdd} 53.4n {vdd}
++ 53.5n 0 68.3n 0 68.4n {vdd} 70.2n {vdd}
++ 70.3n 0 85.1n 0 85.2n {vdd} 87n {vdd}
++ 87.1n 0 101.9n 0 102n {vdd} 103.8n {vdd}
++ 103.9n 0 118.7n 0 118.8n {vdd} 120.6n {vdd}
++ 120.7n 0 143.9n 0 144n {vdd} 145.8n {vdd}
++ 145.9n 0 160.7n 0 160.8n {vdd} 162.6n {vdd}
++ 162.7n 0 177.5n 0 177.6n {vdd} 179.4n {vdd}
++ 179.5n 0 194.3n 0 194.4n {vdd} 196.2n {vdd}
++ 196.3n 0 211.1n 0 211.2n {vdd} 213n {vdd}
++ 213.1n 0 227.9n 0 228n {vdd} 229.8n {vdd}
++ 229.9n 0 244.7n 0 244.8n {vdd} 246.6n {vdd}
++ 246.7n 0 261.5n 0 261.6n {vdd} 263.4n {vdd}
++ 263.5n 0)
 Vwrite_one2 write_one2 0 PWL(
-+ 0n 0 10.1n 0 10.2n {vdd} 12n {vdd}
-+ 12.1n 0 28.1n 0 28.2n {vdd} 30n {vdd}
-+ 30.1n 0 46.1n 0 46.2n {vdd} 48n {vdd}
-+ 48.1n 0 64.1n 0 64.2n {vdd} 66n {vdd}
-+ 66.1n 0 82.1n 0 82.2n {vdd} 84n {vdd}
-+ 84.1n 0 100.1n 0 100.2n {vdd} 102n {vdd}
-+ 102.1n 0 118.1n 0 118.2n {vdd} 120n {vdd}
-+ 120.1n 0 136.1n 0 136.2n {vdd} 138n {vdd}
-+ 138.1n 0 145.1n 0 145.2n {vdd} 147n {vdd}
-+ 147.1n 0 163.1n 0 163.2n {vdd} 165n {vdd}
-+ 165.1n 0 181.1n 0 181.2n {vdd} 183n {vdd}
-+ 183.1n 0 199.1n 0 199.2n {vdd} 201n {vdd}
-+ 201.1n 0 217.1n 0 217.2n {vdd} 219n {vdd}
-+ 219.1n 0 235.1n 0 235.2n {vdd} 237n {vdd}
-+ 237.1n 0 253.1n 0 253.2n {vdd} 255n {vdd}
-+ 255.1n 0 271.1n 0 271.2n {vdd} 273n {vdd}
-+ 273.1n 0)
++ 0n 0 9.5n 0 9.6n {vdd} 11.4n {vdd}
++ 11.5n 0 26.3n 0 26.4n {vdd} 28.2n {vdd}
++ 28.3n 0 43.1n 0 43.2n {vdd} 45n {vdd}
++ 45.1n 0 59.9n 0 60n {vdd} 61.8n {vdd}
++ 61.9n 0 76.7n 0 76.8n {vdd} 78.6n {vdd}
++ 78.7n 0 93.5n 0 93.6n {vdd} 95.4n {vdd}
++ 95.5n 0 110.3n 0 110.4n {vdd} 112.2n {vdd}
++ 112.3n 0 127.1n 0 127.2n {vdd} 129n {vdd}
++ 129.1n 0 135.5n 0 135.6n {vdd} 137.4n {vdd}
++ 137.5n 0 152.3n 0 152.4n {vdd} 154.2n {vdd}
++ 154.3n 0 169.1n 0 169.2n {vdd} 171n {vdd}
++ 171.1n 0 185.9n 0 186n {vdd} 187.8n {vdd}
++ 187.9n 0 202.7n 0 202.8n {vdd} 204.6n {vdd}
++ 204.7n 0 219.5n 0 219.6n {vdd} 221.4n {vdd}
++ 221.5n 0 236.3n 0 236.4n {vdd} 238.2n {vdd}
++ 238.3n 0 253.1n 0 253.2n {vdd} 255n {vdd}
++ 255.1n 0)
 Vwrite_zero3 write_zero3 0 PWL(
-+ 0n 0 10.1n 0 10.2n {vdd} 12n {vdd}
-+ 12.1n 0 28.1n 0 28.2n {vdd} 30n {vdd}
-+ 30.1n 0 46.1n 0 46.2n {vdd} 48n {vdd}
-+ 48.1n 0 64.1n 0 64.2n {vdd} 66n {vdd}
-+ 66.1n 0 82.1n 0 82.2n {vdd} 84n {vdd}
-+ 84.1n 0 100.1n 0 100.2n {vdd} 102n {vdd}
-+ 102.1n 0 118.1n 0 118.2n {vdd} 120n {vdd}
-+ 120.1n 0 136.1n 0 136.2n {vdd} 138n {vdd}
-+ 138.1n 0 145.1n 0 145.2n {vdd} 147n {vdd}
-+ 147.1n 0 163.1n 0 163.2n {vdd} 165n {vdd}
-+ 165.1n 0 181.1n 0 181.2n {vdd} 183n {vdd}
-+ 183.1n 0 199.1n 0 199.2n {vdd} 201n {vdd}
-+ 201.1n 0 217.1n 0 217.2n {vdd} 219n {vdd}
-+ 219.1n 0 235.1n 0 235.2n {vdd} 237n {vdd}
-+ 237.1n 0 253.1n 0 253.2n {vdd} 255n {vdd}
-+ 255.1n 0 271.1n 0 271.2n {vdd} 273n {vdd}
-+ 273.1n 0)
++ 0n 0 9.5n 0 9.6n {vdd} 11.4n {vdd}
++ 11.5n 0 26.3n 0 26.4n {vdd} 28.2n {vdd}
++ 28.3n 0 43.1n 0 43.2n {vdd} 45n {vdd}
++ 45.1n 0 59.9n 0 60n {vdd} 61.8n {vdd}
++ 61.9n 0 76.7n 0 76.8n {vdd} 78.6n {vdd}
++ 78.7n 0 93.5n 0 93.6n {vdd} 95.4n {vdd}
++ 95.5n 0 110.3n 0 110.4n {vdd} 112.2n {vdd}
++ 112.3n 0 127.1n 0 127.2n {vdd} 129n {vdd}
++ 129.1n 0 135.5n 0 135.6n {vdd} 137.4n {vdd}
++ 137.5n 0 152.3n 0 152.4n {vdd} 154.2n {vdd}
++ 154.3n 0 169.1n 0 169.2n {vdd} 171n {vdd}
++ 171.1n 0 185.9n 0 186n {vdd} 187.8n {vdd}
++ 187.9n 0 202.7n 0 202.8n {vdd} 204.6n {vdd}
++ 204.7n 0 219.5n 0 219.6n {vdd} 221.4n {vdd}
++ 221.5n 0 236.3n 0 236.4n {vdd} 238.2n {vdd}
++ 238.3n 0 253.1n 0 253.2n {vdd} 255n {vdd}
++ 255.1n 0)
 Vwrite_one3 write_one3 0 PWL(
 + 0n 0 1.1n 0 1.2n {vdd} 3n {vdd}
-+ 3.1n 0 19.1n 0 19.2n {vdd} 21n {vdd}
-+ 21.1n 0 37.1n 0 37.2n {vdd} 39n {vdd}
-+ 39.1n 0 55.1n 0 55.2n {vdd} 57n {vdd}
-+ 57.1n 0 73.1n 0 73.2n {vdd} 75n {vdd}
-+ 75.1n 0 91.1n 0 91.2n {vdd} 93n {vdd}
-+ 93.1n 0 109.1n 0 109.2n {vdd} 111n {vdd}
-+ 111.1n 0 127.1n 0 127.2n {vdd} 129n {vdd}
-+ 129.1n 0 154.1n 0 154.2n {vdd} 156n {vdd}
-+ 156.1n 0 172.1n 0 172.2n {vdd} 174n {vdd}
-+ 174.1n 0 190.1n 0 190.2n {vdd} 192n {vdd}
-+ 192.1n 0 208.1n 0 208.2n {vdd} 210n {vdd}
-+ 210.1n 0 226.1n 0 226.2n {vdd} 228n {vdd}
-+ 228.1n 0 244.1n 0 244.2n {vdd} 246n {vdd}
-+ 246.1n 0 262.1n 0 262.2n {vdd} 264n {vdd}
-+ 264.1n 0 280.1n 0 280.2n {vdd} 282n {vdd}
-+ 282.1n 0)
++ 3.1n 0 17.9n 0 18n {vdd} 19.8n {vdd}
++ 19.9n 0 34.7n 0 34.8n {vdd} 36.6n {vdd}
++ 36.7n 0 51.5n 0 51.6n {vdd} 53.4n {vdd}
++ 53.5n 0 68.3n 0 68.4n {vdd} 70.2n {vdd}
++ 70.3n 0 85.1n 0 85.2n {vdd} 87n {vdd}
++ 87.1n 0 101.9n 0 102n {vdd} 103.8n {vdd}
++ 103.9n 0 118.7n 0 118.8n {vdd} 120.6n {vdd}
++ 120.7n 0 143.9n 0 144n {vdd} 145.8n {vdd}
++ 145.9n 0 160.7n 0 160.8n {vdd} 162.6n {vdd}
++ 162.7n 0 177.5n 0 177.6n {vdd} 179.4n {vdd}
++ 179.5n 0 194.3n 0 194.4n {vdd} 196.2n {vdd}
++ 196.3n 0 211.1n 0 211.2n {vdd} 213n {vdd}
++ 213.1n 0 227.9n 0 228n {vdd} 229.8n {vdd}
++ 229.9n 0 244.7n 0 244.8n {vdd} 246.6n {vdd}
++ 246.7n 0 261.5n 0 261.6n {vdd} 263.4n {vdd}
++ 263.5n 0)
 Vwl0_in wl0_in 0 PWL(
 + 0n 0 1.3n 0 1.4n {vdd} 2.7n {vdd}
-+ 2.8n 0 5.8n 0 5.9n {vdd} 8.2n {vdd}
-+ 8.3n 0 145.3n 0 145.4n {vdd} 146.7n {vdd}
-+ 146.8n 0 149.8n 0 149.9n {vdd} 152.2n {vdd}
-+ 152.3n 0)
++ 2.8n 0 5.5n 0 5.6n {vdd} 7.9n {vdd}
++ 8n 0 135.7n 0 135.8n {vdd} 137.1n {vdd}
++ 137.2n 0 139.9n 0 140n {vdd} 142.3n {vdd}
++ 142.4n 0)
 Vwl1_in wl1_in 0 PWL(
-+ 0n 0 10.3n 0 10.4n {vdd} 11.7n {vdd}
-+ 11.8n 0 14.8n 0 14.9n {vdd} 17.2n {vdd}
-+ 17.3n 0 154.3n 0 154.4n {vdd} 155.7n {vdd}
-+ 155.8n 0 158.8n 0 158.9n {vdd} 161.2n {vdd}
-+ 161.3n 0)
++ 0n 0 9.7n 0 9.8n {vdd} 11.1n {vdd}
++ 11.2n 0 13.9n 0 14n {vdd} 16.3n {vdd}
++ 16.4n 0 144.1n 0 144.2n {vdd} 145.5n {vdd}
++ 145.6n 0 148.3n 0 148.4n {vdd} 150.7n {vdd}
++ 150.8n 0)
 Vwl2_in wl2_in 0 PWL(
-+ 0n 0 19.3n 0 19.4n {vdd} 20.7n {vdd}
-+ 20.8n 0 23.8n 0 23.9n {vdd} 26.2n {vdd}
-+ 26.3n 0 163.3n 0 163.4n {vdd} 164.7n {vdd}
-+ 164.8n 0 167.8n 0 167.9n {vdd} 170.2n {vdd}
-+ 170.3n 0)
++ 0n 0 18.1n 0 18.2n {vdd} 19.5n {vdd}
++ 19.6n 0 22.3n 0 22.4n {vdd} 24.7n {vdd}
++ 24.8n 0 152.5n 0 152.6n {vdd} 153.9n {vdd}
++ 154n 0 156.7n 0 156.8n {vdd} 159.1n {vdd}
++ 159.2n 0)
 Vwl3_in wl3_in 0 PWL(
-+ 0n 0 28.3n 0 28.4n {vdd} 29.7n {vdd}
-+ 29.8n 0 32.8n 0 32.9n {vdd} 35.2n {vdd}
-+ 35.3n 0 172.3n 0 172.4n {vdd} 173.7n {vdd}
-+ 173.8n 0 176.8n 0 176.9n {vdd} 179.2n {vdd}
-+ 179.3n 0)
++ 0n 0 26.5n 0 26.6n {vdd} 27.9n {vdd}
++ 28n 0 30.7n 0 30.8n {vdd} 33.1n {vdd}
++ 33.2n 0 160.9n 0 161n {vdd} 162.3n {vdd}
++ 162.4n 0 165.1n 0 165.2n {vdd} 167.5n {vdd}
++ 167.6n 0)
 Vwl4_in wl4_in 0 PWL(
-+ 0n 0 37.3n 0 37.4n {vdd} 38.7n {vdd}
-+ 38.8n 0 41.8n 0 41.9n {vdd} 44.2n {vdd}
-+ 44.3n 0 181.3n 0 181.4n {vdd} 182.7n {vdd}
-+ 182.8n 0 185.8n 0 185.9n {vdd} 188.2n {vdd}
-+ 188.3n 0)
++ 0n 0 34.9n 0 35n {vdd} 36.3n {vdd}
++ 36.4n 0 39.1n 0 39.2n {vdd} 41.5n {vdd}
++ 41.6n 0 169.3n 0 169.4n {vdd} 170.7n {vdd}
++ 170.8n 0 173.5n 0 173.6n {vdd} 175.9n {vdd}
++ 176n 0)
 Vwl5_in wl5_in 0 PWL(
-+ 0n 0 46.3n 0 46.4n {vdd} 47.7n {vdd}
-+ 47.8n 0 50.8n 0 50.9n {vdd} 53.2n {vdd}
-+ 53.3n 0 190.3n 0 190.4n {vdd} 191.7n {vdd}
-+ 191.8n 0 194.8n 0 194.9n {vdd} 197.2n {vdd}
-+ 197.3n 0)
++ 0n 0 43.3n 0 43.4n {vdd} 44.7n {vdd}
++ 44.8n 0 47.5n 0 47.6n {vdd} 49.9n {vdd}
++ 50n 0 177.7n 0 177.8n {vdd} 179.1n {vdd}
++ 179.2n 0 181.9n 0 182n {vdd} 184.3n {vdd}
++ 184.4n 0)
 Vwl6_in wl6_in 0 PWL(
-+ 0n 0 55.3n 0 55.4n {vdd} 56.7n {vdd}
-+ 56.8n 0 59.8n 0 59.9n {vdd} 62.2n {vdd}
-+ 62.3n 0 199.3n 0 199.4n {vdd} 200.7n {vdd}
-+ 200.8n 0 203.8n 0 203.9n {vdd} 206.2n {vdd}
-+ 206.3n 0)
++ 0n 0 51.7n 0 51.8n {vdd} 53.1n {vdd}
++ 53.2n 0 55.9n 0 56n {vdd} 58.3n {vdd}
++ 58.4n 0 186.1n 0 186.2n {vdd} 187.5n {vdd}
++ 187.6n 0 190.3n 0 190.4n {vdd} 192.7n {vdd}
++ 192.8n 0)
 Vwl7_in wl7_in 0 PWL(
-+ 0n 0 64.3n 0 64.4n {vdd} 65.7n {vdd}
-+ 65.8n 0 68.8n 0 68.9n {vdd} 71.2n {vdd}
-+ 71.3n 0 208.3n 0 208.4n {vdd} 209.7n {vdd}
-+ 209.8n 0 212.8n 0 212.9n {vdd} 215.2n {vdd}
-+ 215.3n 0)
++ 0n 0 60.1n 0 60.2n {vdd} 61.5n {vdd}
++ 61.6n 0 64.3n 0 64.4n {vdd} 66.7n {vdd}
++ 66.8n 0 194.5n 0 194.6n {vdd} 195.9n {vdd}
++ 196n 0 198.7n 0 198.8n {vdd} 201.1n {vdd}
++ 201.2n 0)
 Vwl8_in wl8_in 0 PWL(
-+ 0n 0 73.3n 0 73.4n {vdd} 74.7n {vdd}
-+ 74.8n 0 77.8n 0 77.9n {vdd} 80.2n {vdd}
-+ 80.3n 0 217.3n 0 217.4n {vdd} 218.7n {vdd}
-+ 218.8n 0 221.8n 0 221.9n {vdd} 224.2n {vdd}
-+ 224.3n 0)
++ 0n 0 68.5n 0 68.6n {vdd} 69.9n {vdd}
++ 70n 0 72.7n 0 72.8n {vdd} 75.1n {vdd}
++ 75.2n 0 202.9n 0 203n {vdd} 204.3n {vdd}
++ 204.4n 0 207.1n 0 207.2n {vdd} 209.5n {vdd}
++ 209.6n 0)
 Vwl9_in wl9_in 0 PWL(
-+ 0n 0 82.3n 0 82.4n {vdd} 83.7n {vdd}
-+ 83.8n 0 86.8n 0 86.9n {vdd} 89.2n {vdd}
-+ 89.3n 0 226.3n 0 226.4n {vdd} 227.7n {vdd}
-+ 227.8n 0 230.8n 0 230.9n {vdd} 233.2n {vdd}
-+ 233.3n 0)
++ 0n 0 76.9n 0 77n {vdd} 78.3n {vdd}
++ 78.4n 0 81.1n 0 81.2n {vdd} 83.5n {vdd}
++ 83.6n 0 211.3n 0 211.4n {vdd} 212.7n {vdd}
++ 212.8n 0 215.5n 0 215.6n {vdd} 217.9n {vdd}
++ 218n 0)
 Vwl10_in wl10_in 0 PWL(
-+ 0n 0 91.3n 0 91.4n {vdd} 92.7n {vdd}
-+ 92.8n 0 95.8n 0 95.9n {vdd} 98.2n {vdd}
-+ 98.3n 0 235.3n 0 235.4n {vdd} 236.7n {vdd}
-+ 236.8n 0 239.8n 0 239.9n {vdd} 242.2n {vdd}
-+ 242.3n 0)
++ 0n 0 85.3n 0 85.4n {vdd} 86.7n {vdd}
++ 86.8n 0 89.5n 0 89.6n {vdd} 91.9n {vdd}
++ 92n 0 219.7n 0 219.8n {vdd} 221.1n {vdd}
++ 221.2n 0 223.9n 0 224n {vdd} 226.3n {vdd}
++ 226.4n 0)
 Vwl11_in wl11_in 0 PWL(
-+ 0n 0 100.3n 0 100.4n {vdd} 101.7n {vdd}
-+ 101.8n 0 104.8n 0 104.9n {vdd} 107.2n {vdd}
-+ 107.3n 0 244.3n 0 244.4n {vdd} 245.7n {vdd}
-+ 245.8n 0 248.8n 0 248.9n {vdd} 251.2n {vdd}
-+ 251.3n 0)
++ 0n 0 93.7n 0 93.8n {vdd} 95.1n {vdd}
++ 95.2n 0 97.9n 0 98n {vdd} 100.3n {vdd}
++ 100.4n 0 228.1n 0 228.2n {vdd} 229.5n {vdd}
++ 229.6n 0 232.3n 0 232.4n {vdd} 234.7n {vdd}
++ 234.8n 0)
 Vwl12_in wl12_in 0 PWL(
-+ 0n 0 109.3n 0 109.4n {vdd} 110.7n {vdd}
-+ 110.8n 0 113.8n 0 113.9n {vdd} 116.2n {vdd}
-+ 116.3n 0 253.3n 0 253.4n {vdd} 254.7n {vdd}
-+ 254.8n 0 257.8n 0 257.9n {vdd} 260.2n {vdd}
-+ 260.3n 0)
++ 0n 0 102.1n 0 102.2n {vdd} 103.5n {vdd}
++ 103.6n 0 106.3n 0 106.4n {vdd} 108.7n {vdd}
++ 108.8n 0 236.5n 0 236.6n {vdd} 237.9n {vdd}
++ 238n 0 240.7n 0 240.8n {vdd} 243.1n {vdd}
++ 243.2n 0)
 Vwl13_in wl13_in 0 PWL(
-+ 0n 0 118.3n 0 118.4n {vdd} 119.7n {vdd}
-+ 119.8n 0 122.8n 0 122.9n {vdd} 125.2n {vdd}
-+ 125.3n 0 262.3n 0 262.4n {vdd} 263.7n {vdd}
-+ 263.8n 0 266.8n 0 266.9n {vdd} 269.2n {vdd}
-+ 269.3n 0)
++ 0n 0 110.5n 0 110.6n {vdd} 111.9n {vdd}
++ 112n 0 114.7n 0 114.8n {vdd} 117.1n {vdd}
++ 117.2n 0 244.9n 0 245n {vdd} 246.3n {vdd}
++ 246.4n 0 249.1n 0 249.2n {vdd} 251.5n {vdd}
++ 251.6n 0)
 Vwl14_in wl14_in 0 PWL(
-+ 0n 0 127.3n 0 127.4n {vdd} 128.7n {vdd}
-+ 128.8n 0 131.8n 0 131.9n {vdd} 134.2n {vdd}
-+ 134.3n 0 271.3n 0 271.4n {vdd} 272.7n {vdd}
-+ 272.8n 0 275.8n 0 275.9n {vdd} 278.2n {vdd}
-+ 278.3n 0)
++ 0n 0 118.9n 0 119n {vdd} 120.3n {vdd}
++ 120.4n 0 123.1n 0 123.2n {vdd} 125.5n {vdd}
++ 125.6n 0 253.3n 0 253.4n {vdd} 254.7n {vdd}
++ 254.8n 0 257.5n 0 257.6n {vdd} 259.9n {vdd}
++ 260n 0)
 Vwl15_in wl15_in 0 PWL(
-+ 0n 0 136.3n 0 136.4n {vdd} 137.7n {vdd}
-+ 137.8n 0 140.8n 0 140.9n {vdd} 143.2n {vdd}
-+ 143.3n 0 280.3n 0 280.4n {vdd} 281.7n {vdd}
-+ 281.8n 0 284.8n 0 284.9n {vdd} 287.2n {vdd}
-+ 287.3n 0)
++ 0n 0 127.3n 0 127.4n {vdd} 128.7n {vdd}
++ 128.8n 0 131.5n 0 131.6n {vdd} 133.9n {vdd}
++ 134n 0 261.7n 0 261.8n {vdd} 263.1n {vdd}
++ 263.2n 0 265.9n 0 266n {vdd} 268.3n {vdd}
++ 268.4n 0)
 
 .options interp
 .control
 set num_threads=1
-tran 50p 289n
+tran 100p 269.8n
 wrdata array.txt v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(bl0) v(blb0) v(sense_p0) v(sense_n0) v(bl1) v(blb1) v(sense_p1) v(sense_n1) v(bl2) v(blb2) v(sense_p2) v(sense_n2) v(bl3) v(blb3) v(sense_p3) v(sense_n3) v(vdd)
 .endc
 .end

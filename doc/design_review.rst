@@ -196,14 +196,15 @@ Cases
      - medium
      - A row per cycle, the full array at tt and a 16x4 array at the other
        corners.
-     - ``benches/array.sp`` (64 cycles of 4.5 ns, a row a cycle) on the
-       schematic at tt took 403 s on one core and ``benches/trimmed.sp``
-       56 s, through ``thoram/ngspice.py`` under ``taskset`` on 2026-12-25,
-       with other runs on other cores. The whole ``signoff run
-       signoff/array.toml`` took 1137 s on 2 cores, SIGNOFF PASS, within
-       its 20 minutes with about a minute to spare (Budgets). A print step
-       of 100 ps in place of 50 ps ran the trimmed deck only 9 percent
-       faster, so the step and the cycle were kept. Fixed.
+     - ``benches/array.sp`` (64 cycles, a row a cycle) on the schematic at
+       tt took 321 s on one core and ``benches/trimmed.sp``
+       59 s, through ``thoram/ngspice.py`` under ``taskset``
+       on 2026-12-25, with other runs on other cores. The whole ``signoff
+       run signoff/array.toml`` took 1137 s on 2 cores with cycles of 4.5
+       ns and a 50 ps print step, and 1238 s in a CI run, over its 20
+       minutes. The cycle was shortened to 4.2 ns (300 ps less precharge
+       at its end) and the print step lengthened to 100 ps, the pattern
+       kept: 919 s on 2 cores, SIGNOFF PASS (Budgets). Fixed.
    * - A-1. In the first array deck the rails' nodes were named v1 to v4,
        like the corner parameters. In the 16x16 instance line ngspice took
        the later ``v4`` nodes for the parameter and tied the selects of
@@ -1095,15 +1096,18 @@ Budgets
        while other runs used other cores; CI_SWITCH
    * - ``signoff run signoff/array.toml``, the arrays' sign-off part of CI
      - 20 minutes on 2 cores
-     - 1137 s wall (18 min 57 s), SIGNOFF PASS; the full array's one run at
-       tt is most of it, while the trimmed array's five corners share the
-       other core
+     - 919 s wall (15 min 19 s), SIGNOFF PASS, with 64 cycles of 4.2 ns and
+       a 100 ps print step; the full array's one run at tt is most of it,
+       while the trimmed array's five corners share the other core. With
+       cycles of 4.5 ns and a 50 ps print step it took 1137 s on its own
+       and 1238 s in the CI run of that deck, over the line
      - ``taskset -c 4,5 signoff run signoff/array.toml`` on 2026-12-25,
-       while schematic runs of both array decks used two other cores;
-       CI_ARRAY
+       while the bit cell's and the switch's sign-off ran on two other
+       cores; CI_ARRAY
    * - one run of each array deck on the schematic at tt
      - not budgeted in the plan
-     - 403 s for the 16x16 array and 56 s for the 16x4 array, on one core
-       each
+     - 321 s for the 16x16 array and 59 s for the
+       16x4 array, on one core each (403 and 56 s with the 4.5 ns cycle and
+       50 ps print step)
      - ``thoram/ngspice.py`` on the committed netlists under ``taskset -c
-       0`` and ``-c 1`` at the same time on 2026-12-25
+       2`` and ``-c 3`` at the same time on 2026-12-25

@@ -13,7 +13,7 @@ from thoram import column as bench
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
 # print step of the bench in ps
-GRID = 50
+GRID = 100
 COLUMNS = 4
 SPLIT = 0.5
 SCHEDULE = array.operations(COLUMNS)
@@ -135,7 +135,9 @@ def test_clean_run_reads_every_value(clean):
 
 def test_synthetic_file_has_the_size_of_a_real_run(clean):
     time, vectors = array.read_data(clean, COLUMNS)
-    assert len(time) == 5781
+    # the print step of the deck
+    assert GRID == int(array.STEP.rstrip('p'))
+    assert len(time) == array.stop_time(array.operations(COLUMNS)) // GRID + 1
     assert len(vectors) == array.ROWS + 4 * COLUMNS + 1
 
 

@@ -23,11 +23,13 @@ ROWS = 16
 # bench name, array cell and columns of each deck
 ARRAYS = {"array": ("thoram_array16x16", 16), "trimmed": ("thoram_array16x4", 4)}
 DATA = "array.txt"
-# the print step of the data the post script reads; the solver's own steps are finer
-STEP = "50p"
+# The print step of the data the post script reads, and the cycle. Both are shorter than
+# the column bench's so that the array's sign-off stays within its 20 minutes on 2 cores: the
+# cycle keeps the column bench's edges and gives up 300 ps of precharge at its end.
+STEP = "100p"
 
 # times in integer picoseconds, as in the column bench
-PERIOD = bench.PERIOD
+PERIOD = 4200
 START = bench.START
 EDGE = bench.EDGE
 

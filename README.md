@@ -41,7 +41,7 @@ Exactly one select is low at a time. A select that is not low must be at V4, not
 
 ## Arrays
 
-`thoram_array16x16` and `thoram_array16x4` hold 16 rows of cells placed and mirrored as in the tile, with a `thoram_colswitch` on top of each column (71.04 by 36.11 um and 17.76 by 36.11 um). The switch of an odd column is mirrored in x with its column, because the cell's VSS track is off centre and the switch's VSS met2 has to land on it. `signoff run signoff/array.toml` signs them off with a write-and-read pattern at transistor level (`benches/array.sp` and `benches/trimmed.sp`, written by `python3 -m thoram.array`): the column bench's periphery on every column, column c on V(1 + c mod 4), a checkerboard and its inverse written row by row and each row read back in the next cycle, 64 cycles of 4.5 ns. The full array runs at tt and the trimmed array at every corner.
+`thoram_array16x16` and `thoram_array16x4` hold 16 rows of cells placed and mirrored as in the tile, with a `thoram_colswitch` on top of each column (71.04 by 36.11 um and 17.76 by 36.11 um). The switch of an odd column is mirrored in x with its column, because the cell's VSS track is off centre and the switch's VSS met2 has to land on it. `signoff run signoff/array.toml` signs them off with a write-and-read pattern at transistor level (`benches/array.sp` and `benches/trimmed.sp`, written by `python3 -m thoram.array`): the column bench's periphery on every column, column c on V(1 + c mod 4), a checkerboard and its inverse written row by row and each row read back in the next cycle, 64 cycles of 4.2 ns. The full array runs at tt and the trimmed array at every corner.
 
 The ports come in this order, with c the column from the left:
 

@@ -141,7 +141,7 @@ thoram_array16x16 tiles 16 rows by 16 columns of the cell, mirrored as in thoram
 
 ${array_areas}
 
-The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.5 ns. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `${array_command}` (signoff ${array_version}), whose verdict is ${array_verdict}.
+The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.2 ns, the column bench's cycle with 300 ps less precharge at its end. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `${array_command}` (signoff ${array_version}), whose verdict is ${array_verdict}.
 
 ${array_specification}
 

@@ -253,36 +253,36 @@ thoram_array16x16 tiles 16 rows by 16 columns of the cell, mirrored as in thoram
 | thoram_array16x16 | 16 by 16 | 2565.25 µm² |
 | thoram_array16x4 | 16 by 4 | 641.31 µm² |
 
-The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.5 ns. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `signoff run signoff/array.toml` (signoff 1.6c), whose verdict is PASS.
+The array bench puts the column bench's periphery on every column (precharge, write drivers and a StrongARM sense amplifier of kit devices) and drives each wordline through two inverters. Column c runs on V(1 + c mod 4), so every level is covered. The pattern writes a checkerboard row by row and reads each row back in the next cycle, then does the same with the inverse, so every cell holds both values and each neighbour the opposite one. That is 64 cycles of 4.2 ns, the column bench's cycle with 300 ps less precharge at its end. A read counts as wrong when the sense amplifier gives the other value or none, and the split is the bitline difference in the direction of the value read, 2 ns after the read row's wordline passes half the supply. The full array runs at tt and the trimmed array at every corner. Every figure comes from `signoff run signoff/array.toml` (signoff 1.6c), whose verdict is PASS.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | pattern_errors | at most 0 | 0 | tt | met |
 | pattern_checks | at least 512 | 512 | tt | met |
-| least_split | at least 100 mV | 1617.82 mV | tt | met |
+| least_split | at least 100 mV | 1618.24 mV | tt | met |
 | trimmed_pattern_errors | at most 0 | 0 | tt | met |
 | trimmed_pattern_checks | at least 128 | 128 | tt | met |
-| trimmed_least_split | at least 100 mV | 1604.93 mV | sf | met |
+| trimmed_least_split | at least 100 mV | 1604.52 mV | sf | met |
 
 | array | corner | pattern_errors | pattern_checks | least split (mV) |
 |---|---|---|---|---|
-| thoram_array16x16 | tt | 0 | 512 | 1617.82 |
+| thoram_array16x16 | tt | 0 | 512 | 1618.24 |
 
 | corner | pattern_errors | pattern_checks | least split (mV) |
 |---|---|---|---|
-| tt | 0 | 128 | 1620.93 |
-| ss | 0 | 128 | 1624.43 |
-| ff | 0 | 128 | 1621.52 |
-| sf | 0 | 128 | 1604.93 |
-| fs | 0 | 128 | 1635.49 |
+| tt | 0 | 128 | 1620.54 |
+| ss | 0 | 128 | 1623.53 |
+| ff | 0 | 128 | 1621.14 |
+| sf | 0 | 128 | 1604.52 |
+| fs | 0 | 128 | 1635.08 |
 
 `make array-crossings` runs the trimmed array's bench at ss and sf at -40 C and at ff and fs at 125 C, outside the sign-off run, and writes [array_crossings.csv](array_crossings.csv), from which this table is written.
 
 | corner | temperature | pattern_errors | pattern_checks | least split (mV) |
 |---|---|---|---|---|
-| ss | -40 C | 0 | 128 | 1616.3 |
-| sf | -40 C | 0 | 128 | 1601.3 |
+| ss | -40 C | 0 | 128 | 1616.1 |
+| sf | -40 C | 0 | 128 | 1599 |
 | ff | 125 C | 0 | 128 | 1627.2 |
-| fs | 125 C | 0 | 128 | 1643.1 |
+| fs | 125 C | 0 | 128 | 1642.3 |
 
-The least split of the full array at tt, 1617.82 mV, is within 25% of the column bench's split at the same time and corner, 1887.84 mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign. It is lower than the column's because neighbouring columns are mirrored, so a column's bitline runs beside the same bitline of its neighbour, and in the checkerboard the neighbour's one falls while this one should stay high. The coupling between the two pulls the high bitline down by about 270 mV. The lone column of the column bench has no neighbour, and a column whose high bitline lies at the array's edge keeps the column bench's level.
+The least split of the full array at tt, 1618.24 mV, is within 25% of the column bench's split at the same time and corner, 1887.84 mV, from the bit cell's sign-off run. A swapped bitline or a read of the wrong row would turn its sign. It is lower than the column's because neighbouring columns are mirrored, so a column's bitline runs beside the same bitline of its neighbour, and in the checkerboard the neighbour's one falls while this one should stay high. The coupling between the two pulls the high bitline down by about 270 mV. The lone column of the column bench has no neighbour, and a column whose high bitline lies at the array's edge keeps the column bench's level.
