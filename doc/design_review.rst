@@ -411,7 +411,11 @@ Cases
        studies 15, ``make range`` 2, the bit cell's sign-off 10, the switch
        5 and the array 20 minutes), and the Budgets table holds each part
        of the last clean-clone CI run against them.
-     - The CI run of Budgets, timed part by part from its log. Fixed.
+     - The CI run of Budgets (2437 s in all), timed part by part from its
+       files: installs about 40 s, pytest 928 s, ``make range`` about 48
+       s, the bit cell's sign-off 354 s, the switch's 53 s, the arrays' 947
+       s. Fixed but for pytest, 28 s over its 15 minutes
+       (``thoram:pytest_time``).
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -1000,27 +1004,32 @@ Budgets
    * - ``signoff run signoff/bitcell.toml``, the bit cell's sign-off part
        of CI
      - 10 minutes on 2 cores
-     - 295 s wall, SIGNOFF PASS (323 s for the cell committed before)
-     - the CI run below, timed from its log; the three cells, the read,
+     - 354 s wall, SIGNOFF PASS (295 s in the CI run of the day before
+       the switch, on a faster machine window)
+     - the CI run below, timed from its files; the three cells, the read,
        hold, write, leakage and column benches at five corners and both
        extra levels, 80 Monte Carlo samples and both faults
    * - CI as a whole
      - 55 minutes on 2 cores
-     - 1167 s wall (19 min 27 s), exit 0: 893 tests passed and one listed
-       miss, ``make range``, SIGNOFF PASS and the datasheet check. A run on
-       the commit before the band iteration took 1211 s
-     - ``CI=true taskset -c 0,1 bash .ci/run`` with an empty HOME on a
-       clean clone of the commit that brought in the study of the committed
-       cell, beside a copy of the shared folder, 2026-12-25, while other
-       cores were idle
+     - 2437 s wall (40 min 37 s), exit 0: 1285 tests passed and one listed
+       miss, ``make range`` 13 clean of 13, SIGNOFF PASS of the bit cell,
+       the switch and the arrays, and the datasheet check. The run before
+       the arrays' decks were shortened took 2794 s
+     - ``CI=true taskset -c 4,5 bash .ci/run`` with an empty HOME on a
+       clean clone of the commit that shortened the arrays' decks, beside
+       a copy of the shared folder, 2026-12-25, while other cores were
+       mostly idle
    * - installs, views and the netlist check in CI
      - 3 minutes on 2 cores
-     - 23 s wall (the Debian packages were already installed)
+     - about 40 s wall (the Debian packages were already installed)
      - the same CI run, from its start to pytest
    * - pytest in CI, with the short size studies and the 500-instance study
        chain
      - 15 minutes on 2 cores
-     - 755 s wall, and 52 s more for the listed miss
+     - not met by 28 s: 928 s wall, and 66 s more for the listed miss. The
+       CI study chain alone took 315 s against 247 s in a CI run earlier
+       the same day; the run before took 998 s, and a run of the day
+       before with 119 fewer tests 755 s
      - the same CI run; the chain is
        ``test_ci_population_equals_the_committed_one``, the energy tests and
        the development check on 5 instances
@@ -1071,7 +1080,7 @@ Budgets
        on a clean clone of the commit with the study of the committed cell
    * - ``make range`` in CI
      - 2 minutes on 2 cores
-     - 42 s wall, 13 clean of 13
+     - about 48 s wall, 13 clean of 13
      - the same CI run, two cases at a time
    * - short ``thoram size`` study in CI
      - part of pytest's 15 minutes
@@ -1093,7 +1102,7 @@ Budgets
      - 42 s wall, SIGNOFF PASS: the three cells, the switch bench at five
        corners and the fault ``swapped_select``
      - ``taskset -c 2,3 signoff run signoff/colswitch.toml`` on 2026-12-25,
-       while other runs used other cores; CI_SWITCH
+       while other runs used other cores; 53 s in the CI run of the row CI as a whole
    * - ``signoff run signoff/array.toml``, the arrays' sign-off part of CI
      - 20 minutes on 2 cores
      - 919 s wall (15 min 19 s), SIGNOFF PASS, with 64 cycles of 4.2 ns and
@@ -1103,7 +1112,7 @@ Budgets
        and 1238 s in the CI run of that deck, over the line
      - ``taskset -c 4,5 signoff run signoff/array.toml`` on 2026-12-25,
        while the bit cell's and the switch's sign-off ran on two other
-       cores; CI_ARRAY
+       cores; 947 s (15 min 47 s) in the CI run of the row CI as a whole
    * - one run of each array deck on the schematic at tt
      - not budgeted in the plan
      - 321 s for the 16x16 array and 59 s for the
