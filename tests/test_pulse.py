@@ -1,13 +1,16 @@
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from thoram import ThoramError, pulse
+from thoram.ngspice import run as run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pulse"
 RESULT = ROOT / pulse.OUT
+MODEL = ROOT / "verilog" / "thoram_bitcell.v"
 # Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`
 # (its runs of the zero side, each of which holds both cells), copied whole.
 RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (53, 54, 55, 56)}
@@ -199,3 +202,26 @@ def test_least_pulse_is_near_the_write_time(extracted, tmp_path):
         write_time = pulse.write_time(path, pulse.SIDES[side.side])
         assert 40 < write_time < 80
         assert 0.8 < side.least_ps / write_time < 1.4, (side.side, side.least_ps, write_time)
+
+
+# the model against the cell
+
+def model_least_pulse():
+    found = re.findall(r"parameter\s+LEAST_PULSE\s*=\s*(\d+)", MODEL.read_text())
+    assert len(found) == 1, f"{MODEL} sets LEAST_PULSE {len(found)} times"
+    return int(found[0])
+
+
+@pytest.mark.parametrize("corner", ["ss", "fs"])
+def test_model_least_pulse_writes_at_the_highest_level(extracted, tmp_path, corner):
+    # In the model every wordline pulse of LEAST_PULSE or longer writes. At VDDC 1.944 V, the
+    # highest level, the pull-up that the pass gate has to overcome is strongest, and at ss
+    # and fs the cell writes slowest there; both writes must complete with that pulse.
+    least = model_least_pulse()
+    vdd, vddc = 1.8, 1.944
+    params = {"vdd": vdd, "vddc": vddc, "width": least, "edge": pulse.EDGE}
+    path = run_deck(pulse.DECK, extracted, corner, params, temp=27, runs=tmp_path) / pulse.DATA
+    failed = [side.about for side in pulse.SIDES.values()
+              if not pulse.writes(path, side, least, vdd, vddc)]
+    assert not failed, (f"a wordline pulse of LEAST_PULSE = {least} ps does not write at "
+                        f"{corner}, VDDC {vddc} V, 27 C: {'; '.join(failed)}")
