@@ -160,9 +160,9 @@ switch-crossings: views
 array-crossings: views
 	$(PYTHON) -m thoram.cli crossings --array --jobs $(CROSSINGS_JOBS)
 
-# the least wordline pulse that writes the extracted cell at ss, found by bisection on a
-# 1 ps grid and run outside CI; writes doc/write_pulse.toml for the datasheet and the
-# Verilog model
+# the least wordline pulse that writes the extracted cell at every corner and column supply
+# level at 27 C, found by bisection on a 1 ps grid and run outside CI; writes the worst with
+# its condition to doc/write_pulse.toml for the datasheet and the Verilog model
 PULSE_JOBS ?= 3
 write-pulse: views
 	signoff extract $(CONFIG) thoram_bitcell

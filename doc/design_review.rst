@@ -8,7 +8,7 @@ third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch).
 A-1 is a case of the array bench. G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
-X-1 the temperature crossings, V-1 to V-3 the views that other chips reuse,
+X-1 the temperature crossings, V-1 to V-4 the views that other chips reuse,
 C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-14
 cases of the search over the corners and its guard bands, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
@@ -546,17 +546,15 @@ Cases
      - With WL high the model writes only on opposite bitline levels, reads
        with both high, and goes to X for every other combination and for a
        write shorter than ``LEAST_PULSE``. That parameter is the least
-       write pulse of the extracted cell at ss, 1.8 V and 27 C (55 ps for
-       the committed cell, from ``make write-pulse`` in its ``make cell``
-       of 2026-12-25), given in the datasheet. VDDC and
+       write pulse of the extracted cell, the worst over the corners and
+       VDDC levels at 27 C (see V-4), given in the datasheet. VDDC and
        VSS are ``inout`` under ``USE_POWER_PINS``.
      - ``tests/test_verilog.py`` runs every bitline combination, both edge
        orders, the pulse one ps under and over ``LEAST_PULSE`` and the
        column pattern, with and without ``USE_POWER_PINS``.
        ``tests/test_pulse.py`` holds the least pulse against the write time
        of a 500 ps write within a ratio of 0.8 to 1.4. The
-       model needs ``$countdrivers``, which Verilator lacks, and the pulse
-       is of one corner only. Fixed.
+       model needs ``$countdrivers``, which Verilator lacks. Fixed.
    * - V-2. The LEF had ``CLASS BLOCK`` with no ``SYMMETRY`` and no
        ``SITE``, though the cell is only placed mirrored, and obstructions
        on li1 only, so a router could cross met1 inside the cell.
@@ -589,6 +587,13 @@ Cases
        holds the spread against numpy, a statistic just under its limit,
        both orders of a statistic pair and garbled places. The cause and
        the 40 and 200 sample figures are in the sizing note. Fixed.
+   * - V-4. ``LEAST_PULSE`` (55 ps, ss, VDDC 1.8 V) was shorter than the
+       61 ps the cell needs at ss and fs with VDDC 1.944 V.
+     - medium
+     - ``make write-pulse`` bisects every corner and level; the model takes
+       the worst.
+     - ``tests/test_pulse.py::test_model_least_pulse_writes_at_the_highest_level``.
+       Fixed.
 
    * - C-1. The wordlines and the precharge of the column bench were ideal
        ramps straight onto the cells.
@@ -1075,9 +1080,13 @@ Budgets
        again; the search 42 min 21 s and the fits, calibration, faults,
        views, crossings, write pulse, electrical figures, ``thoram bands``,
        sign-off and datasheet 16 min 36 s. Every file it wrote but the
-       search's record equals the committed one
+       search's record equals the committed one. Since then ``make
+       write-pulse``, part of it, bisects 20 conditions, not one, and took
+       7 min 16 s on its own; ``make cell`` was not run again
      - the same ``taskset -c 0,1 make cell`` run, timed as a whole process
-       on a clean clone of the commit with the study of the committed cell
+       on a clean clone of the commit with the study of the committed cell;
+       ``taskset -c 2,3 make write-pulse`` on a clean clone on 2026-12-25,
+       views included, while other runs used other cores
    * - ``make range`` in CI
      - 2 minutes on 2 cores
      - about 48 s wall, 13 clean of 13

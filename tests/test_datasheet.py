@@ -18,7 +18,8 @@ CASE = CASES / "datasheet"
 # with one read under its limit
 EXPECTED = CASE / "datasheet.md"
 CROSSINGS = CASE / "crossings.csv"
-# written by thoram.pulse.dumps from made-up sides of 57 and 61 ps, the second one worse
+# written by write_pulse_case.py beside it from made-up conditions, the worst (61 ps) reached at sf
+# with VDDC 1.728 V and at fs with VDDC 1.944 V
 WRITE_PULSE = CASE / "write_pulse.toml"
 # written by thoram.electrical.dumps from made-up figures, with the largest BL per cell at ss,
 # the largest retention voltage at sf and the periphery the same at every corner; its netlists
@@ -304,12 +305,19 @@ def write_pulse_section():
     return text[text.index("## Write pulse"):text.index("## Run")]
 
 
-def test_write_pulse_section_gives_the_worse_side_and_its_source():
+def test_write_pulse_section_gives_the_worst_condition_and_its_source():
     section = write_pulse_section()
-    assert "on the worse of the two writes below, is 61 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C" in section
+    assert ("is 61 ps: the worst of both writes at every corner and column supply level in the "
+            "second table below, with VDD 1.8 V at 27 C, reached at sf with VDDC 1.728 V and fs "
+            "with VDDC 1.944 V. It holds at 27 C; the cell needs a longer pulse at 125 C.") in section
     assert "`make write-pulse`" in section and "[write_pulse.toml](write_pulse.toml)" in section
+    assert "The first table gives both writes at sf with VDDC 1.728 V;" in section
     assert "| Q from 1 to 0, BL pulled low | 57 ps | 51.5 ps |" in section
     assert "| Q from 0 to 1, BLB pulled low | 61 ps | 54.2 ps |" in section
+    assert "| Corner | VDDC 1.656 V | VDDC 1.728 V | VDDC 1.8 V | VDDC 1.944 V |" in section
+    assert "| sf | 50 ps | 61 ps | 50 ps | 50 ps |" in section
+    assert "| fs | 50 ps | 50 ps | 50 ps | 61 ps |" in section
+    assert "| tt | 50 ps | 50 ps | 50 ps | 50 ps |" in section
 
 
 def test_missing_write_pulse_is_refused(report, tmp_path, capsys):
@@ -318,7 +326,7 @@ def test_missing_write_pulse_is_refused(report, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("least_pulse_ps = 61\nside", "least_pulse_ps = 57\nside", "the worse side is one at 61 ps"),
+    ("least_pulse_ps = 61\ncorner", "least_pulse_ps = 57\ncorner", "its runs give the worst as least_pulse_ps 61"),
     ("vdd = 1.8", "vdd = 1.8.0", "cannot be read"),
 ], ids=["not-the-worse", "garbled"])
 def test_bad_write_pulse_is_refused(report, tmp_path, old, new, message):

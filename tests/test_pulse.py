@@ -11,9 +11,15 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "pulse"
 RESULT = ROOT / pulse.OUT
 MODEL = ROOT / "verilog" / "thoram_bitcell.v"
-# Runs of benches/write_pulse.sp at ss on the extracted cell, recorded by `make write-pulse`
-# (its runs of the zero side, each of which holds both cells), copied whole.
-RECORDED = {width: CASES / f"write_pulse_ss_{width}ps.txt" for width in (53, 54, 55, 56)}
+# Runs of benches/write_pulse.sp on the extracted cell at ss with VDDC 1.944 V, VDD 1.8 V and
+# 27 C, one condition of the least pulse, each of which holds both cells, written by
+# thoram.pulse.simulate as `make write-pulse` runs it, and copied whole.
+RECORDED_CORNER, RECORDED_VDDC = "ss", 1.944
+RECORDED = {width: CASES / f"write_pulse_ss_1.944_{width}ps.txt" for width in (60, 61, 62)}
+
+
+def recorded_writes(width, side="zero", vddc=RECORDED_VDDC):
+    return pulse.writes(RECORDED[width], pulse.SIDES[side], width, pulse.VDD, vddc)
 
 
 def threshold_writes(least):
@@ -69,16 +75,24 @@ def test_worst_is_the_longer_pulse(order):
 
 @pytest.mark.parametrize("side", list(pulse.SIDES))
 def test_recorded_runs_change_at_the_least_pulse(side):
-    # 1 ps under the side's figure of doc/write_pulse.toml does not write, the figure and
-    # 1 ps over do
-    least = {result.side: result.least_ps for result in pulse.load(RESULT).sides}[side]
+    # 1 ps under the side's figure of doc/write_pulse.toml at the recorded condition does not
+    # write, the figure and 1 ps over do
+    condition = condition_of(pulse.load(RESULT), RECORDED_CORNER, RECORDED_VDDC)
+    least = {result.side: result.least_ps for result in condition.sides}[side]
     widths = (least - 1, least, least + 1)
     assert set(widths) <= set(RECORDED)
-    outcome = {width: pulse.writes(RECORDED[width], pulse.SIDES[side], width) for width in widths}
+    outcome = {width: recorded_writes(width, side) for width in widths}
     assert outcome == {least - 1: False, least: True, least + 1: True}
 
 
-def edited(tmp_path, change, width=56):
+def test_recorded_run_read_at_another_level_is_refused():
+    # the level is the caller's: read as a run at 2.5 V, the stored 1 (2.03 V at the wordline's
+    # 50% rise, which couples into it) is under 90 percent of VDDC
+    with pytest.raises(ThoramError, match="not a stored"):
+        recorded_writes(61, vddc=2.5)
+
+
+def edited(tmp_path, change, width=61):
     lines = RECORDED[width].read_text().splitlines(keepends=True)
     path = tmp_path / "write_pulse.txt"
     path.write_text("".join(change(lines)))
@@ -101,67 +115,125 @@ def undecided(lines):
 ], ids=["truncated", "nan", "vectors", "undecided", "empty"])
 def test_garbled_run_is_refused(tmp_path, change, message):
     with pytest.raises(ThoramError, match=message):
-        pulse.writes(edited(tmp_path, change), pulse.SIDES["zero"], 56)
+        pulse.writes(edited(tmp_path, change), pulse.SIDES["zero"], 61, pulse.VDD, RECORDED_VDDC)
 
 
 def test_missing_run_is_refused(tmp_path):
     with pytest.raises(ThoramError, match="not found"):
-        pulse.writes(tmp_path / "write_pulse.txt", pulse.SIDES["zero"], 58)
+        pulse.writes(tmp_path / "write_pulse.txt", pulse.SIDES["zero"], 58, pulse.VDD, RECORDED_VDDC)
 
 
 def test_pulse_of_another_width_is_refused():
-    with pytest.raises(ThoramError, match="56.00 ps wide, the run asked for 60 ps"):
-        pulse.writes(RECORDED[56], pulse.SIDES["zero"], 60)
+    with pytest.raises(ThoramError, match="61.00 ps wide, the run asked for 65 ps"):
+        pulse.writes(RECORDED[61], pulse.SIDES["zero"], 65, pulse.VDD, RECORDED_VDDC)
 
 
 def test_cell_that_never_flips_has_no_write_time():
     with pytest.raises(ThoramError, match="never cross"):
-        pulse.write_time(RECORDED[53], pulse.SIDES["one"])
+        pulse.write_time(RECORDED[60], pulse.SIDES["one"], pulse.VDD, RECORDED_VDDC)
 
 
 # result file
 
+def condition_of(figure, corner, vddc):
+    found = [condition for condition in figure.conditions
+             if (condition.corner, condition.vddc) == (corner, vddc)]
+    assert len(found) == 1
+    return found[0]
+
+
 def test_committed_result_loads():
     figure = pulse.load(RESULT)
-    assert (figure.corner, figure.vdd, figure.vddc, figure.temp) == ("ss", 1.8, 1.8, 27)
-    assert figure.least_ps == max(side.least_ps for side in figure.sides)
+    assert (figure.vdd, figure.temp) == (1.8, 27)
+    assert [(item.corner, item.vddc) for item in figure.conditions] == list(pulse.conditions())
+    assert len(figure.conditions) == 5 * 4
+    assert figure.least_ps == max(side.least_ps for item in figure.conditions for side in item.sides)
+    assert condition_of(figure, figure.corner, figure.vddc).least_ps == figure.least_ps
     assert RESULT.read_text().startswith("# Written by `thoram pulse` (`make write-pulse`)")
 
 
-@pytest.mark.parametrize("order", [1, -1], ids=["zero-first", "one-first"])
-def test_result_names_the_worse_side(tmp_path, order):
+def made_up(least, earlier=None):
+    """Conditions of every corner and level, both sides at least ps but for the ones that
+    earlier gives as {(corner, vddc): (zero, one)}."""
+    earlier = earlier or {}
+    results = []
+    for corner, vddc in pulse.conditions():
+        sides = []
+        for side, width in zip(pulse.SIDES, earlier.get((corner, vddc), (least, least))):
+            trail = ((width - 1, False), (width, True), (width + 1, True))
+            sides.append(pulse.SideResult(side, width, trail, 50.0))
+        results.append(pulse.Condition(corner, vddc, tuple(sides)))
+    return results
+
+
+def written(tmp_path, results, name="write_pulse.toml"):
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* extracted\n")
-    trails = {"zero": ((56, False), (57, True), (58, True)),
-              "one": ((60, False), (61, True), (62, True))}
-    results = [pulse.SideResult(side, least, trails[side], 50.0)
-               for side, least in (("zero", 57), ("one", 61))]
-    path = tmp_path / "write_pulse.toml"
-    path.write_text(pulse.dumps(results[::order], netlist))
-    figure = pulse.load(path)
-    assert (figure.least_ps, figure.side) == (61, "one")
+    path = tmp_path / name
+    path.write_text(pulse.dumps(results, netlist))
+    return path
 
 
-def edit_result(tmp_path, old, new):
+@pytest.mark.parametrize("zero, one, side", [(57, 61, "one"), (61, 57, "zero"), (61, 61, "zero")],
+                         ids=["one-worse", "zero-worse", "tie-first"])
+def test_result_names_the_worse_side(tmp_path, zero, one, side):
+    figure = pulse.load(written(tmp_path, made_up(50, {("sf", 1.728): (zero, one)})))
+    assert (figure.least_ps, figure.side, figure.corner, figure.vddc) == (61, side, "sf", 1.728)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (62, 61, ("tt", 1.656)), (61, 62, ("fs", 1.944)), (61, 61, ("tt", 1.656))],
+    ids=["first-worse", "last-worse", "tie-first"])
+def test_result_names_the_worst_condition(tmp_path, first, second, worst):
+    # the first and the last condition in the file's order, unequal in both orders
+    results = made_up(50, {("tt", 1.656): (first, 50), ("fs", 1.944): (50, second)})
+    figure = pulse.load(written(tmp_path, results))
+    assert (figure.corner, figure.vddc, figure.least_ps) == (*worst, 62 if 62 in (first, second) else 61)
+    assert [(item.corner, item.vddc) for item in figure.reached()] == (
+        [("tt", 1.656), ("fs", 1.944)] if first == second else [worst])
+
+
+def edit_result(tmp_path, old, new, count=1):
     text = RESULT.read_text()
     assert old in text
     path = tmp_path / "write_pulse.toml"
-    path.write_text(text.replace(old, new, 1))
+    path.write_text(text.replace(old, new, count))
     return path
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("least_pulse_ps = 55\nside", "least_pulse_ps = 50\nside", "the worse side is zero at 55 ps"),
-    ("least_pulse_ps = 55\nwidths", "least_pulse_ps = 56\nwidths", "do not show 55 ps not writing"),
-    ("corner = \"ss\"", "corner = \"tt\"", "taken at 'ss'"),
+    ("least_pulse_ps = {least}\ncorner", "least_pulse_ps = {less}\ncorner", "the file gives least_pulse_ps {less}"),
+    ('vddc = {vddc}\nside', 'vddc = 1.656\nside', "the file gives least_pulse_ps {least}, corner"),
+    ("least_pulse_ps = {least}\nwidths", "least_pulse_ps = {more}\nwidths", "do not show {least} ps not writing"),
+    ('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt", "ss", "ff", "sf"]', "taken over"),
+    ("vddc_levels = [1.656, 1.728, 1.8, 1.944]", "vddc_levels = [1.656, 1.8, 1.944]", "taken over"),
     ("generator = \"thoram pulse\"", "generator = \"thoram other\"", "generator is"),
     ("# Written", "# Copied", "not the title"),
     ("edge_ps = 20", "edge_ps = twenty", "cannot be read"),
     ("write_time_ps = ", "write_time_ps = \"fast\"\nx = ", "write_time_ps is missing"),
-], ids=["least", "trail", "corner", "generator", "title", "garbled", "write-time"])
+    ('corner = "tt"\nvddc = 1.656', 'corner = "tt"\nvddc = "low"', "vddc is missing or not a number"),
+], ids=["least", "worst-condition", "trail", "corners", "levels", "generator", "title", "garbled",
+        "write-time", "condition-level"])
 def test_bad_result_is_refused(tmp_path, old, new, message):
-    with pytest.raises(ThoramError, match=message):
+    figure = pulse.load(RESULT)
+    names = {"least": figure.least_ps, "less": figure.least_ps - 1, "more": figure.least_ps + 1,
+             "vddc": figure.vddc}
+    old, new, message = (text.format(**names) for text in (old, new, message))
+    with pytest.raises(ThoramError, match=re.escape(message)):
         pulse.load(edit_result(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda blocks: blocks[:5] + blocks[6:], "missing ss 1.656 V"),
+    (lambda blocks: blocks[:5] + [blocks[6], blocks[5]] + blocks[7:], "repeated or out of order"),
+    (lambda blocks: blocks + [blocks[-1]], "repeated or out of order"),
+], ids=["missing", "swapped", "repeated"])
+def test_conditions_not_each_once_in_order_are_refused(tmp_path, change, message):
+    blocks = RESULT.read_text().split("\n[[condition]]\n")
+    path = tmp_path / "write_pulse.toml"
+    path.write_text("\n[[condition]]\n".join(change(blocks)))
+    with pytest.raises(ThoramError, match=message):
+        pulse.load(path)
 
 
 def test_missing_result_is_refused(tmp_path):
@@ -197,9 +269,9 @@ def test_least_pulse_is_near_the_write_time(extracted, tmp_path):
     # in a long write differ only by how far the cell must be past the crossing when the
     # wordline falls, about 10 percent here. The band rejects a factor of 2 either way.
     figure = pulse.load(RESULT)
-    path = pulse.simulate(pulse.LONG, extracted, tmp_path)
-    for side in figure.sides:
-        write_time = pulse.write_time(path, pulse.SIDES[side.side])
+    path = pulse.simulate(pulse.LONG, extracted, tmp_path, figure.corner, figure.vddc)
+    for side in condition_of(figure, figure.corner, figure.vddc).sides:
+        write_time = pulse.write_time(path, pulse.SIDES[side.side], pulse.VDD, figure.vddc)
         assert 40 < write_time < 80
         assert 0.8 < side.least_ps / write_time < 1.4, (side.side, side.least_ps, write_time)
 

@@ -1,4 +1,5 @@
-"""thoram pulse: the least wordline pulse that writes the extracted cell."""
+"""thoram pulse: the least wordline pulse that writes the extracted cell, the worst over the
+corners and the column supply levels."""
 
 import hashlib
 import math
@@ -11,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from thoram import ThoramError
+from thoram.kit import CORNERS
 from thoram.measure import read_wrdata
 from thoram.ngspice import run as run_deck
 from thoram.runs import add_run_arguments
+from thoram.study.population import LEVELS
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "write_pulse.sp"
@@ -26,9 +29,8 @@ GENERATOR = "thoram pulse"
 COMMAND = "make write-pulse"
 TITLE = f"# Written by `{GENERATOR}` (`{COMMAND}`)"
 
-CORNER = "ss"
+# every corner at every column supply level, with the wordline and bitlines at VDD
 VDD = 1.8
-VDDC = 1.8
 TEMP = 27
 
 # pulse widths in ps between the wordline's 50% points
@@ -57,6 +59,11 @@ class Side:
 
 SIDES = {"zero": Side("zero", "Q from 1 to 0, BL pulled low", 1, 0),
          "one": Side("one", "Q from 0 to 1, BLB pulled low", 5, 1)}
+
+
+def conditions():
+    """(corner, VDDC) of every bisection, corners in the kit's order and levels rising."""
+    return tuple((corner, vddc) for corner in CORNERS for vddc in LEVELS)
 
 
 # one run
@@ -92,7 +99,7 @@ def _held(table, side, rise, vddc, source):
                           f"wordline rises, not a stored {stored}")
 
 
-def read_run(path, vdd=VDD, vddc=VDDC):
+def read_run(path, vdd, vddc):
     """(wrdata table, wordline 50% rise and fall in s) of one run of the deck."""
     table = read_wrdata(path)
     if table.shape[1] != WORDLINE + 1:
@@ -104,7 +111,7 @@ def read_run(path, vdd=VDD, vddc=VDDC):
     return table, rise, fall
 
 
-def writes(path, side, width, vdd=VDD, vddc=VDDC):
+def writes(path, side, width, vdd, vddc):
     """Whether the cell of this side holds the written value at the end of the run."""
     table, rise, fall = read_run(path, vdd, vddc)
     if fall is None:
@@ -121,7 +128,7 @@ def writes(path, side, width, vdd=VDD, vddc=VDDC):
     return (q > qb) == bool(side.written)
 
 
-def write_time(path, side, vdd=VDD, vddc=VDDC):
+def write_time(path, side, vdd, vddc):
     """Time in ps from the wordline's 50% rise to the crossing of Q and QB."""
     table, rise, _ = read_run(path, vdd, vddc)
     time = table[:, 0]
@@ -135,9 +142,9 @@ def write_time(path, side, vdd=VDD, vddc=VDDC):
     return (cross - rise) * 1e12
 
 
-def simulate(width, netlist, runs):
-    params = {"vdd": VDD, "vddc": VDDC, "width": int(width), "edge": EDGE}
-    return run_deck(DECK, netlist, CORNER, params, temp=TEMP, runs=runs) / DATA
+def simulate(width, netlist, runs, corner, vddc):
+    params = {"vdd": VDD, "vddc": vddc, "width": int(width), "edge": EDGE}
+    return run_deck(DECK, netlist, corner, params, temp=TEMP, runs=runs) / DATA
 
 
 # search
@@ -194,10 +201,30 @@ class SideResult:
 
 
 def worst(results):
-    """The side with the longest least pulse, the first one on a tie."""
+    """The result with the longest least pulse, the first one on a tie."""
     if not results:
-        raise ThoramError("no sides to pick the worst of")
+        raise ThoramError("nothing to pick the worst of")
     return max(results, key=lambda result: result.least_ps)
+
+
+@dataclass(frozen=True)
+class Condition:
+    """Both writes at one corner and column supply, sides in the order of SIDES."""
+    corner: str
+    vddc: float
+    sides: tuple
+
+    @property
+    def least_ps(self):
+        return worst(self.sides).least_ps
+
+    @property
+    def side(self):
+        return worst(self.sides).side
+
+    @property
+    def name(self):
+        return f"{self.corner}, VDDC {self.vddc:g} V"
 
 
 def _check_netlist(netlist):
@@ -211,7 +238,13 @@ def _check_netlist(netlist):
     return netlist
 
 
+def _folder(corner, vddc):
+    return f"{corner}_{vddc:g}"
+
+
 def measure(netlist=NETLIST, build=BUILD, jobs=MOST_JOBS):
+    """Every condition of conditions(), each side bisected and one long write, a condition
+    to a worker. Each run holds both cells, so a width that both sides try is run once."""
     if not 1 <= jobs <= MOST_JOBS:
         raise ThoramError(f"--jobs must be 1 to {MOST_JOBS}")
     netlist = _check_netlist(netlist)
@@ -219,24 +252,29 @@ def measure(netlist=NETLIST, build=BUILD, jobs=MOST_JOBS):
     if build.exists():
         shutil.rmtree(build)
 
-    def search(side):
-        runs = build / side.name
-        return bisect(lambda width: writes(simulate(width, netlist, runs), side, width))
+    def condition(corner, vddc):
+        folder = build / _folder(corner, vddc)
+        done = {}
 
-    def long_run():
-        return simulate(LONG, netlist, build / "long")
+        def run_width(width):
+            if width not in done:
+                done[width] = simulate(width, netlist, folder, corner, vddc)
+            return done[width]
+
+        sides = []
+        for name, side in SIDES.items():
+            least, trail = bisect(lambda width: writes(run_width(width), side, width, VDD, vddc))
+            time = write_time(run_width(LONG), side, VDD, vddc)
+            sides.append(SideResult(name, least, trail, round(time, 1)))
+        return Condition(corner, vddc, tuple(sides))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        searches = {name: pool.submit(search, side) for name, side in SIDES.items()}
-        long = pool.submit(long_run)
-        found = {name: future.result() for name, future in searches.items()}
-        long_path = long.result()
-
-    results = []
-    for name, side in SIDES.items():
-        least, trail = found[name]
-        results.append(SideResult(name, least, trail, round(write_time(long_path, side), 1)))
-    return results
+        futures = [pool.submit(condition, corner, vddc) for corner, vddc in conditions()]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 # result file
@@ -246,12 +284,17 @@ class Figure:
     least_ps: int
     side: str
     corner: str
-    vdd: float
     vddc: float
+    vdd: float
     temp: float
     edge_ps: int
     write_time_width_ps: int
-    sides: tuple
+    conditions: tuple
+
+    def reached(self):
+        """The conditions whose least pulse is the figure, in the file's order."""
+        return tuple(condition for condition in self.conditions
+                     if condition.least_ps == self.least_ps)
 
 
 def digest(path):
@@ -264,6 +307,7 @@ def _toml_list(items):
 
 def dumps(results, netlist):
     chosen = worst(results)
+    corners = [f'"{corner}"' for corner in CORNERS]
     lines = [f"{TITLE} from runs of benches/write_pulse.sp on the extracted cell. "
              f"Do not edit, run `{COMMAND}` again.",
              f'generator = "{GENERATOR}"',
@@ -271,25 +315,35 @@ def dumps(results, netlist):
              'deck = "benches/write_pulse.sp"',
              f'netlist = "{NETLIST}"',
              f'netlist_sha256 = "{digest(netlist)}"',
-             f'corner = "{CORNER}"',
              f"vdd = {VDD}",
-             f"vddc = {VDDC}",
              f"temp = {TEMP}",
              f"edge_ps = {EDGE}",
              f"steps = {STEPS}",
+             f"write_time_width_ps = {LONG}",
+             f"corners = {_toml_list(corners)}",
+             f"vddc_levels = {_toml_list(str(level) for level in LEVELS)}",
+             "# the worst condition, the first in the order of the tables below on a tie",
              f"least_pulse_ps = {chosen.least_ps}",
-             f'side = "{chosen.side}"',
-             f"write_time_width_ps = {LONG}"]
-    for result in results:
-        widths = [str(width) for width, _ in result.trail]
-        written = ["true" if flag else "false" for _, flag in result.trail]
+             f'corner = "{chosen.corner}"',
+             f"vddc = {chosen.vddc}",
+             f'side = "{chosen.side}"']
+    for condition in results:
         lines += ["",
-                  f"[{result.side}]",
-                  f'about = "{result.about}"',
-                  f"least_pulse_ps = {result.least_ps}",
-                  f"widths_ps = {_toml_list(widths)}",
-                  f"writes = {_toml_list(written)}",
-                  f"write_time_ps = {result.write_time_ps}"]
+                  "[[condition]]",
+                  f'corner = "{condition.corner}"',
+                  f"vddc = {condition.vddc}",
+                  f"least_pulse_ps = {condition.least_ps}",
+                  f'side = "{condition.side}"']
+        for result in condition.sides:
+            widths = [str(width) for width, _ in result.trail]
+            written = ["true" if flag else "false" for _, flag in result.trail]
+            lines += ["",
+                      f"[condition.{result.side}]",
+                      f'about = "{result.about}"',
+                      f"least_pulse_ps = {result.least_ps}",
+                      f"widths_ps = {_toml_list(widths)}",
+                      f"writes = {_toml_list(written)}",
+                      f"write_time_ps = {result.write_time_ps}"]
     return "\n".join(lines) + "\n"
 
 
@@ -326,6 +380,29 @@ def _side(data, name, source):
     return SideResult(name, least, tuple(zip(widths, written)), write_time_ps)
 
 
+def _worst_named(data, chosen, source, keys):
+    """Stop unless the file's own worst (least_pulse_ps and the keys) is chosen's."""
+    stated = tuple(data.get(key) for key in ("least_pulse_ps", *keys))
+    wanted = tuple(getattr(chosen, key) for key in ("least_ps", *keys))
+    if stated != wanted:
+        said = ", ".join(f"{key} {value!r}" for key, value in zip(("least_pulse_ps", *keys), stated))
+        right = ", ".join(f"{key} {value!r}" for key, value in zip(("least_pulse_ps", *keys), wanted))
+        raise ThoramError(f"{source}: the file gives {said}, but its runs give the worst as {right}")
+
+
+def _condition(data, index, source):
+    where = f"{source} condition {index + 1}"
+    corner, vddc = data.get("corner"), _number(data, "vddc", where)
+    where = f"{source} condition {corner}, VDDC {vddc!r} V"
+    condition = Condition(corner, vddc, tuple(_side(data, name, where) for name in SIDES))
+    _worst_named(data, worst(condition.sides), where, ("side",))
+    return condition
+
+
+def _same(found, wanted):
+    return len(found) == len(wanted) and all(a == b for a, b in zip(found, wanted))
+
+
 def load(path=OUT):
     """The least write pulse of a result file written by dumps, checked throughout."""
     path = Path(path)
@@ -341,18 +418,25 @@ def load(path=OUT):
     for key, wanted in (("generator", GENERATOR), ("command", COMMAND)):
         if data.get(key) != wanted:
             raise ThoramError(f"{path}: {key} is {data.get(key)!r}, expected {wanted!r}")
-    corner = data.get("corner")
-    if corner != CORNER:
-        raise ThoramError(f"{path}: corner is {corner!r}, the least pulse is taken at {CORNER!r}")
+    for key, wanted in (("corners", CORNERS), ("vddc_levels", LEVELS)):
+        if not isinstance(data.get(key), list) or not _same(data[key], wanted):
+            raise ThoramError(f"{path}: {key} is {data.get(key)!r}, the least pulse is taken over "
+                              f"{list(wanted)!r}")
 
-    results = [_side(data, name, path) for name in SIDES]
-    least = _number(data, "least_pulse_ps", path, int)
+    tables = data.get("condition")
+    if not isinstance(tables, list) or not all(isinstance(table, dict) for table in tables):
+        raise ThoramError(f"{path}: no [[condition]] tables")
+    results = [_condition(table, index, path) for index, table in enumerate(tables)]
+    found = [(result.corner, result.vddc) for result in results]
+    if found != list(conditions()):
+        missing = [f"{corner} {vddc:g} V" for corner, vddc in conditions() if (corner, vddc) not in found]
+        raise ThoramError(f"{path}: the conditions are not every corner at every level in order"
+                          + (f" (missing {', '.join(missing)})" if missing else
+                             " (one is repeated or out of order)"))
     chosen = worst(results)
-    if least != chosen.least_ps or data.get("side") != chosen.side:
-        raise ThoramError(f"{path}: least_pulse_ps = {least} on side {data.get('side')!r}, but "
-                          f"the worse side is {chosen.side} at {chosen.least_ps} ps")
-    return Figure(least, chosen.side, corner, _number(data, "vdd", path),
-                  _number(data, "vddc", path), _number(data, "temp", path),
+    _worst_named(data, chosen, path, ("corner", "vddc", "side"))
+    return Figure(chosen.least_ps, chosen.side, chosen.corner, chosen.vddc,
+                  _number(data, "vdd", path), _number(data, "temp", path),
                   _number(data, "edge_ps", path, int), _number(data, "write_time_width_ps", path, int),
                   tuple(results))
 
@@ -361,12 +445,13 @@ def load(path=OUT):
 
 def run(args):
     results = measure(args.netlist, args.build, args.jobs)
-    for result in results:
-        print(f"{result.side}: {result.about}, least pulse {result.least_ps} ps, "
-              f"write time {result.write_time_ps:g} ps at a {LONG} ps pulse")
+    for condition in results:
+        print(f"{condition.name}: " + "; ".join(
+            f"{result.side} {result.least_ps} ps (write time {result.write_time_ps:g} ps)"
+            for result in condition.sides))
     chosen = worst(results)
-    print(f"least write pulse {chosen.least_ps} ps ({chosen.side}) at {CORNER}, VDD {VDD:g} V, "
-          f"VDDC {VDDC:g} V, {TEMP} C")
+    print(f"least write pulse {chosen.least_ps} ps ({chosen.side}) at {chosen.name}, "
+          f"VDD {VDD:g} V, {TEMP} C")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(dumps(results, args.netlist))
@@ -377,7 +462,7 @@ def run(args):
 
 def register(commands):
     command = commands.add_parser("pulse", help="least wordline pulse that writes the extracted "
-                                                "cell, at ss")
+                                                "cell, the worst over the corners and levels")
     command.add_argument("--netlist", default=NETLIST,
                          help=f"extracted netlist of the cell (default {NETLIST})")
     add_run_arguments(command, OUT, BUILD, MOST_JOBS)

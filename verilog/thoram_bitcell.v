@@ -7,9 +7,11 @@
 `timescale 1ps/1ps
 
 module thoram_bitcell #(
-    // least write pulse in ps between the wordline's 50% points, at ss, 1.8 V and 27 C, from
-    // least_pulse_ps in doc/write_pulse.toml (`make write-pulse`) rounded up to a whole ps
-    parameter LEAST_PULSE = 55
+    // least write pulse in ps between the wordline's 50% points: the worst over the five corners
+    // and the four column supply levels with VDD 1.8 V at 27 C (at ss and fs with the column at
+    // 1.944 V), from least_pulse_ps in doc/write_pulse.toml (`make write-pulse`) rounded up to a
+    // whole ps; at 125 C the cell needs a longer pulse
+    parameter LEAST_PULSE = 61
 ) (
     inout wire BL,
     inout wire BLB,

@@ -77,13 +77,25 @@ def _read_timing(report_dir, limits, values, parts):
 
 def _write_pulse(path):
     figure = load_write_pulse(path)
+    worst = [condition for condition in figure.conditions
+             if (condition.corner, condition.vddc) == (figure.corner, figure.vddc)][0]
     rows = [[side.about, f"{side.least_ps} ps", f"{_number(side.write_time_ps)} ps"]
-            for side in figure.sides]
+            for side in worst.sides]
     header = ["Write", "Least pulse", f"Write time, {figure.write_time_width_ps} ps pulse"]
-    return {"least_pulse": f"{figure.least_ps} ps", "pulse_corner": figure.corner,
-            "pulse_vdd": _number(figure.vdd), "pulse_vddc": _number(figure.vddc),
-            "pulse_temp": _temperature(figure.temp), "pulse_edge": f"{figure.edge_ps} ps",
-            "write_pulse_toml": Path(path).name, "write_pulses": _table(header, rows)}
+    levels = list(dict.fromkeys(condition.vddc for condition in figure.conditions))
+    grid = []
+    for corner in dict.fromkeys(condition.corner for condition in figure.conditions):
+        least = {condition.vddc: condition.least_ps for condition in figure.conditions
+                 if condition.corner == corner}
+        grid.append([corner] + [f"{least[level]} ps" for level in levels])
+    reached = _spoken(f"{condition.corner} with VDDC {_number(condition.vddc)} V"
+                      for condition in figure.reached())
+    return {"least_pulse": f"{figure.least_ps} ps", "pulse_reached": reached,
+            "pulse_corner": figure.corner, "pulse_vddc": _number(figure.vddc),
+            "pulse_vdd": _number(figure.vdd), "pulse_temp": _temperature(figure.temp),
+            "pulse_edge": f"{figure.edge_ps} ps", "pulse_conditions": len(figure.conditions),
+            "write_pulse_toml": Path(path).name, "write_pulses": _table(header, rows),
+            "pulse_grid": _table(["Corner"] + [f"VDDC {_number(level)} V" for level in levels], grid)}
 
 
 # electrical figures

@@ -89,7 +89,7 @@ The smaller targets can also be run on their own:
 | `crossings` | runs the read, write, hold and leakage benches on the extracted cell at ss, sf and fs at -40 C and at ff, sf and fs at 125 C, three runs at a time, and writes `doc/crossings.csv` for the datasheet (not part of `make test`) |
 | `switch-crossings` | runs the switch bench of `signoff/colswitch.toml` on the extracted switch and 32-cell column at ss and sf at -40 C and at ff and fs at 125 C, and writes `doc/switch_crossings.csv` with the level error, settling time and rail leakage of each (not part of `make test`) |
 | `array-crossings` | runs the trimmed bench of `signoff/array.toml` on the extracted 16x4 array at ss and sf at -40 C and at ff and fs at 125 C, and writes `doc/array_crossings.csv` with the pattern errors, pattern checks and least split of each (not part of `make test`). The full 16x16 array is signed off at tt only and is not run here |
-| `write-pulse` | finds the least wordline pulse that writes the extracted cell at ss, 1.8 V and 27 C, by bisection on a 1 ps grid, and writes `doc/write_pulse.toml` for the datasheet and the Verilog model (not part of `make test`) |
+| `write-pulse` | finds the least wordline pulse that writes the extracted cell at each corner and each column supply level (1.656 to 1.944 V) with VDD 1.8 V at 27 C, by bisection on a 1 ps grid for each write, and writes the worst with its condition to `doc/write_pulse.toml` for the datasheet and the Verilog model (not part of `make test`) |
 | `electrical` | measures the bitline capacitance (per cell and the rest of the column), the wordline capacitance per cell and the data-retention voltage on the extracted cell and column at every corner, 1.8 V and 27 C, three runs at a time, and writes `doc/electrical.csv` for the datasheet (not part of `make test`) |
 | `pending` | prints `signoff/pending` |
 | `clean` | removes `build/` and `.venv` |

@@ -91,12 +91,22 @@ The butterfly curves below are those of the read at tt with VDDC 1.8 V and at sf
 
 ## Write pulse
 
-A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points and on the worse of the two writes below, is 61 ps at ss with VDD 1.8 V and VDDC 1.8 V at 27 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each side by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The write time is measured from the wordline's 50% rise to the crossing of Q and QB.
+A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points, is 61 ps: the worst of both writes at every corner and column supply level in the second table below, with VDD 1.8 V at 27 C, reached at sf with VDDC 1.728 V and fs with VDDC 1.944 V. It holds at 27 C; the cell needs a longer pulse at 125 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each write at each of the 20 conditions by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The first table gives both writes at sf with VDDC 1.728 V; the write time is measured from the wordline's 50% rise to the crossing of Q and QB.
 
 | Write | Least pulse | Write time, 500 ps pulse |
 |---|---|---|
 | Q from 1 to 0, BL pulled low | 57 ps | 51.5 ps |
 | Q from 0 to 1, BLB pulled low | 61 ps | 54.2 ps |
+
+Least pulse of the worse write:
+
+| Corner | VDDC 1.656 V | VDDC 1.728 V | VDDC 1.8 V | VDDC 1.944 V |
+|---|---|---|---|---|
+| tt | 50 ps | 50 ps | 50 ps | 50 ps |
+| ss | 50 ps | 50 ps | 50 ps | 50 ps |
+| ff | 50 ps | 50 ps | 50 ps | 50 ps |
+| sf | 50 ps | 61 ps | 50 ps | 50 ps |
+| fs | 50 ps | 50 ps | 50 ps | 61 ps |
 
 ## Run
 
