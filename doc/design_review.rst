@@ -8,7 +8,7 @@ third turn's (DR-19 to DR-23; DR-20 to DR-22 belong to the column switch).
 A-1 is a case of the array bench. G-1 to G-4 are
 cases of the layout generator over its size range, B-1 to B-3 cases of the
 first-pass bounds, M-1 to M-3 holes in the measurements and ``thoram check``,
-X-1 the temperature crossings, V-1 to V-4 the views that other chips reuse,
+X-1 the temperature crossings, V-1 to V-5 the views that other chips reuse,
 C-1 to C-6 the column's read timing and the datasheet's electrical figures, S-1 to S-14
 cases of the search over the corners and its guard bands, and P-1 to P-9 cases of the study's population. Every case needs a test or
 a run in this project. The fix is the rule that the plan now follows, whether
@@ -594,6 +594,12 @@ Cases
        the worst.
      - ``tests/test_pulse.py::test_model_least_pulse_writes_at_the_highest_level``.
        Fixed.
+   * - V-5. The datasheet named the write pulse's periphery only as the
+       column bench's, so a user with a weaker write driver would take too
+       short a pulse.
+     - low
+     - The Write pulse section gives the driver and precharge sizes.
+     - ``tests/test_datasheet.py``. Fixed.
 
    * - C-1. The wordlines and the precharge of the column bench were ideal
        ramps straight onto the cells.

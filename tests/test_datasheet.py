@@ -311,6 +311,9 @@ def test_write_pulse_section_gives_the_worst_condition_and_its_source():
             "second table below, with VDD 1.8 V at 27 C, reached at sf with VDDC 1.728 V and fs "
             "with VDDC 1.944 V. It holds at 27 C; the cell needs a longer pulse at 125 C.") in section
     assert "`make write-pulse`" in section and "[write_pulse.toml](write_pulse.toml)" in section
+    assert ("the written bitline is pulled low by an nmos write driver of W 2 µm and L 0.15 µm, "
+            "the other is held by a precharge pmos of W 1 µm and L 0.15 µm, and a weaker driver "
+            "needs a longer pulse.") in section
     assert "The first table gives both writes at sf with VDDC 1.728 V;" in section
     assert "| Q from 1 to 0, BL pulled low | 57 ps | 51.5 ps |" in section
     assert "| Q from 0 to 1, BLB pulled low | 61 ps | 54.2 ps |" in section

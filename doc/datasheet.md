@@ -119,7 +119,7 @@ The column bench reads the far cell of thoram_column16 with its wordline driven 
 
 ## Write pulse
 
-A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points, is 61 ps: the worst of both writes at every corner and column supply level in the second table below, with VDD 1.8 V at 27 C, reached at ss with VDDC 1.944 V and fs with VDDC 1.944 V. It holds at 27 C; the cell needs a longer pulse at 125 C. It is taken on the extracted cell with 20 ps wordline edges, the bitlines driven by the precharge and write driver of the column bench, and the written bitline already low when the wordline rises. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each write at each of the 20 conditions by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The first table gives both writes at ss with VDDC 1.944 V; the write time is measured from the wordline's 50% rise to the crossing of Q and QB.
+A write needs the wordline high long enough for the cell to go on and flip by itself once the wordline falls. The least pulse that writes, between the wordline's 50% points, is 61 ps: the worst of both writes at every corner and column supply level in the second table below, with VDD 1.8 V at 27 C, reached at ss with VDDC 1.944 V and fs with VDDC 1.944 V. It holds at 27 C; the cell needs a longer pulse at 125 C. It is taken on the extracted cell with 20 ps wordline edges and the written bitline already low when the wordline rises: the written bitline is pulled low by an nmos write driver of W 2 µm and L 0.15 µm, the other is held by a precharge pmos of W 1 µm and L 0.15 µm, and a weaker driver needs a longer pulse. A shorter pulse can leave either value, and the Verilog model `verilog/thoram_bitcell.v` leaves its stored value unknown after one (parameter `LEAST_PULSE`). This figure does not come from the sign-off run. `make write-pulse` finds it for each write at each of the 20 conditions by bisection on a 1 ps grid and writes it to [write_pulse.toml](write_pulse.toml), from which this section is written. The first table gives both writes at ss with VDDC 1.944 V; the write time is measured from the wordline's 50% rise to the crossing of Q and QB.
 
 | Write | Least pulse | Write time, 500 ps pulse |
 |---|---|---|
