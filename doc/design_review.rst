@@ -587,19 +587,20 @@ Cases
        holds the spread against numpy, a statistic just under its limit,
        both orders of a statistic pair and garbled places. The cause and
        the 40 and 200 sample figures are in the sizing note. Fixed.
-   * - V-4. ``LEAST_PULSE`` (55 ps, ss, VDDC 1.8 V) was shorter than the
-       61 ps the cell needs at ss and fs with VDDC 1.944 V.
+   * - V-4. ``LEAST_PULSE`` (55 ps, ss, VDDC 1.8 V) was under the 61 ps
+       needed at ss and fs with VDDC 1.944 V.
      - medium
      - ``make write-pulse`` bisects every corner and level; the model takes
        the worst.
-     - ``tests/test_pulse.py::test_model_least_pulse_writes_at_the_highest_level``.
-       Fixed.
+     - ``make write-pulse``, 2026-12-25;
+       ``test_model_least_pulse_writes_at_the_highest_level``. Fixed.
    * - V-5. The datasheet named the write pulse's periphery only as the
        column bench's, so a user with a weaker write driver would take too
        short a pulse.
      - low
      - The Write pulse section gives the driver and precharge sizes.
-     - ``tests/test_datasheet.py``. Fixed.
+     - ``test_write_pulse_section_gives_the_worst_condition_and_its_source``.
+       Fixed.
 
    * - C-1. The wordlines and the precharge of the column bench were ideal
        ramps straight onto the cells.

@@ -382,12 +382,13 @@ def _side(data, name, source):
 
 def _worst_named(data, chosen, source, keys):
     """Stop unless the file's own worst (least_pulse_ps and the keys) is chosen's."""
-    stated = tuple(data.get(key) for key in ("least_pulse_ps", *keys))
-    wanted = tuple(getattr(chosen, key) for key in ("least_ps", *keys))
+    stated = {"least_pulse_ps": data.get("least_pulse_ps")} | {key: data.get(key) for key in keys}
+    wanted = {"least_pulse_ps": chosen.least_ps} | {key: getattr(chosen, key) for key in keys}
     if stated != wanted:
-        said = ", ".join(f"{key} {value!r}" for key, value in zip(("least_pulse_ps", *keys), stated))
-        right = ", ".join(f"{key} {value!r}" for key, value in zip(("least_pulse_ps", *keys), wanted))
-        raise ThoramError(f"{source}: the file gives {said}, but its runs give the worst as {right}")
+        def spoken(values):
+            return ", ".join(f"{key} {value!r}" for key, value in values.items())
+        raise ThoramError(f"{source}: the file gives {spoken(stated)}, but its runs give the worst "
+                          f"as {spoken(wanted)}")
 
 
 def _condition(data, index, source):
@@ -397,10 +398,6 @@ def _condition(data, index, source):
     condition = Condition(corner, vddc, tuple(_side(data, name, where) for name in SIDES))
     _worst_named(data, worst(condition.sides), where, ("side",))
     return condition
-
-
-def _same(found, wanted):
-    return len(found) == len(wanted) and all(a == b for a, b in zip(found, wanted))
 
 
 def load(path=OUT):
@@ -419,7 +416,7 @@ def load(path=OUT):
         if data.get(key) != wanted:
             raise ThoramError(f"{path}: {key} is {data.get(key)!r}, expected {wanted!r}")
     for key, wanted in (("corners", CORNERS), ("vddc_levels", LEVELS)):
-        if not isinstance(data.get(key), list) or not _same(data[key], wanted):
+        if data.get(key) != list(wanted):
             raise ThoramError(f"{path}: {key} is {data.get(key)!r}, the least pulse is taken over "
                               f"{list(wanted)!r}")
 

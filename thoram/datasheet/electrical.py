@@ -77,10 +77,9 @@ def _read_timing(report_dir, limits, values, parts):
 
 def _write_pulse(path):
     figure = load_write_pulse(path)
-    worst = [condition for condition in figure.conditions
-             if (condition.corner, condition.vddc) == (figure.corner, figure.vddc)][0]
+    # the worst condition, the first of those that reach the figure
     rows = [[side.about, f"{side.least_ps} ps", f"{_number(side.write_time_ps)} ps"]
-            for side in worst.sides]
+            for side in figure.reached()[0].sides]
     header = ["Write", "Least pulse", f"Write time, {figure.write_time_width_ps} ps pulse"]
     levels = list(dict.fromkeys(condition.vddc for condition in figure.conditions))
     grid = []
