@@ -411,11 +411,11 @@ Cases
        studies 15, ``make range`` 2, the bit cell's sign-off 10, the switch
        5 and the array 20 minutes), and the Budgets table holds each part
        of the last clean-clone CI run against them.
-     - The CI run of Budgets (2437 s in all), timed part by part from its
-       files: installs about 40 s, pytest 928 s, ``make range`` about 48
-       s, the bit cell's sign-off 354 s, the switch's 53 s, the arrays' 947
-       s. Fixed but for pytest, 28 s over its 15 minutes
-       (``thoram:pytest_time``).
+     - The CI run of Budgets (1947 s in all), timed part by part from its
+       files: installs about 25 s, pytest 804 s, ``make range`` about 57
+       s, the bit cell's sign-off 216 s, the switch's 30 s, the arrays' 767
+       s. Fixed. Pytest took 928 to 1029 s in three clean-clone CI runs of
+       the day before that one, over its 15 minutes.
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
@@ -1016,32 +1016,33 @@ Budgets
    * - ``signoff run signoff/bitcell.toml``, the bit cell's sign-off part
        of CI
      - 10 minutes on 2 cores
-     - 354 s wall, SIGNOFF PASS (295 s in the CI run of the day before
-       the switch, on a faster machine window)
+     - 216 s wall, SIGNOFF PASS (354 s in the two clean-clone CI runs
+       before it the same day)
      - the CI run below, timed from its files; the three cells, the read,
        hold, write, leakage and column benches at five corners and both
        extra levels, 80 Monte Carlo samples and both faults
    * - CI as a whole
      - 55 minutes on 2 cores
-     - 2437 s wall (40 min 37 s), exit 0: 1285 tests passed and one listed
-       miss, ``make range`` 13 clean of 13, SIGNOFF PASS of the bit cell,
-       the switch and the arrays, and the datasheet check. The run before
-       the arrays' decks were shortened took 2794 s
+     - 1947 s wall (32 min 27 s): 1298 tests passed and one listed miss,
+       ``make range`` 13 clean of 13, SIGNOFF PASS of the bit cell, the
+       switch and the arrays, and the datasheet check. The clean-clone CI
+       runs before it the same day took 2437 and 2553 s
      - ``CI=true taskset -c 4,5 bash .ci/run`` with an empty HOME on a
-       clean clone of the commit that shortened the arrays' decks, beside
-       a copy of the shared folder, 2026-12-25, while other cores were
-       mostly idle
+       clean clone of the commit that took the least write pulse over
+       every corner and level, beside a copy of the shared folder,
+       2026-12-25, while other cores were mostly idle
    * - installs, views and the netlist check in CI
      - 3 minutes on 2 cores
-     - about 40 s wall (the Debian packages were already installed)
+     - about 25 s wall (the Debian packages were already installed)
      - the same CI run, from its start to pytest
    * - pytest in CI, with the short size studies and the 500-instance study
        chain
      - 15 minutes on 2 cores
-     - not met by 28 s: 928 s wall, and 66 s more for the listed miss. The
-       CI study chain alone took 315 s against 247 s in a CI run earlier
-       the same day; the run before took 998 s, and a run of the day
-       before with 119 fewer tests 755 s
+     - 804 s wall, and 41 s more for the listed miss; the CI population
+       test alone 239 s. The three clean-clone CI runs before it the same
+       day took 928, 998 and 1029 s, over the line, with the same tests
+       but the write pulse's; their study chain alone varied from 247 to
+       315 s
      - the same CI run; the chain is
        ``test_ci_population_equals_the_committed_one``, the energy tests and
        the development check on 5 instances
@@ -1096,7 +1097,7 @@ Budgets
        views included, while other runs used other cores
    * - ``make range`` in CI
      - 2 minutes on 2 cores
-     - about 48 s wall, 13 clean of 13
+     - about 57 s wall, 13 clean of 13
      - the same CI run, two cases at a time
    * - short ``thoram size`` study in CI
      - part of pytest's 15 minutes
@@ -1118,7 +1119,8 @@ Budgets
      - 42 s wall, SIGNOFF PASS: the three cells, the switch bench at five
        corners and the fault ``swapped_select``
      - ``taskset -c 2,3 signoff run signoff/colswitch.toml`` on 2026-12-25,
-       while other runs used other cores; 53 s in the CI run of the row CI as a whole
+       while other runs used other cores; 30 s in the CI run of the row CI
+       as a whole, 53 and 49 s in the two before it
    * - ``signoff run signoff/array.toml``, the arrays' sign-off part of CI
      - 20 minutes on 2 cores
      - 919 s wall (15 min 19 s), SIGNOFF PASS, with 64 cycles of 4.2 ns and
@@ -1128,7 +1130,8 @@ Budgets
        and 1238 s in the CI run of that deck, over the line
      - ``taskset -c 4,5 signoff run signoff/array.toml`` on 2026-12-25,
        while the bit cell's and the switch's sign-off ran on two other
-       cores; 947 s (15 min 47 s) in the CI run of the row CI as a whole
+       cores; 767 s in the CI run of the row CI as a whole, 947 and 955 s
+       in the two before it
    * - one run of each array deck on the schematic at tt
      - not budgeted in the plan
      - 321 s for the 16x16 array and 59 s for the
