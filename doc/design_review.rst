@@ -353,10 +353,10 @@ Cases
        picked PD 0.49/0.15, PG 0.42/0.175, PU 0.42/0.175 (9.213 um2) in
        its second round with its own bands (read 139.6, write 107.4 mV),
        which ``thoram bands`` on the committed cell gave again; SIGNOFF
-       PASS. A second ``make cell`` on a clean clone on 2 cores agreed in
-       round 1 and picked the same cell in 59 min 13 s with SIGNOFF PASS.
-       Fixed; its search is 2 min 21 s over the 40 minutes of
-       ``thoram size`` (Budgets).
+       PASS. Two later runs of ``make cell`` on clean clones on 2 cores
+       agreed in round 1 and picked the same cell with SIGNOFF PASS, the
+       last in 64 min 55 s with its search in 35 min 20 s (Budgets).
+       Fixed.
    * - DR-20. A minimum selector (W 0.42, L 0.15 um) leaks 7.67 nA from V4
        at fs and 125 C against the 200 pA of ``rail_leakage``, and L 0.35 um
        alone settles in 12.8 ns at sf, over the 10 ns of ``settle``.
@@ -1072,27 +1072,30 @@ Budgets
    * - ``thoram size``, the footprint search with the finalist's Monte
        Carlo and the band iteration
      - 40 minutes on 2 cores
-     - not met by 2 min 21 s: 42 min 21 s, one round that agreed at once
-       (1011 trials, 21 finalists sampled). The first run with the band
+     - 35 min 20 s, one round that agreed at once (1011 trials, 21
+       finalists sampled). The run before it the same day, with the same
+       search, took 42 min 21 s, over the line. The first run with the band
        file of the cell committed before needed two rounds and 2 h 35 min
        in two parts (72 min of round 1 with the finalists sampled whole,
        stopped, and 83 min resumed with the sampling stopped at the first
        failing corner; 2678 trials)
-     - ``taskset -c 0,1 make cell`` on a clean clone with an empty HOME on
-       2026-12-25, from the end of ``make setup`` to the sizes file; the
-       first run the same day with ``taskset -c 2,3``. Other runs shared
-       the machine on other cores
+     - ``taskset -c 0,1 make cell`` on a clean clone of the commit that
+       removed the pending row of pytest, with an empty HOME, on
+       2026-12-25, from the end of ``make setup`` to the sizes file, while a
+       CI run used two other cores for its first 24 minutes; the run
+       before on the same cores, the first run the same day with
+       ``taskset -c 2,3``
    * - ``make cell``
      - 70 minutes on 2 cores
-     - 59 min 13 s (3553 s) wall, SIGNOFF PASS, the committed cell picked
-       again; the search 42 min 21 s and the fits, calibration, faults,
-       views, crossings, write pulse, electrical figures, ``thoram bands``,
-       sign-off and datasheet 16 min 36 s. Every file it wrote but the
-       search's record equals the committed one. Since then ``make
-       write-pulse``, part of it, bisects 20 conditions, not one, and took
-       7 min 16 s on its own; ``make cell`` was not run again
-     - the same ``taskset -c 0,1 make cell`` run, timed as a whole process
-       on a clean clone of the commit with the study of the committed cell;
+     - 64 min 55 s (3895 s) wall, SIGNOFF PASS of the bit cell, the switch
+       and the arrays, the committed cell picked again; the search 35 min
+       20 s and the fits, calibration, faults, views, crossings, write
+       pulse at 20 conditions, electrical figures, ``thoram bands``,
+       sign-off and datasheet 29 min 35 s. Every file it wrote, the
+       search's record included, equals the committed one. The run before,
+       with the write pulse at one condition, took 59 min 13 s; ``make
+       write-pulse`` alone takes 7 min 16 s
+     - the same ``taskset -c 0,1 make cell`` run, timed as a whole process;
        ``taskset -c 2,3 make write-pulse`` on a clean clone on 2026-12-25,
        views included, while other runs used other cores
    * - ``make range`` in CI

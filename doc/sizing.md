@@ -317,7 +317,7 @@ Without a mismatch band at 1.656 V the read at sf and 1.8 V sizes the cell. Of t
 
 The first run did not stay within its budgets, and it was not one run. On 2 cores (`taskset -c 2,3`, a clean clone) round 1 had not ended after 72 min, because each failing finalist cost about 80 s of 200 sample runs; it was stopped, the sampling was changed to run one corner at a time with the weakest first and to stop at the first failing corner (about 20 s for a failing finalist; a finalist that holds still gets all 200), and the same study was resumed. The search then ended in round 2 after 83 min more, 2 h 35 min in all against the 40 min of `thoram size` and the 70 min of `make cell`. Its calibration then stopped on the pass gate's linear fit (the review table's S-14). A copy of the study, made while the 2-core run was in round 1, was run on to the same pick and the same own bands with 4 jobs (`taskset -c 4-7`), and after the fit was mended the whole `make cell` was run again there from that study: it found every check and sample of both rounds in the studies, made no new trial and ran the rest in 1015 s, with SIGNOFF PASS. The committed files come from that run. Why the search is slow now: a check that holds the read runs all 15 read runs before the next group, and with the read at 1.8 V binding the search visited 372 footprints in round 1 and made 2678 trials in both rounds, where the footprint search with the first-pass bands needed 608 trials.
 
-The second run is the one a fresh clone makes, because the committed band file is the committed cell's own: `taskset -c 0,1 make cell` with an empty HOME took 59 min 13 s in all (3553 s, SIGNOFF PASS), within the 70 min of `make cell`, of which the search took 42 min 21 s against the 40 min of `thoram size` (Budgets). A change of the specification or of the kit that moves the bands again needs a second round, as the first run did, and then takes longer.
+The second run is the one a fresh clone makes, because the committed band file is the committed cell's own: `taskset -c 0,1 make cell` with an empty HOME took 59 min 13 s in all (3553 s, SIGNOFF PASS), within the 70 min of `make cell`, of which the search took 42 min 21 s, over the 40 min of `thoram size`. A third run of the same kind later that day, after the write pulse came to be bisected at every corner and level, took 64 min 55 s in all (3895 s, SIGNOFF PASS), of which the search took 35 min 20 s with the same 1011 trials, and wrote every file equal to the committed one (Budgets). A change of the specification or of the kit that moves the bands again needs a second round, as the first run did, and then takes longer.
 
 `doc/size_footprints.csv` lists every footprint visited in the last round with its result, the trial that left it and that trial's failing rows, and `doc/size_trials.csv` every trial of that round with its check and the footprints it left. For a footprint left by its line, the record names the first point past the read's part of the line (or the last before the write's part), or a failed point at least as strong, with its trial and failing row.
 
