@@ -414,8 +414,8 @@ Cases
      - The CI run of Budgets (1947 s in all), timed part by part from its
        files: installs about 25 s, pytest 804 s, ``make range`` about 57
        s, the bit cell's sign-off 216 s, the switch's 30 s, the arrays' 767
-       s. Fixed. Pytest took 928 to 1029 s in three clean-clone CI runs of
-       the day before that one, over its 15 minutes.
+       s. Fixed. Pytest took 928 to 1029 s in three clean-clone CI runs
+       earlier the same day, over its 15 minutes.
    * - G-1. A gate length that is an odd multiple of 5 nm was drawn 5 nm
        off the length in the sizes file, because a gate centred on the grid
        has its edges 2.5 nm off it (draws 0, 2, 3 and 5 of seed 20261224).
